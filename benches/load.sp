@@ -1,0 +1,52 @@
+* load: BP gain at f0 as the BP output sweeps 0.3, 0.55 and 0.8 V (Hyad architecture, section 4).
+* BP drives the next stage's input resistance at f0, 1/gmF = 490 kohm (gmF = 2.03 uS at mid code,
+* tt), returned to the swept level, and the current delivered into it is judged: a short-circuit
+* hold would hide a leg whose output resistance collapsed (second review, case 2).
+* Prints bp_delta_db (largest minus smallest gain, dB) and the three gains.
+.include fixture.inc
+.include ../cells/hyad.spice
+.control
+alterparam rbp=490k
+alterparam vbph=0.55
+reset
+ac dec 50 5k 200k
+let g = mag(i(vbp)/(-i(vpd)))
+let p = ph(i(vbp)/(-i(vpd)))
+meas ac f0 when p=0
+meas ac g55 find g at=$&f0
+alterparam vbph=0.3
+reset
+ac dec 50 5k 200k
+let g = mag(i(vbp)/(-i(vpd)))
+meas ac g30 find g at=$&f0
+alterparam vbph=0.8
+reset
+ac dec 50 5k 200k
+let g = mag(i(vbp)/(-i(vpd)))
+meas ac g80 find g at=$&f0
+let d30 = 20*log10(g30)
+let d55 = 20*log10(g55)
+let d80 = 20*log10(g80)
+let hi = d55
+if d30 > hi
+  let hi = d30
+end
+if d80 > hi
+  let hi = d80
+end
+let lo = d55
+if d30 < lo
+  let lo = d30
+end
+if d80 < lo
+  let lo = d80
+end
+let delta = hi - lo
+let f0k = f0/1000
+echo "bp_delta_db = $&delta"
+echo "bp_030_db = $&d30"
+echo "bp_055_db = $&d55"
+echo "bp_080_db = $&d80"
+echo "load_f0_khz = $&f0k"
+.endc
+.end

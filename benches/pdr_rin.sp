@@ -1,0 +1,65 @@
+* pdr_rin: hyad_pdr alone: PDR level, input resistance, HP gain and DC error, supply current
+* (Hyad architecture, sections 1 and 3, conveyor row; design review R1, R6).
+* Prints pdr_v, ipdr_ua, rin_kohm, rin_lf_kohm, hp_gain_1k, hp_gain_200k, hp_comp_pct, hp_dc_na.
+.include ../cells/hyad_pdr.spice
+
+vdd vdd 0 {vdd}
+* NB: 50 nA into a diode-connected w=4u l=16u NMOS. This diode stands for the DAC's master diode
+* on IREF (one per DAC at 50 nA); 1 pF for the wiring.
+inb 0 nb dc 50n
+xdm nb nb 0 0 sg13_lv_nmos w=4u l=16u
+cnb nb 0 1p
+* the photodiode: cathode on node a, held at 0.55 V (VMID's level), anode on PDR; the
+* photocurrent flows from a into PDR: 90 nA DC (the input trough: 30 nA ambient + 60 nA swing) and
+* the 1 A AC test signal; 2 pF of photodiode capacitance from PDR to a
+va a 0 0.55
+ipd a pdrb dc 90n ac 1
+cpd pdrb a 2p
+* 0 V sense between the photodiode and the PDR pin: i(vpdr) is the current into the block
+vpdr pdrb pdr 0
+* HP held at 0.55 V (the next stage's input level) through a 0 V sense: i(vhp) > 0 is sourced by HP
+vhold hps 0 0.55
+vhp hp hps 0
+x1 vdd 0 pdr hp nb hyad_pdr
+
+.control
+set num_threads=1
+* --- operating point at the input trough, Ipd = 90 nA
+op
+let vpdr_dc = v(pdr)
+let idd = abs(i(vdd))*1e6
+let vsup = v(vdd)
+echo "pdr_v = $&vpdr_dc"
+echo "ipdr_ua = $&idd"
+* --- small signal at the trough: input impedance of the block (PDR pin voltage over the current
+* into the pin, without the photodiode's 2 pF) and HP current over the photocurrent signal
+* (with the 2 pF, which takes its share at high frequency)
+ac lin 1 1k 1k
+let rlf = abs(v(pdr)/i(vpdr))/1e3
+let g1 = abs(i(vhp))
+ac lin 1 200k 200k
+let rhf = abs(v(pdr)/i(vpdr))/1e3
+let g2 = abs(i(vhp))
+echo "rin_lf_kohm = $&ac1.rlf"
+echo "rin_kohm = $&ac2.rhf"
+echo "hp_gain_1k = $&ac1.g1"
+echo "hp_gain_200k = $&ac2.g2"
+* --- HP compliance: HP swept from 0.3 V to VDD - 0.28 V at the trough; the largest change of the
+* HP current from its value at 0.55 V, in % of the 90 nA photocurrent
+let vhi = op1.vsup - 0.28
+dc vhold 0.3 $&vhi 0.01
+let ihp = i(vhp)
+let ihp0 = ihp[25]
+let dev = abs(ihp - ihp0)
+let comp = vecmax(dev)/90e-9*100
+let v0 = v(hp)[25]
+echo "compliance reference point at $&v0 V"
+echo "hp_comp_pct = $&comp"
+* --- HP's DC at the 30 nA ambient point: HP current minus 30 nA, signed (a positive value means
+* HP sources more than the photocurrent)
+alter ipd dc = 30n
+op
+let err = i(vhp)*1e9 - 30
+echo "hp_dc_na = $&err"
+.endc
+.end

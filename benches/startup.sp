@@ -1,0 +1,20 @@
+* startup: supply ramp from 0 to vdd in 10 us at code 0, the least current (Hyad architecture,
+* section 4; review R2). Writes startup.dat (vmid, va, vb) for benches/post/startup.py, which prints
+* settle_us: the time after which the mid-rail and both filter nodes stay within 2 mV of their final
+* values.
+.include fixture.inc
+.include ../cells/hyad.spice
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+alterparam vdd0=0
+alterparam code=0
+reset
+tran 0.2u 600u 0 1u
+let vmid = v(xdut.vmid)
+let va = v(in)
+let vb = v(xdut.b)
+wrdata startup.dat vmid va vb
+.endc
+.end
