@@ -40,3 +40,7 @@ vbph bph 0 {vbph}
 vhp hp hold 0
 vlpx lpx hold 0
 xdut vdd vss ibias in pdr lp bp hp lpx f3 f2 f1 f0 qt1 qt0 hyad
+* Starting guesses for the operating point: A and B are GOhm nodes held only by the legs' DC
+* feedback, and without a guess near the mid-rail Newton fails at some codes at ss, 0 C, where
+* ngspice's transient fallback stops with them still charging (design notes).
+.nodeset v(in)={0.45*vdd} v(xdut.b)={0.45*vdd} v(xdut.vmid)={0.45*vdd}

@@ -13,20 +13,24 @@ ac dec 50 5k 200k
 let g = mag(i(vbp)/(-i(vpd)))
 let p = ph(i(vbp)/(-i(vpd)))
 meas ac f0 when p=0
-meas ac g55 find g at=$&f0
+set f0v = $&f0
+meas ac g55 find g at=$f0v
+set g55v = $&g55
 alterparam vbph=0.3
 reset
 ac dec 50 5k 200k
 let g = mag(i(vbp)/(-i(vpd)))
-meas ac g30 find g at=$&f0
+meas ac g30 find g at=$f0v
+set g30v = $&g30
 alterparam vbph=0.8
 reset
 ac dec 50 5k 200k
 let g = mag(i(vbp)/(-i(vpd)))
-meas ac g80 find g at=$&f0
-let d30 = 20*log10(g30)
-let d55 = 20*log10(g55)
-let d80 = 20*log10(g80)
+meas ac g80 find g at=$f0v
+set g80v = $&g80
+let d30 = 20*log10($g30v)
+let d55 = 20*log10($g55v)
+let d80 = 20*log10($g80v)
 let hi = d55
 if d30 > hi
   let hi = d30
@@ -42,7 +46,7 @@ if d80 < lo
   let lo = d80
 end
 let delta = hi - lo
-let f0k = f0/1000
+let f0k = $f0v/1000
 echo "bp_delta_db = $&delta"
 echo "bp_030_db = $&d30"
 echo "bp_055_db = $&d55"

@@ -35,7 +35,7 @@ echo "cself_pf = $&cself"
 echo "cbyp_pf = $&cbyp"
 * noise density of v(vmid), 1 kHz to 200 kHz; 20 points a decade from 1 kHz puts 10 kHz at index 20
 noise v(vmid) iin dec 20 1k 200k
-setplot noise1
+setplot previous
 let vn1 = onoise_spectrum[0]*1e9
 let vn10 = onoise_spectrum[20]*1e9
 let vnmax = vecmax(onoise_spectrum)*1e9

@@ -11,8 +11,8 @@ hsen nsen 0 vbp 1e9
 set wr_singlescale
 set wr_vecnames
 * -- the code nearest 50 kHz --
-let best = 1e9
-let chi = 0
+set best = 1e9
+set chi = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$c
   reset
@@ -20,13 +20,13 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let p = ph(i(vbp)/(-i(vpd)))
   meas ac f0 when p=0
   let err = abs(f0 - 50e3)
-  if err < best
-    let best = err
-    let chi = $c
+  if err < $best
+    set best = $&err
+    set chi = $c
   end
   destroy all
 end
-echo "noise_hi_code = $&chi"
+echo "noise_hi_code = $chi"
 * -- mid code --
 alterparam code=8
 reset
@@ -34,20 +34,22 @@ ac dec 100 5k 200k
 let p = ph(i(vbp)/(-i(vpd)))
 let g = mag(i(vbp)/(-i(vpd)))
 meas ac f0 when p=0
-meas ac gm find g at=$&f0
+set f0v = $&f0
+meas ac gm find g at=$f0v
 echo "gain_mid = $&gm"
 noise v(nsen) ipd dec 20 1k 200k 1
 setplot noise1
 wrdata noise_mid.dat all
 destroy all
 * -- code nearest 50 kHz --
-alterparam code=$&chi
+alterparam code=$chi
 reset
 ac dec 100 5k 200k
 let p = ph(i(vbp)/(-i(vpd)))
 let g = mag(i(vbp)/(-i(vpd)))
 meas ac f0 when p=0
-meas ac gh find g at=$&f0
+set f0v = $&f0
+meas ac gh find g at=$f0v
 echo "gain_hi = $&gh"
 noise v(nsen) ipd dec 20 1k 200k 1
 setplot noise1

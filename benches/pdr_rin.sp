@@ -1,6 +1,7 @@
 * pdr_rin: hyad_pdr alone: PDR level, input resistance, HP gain and DC error, supply current
 * (Hyad architecture, sections 1 and 3, conveyor row; design review R1, R6).
-* Prints pdr_v, ipdr_ua, rin_kohm, rin_lf_kohm, hp_gain_1k, hp_gain_200k, hp_comp_pct, hp_dc_na.
+* Prints pdr_v, ipdr_ua, rin_kohm, rin_lf_kohm, hp_gain_1k, hp_gain_200k, hp_comp_pct, hp_dc_na,
+* vn_pdr_nv.
 .include ../cells/hyad_pdr.spice
 
 vdd vdd 0 {vdd}
@@ -28,7 +29,8 @@ set num_threads=1
 op
 let vpdr_dc = v(pdr)
 let idd = abs(i(vdd))*1e6
-let vsup = v(vdd)
+let vhi = v(vdd) - 0.28
+set vhiv = "$&vhi"
 echo "pdr_v = $&vpdr_dc"
 echo "ipdr_ua = $&idd"
 * --- small signal at the trough: input impedance of the block (PDR pin voltage over the current
@@ -37,17 +39,16 @@ echo "ipdr_ua = $&idd"
 ac lin 1 1k 1k
 let rlf = abs(v(pdr)/i(vpdr))/1e3
 let g1 = abs(i(vhp))
+echo "rin_lf_kohm = $&rlf"
+echo "hp_gain_1k = $&g1"
 ac lin 1 200k 200k
 let rhf = abs(v(pdr)/i(vpdr))/1e3
 let g2 = abs(i(vhp))
-echo "rin_lf_kohm = $&ac1.rlf"
-echo "rin_kohm = $&ac2.rhf"
-echo "hp_gain_1k = $&ac1.g1"
-echo "hp_gain_200k = $&ac2.g2"
+echo "rin_kohm = $&rhf"
+echo "hp_gain_200k = $&g2"
 * --- HP compliance: HP swept from 0.3 V to VDD - 0.28 V at the trough; the largest change of the
 * HP current from its value at 0.55 V, in % of the 90 nA photocurrent
-let vhi = op1.vsup - 0.28
-dc vhold 0.3 $&vhi 0.01
+dc vhold 0.3 $vhiv 0.01
 let ihp = i(vhp)
 let ihp0 = ihp[25]
 let dev = abs(ihp - ihp0)
@@ -61,5 +62,12 @@ alter ipd dc = 30n
 op
 let err = i(vhp)*1e9 - 30
 echo "hp_dc_na = $&err"
+* --- PDR's noise voltage at 43.5 kHz (f0 at mid code), at the ambient point: it reaches node A
+* through the photodiode's capacitance as sCpd*v (schematic .noise estimate; input: the photodiode
+* source; the spectrum is the plot before the integrated one)
+noise v(pdr) ipd lin 2 43.5k 44.5k
+setplot previous
+let vnp = onoise_spectrum[0]*1e9
+echo "vn_pdr_nv = $&vnp"
 .endc
 .end

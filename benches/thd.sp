@@ -18,56 +18,62 @@ op
 let ibf = @n.xdut.xv.xf.xmnt.nsg13_lv_nmos[ids] + @n.xdut.xv.xf.xmpt.nsg13_lv_pmos[ids]
 let ibfn = ibf*1e9
 echo "ibf_mid_na = $&ibfn"
+set ibfv = $&ibf
 ac dec 100 5k 200k
 let p = ph(i(vbp)/(-i(vpd)))
 meas ac f0 when p=0
-let amp = 0.2*ibf
-let per = 1/f0
+set f0v = $&f0
+let amp = 0.2*$ibfv
+let per = 1/$f0v
 let tstop = 14*per
 let tstart = 10*per
 let tstep = per/256
-alter @ithd[sin] = [ 0 $&amp $&f0 ]
+alter @ithd[sin] = [ 0 $&amp $f0v ]
 tran $&tstep $&tstop $&tstart $&tstep
 linearize vbp#branch
 let ibp = vbp#branch
 wrdata thd_mid.dat ibp
-let f0k = f0/1000
+let f0k = $f0v/1000
 echo "f0_mid_khz = $&f0k"
 * -- lowest code with f0 >= 20 kHz --
-let found = 0
+set found = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if found = 0
+  if $found = 0
     alterparam code=$c
     reset
     ac dec 100 5k 200k
     let p = ph(i(vbp)/(-i(vpd)))
     meas ac f0 when p=0
     if f0 >= 20e3
-      let found = 1
-      let clow = $c
+      set found = 1
+      set clow = $c
+      set f0v = $&f0
     end
+    destroy all
   end
 end
-if found = 0
-  echo "no code reaches 20 kHz"
+if $found = 0
+  echo "Error: no code reaches 20 kHz"
   quit 1
 end
+alterparam code=$clow
+reset
 op
 let ibf = @n.xdut.xv.xf.xmnt.nsg13_lv_nmos[ids] + @n.xdut.xv.xf.xmpt.nsg13_lv_pmos[ids]
 let ibfn = ibf*1e9
 echo "ibf_low_na = $&ibfn"
-echo "thd_low_code = $&clow"
+echo "thd_low_code = $clow"
 let amp = 0.2*ibf
-let per = 1/f0
+let per = 1/$f0v
 let tstop = 14*per
 let tstart = 10*per
 let tstep = per/256
-alter @ithd[sin] = [ 0 $&amp $&f0 ]
+alter @ithd[sin] = [ 0 $&amp $f0v ]
 tran $&tstep $&tstop $&tstart $&tstep
 linearize vbp#branch
 let ibp = vbp#branch
 wrdata thd_low.dat ibp
-let f0k = f0/1000
+let f0k = $f0v/1000
 echo "f0_low_khz = $&f0k"
 .endc
 .end

@@ -2,7 +2,7 @@
 *
 * Ports
 *   VDD VSS   supply, 1.08 to 1.32 V
-*   IBIAS     master bias input, 100 nA into the pin (two 50 nA diodes, one in each DAC)
+*   IBIAS     master bias input, 100 nA into the pin (two 50 nA stacks, one in each DAC)
 *   IN        node A: photodiode cathode (photocurrent drawn out of IN)
 *   PDR       photodiode anode return: the conveyor input. With the anode at VSS, leave PDR open:
 *             HP is then invalid and the conveyor idles (R8)
@@ -13,10 +13,10 @@
 * Node A carries C1 = Cpd (2 pF, off chip) + C1m + wiring; node B carries C2 = 2 C1 (gmS at twice
 * gmF's bias keeps Q = sqrt(gmS C1 / (gmF C2)) = 1).
 .subckt hyad VDD VSS IBIAS IN PDR LP BP HP LPX F3 F2 F1 F0 QT1 QT0
-XDF VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS TNF TPF CNF CPF hyad_dac nu=1   ; gmF's DAC: QT lowers gmF (QDIR low)
-XDS VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD TNS TPS CNS CPS hyad_dac nu=2   ; gmS's DAC: QT raises gmS (QDIR high), twice the units
+XDF VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS TNF TPF CNF CPF NB hyad_dac nu=1   ; gmF's DAC: QT lowers gmF (QDIR low)
+XDS VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD TNS TPS CNS CPS NBS hyad_dac nu=2   ; gmS's DAC: QT raises gmS (QDIR high), twice the units
 XV VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS hyad_vdta ; core; both HP copies sum at the HP pin
-XP VDD VSS PDR HP IBIAS hyad_pdr    ; conveyor: passes -Ib (the photodiode branch current) to HP, unfolded (R1)
+XP VDD VSS PDR HP NB hyad_pdr      ; conveyor: passes -Ib (the photodiode branch current) to HP, unfolded (R1)
 XM VDD VSS VMID hyad_mid            ; mid-rail
 XC1 IN VSS cap_cmim w=57.7u l=57.7u   ; C1m = 5.0 pF: C1 = 2 + 5 + ~0.1 pF wiring and gates (architecture section 3)
 XC2 B VSS cap_cmim w=97.2u l=97.2u    ; C2 = 14.2 pF = 2 x C1

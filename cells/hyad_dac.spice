@@ -3,8 +3,9 @@
 *
 * Ports
 *   VDD VSS      supplies
-*   IREF         master bias: drain and gate of this cell's 50 nA diode (both DACs share the node,
-*                which is the IBIAS pin; it is the gate voltage that hyad_pdr mirrors too)
+*   IREF         master bias input: the top of this cell's 50 nA stack (both DACs share the node,
+*                which is the IBIAS pin, at Vgs(master) + Vgs(cascode), about 0.35 V at tt)
+*   NB           output: the gate of the master diode (hyad_pdr mirrors it)
 *   F3..F0       f0 code, static levels on NMOS switch gates (high = unit on)
 *   QT1 QT0      Q trim, static levels on switch gates
 *   QDIR         direction of the trim: VDD raises the current with QT, VSS lowers it (R9)
@@ -13,74 +14,100 @@
 * Parameter nu: multiplicity (m) of the code units and of everything after them (gmS runs at twice
 * gmF's bias, architecture section 1, "The ambient (R2)"); the ratio stage does not scale.
 *
-* Current law: I(PL) = Ir x units, Ir = one ratio unit (a w = 1 um copy of the master, 11.6 nA at tt), with
+* Current law: I(PL) = Ir x units, Ir = one ratio unit (a copy of one master unit, 12.6 nA at tt), with
 *   QDIR = VDD: units = 9 + QT  -> 9, 10, 11, 12 for QT = 00, 01, 10, 11
 *   QDIR = VSS: units = 8 + (3 - QT) -> 11, 10, 9, 8
-* Each code unit copies I(PL)/10, so each tail carries nu x Ir x (units/10) x (4 + code), and
+* Each code unit copies I(PL)/11, so each tail carries nu x Ir x (units/11) x (4 + code), and
 * Q = sqrt(gmS/gmF) moves 0.90, 1.00, 1.11, 1.22 with f0 within 2% (R9).
 * Every branch after PL is 1:1 with the tail it feeds (R4): TN's diode is a copy of the core's NMOS
 * tail, TP's diode a copy of its PMOS tail.
-.subckt hyad_dac VDD VSS IREF F3 F2 F1 F0 QT1 QT0 QDIR TN TP CN CP params: nu=1
+.subckt hyad_dac VDD VSS IREF F3 F2 F1 F0 QT1 QT0 QDIR TN TP CN CP NB params: nu=1
 
-* ---- master diode: 50 nA of the 100 nA IBIAS (the other half in the twin DAC) ----
-XMREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=16u   ; 12.5 nA/um, deep weak inversion; L = 16 um for matching to the ratio units
+* ---- master: 50 nA of the 100 nA IBIAS (the other half in the twin DAC) ----
+* Four unit devices (the ratio units' own size, so no narrow-width error) under a diode-connected
+* replica of the ratio units' cascodes: the stack's top, IREF, is then the cascodes' gate, and every
+* ratio unit sits at the master's Vds. With w = 4 um for the master and uncascoded w = 1 um units at
+* 0.8 V, a unit carried 0.229, 0.176 and 0.295 of the master at tt, ss and ff (design notes).
+XMREF NB NB VSS VSS sg13_lv_nmos w=1u l=16u m=4      ; 12.5 nA per unit device, deep weak inversion; L = 16 um for matching
+XMREFC IREF IREF NB VSS sg13_lv_nmos w=1u l=1u m=4   ; replica of the unit cascodes (12.5 nA each): sets their gate voltage
 
-* ---- ratio stage: NMOS units of 12.5 nA (w = 1/4 of the master) into PL ----
+* ---- ratio stage: NMOS units of 12.5 nA (one master unit each), cascoded, into PL ----
 * Each unit is its own instance so that units mismatch independently; each has the same series
-* switches as the switched ones so that all unit drains sit at the same voltage.
-XU0 u0 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; always-on unit 1 of 8 (base)
-XU1 u1 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU2 u2 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU3 u3 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU4 u4 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU5 u5 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU6 u6 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU7 u7 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XS0 PL VDD u0 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch: same drop as the switched units
-XS1 PL VDD u1 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS2 PL VDD u2 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS3 PL VDD u3 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS4 PL VDD u4 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS5 PL VDD u5 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS6 PL VDD u6 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
-XS7 PL VDD u7 VSS sg13_lv_nmos w=1u l=0.5u    ; always-on switch
+* switches as the switched ones so that all unit drains sit at the same voltage. Switch sizes: an off
+* NMOS switch here has Vgs = 0 (w/l = 2 leaked 12 nA into PL at ff, 70 C), and a switch whose gate
+* is at VDD leaks ~1.3 nA per um2 of gate at ff (a w 0.5, l 8 um switch did), so both w/l and w.l
+* are small: NMOS w 0.15, l 1 um; PMOS w 0.3, l 1 um. On, they pass 12.5 to 25 nA easily.
+XU0 u0s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; always-on unit 1 of 8 (base)
+XU0C u0 IREF u0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU1 u1s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU1C u1 IREF u1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU2 u2s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU2C u2 IREF u2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU3 u3s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU3C u3 IREF u3s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU4 u4s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU4C u4 IREF u4s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU5 u5s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU5C u5 IREF u5s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU6 u6s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU6C u6 IREF u6s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU7 u7s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
+XU7C u7 IREF u7s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XS0 PL VDD u0 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch: same drop as the switched units
+XS1 PL VDD u1 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS2 PL VDD u2 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS3 PL VDD u3 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS4 PL VDD u4 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS5 PL VDD u5 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS6 PL VDD u6 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
+XS7 PL VDD u7 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
 * ninth base unit, on only for QDIR = VDD (9 + QT); for QDIR = VSS the base is 8
-XU8 u8 IREF VSS VSS sg13_lv_nmos w=1u l=16u   ; direction unit
-XS8 PL QDIR u8 VSS sg13_lv_nmos w=1u l=0.5u   ; on when QDIR is high
+XU8 u8s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; direction unit
+XU8C u8 IREF u8s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XS8 PL QDIR u8 VSS sg13_lv_nmos w=0.15u l=1u   ; on when QDIR is high
 * raise legs (QDIR = VDD): on when QTk is high; NMOS switch on QTk in series with one on QDIR
-XUR0 ur0 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 raise, weight 1
-XSR0A r0 QT0 ur0 VSS sg13_lv_nmos w=1u l=0.5u  ; QT0 high
-XSR0B PL QDIR r0 VSS sg13_lv_nmos w=1u l=0.5u  ; and QDIR high
-XUR1 ur1 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit a)
-XUR2 ur2 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit b)
-XSR1A r1 QT1 ur1 VSS sg13_lv_nmos w=1u l=0.5u  ; QT1 high
-XSR2A r1 QT1 ur2 VSS sg13_lv_nmos w=1u l=0.5u  ; QT1 high
-XSR1B PL QDIR r1 VSS sg13_lv_nmos w=2u l=0.5u  ; and QDIR high (carries two units)
+XUR0 ur0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 raise, weight 1
+XUR0C ur0 IREF ur0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XSR0A r0 QT0 ur0 VSS sg13_lv_nmos w=0.15u l=1u  ; QT0 high
+XSR0B PL QDIR r0 VSS sg13_lv_nmos w=0.15u l=1u  ; and QDIR high
+XUR1 ur1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit a)
+XUR1C ur1 IREF ur1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUR2 ur2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit b)
+XUR2C ur2 IREF ur2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XSR1A r1 QT1 ur1 VSS sg13_lv_nmos w=0.15u l=1u  ; QT1 high
+XSR2A r1 QT1 ur2 VSS sg13_lv_nmos w=0.15u l=1u  ; QT1 high
+XSR1B PL QDIR r1 VSS sg13_lv_nmos w=0.15u l=1u  ; and QDIR high (carries two units)
 * lower legs (QDIR = VSS): on when QTk is low; PMOS switch on QTk in series with one on QDIR.
 * They sit next to PL (about VDD - 0.4 V), so a grounded gate turns them fully on.
-XUL0 ul0 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 lower, weight 1
-XSL0A l0 QT0 ul0 VDD sg13_lv_pmos w=2u l=0.5u  ; QT0 low
-XSL0B PL QDIR l0 VDD sg13_lv_pmos w=2u l=0.5u  ; and QDIR low
-XUL1 ul1 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit a)
-XUL2 ul2 IREF VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit b)
-XSL1A l1 QT1 ul1 VDD sg13_lv_pmos w=2u l=0.5u  ; QT1 low
-XSL2A l1 QT1 ul2 VDD sg13_lv_pmos w=2u l=0.5u  ; QT1 low
-XSL1B PL QDIR l1 VDD sg13_lv_pmos w=4u l=0.5u  ; and QDIR low (carries two units)
+XUL0 ul0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 lower, weight 1
+XUL0C ul0 IREF ul0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XSL0A l0 QT0 ul0 VDD sg13_lv_pmos w=0.3u l=1u  ; QT0 low
+XSL0B PL QDIR l0 VDD sg13_lv_pmos w=0.3u l=1u  ; and QDIR low
+XUL1 ul1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit a)
+XUL1C ul1 IREF ul1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUL2 ul2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit b)
+XUL2C ul2 IREF ul2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XSL1A l1 QT1 ul1 VDD sg13_lv_pmos w=0.3u l=1u  ; QT1 low
+XSL2A l1 QT1 ul2 VDD sg13_lv_pmos w=0.3u l=1u  ; QT1 low
+XSL1B PL QDIR l1 VDD sg13_lv_pmos w=0.3u l=1u  ; and QDIR low (carries two units)
 
-* ---- PL: PMOS diode that sums the ratio stage, 10 ratio units at nominal (116 nA at tt) ----
-XPL PL PL VDD VDD sg13_lv_pmos w=1u m=10 l=16u ; ten code-unit devices in parallel: each code unit copies I(PL)/10; a single
+* ---- PL: PMOS diode that sums the ratio stage, 10 ratio units at nominal (126 nA at tt) ----
+XPL PL PL VDD VDD sg13_lv_pmos w=1u m=11 l=16u ; eleven code-unit devices in parallel: each code unit copies I(PL)/11; a single
 *                                               w = 12 um diode gave units 22% high (narrow-width effect, design notes)
 
-* ---- code units: PMOS copies of PL/10, nu x 11.6 nA each at nominal, tt (Iu of the DAC law) ----
+* ---- code units: PMOS copies of PL/12, nu x 11.5 nA each at nominal, tt (Iu of the DAC law) ----
+* Iu centres f0 between the tuning limits, the lowest f0 at ff 0 C and the highest at ss 70 C
+* (tune bench; design notes).
 * Each unit has a PMOS cascode (gate VKC) so that its Vsd equals PL's: uncascoded, the units ran
 * 23% over PL and moved with TN's voltage, which compressed the code range (design notes).
 XKR KR KR VDD VDD sg13_lv_pmos w=1u l=16u        ; VKC replica: at a unit's density its Vsg is PL's
 XKC VKC VKC KR VDD sg13_lv_pmos w=1u l=1u        ; diode replica of the unit cascodes: VKC = V(PL) - Vsg(cascode)
-XKS VKC IREF VSS VSS sg13_lv_nmos w=1u l=16u     ; one ratio unit (12.5 nA) feeds the replica branch
+XKS VKC NB VSS VSS sg13_lv_nmos w=1u l=16u       ; one master unit (12.5 nA) feeds the replica branch
 * K = 4 always-on units and 1, 2, 4, 8 switched ones; each unit a separate instance (matching).
 * Switches: NMOS in the unit's drain, gate on the code pin; the summing node is TN, near 0.3 V,
-* so a high gate (VDD) leaves 0.7 V or more of drive even at 1.08 V.
-XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 4: 11.6 nA per nu, gm/ID ~ 21; 16 um2 for sigma(I) ~ 1.2%
+* so a high gate (VDD) leaves 0.7 V or more of drive even at 1.08 V. Off, the unit side rises to
+* VDD and Vgs = -0.3 V; the gate area is small (w 0.5, l 0.13 um) against gate leakage at ff.
+XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 4: 11.5 nA per nu, gm/ID ~ 21; 16 um2 for sigma(I) ~ 1.2%
 XK0C k0c VKC k0 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XK1 k1 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
 XK1C k1c VKC k1 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
@@ -88,19 +115,19 @@ XK2 k2 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
 XK2C k2c VKC k2 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XK3 k3 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
 XK3C k3c VKC k3 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XSK0 TN VDD k0c VSS sg13_lv_nmos w=1u l=0.5u      ; always-on switch (matches the switched units' drop)
-XSK1 TN VDD k1c VSS sg13_lv_nmos w=1u l=0.5u      ; always-on switch
-XSK2 TN VDD k2c VSS sg13_lv_nmos w=1u l=0.5u      ; always-on switch
-XSK3 TN VDD k3c VSS sg13_lv_nmos w=1u l=0.5u      ; always-on switch
+XSK0 TN VDD k0c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch (matches the switched units' drop)
+XSK1 TN VDD k1c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
+XSK2 TN VDD k2c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
+XSK3 TN VDD k3c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
 XC00 c00 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F0 weight 1
 XC00C c00c VKC c00 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XSC00 TN F0 c00c VSS sg13_lv_nmos w=1u l=0.5u     ; F0 switch
+XSC00 TN F0 c00c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F0 switch
 XC10 c10 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2
 XC10C c10c VKC c10 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XC11 c11 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2
 XC11C c11c VKC c11 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XSC10 TN F1 c10c VSS sg13_lv_nmos w=1u l=0.5u     ; F1 switch
-XSC11 TN F1 c11c VSS sg13_lv_nmos w=1u l=0.5u     ; F1 switch
+XSC10 TN F1 c10c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F1 switch
+XSC11 TN F1 c11c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F1 switch
 XC20 c20 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
 XC20C c20c VKC c20 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XC21 c21 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
@@ -109,10 +136,10 @@ XC22 c22 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
 XC22C c22c VKC c22 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XC23 c23 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
 XC23C c23c VKC c23 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XSC20 TN F2 c20c VSS sg13_lv_nmos w=1u l=0.5u     ; F2 switch
-XSC21 TN F2 c21c VSS sg13_lv_nmos w=1u l=0.5u     ; F2 switch
-XSC22 TN F2 c22c VSS sg13_lv_nmos w=1u l=0.5u     ; F2 switch
-XSC23 TN F2 c23c VSS sg13_lv_nmos w=1u l=0.5u     ; F2 switch
+XSC20 TN F2 c20c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
+XSC21 TN F2 c21c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
+XSC22 TN F2 c22c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
+XSC23 TN F2 c23c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
 XC30 c30 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
 XC30C c30c VKC c30 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XC31 c31 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
@@ -129,20 +156,26 @@ XC36 c36 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
 XC36C c36c VKC c36 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
 XC37 c37 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
 XC37C c37c VKC c37 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XSC30 TN F3 c30c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC31 TN F3 c31c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC32 TN F3 c32c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC33 TN F3 c33c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC34 TN F3 c34c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC35 TN F3 c35c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC36 TN F3 c36c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
-XSC37 TN F3 c37c VSS sg13_lv_nmos w=1u l=0.5u     ; F3 switch
+XSC30 TN F3 c30c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC31 TN F3 c31c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC32 TN F3 c32c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC33 TN F3 c33c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC34 TN F3 c34c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC35 TN F3 c35c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC36 TN F3 c36c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
+XSC37 TN F3 c37c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 
 * ---- tail reference node TN and its PMOS twin TP (R4: both tails from one node, 1:1) ----
 XTN TN TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u      ; copy of the core's NMOS tail (144 nA per nu at mid code, gm/ID ~ 15)
 XTNP TPX TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u    ; second copy of TN: the same current into TP's diode
-XTNPC TP CN TPX VSS sg13_lv_nmos w=2u m={nu} l=1u      ; cascode: holds XTNP's Vds near TN's (~0.25 V); the NMOS's output conductance
+XTNPC TP TNG TPX VSS sg13_lv_nmos w=2u m={nu} l=1u     ; cascode: holds XTNP's Vds near TN's (~0.25 V); the NMOS's output conductance
 *                                                       is ~30%/V even at L = 16 um, so an uncascoded copy at 0.76 V ran 10% high
+* TNG: the gate of XTNPC, from a branch fed by PL (one code unit's current) so that no loop runs
+* through TP: with the gate on CN (fed from TP) the DAC had a zero-current state and its operating
+* point failed at ss (design notes). TNG = Vgs(TN-like diode) + Vgs(replica of XTNPC).
+XBT1 TNG PL VDD VDD sg13_lv_pmos w=1u l=16u          ; one code unit of current (11.5 nA at tt, code-independent)
+XBT2 TNG TNG TNGA VSS sg13_lv_nmos w=0.16u l=1u      ; replica of XTNPC at its density (72 nA/um)
+XBT3 TNGA TNGA VSS VSS sg13_lv_nmos w=0.3u l=16u     ; 39 nA/um: Vgs ~ 0.25 V, close to TN's, so XTNP's Vds ~ TN's
 XTP TP TP VDD VDD sg13_lv_pmos w=4.8u m={nu} l=16u      ; copy of the core's PMOS tail (gm/ID ~ 15)
 
 * ---- cascode bias: branches of a quarter of a tail (IB/8), so the bias tracks the code ----

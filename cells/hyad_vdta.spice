@@ -30,14 +30,14 @@ XS VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2 ; gmS: minus leg to 
 * gm = (gm_n + gm_p)/2 of one pair device each ~ IB/(4 n UT) ~ 2.3 uS at nu = 1 (n ~ 1.2 measured).
 .subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
 * -- NMOS pair and tail --
-XMN1 DP1 INP SN VSS sg13_lv_nmos w=4u m={nu} l=2u     ; in+: 18 nA/um, gm/ID ~ 28 (deep weak inversion: most gm per nA); 8 um2 against 1/f and offset
-XMN2 DP2 INN SN VSS sg13_lv_nmos w=4u m={nu} l=2u     ; in-: matched to XMN1
+XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID ~ 30 (deep weak inversion: most gm per nA); 8 um2 against 1/f and offset
+XMN2 DP2 INN SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in-: matched to XMN1
 XMNT SN TN VSS VSS sg13_lv_nmos w=1.15u m={nu} l=16u  ; NMOS tail IB/2: copy of the DAC's TN diode (R4); gm/ID ~ 15, Vdsat ~ 0.13 V.
 *   Width 4% under the diode's 1.2 um: the tail sits at Vds ~ 0.35 V against the diode's 0.28 V, and this NMOS's
 *   output conductance (~30%/V at L = 16 um) made it run 4% over the PMOS tail (design notes, 'tail imbalance')
 * -- PMOS pair and tail; the pair's n-well is tied to its sources (no body effect: headroom at ss) --
-XMP1 DN1 INP SP SP sg13_lv_pmos w=4u m={nu} l=2u      ; in+: 18 nA/um, gm/ID ~ 26
-XMP2 DN2 INN SP SP sg13_lv_pmos w=4u m={nu} l=2u      ; in-: matched to XMP1
+XMP1 DN1 INP SP SP sg13_lv_pmos w=8u m={nu} l=2u      ; in+: 9 nA/um, gm/ID ~ 29
+XMP2 DN2 INN SP SP sg13_lv_pmos w=8u m={nu} l=2u      ; in-: matched to XMP1
 XMPT SP TP VDD VDD sg13_lv_pmos w=4.8u m={nu} l=16u   ; PMOS tail IB/2: copy 1:1 of the DAC's TP diode (R4); gm/ID ~ 15
 * -- PMOS wide-swing cascoded diode loads of the NMOS pair --
 XMPL1 XP1 DP1 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; mirror input: 120 nA/um, gm/ID ~ 13 (moderate: less current noise per nA); 2.4 um2 keeps the pole near 1.2 MHz
