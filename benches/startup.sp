@@ -2,6 +2,9 @@
 * section 4; review R2). Writes startup.dat (vmid, va, vb) for benches/post/startup.py, which prints
 * settle_us: the time after which the mid-rail and both filter nodes stay within 2 mV of their final
 * values.
+* abstol 1e-15: with the default the ramp stopped 7 us in with 'timestep too small' at node
+* ibias (a nA node charged through 1 Gohm || 1 pF); a tighter tolerance is no easier a test.
+.options abstol=1e-15
 .include fixture.inc
 .include ../cells/hyad.spice
 .control

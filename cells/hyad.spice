@@ -18,8 +18,8 @@ XDS VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD TNS TPS CNS CPS NBS hyad_dac nu=2   ; 
 XV VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS hyad_vdta ; core; both HP copies sum at the HP pin
 XP VDD VSS PDR HP NB hyad_pdr      ; conveyor: passes -Ib (the photodiode branch current) to HP, unfolded (R1)
 XM VDD VSS VMID hyad_mid            ; mid-rail
-XC1 IN VSS cap_cmim w=57.7u l=57.7u   ; C1m = 5.0 pF: C1 = 2 + 5 + ~0.1 pF wiring and gates (architecture section 3)
-XC2 B VSS cap_cmim w=97.2u l=97.2u    ; C2 = 14.2 pF = 2 x C1
+XC1 IN VSS cap_cmim w=56.3u l=56.3u   ; C1m = 4.75 pF: C1 = 2 + 4.75 + ~0.1 pF wiring and gates; sets f0 between the tuning limits with the DAC's Iu
+XC2 B VSS cap_cmim w=95.6u l=95.6u    ; C2 = 13.7 pF = 2 x C1
 XCB VMID VSS cap_cmim w=80u l=80u     ; VMID bypass, 9.6 pF (see hyad_mid: corner below f0/4)
 * estimated wire loads between blocks
 XWA IN VSS cparasitic c=60f

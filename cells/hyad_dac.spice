@@ -28,8 +28,8 @@
 * replica of the ratio units' cascodes: the stack's top, IREF, is then the cascodes' gate, and every
 * ratio unit sits at the master's Vds. With w = 4 um for the master and uncascoded w = 1 um units at
 * 0.8 V, a unit carried 0.229, 0.176 and 0.295 of the master at tt, ss and ff (design notes).
-XMREF NB NB VSS VSS sg13_lv_nmos w=1u l=16u m=4      ; 12.5 nA per unit device, deep weak inversion; L = 16 um for matching
-XMREFC IREF IREF NB VSS sg13_lv_nmos w=1u l=1u m=4   ; replica of the unit cascodes (12.5 nA each): sets their gate voltage
+XMREF NB NB VSS VSS sg13_lv_nmos w=1u l=16u m=4      ; 12.5 nA per unit device, 12 nA/um, gm/ID 27 at tt (sizing table, diode): deep weak inversion; L = 16 um for matching
+XMREFC IREF IREF NB VSS sg13_lv_nmos w=1u l=1u m=4   ; replica of the unit cascodes (12.5 nA each; 12 nA/um, gm/ID 31 at tt (sizing table)): sets their gate voltage
 
 * ---- ratio stage: NMOS units of 12.5 nA (one master unit each), cascoded, into PL ----
 * Each unit is its own instance so that units mismatch independently; each has the same series
@@ -37,22 +37,22 @@ XMREFC IREF IREF NB VSS sg13_lv_nmos w=1u l=1u m=4   ; replica of the unit casco
 * NMOS switch here has Vgs = 0 (w/l = 2 leaked 12 nA into PL at ff, 70 C), and a switch whose gate
 * is at VDD leaks ~1.3 nA per um2 of gate at ff (a w 0.5, l 8 um switch did), so both w/l and w.l
 * are small: NMOS w 0.15, l 1 um; PMOS w 0.3, l 1 um. On, they pass 12.5 to 25 nA easily.
-XU0 u0s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; always-on unit 1 of 8 (base)
-XU0C u0 IREF u0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU1 u1s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU1C u1 IREF u1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU2 u2s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU2C u2 IREF u2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU3 u3s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU3C u3 IREF u3s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU4 u4s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU4C u4 IREF u4s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU5 u5s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU5C u5 IREF u5s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU6 u6s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU6C u6 IREF u6s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XU7 u7s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base
-XU7C u7 IREF u7s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU0 u0s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; always-on unit 1 of 8 (base): 12 nA/um, gm/ID 26 at tt (sizing table)
+XU0C u0 IREF u0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU1 u1s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU1C u1 IREF u1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU2 u2s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU2C u2 IREF u2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU3 u3s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU3C u3 IREF u3s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU4 u4s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU4C u4 IREF u4s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU5 u5s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU5C u5 IREF u5s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU6 u6s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU6C u6 IREF u6s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XU7 u7s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; base: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU7C u7 IREF u7s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XS0 PL VDD u0 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch: same drop as the switched units
 XS1 PL VDD u1 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
 XS2 PL VDD u2 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
@@ -62,37 +62,37 @@ XS5 PL VDD u5 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
 XS6 PL VDD u6 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
 XS7 PL VDD u7 VSS sg13_lv_nmos w=0.15u l=1u    ; always-on switch
 * ninth base unit, on only for QDIR = VDD (9 + QT); for QDIR = VSS the base is 8
-XU8 u8s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; direction unit
-XU8C u8 IREF u8s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XU8 u8s NB VSS VSS sg13_lv_nmos w=1u l=16u   ; direction unit: 12 nA/um, gm/ID 26 at tt (sizing table)
+XU8C u8 IREF u8s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XS8 PL QDIR u8 VSS sg13_lv_nmos w=0.15u l=1u   ; on when QDIR is high
 * raise legs (QDIR = VDD): on when QTk is high; NMOS switch on QTk in series with one on QDIR
-XUR0 ur0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 raise, weight 1
-XUR0C ur0 IREF ur0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUR0 ur0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 raise, weight 1: 12 nA/um, gm/ID 26 at tt (sizing table)
+XUR0C ur0 IREF ur0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XSR0A r0 QT0 ur0 VSS sg13_lv_nmos w=0.15u l=1u  ; QT0 high
 XSR0B PL QDIR r0 VSS sg13_lv_nmos w=0.15u l=1u  ; and QDIR high
-XUR1 ur1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit a)
-XUR1C ur1 IREF ur1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XUR2 ur2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit b)
-XUR2C ur2 IREF ur2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUR1 ur1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit a): 12 nA/um, gm/ID 26 at tt (sizing table)
+XUR1C ur1 IREF ur1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XUR2 ur2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 raise, weight 2 (unit b): 12 nA/um, gm/ID 26 at tt (sizing table)
+XUR2C ur2 IREF ur2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XSR1A r1 QT1 ur1 VSS sg13_lv_nmos w=0.15u l=1u  ; QT1 high
 XSR2A r1 QT1 ur2 VSS sg13_lv_nmos w=0.15u l=1u  ; QT1 high
 XSR1B PL QDIR r1 VSS sg13_lv_nmos w=0.15u l=1u  ; and QDIR high (carries two units)
 * lower legs (QDIR = VSS): on when QTk is low; PMOS switch on QTk in series with one on QDIR.
 * They sit next to PL (about VDD - 0.4 V), so a grounded gate turns them fully on.
-XUL0 ul0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 lower, weight 1
-XUL0C ul0 IREF ul0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUL0 ul0s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT0 lower, weight 1: 12 nA/um, gm/ID 26 at tt (sizing table)
+XUL0C ul0 IREF ul0s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XSL0A l0 QT0 ul0 VDD sg13_lv_pmos w=0.3u l=1u  ; QT0 low
 XSL0B PL QDIR l0 VDD sg13_lv_pmos w=0.3u l=1u  ; and QDIR low
-XUL1 ul1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit a)
-XUL1C ul1 IREF ul1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
-XUL2 ul2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit b)
-XUL2C ul2 IREF ul2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master
+XUL1 ul1s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit a): 12 nA/um, gm/ID 26 at tt (sizing table)
+XUL1C ul1 IREF ul1s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
+XUL2 ul2s NB VSS VSS sg13_lv_nmos w=1u l=16u  ; QT1 lower, weight 2 (unit b): 12 nA/um, gm/ID 26 at tt (sizing table)
+XUL2C ul2 IREF ul2s VSS sg13_lv_nmos w=1u l=1u   ; cascode: Vds of the unit = Vds of the master; 12 nA/um, gm/ID 31 at tt (sizing table)
 XSL1A l1 QT1 ul1 VDD sg13_lv_pmos w=0.3u l=1u  ; QT1 low
 XSL2A l1 QT1 ul2 VDD sg13_lv_pmos w=0.3u l=1u  ; QT1 low
 XSL1B PL QDIR l1 VDD sg13_lv_pmos w=0.3u l=1u  ; and QDIR low (carries two units)
 
 * ---- PL: PMOS diode that sums the ratio stage, 10 ratio units at nominal (126 nA at tt) ----
-XPL PL PL VDD VDD sg13_lv_pmos w=1u m=11 l=16u ; eleven code-unit devices in parallel: each code unit copies I(PL)/11; a single
+XPL PL PL VDD VDD sg13_lv_pmos w=1u m=11 l=16u ; eleven code-unit devices in parallel (12 nA/um, gm/ID 21 at tt (sizing table, diode)): each code unit copies I(PL)/11; a single
 *                                               w = 12 um diode gave units 22% high (narrow-width effect, design notes)
 
 * ---- code units: PMOS copies of PL/12, nu x 11.5 nA each at nominal, tt (Iu of the DAC law) ----
@@ -107,55 +107,55 @@ XKS VKC NB VSS VSS sg13_lv_nmos w=1u l=16u       ; one master unit (12.5 nA) fee
 * Switches: NMOS in the unit's drain, gate on the code pin; the summing node is TN, near 0.3 V,
 * so a high gate (VDD) leaves 0.7 V or more of drive even at 1.08 V. Off, the unit side rises to
 * VDD and Vgs = -0.3 V; the gate area is small (w 0.5, l 0.13 um) against gate leakage at ff.
-XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 4: 11.5 nA per nu, gm/ID ~ 21; 16 um2 for sigma(I) ~ 1.2%
-XK0C k0c VKC k0 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XK1 k1 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
-XK1C k1c VKC k1 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XK2 k2 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
-XK2C k2c VKC k2 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XK3 k3 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit
-XK3C k3c VKC k3 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
+XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 4: 11.5 nA per nu, 12 nA/um, gm/ID 21 at tt (sizing table); 16 um2 for sigma(I) ~ 1.2%
+XK0C k0c VKC k0 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XK1 k1 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
+XK1C k1c VKC k1 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XK2 k2 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
+XK2C k2c VKC k2 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XK3 k3 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
+XK3C k3c VKC k3 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSK0 TN VDD k0c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch (matches the switched units' drop)
 XSK1 TN VDD k1c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
 XSK2 TN VDD k2c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
 XSK3 TN VDD k3c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
-XC00 c00 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F0 weight 1
-XC00C c00c VKC c00 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
+XC00 c00 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F0 weight 1: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC00C c00c VKC c00 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSC00 TN F0 c00c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F0 switch
-XC10 c10 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2
-XC10C c10c VKC c10 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC11 c11 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2
-XC11C c11c VKC c11 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
+XC10 c10 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC10C c10c VKC c10 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC11 c11 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F1 weight 2: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC11C c11c VKC c11 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSC10 TN F1 c10c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F1 switch
 XSC11 TN F1 c11c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F1 switch
-XC20 c20 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
-XC20C c20c VKC c20 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC21 c21 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
-XC21C c21c VKC c21 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC22 c22 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
-XC22C c22c VKC c22 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC23 c23 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4
-XC23C c23c VKC c23 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
+XC20 c20 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC20C c20c VKC c20 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC21 c21 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC21C c21c VKC c21 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC22 c22 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC22C c22c VKC c22 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC23 c23 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F2 weight 4: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC23C c23c VKC c23 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSC20 TN F2 c20c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
 XSC21 TN F2 c21c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
 XSC22 TN F2 c22c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
 XSC23 TN F2 c23c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F2 switch
-XC30 c30 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC30C c30c VKC c30 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC31 c31 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC31C c31c VKC c31 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC32 c32 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC32C c32c VKC c32 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC33 c33 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC33C c33c VKC c33 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC34 c34 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC34C c34c VKC c34 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC35 c35 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC35C c35c VKC c35 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC36 c36 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC36C c36c VKC c36 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
-XC37 c37 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8
-XC37C c37c VKC c37 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's
+XC30 c30 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC30C c30c VKC c30 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC31 c31 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC31C c31c VKC c31 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC32 c32 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC32C c32c VKC c32 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC33 c33 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC33C c33c VKC c33 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC34 c34 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC34C c34c VKC c34 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC35 c35 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC35C c35c VKC c35 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC36 c36 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC36C c36c VKC c36 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
+XC37 c37 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F3 weight 8: 12 nA/um, gm/ID 21 at tt (sizing table)
+XC37C c37c VKC c37 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSC30 TN F3 c30c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 XSC31 TN F3 c31c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 XSC32 TN F3 c32c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
@@ -166,25 +166,25 @@ XSC36 TN F3 c36c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 XSC37 TN F3 c37c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 
 * ---- tail reference node TN and its PMOS twin TP (R4: both tails from one node, 1:1) ----
-XTN TN TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u      ; copy of the core's NMOS tail (144 nA per nu at mid code, gm/ID ~ 15)
+XTN TN TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u      ; copy of the core's NMOS tail: 138 nA per nu at mid code, 115 nA/um, gm/ID 15 at tt (sizing table, diode)
 XTNP TPX TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u    ; second copy of TN: the same current into TP's diode
-XTNPC TP TNG TPX VSS sg13_lv_nmos w=2u m={nu} l=1u     ; cascode: holds XTNP's Vds near TN's (~0.25 V); the NMOS's output conductance
+XTNPC TP TNG TPX VSS sg13_lv_nmos w=2u m={nu} l=1u     ; cascode, 69 nA/um, gm/ID 29 at tt (sizing table): holds XTNP's Vds near TN's (table estimate 0.20 V, TN 0.28 V); the NMOS's output conductance
 *                                                       is ~30%/V even at L = 16 um, so an uncascoded copy at 0.76 V ran 10% high
 * TNG: the gate of XTNPC, from a branch fed by PL (one code unit's current) so that no loop runs
 * through TP: with the gate on CN (fed from TP) the DAC had a zero-current state and its operating
 * point failed at ss (design notes). TNG = Vgs(TN-like diode) + Vgs(replica of XTNPC).
 XBT1 TNG PL VDD VDD sg13_lv_pmos w=1u l=16u          ; one code unit of current (11.5 nA at tt, code-independent)
-XBT2 TNG TNG TNGA VSS sg13_lv_nmos w=0.16u l=1u      ; replica of XTNPC at its density (72 nA/um)
-XBT3 TNGA TNGA VSS VSS sg13_lv_nmos w=0.3u l=16u     ; 39 nA/um: Vgs ~ 0.25 V, close to TN's, so XTNP's Vds ~ TN's
-XTP TP TP VDD VDD sg13_lv_pmos w=4.8u m={nu} l=16u      ; copy of the core's PMOS tail (gm/ID ~ 15)
+XBT2 TNG TNG TNGA VSS sg13_lv_nmos w=0.16u l=1u      ; replica of XTNPC at its density: 72 nA/um, gm/ID 30 at tt (sizing table, diode)
+XBT3 TNGA TNGA VSS VSS sg13_lv_nmos w=0.3u l=16u     ; 38 nA/um, gm/ID 21 at tt (sizing table, diode): Vgs 0.21 V against TN's 0.28 V, so XTNP's Vds ~ 0.2 V
+XTP TP TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=16u      ; copy of the core's PMOS tail: 115 nA/um, gm/ID 9.2 at tt (sizing table, diode)
 
 * ---- cascode bias: branches of a quarter of a tail (IB/8), so the bias tracks the code ----
 * CN = Vgs(low-density NMOS) + Vgs(replica of the leg cascode): the leg's mirror device then keeps
 * Vds of about Vgs(low-density NMOS), 0.15 to 0.2 V, whatever the code (all densities track).
-XBCN1 CN TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=16u   ; quarter of the PMOS tail: IB/8 into the CN stack
-XBCN2 CN CN CNA VSS sg13_lv_nmos w=0.25u m={nu} l=1u    ; replica of the leg's NMOS cascode at the same density (72 nA/um)
-XBCN3 CNA CNA VSS VSS sg13_lv_nmos w=1.8u m={nu} l=16u  ; low density (10 nA/um): Vgs ~ 0.16 V sets the mirror's Vds
+XBCN1 CN TP VDD VDD sg13_lv_pmos w=0.3u m={nu} l=16u   ; quarter of the PMOS tail: IB/8 into the CN stack (40 nA, 135 nA/um, gm/ID 9.1 at tt (sizing table))
+XBCN2 CN CN CNA VSS sg13_lv_nmos w=0.25u m={nu} l=1u    ; replica of the leg's NMOS cascode but at 155 nA/um (the cascode's 72), gm/ID 28 at tt (sizing table, diode): Vgs 19 mV above it
+XBCN3 CNA CNA VSS VSS sg13_lv_nmos w=1.8u m={nu} l=16u  ; low density: 22 nA/um, gm/ID 24 at tt (sizing table, diode); Vgs 0.19 V sets the mirror's Vds (~0.21 V with XBCN2)
 * CP: one PMOS diode at a density far above the leg cascode's, so that VDD - CP = Vsg(cascode) + ~0.15 V
-XBCP1 CP TN VSS VSS sg13_lv_nmos w=0.3u m={nu} l=16u    ; quarter of the NMOS tail: IB/8 out of the CP diode
-XBCP2 CP CP VDD VDD sg13_lv_pmos w=0.3u m={nu} l=16u    ; high density (60 nA/um at L = 16): Vsg ~ 0.5 V
+XBCP1 CP TN VSS VSS sg13_lv_nmos w=0.3u m={nu} l=16u    ; quarter of the NMOS tail: IB/8 out of the CP diode (39 nA, 129 nA/um, gm/ID 14 at tt (sizing table))
+XBCP2 CP CP VDD VDD sg13_lv_pmos w=0.15u m={nu} l=16u   ; high density: 259 nA/um, gm/ID 7.1 at tt (sizing table, diode); Vsg 0.62 V: PMOS mirror Vsd ~ 0.25 V (table estimate), above its ~0.2 V Vdsat
 .ends hyad_dac

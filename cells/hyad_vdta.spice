@@ -30,40 +30,40 @@ XS VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2 ; gmS: minus leg to 
 * gm = (gm_n + gm_p)/2 of one pair device each ~ IB/(4 n UT) ~ 2.3 uS at nu = 1 (n ~ 1.2 measured).
 .subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
 * -- NMOS pair and tail --
-XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID ~ 30 (deep weak inversion: most gm per nA); 8 um2 against 1/f and offset
+XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID 31 at tt (sizing table): deep weak inversion, most gm per nA; 8 um2 against 1/f and offset
 XMN2 DP2 INN SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in-: matched to XMN1
-XMNT SN TN VSS VSS sg13_lv_nmos w=1.15u m={nu} l=16u  ; NMOS tail IB/2: copy of the DAC's TN diode (R4); gm/ID ~ 15, Vdsat ~ 0.13 V.
+XMNT SN TN VSS VSS sg13_lv_nmos w=1.15u m={nu} l=16u  ; NMOS tail IB/2: copy of the DAC's TN diode (R4); 125 nA/um, gm/ID 15 at tt (sizing table), Vdsat ~ 0.13 V.
 *   Width 4% under the diode's 1.2 um: the tail sits at Vds ~ 0.35 V against the diode's 0.28 V, and this NMOS's
 *   output conductance (~30%/V at L = 16 um) made it run 4% over the PMOS tail (design notes, 'tail imbalance')
 * -- PMOS pair and tail; the pair's n-well is tied to its sources (no body effect: headroom at ss) --
-XMP1 DN1 INP SP SP sg13_lv_pmos w=8u m={nu} l=2u      ; in+: 9 nA/um, gm/ID ~ 29
+XMP1 DN1 INP SP SP sg13_lv_pmos w=8u m={nu} l=2u      ; in+: 9 nA/um, gm/ID 30 at tt (sizing table): deep weak inversion, most gm per nA
 XMP2 DN2 INN SP SP sg13_lv_pmos w=8u m={nu} l=2u      ; in-: matched to XMP1
-XMPT SP TP VDD VDD sg13_lv_pmos w=4.8u m={nu} l=16u   ; PMOS tail IB/2: copy 1:1 of the DAC's TP diode (R4); gm/ID ~ 15
+XMPT SP TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=16u   ; PMOS tail IB/2: copy 1:1 of the DAC's TP diode (R4); 120 nA/um, gm/ID 8.9 at tt (sizing table): less noise than at gm/ID 15 (noise attempt 2); Vdsat ~ 0.2 V
 * -- PMOS wide-swing cascoded diode loads of the NMOS pair --
-XMPL1 XP1 DP1 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; mirror input: 120 nA/um, gm/ID ~ 13 (moderate: less current noise per nA); 2.4 um2 keeps the pole near 1.2 MHz
-XMPC1 DP1 CP XP1 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; cascode: 36 nA/um, weak inversion, Vdsat ~ 0.1 V
-XMPL2 XP2 DP2 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; as XMPL1 (in- side)
+XMPL1 XP1 DP1 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; mirror input: 240 nA/um, gm/ID 8.4 at tt (sizing table, |Vds| 0.15 V): stronger inversion for less current noise per nA (noise attempt 3); 2.4 um2 keeps the pole near 1 MHz
+XMPC1 DP1 CP XP1 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; cascode: 36 nA/um, gm/ID 28 at tt (sizing table): weak inversion, Vdsat ~ 0.1 V
+XMPL2 XP2 DP2 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; as XMPL1 (in- side)
 XMPC2 DP2 CP XP2 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; as XMPC1
 * -- NMOS wide-swing cascoded diode loads of the PMOS pair --
-XMNL1 XN1 DN1 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; mirror input: 240 nA/um, gm/ID ~ 14 (moderate); 2.4 um2 keeps the pole near 1.2 MHz (see notes: excess phase)
-XMNC1 DN1 CN XN1 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; cascode: 72 nA/um, weak inversion
+XMNL1 XN1 DN1 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; mirror input: 240 nA/um, gm/ID 14.5 at tt (sizing table, |Vds| 0.15 V): moderate; 2.4 um2 keeps the pole near 1.2 MHz (see notes: excess phase)
+XMNC1 DN1 CN XN1 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; cascode: 72 nA/um, gm/ID 29 at tt (sizing table): weak inversion
 XMNL2 XN2 DN2 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; as XMNL1 (in- side)
 XMNC2 DN2 CN XN2 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; as XMNC1
 * -- minus leg (copies of the in- drains) --
-XMPOM XPOM DP2 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; 1:1 copy of XMPL2
+XMPOM XPOM DP2 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; 1:1 copy of XMPL2
 XMPCM OM CP XPOM VDD sg13_lv_pmos w=2u m={nu} l=1u     ; cascode, as XMPC2
 XMNOM XNOM DN2 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; 1:1 copy of XMNL2
 XMNCM OM CN XNOM VSS sg13_lv_nmos w=1u m={nu} l=1u      ; cascode, as XMNC2
 * -- plus legs (copies of the in+ drains), one each for O1, O2, O3 --
-XMPO1 XPO1 DP1 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; 1:1 copy of XMPL1
+XMPO1 XPO1 DP1 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; 1:1 copy of XMPL1
 XMPC1O O1 CP XPO1 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; cascode
 XMNO1 XNO1 DN1 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; 1:1 copy of XMNL1
 XMNC1O O1 CN XNO1 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; cascode
-XMPO2 XPO2 DP1 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; 1:1 copy of XMPL1
+XMPO2 XPO2 DP1 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; 1:1 copy of XMPL1
 XMPC2O O2 CP XPO2 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; cascode
 XMNO2 XNO2 DN1 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; 1:1 copy of XMNL1
 XMNC2O O2 CN XNO2 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; cascode
-XMPO3 XPO3 DP1 VDD VDD sg13_lv_pmos w=0.6u m={nu} l=4u ; 1:1 copy of XMPL1
+XMPO3 XPO3 DP1 VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u ; 1:1 copy of XMPL1
 XMPC3O O3 CP XPO3 VDD sg13_lv_pmos w=2u m={nu} l=1u    ; cascode
 XMNO3 XNO3 DN1 VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u ; 1:1 copy of XMNL1
 XMNC3O O3 CN XNO3 VSS sg13_lv_nmos w=1u m={nu} l=1u     ; cascode

@@ -5,7 +5,8 @@ Part 1 sweeps sg13_lv_nmos and sg13_lv_pmos at the three locked corners with ngs
 build/sizing/gmid_<type>_<corner>.csv.  Part 2 reads those tables back, sizes every role of the
 Hyad architecture, section 3, at mid code (F = 8, QT = 01, tt, 1.2 V), simulates each sized
 device once more on its own to check the table, prints the result and writes
-build/sizing/sizes.md.
+build/sizing/sizes.md.  Part 3 reads the devices of the netlists at their drawn sizes and
+currents (NETLIST) and writes build/sizing/netlist_sizes.md.
 
 Conventions: voltages and currents are magnitudes (PMOS: vgs is Vsg, id the current out of the
 drain); the body is tied to the source in every sweep (Vsb = 0).  Tables are at |Vds| = 0.3 V.
@@ -40,7 +41,7 @@ CORNERS = {                          # name: (model section, temperature C, VDD 
 }
 TYPES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 L_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0)
-W_UM = (0.5, 1.0, 2.0, 4.0, 10.0)    # table finger widths
+W_UM = (0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 10.0)   # table finger widths (0.15 um: the kit's minimum)
 W_FINGER_MAX = 10.0                  # wider devices are split into fingers (ng)
 VGS_START, VGS_STOP, VGS_STEP = -0.3, 1.2, 0.0025   # below 0 V: the LV NMOS is still at nA
 VDS = 0.30
@@ -350,7 +351,9 @@ def sub_for_device(table, w_um, l_um, clamp=False):
     _, wf = fingers(w_um)
     ws = widths(table, l_um)
     if clamp and ws:
-        wf = min(max(wf, ws[0]), ws[-1])
+        # the sizer's floor: below W_MIN_UM it reads the W_MIN_UM table (or the narrowest)
+        lo = min((w for w in ws if w >= W_MIN_UM - 1e-9), default=ws[0])
+        wf = min(max(wf, lo), ws[-1])
     return sub_at(table, wf, l_um)
 
 
@@ -756,6 +759,169 @@ def verify(rows, outdir):
 
 
 # ----------------------------------------------------------------------------------------------
+# Sizes as drawn in the netlists: each device read at its own finger width and L
+
+def vds015_at_density(sub, idw):
+    """A device at |Vds| = 0.15 V (the id_vds015_a curve) at ID/W: its Vgs and d(ln ID)/dVgs."""
+    m = (sub["vgs"] > 0.0) & (sub["id_vds015_a"] > 0)
+    v, i = sub["vgs"][m], (sub["id_vds015_a"] / sub["w_um"])[m]
+    if len(v) < 3 or np.any(np.diff(i) <= 0):
+        raise SizingError("|Vds| = 0.15 V current not monotonic in the table")
+    if not (i[0] <= idw <= i[-1]):
+        raise SizingError(f"ID/W = {idw:.3e} A/um at |Vds| = 0.15 V outside the table's "
+                          f"{i[0]:.3e} .. {i[-1]:.3e}")
+    x = np.log(i)
+    return dict(vgs=float(np.interp(math.log(idw), x, v)),
+                gm_id=float(np.interp(math.log(idw), x, np.gradient(x, v))))
+
+
+def op_at(sub, idw, bias):
+    """gm/ID and Vgs at ID/W for a bias: 'sat' |Vds| = 0.3 V, 'v015' 0.15 V, 'diode' Vds = Vgs."""
+    if bias == "sat":
+        return at_density(sub, idw)
+    if bias == "v015":
+        return vds015_at_density(sub, idw)
+    if bias == "diode":
+        return diode_at_density(sub, idw)
+    raise SizingError(f"unknown bias {bias!r}")
+
+
+def mirror_current(sub_in, w_in, i_in, sub_out, w_out):
+    """A diode (curves sub_in, width w_in) carries i_in; a device (sub_out, w_out) on its gate at
+    |Vds| = 0.3 V: returns (its current A, the shared Vgs V)."""
+    if not (i_in > 0 and w_in > 0 and w_out > 0):
+        raise SizingError("mirror: current and widths must be positive")
+    vg = diode_at_density(sub_in, i_in / w_in)["vgs"]
+    m = (sub_out["vgs"] > 0.0) & (sub_out["id_per_w"] > 0)
+    v, d = sub_out["vgs"][m], sub_out["id_per_w"][m]
+    if len(v) < 3 or not (v[0] <= vg <= v[-1]):
+        raise SizingError(f"mirror: Vgs = {vg:.3f} V outside the output device's table")
+    return w_out * float(np.exp(np.interp(vg, v, np.log(d)))), vg
+
+
+# Per device at nu = 1, mid code (F = 8, QT = 01), tt; the current is per copy (m copies).
+# (key, cell, devices, type, finger W um, L um, m, current A or a key of MIRRORS, bias, note)
+NETLIST = (
+    ("pn", "hyad_ag", "XMN1/2 pair", "nmos", 8.0, 2.0, 1, 72e-9, "sat", ""),
+    ("pp", "hyad_ag", "XMP1/2 pair", "pmos", 8.0, 2.0, 1, 72e-9, "sat", "n-well on source"),
+    ("mp", "hyad_ag", "XMPL*, XMPO* mirror", "pmos", 0.3, 8.0, 1, 72e-9, "v015", ""),
+    ("mn", "hyad_ag", "XMNL*, XMNO* mirror", "nmos", 0.3, 8.0, 1, 72e-9, "v015", ""),
+    ("cp", "hyad_ag", "XMPC* cascode", "pmos", 2.0, 1.0, 1, 72e-9, "sat", "Vsb > 0"),
+    ("cn", "hyad_ag", "XMNC* cascode", "nmos", 1.0, 1.0, 1, 72e-9, "sat", "Vsb > 0"),
+    ("tn", "hyad_ag", "XMNT tail", "nmos", 1.15, 16.0, 1, 144e-9, "sat", ""),
+    ("tp", "hyad_ag", "XMPT tail", "pmos", 1.2, 16.0, 1, 144e-9, "sat", ""),
+    ("ref", "hyad_dac", "XMREF master unit", "nmos", 1.0, 16.0, 4, 12.5e-9, "diode", ""),
+    ("u", "hyad_dac", "XU* ratio unit", "nmos", 1.0, 16.0, 1, 12.5e-9, "sat", ""),
+    ("uc", "hyad_dac", "XU*C, XMREFC cascode", "nmos", 1.0, 1.0, 1, 12.5e-9, "sat", "Vsb > 0"),
+    ("pl", "hyad_dac", "XPL diode", "pmos", 1.0, 16.0, 11, 11.5e-9, "diode", ""),
+    ("k", "hyad_dac", "XK*, XC* code unit", "pmos", 1.0, 16.0, 1, 11.5e-9, "sat", ""),
+    ("kc", "hyad_dac", "XK*C, XC*C cascode", "pmos", 1.0, 1.0, 1, 11.5e-9, "sat", "Vsb > 0"),
+    ("xtn", "hyad_dac", "XTN diode", "nmos", 1.2, 16.0, 1, 138e-9, "diode", ""),
+    ("xtp", "hyad_dac", "XTP diode", "pmos", 1.2, 16.0, 1, 138e-9, "diode", ""),
+    ("xtnpc", "hyad_dac", "XTNPC cascode", "nmos", 2.0, 1.0, 1, 138e-9, "sat", "Vsb > 0"),
+    ("bcn1", "hyad_dac", "XBCN1 (on TP)", "pmos", 0.3, 16.0, 1, "cn", "sat", ""),
+    ("bcn2", "hyad_dac", "XBCN2 CN stack", "nmos", 0.25, 1.0, 1, "cn", "diode", "Vsb > 0"),
+    ("bcn3", "hyad_dac", "XBCN3 CN stack", "nmos", 1.8, 16.0, 1, "cn", "diode", ""),
+    ("bcp1", "hyad_dac", "XBCP1 (on TN)", "nmos", 0.3, 16.0, 1, "cp", "sat", ""),
+    ("bcp2", "hyad_dac", "XBCP2 CP diode", "pmos", 0.15, 16.0, 1, "cp", "diode", ""),
+    ("bt2", "hyad_dac", "XBT2 TNG stack", "nmos", 0.16, 1.0, 1, 11.5e-9, "diode", "Vsb > 0"),
+    ("bt3", "hyad_dac", "XBT3 TNG stack", "nmos", 0.3, 16.0, 1, 11.5e-9, "diode", ""),
+)
+# Computed currents: (diode key, output device key): the output's current at the diode's Vgs, tt
+MIRRORS = {"cn": ("xtp", "bcn1"), "cp": ("xtn", "bcp1")}
+BIAS_TXT = {"sat": "0.3 V", "v015": "0.15 V", "diode": "diode"}
+
+
+def netlist_rows(tables):
+    """Each NETLIST device at its current: dict key -> row with op[corner] (gm_id, vgs)."""
+    spec = {d[0]: d for d in NETLIST}
+    cur, via = {}, {}
+    for name, (kin, kout) in MIRRORS.items():
+        a, b = spec[kin], spec[kout]
+        if a[3] != b[3] or a[8] != "diode" or isinstance(a[7], str):
+            raise SizingError(f"mirror {name}: {kin} must be a diode of {kout}'s type")
+        tab = tables[(a[3], "tt")]
+        cur[name], vg = mirror_current(sub_at(tab, a[4], a[5]), a[4], a[7],
+                                       sub_at(tab, b[4], b[5]), b[4])
+        via[name] = (a[2].split()[0], vg, a[7] * b[4] / a[4])
+    rows = {}
+    for key, cell, devs, t, w, l, m, i, bias, note in NETLIST:
+        if isinstance(i, str):
+            if i not in cur:
+                raise SizingError(f"{devs}: no computed current {i!r}")
+            i = cur[i]
+        if w < min(W_UM) - 1e-9 or w > W_FINGER_MAX + 1e-9:
+            raise SizingError(f"{devs}: finger W = {w:g} um outside the tables")
+        subs = {c: sub_at(tables[(t, c)], w, l) for c in CORNERS}
+        op = {c: op_at(subs[c], i / w, bias) for c in CORNERS}
+        n = {c: slope_factor(subs[c], CORNERS[c][1]) for c in CORNERS}
+        rows[key] = dict(cell=cell, devs=devs, type=t, w=w, l=l, m=m, i=i, bias=bias,
+                         note=note, op=op, n=n, dens=i / w, gm=op["tt"]["gm_id"] * i,
+                         interp=not any(abs(w - x) < 1e-9 for x in W_UM))
+    return rows, via
+
+
+def netlist_report(rows, via):
+    out = []
+    p = out.append
+    p("# Hyad sizes as drawn in the netlists")
+    p("")
+    p("Written by sizing/gmid.py from the same tables (finger widths "
+      + ", ".join(f"{w:g}" for w in W_UM) + " um; Vsb = 0; tt 27 C, ss 0 C, ff 70 C). Each "
+      "device is read at its own finger width (between two table widths: interpolated in log W) "
+      "and L, at its current per copy at nu = 1, mid code (F = 8, QT = 01), tt; ss and ff are read "
+      "at the same current. Bias: 0.3 V or 0.15 V is the |Vds| of the table read; 'diode' is the "
+      "drain-to-gate sweep, whose gm/ID is d(ln ID)/dVgs. Voltages are magnitudes (PMOS: Vsg). "
+      "The kit states its models for L up to 10 um: every L = 16 um row is the model "
+      "extrapolated. 'Vsb > 0': the device sits above its body in the cell, so its Vgs there "
+      "is higher than the Vsb = 0 figure here by about (n - 1) Vsb.")
+    p("")
+    p("| cell | devices | type | W (um) | L (um) | m | I (nA) | bias | density tt (nA/um) | "
+      "gm/ID tt/ss/ff (1/V) | Vgs tt/ss/ff (V) | gm tt (uS) | note |")
+    p("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for x in rows.values():
+        low = [c for c in CORNERS
+               if x["bias"] == "diode" and x["op"][c]["vgs"] < 4 * ut(CORNERS[c][1])]
+        note = [n for n in (x["note"], "L > 10 um: model extrapolated" if x["l"] > 10 else "",
+                            f"Vds < 4 UT at {'/'.join(low)}: gm/ID includes the drain term"
+                            if low else "") if n]
+        p(f"| {x['cell']} | {x['devs']} | {x['type']} | {x['w']:g} | {x['l']:g} | {x['m']} | "
+          f"{x['i'] * 1e9:.1f} | {BIAS_TXT[x['bias']]} | {x['dens'] * 1e9:.0f} | "
+          f"{fmt3(x['op'], 'gm_id', '{:.1f}')} | {fmt3(x['op'], 'vgs', '{:.3f}')} | "
+          f"{x['gm'] * 1e6:.3f} | {'; '.join(note)} |")
+    p("")
+    p("Computed currents (tt): " + "; ".join(
+        f"{rows[MIRRORS[k][1]]['devs'].split()[0]} = {rows[MIRRORS[k][1]]['i'] * 1e9:.1f} nA "
+        f"on {d} (Vgs {vg:.3f} V, |Vds| = 0.3 V; the plain width ratio gives {r * 1e9:.1f} nA)"
+        for k, (d, vg, r) in via.items()) + ".")
+
+    def v(k, c):
+        return rows[k]["op"][c]["vgs"]
+
+    def n_of(k, c):
+        return rows[k]["n"][c]
+    p("")
+    p("Stack estimates from these Vgs (tt/ss/ff; Vsb = 0 figures, body effect as noted):")
+    p("")
+    p("- NMOS leg mirror |Vds| ~ Vgs(XBCN3) + Vgs(XBCN2) - Vgs(XMNC) = "
+      + "/".join(f"{v('bcn3', c) + v('bcn2', c) - v('cn', c):.3f}" for c in CORNERS)
+      + " V (XBCN2 and XMNC sit at about the same Vsb, which cancels); Vgs(XBCN2) - Vgs(XMNC) "
+      "= " + "/".join(f"{1e3 * (v('bcn2', c) - v('cn', c)):+.0f}" for c in CORNERS) + " mV.")
+    p("- PMOS leg mirror |Vds| ~ (Vsg(XBCP2) - Vsg(XMPC)) / n(XMPC) = "
+      + "/".join(f"{(v('bcp2', c) - v('cp', c)) / n_of('cp', c):.3f}" for c in CORNERS)
+      + " V (XMPC's body on VDD: its Vsg rises by (n - 1) |Vds|).")
+    p("- XTNP |Vds| ~ Vgs(XBT3) + Vgs(XBT2) - Vgs(XTNPC) = "
+      + "/".join(f"{v('bt3', c) + v('bt2', c) - v('xtnpc', c):.3f}" for c in CORNERS)
+      + " V against Vgs(XTN) = " + "/".join(f"{v('xtn', c):.3f}" for c in CORNERS)
+      + " V; Vgs(XBT2) - Vgs(XTNPC) = "
+      + "/".join(f"{1e3 * (v('bt2', c) - v('xtnpc', c)):+.0f}" for c in CORNERS) + " mV.")
+    p("")
+    p("Not run here: the cells themselves. The currents are the mid-code figures given above, "
+      "not a simulation of hyad_vdta or hyad_dac.")
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------------------------------------
 # Report
 
 def fmt3(op, key, f):
@@ -953,12 +1119,18 @@ def main(argv=None):
         os.makedirs(a.out, exist_ok=True)
         if not a.no_sweep:
             sweep(a.out)
-        r = size_all(load_tables(a.out))
+        tables = load_tables(a.out)
+        r = size_all(tables)
         chk = None if a.no_sweep else verify(r["sizer"].rows, a.out)
         text = report(r, chk)
+        drawn = netlist_report(*netlist_rows(tables))
         with open(os.path.join(a.out, "sizes.md"), "w") as f:
             f.write(text)
+        with open(os.path.join(a.out, "netlist_sizes.md"), "w") as f:
+            f.write(drawn)
         print(text, end="")
+        print()
+        print(drawn, end="")
     except SizingError as e:
         print(f"gmid: error: {e}", file=sys.stderr)
         return 1

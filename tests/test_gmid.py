@@ -235,3 +235,60 @@ def test_cli_without_tables_fails(tmp_path):
     assert r.returncode != 0
     assert "missing table" in r.stderr
     assert not (tmp_path / "sizes.md").exists()
+
+
+def test_op_at_biases_known_answer():
+    sub = ekv_sub()                                 # id_vds015 = 0.9 ID, diode = ID
+    idw0, vgs0 = ekv_answer(15.0)
+    assert gmid.op_at(sub, idw0, "sat")["vgs"] == pytest.approx(vgs0, abs=1e-3)
+    assert gmid.op_at(sub, idw0, "diode")["gm_id"] == pytest.approx(15.0, rel=0.01)
+    # at 0.15 V the same density needs the Vgs of density idw0 / 0.9 on the 0.3 V curve
+    d1, v1 = gmid.density_for_gmid(sub, 14.0)
+    op = gmid.op_at(sub, 0.9 * d1, "v015")
+    assert op["vgs"] == pytest.approx(v1, abs=1e-3)
+    assert op["gm_id"] == pytest.approx(14.0, rel=0.01)
+    with pytest.raises(gmid.SizingError):
+        gmid.op_at(sub, idw0, "vds")                # unknown bias
+    with pytest.raises(gmid.SizingError):
+        gmid.op_at(sub, 1.0, "v015")                # 1 A/um: outside the table
+
+
+def test_mirror_current_width_ratio_and_narrow_width():
+    sub = ekv_sub(w_um=1.0)
+    i, vg = gmid.mirror_current(sub, 4.0, 100e-9, sub, 1.0)          # same curves: W ratio
+    assert i == pytest.approx(25e-9, rel=1e-3)
+    assert vg == pytest.approx(float(np.interp(np.log(25e-9), np.log(sub["id_per_w"][200:]),
+                                               sub["vgs"][200:])), abs=1e-3)
+    i, _ = gmid.mirror_current(sub, 1.0, 25e-9, sub, 4.0)            # the other way round
+    assert i == pytest.approx(100e-9, rel=1e-3)
+    tab = two_width_table()                  # density at W = 4 um is 4x that at W = 1 um
+    i, _ = gmid.mirror_current(tab[(1.0, 2.0)], 1.0, 10e-9, tab[(4.0, 2.0)], 4.0)
+    assert i == pytest.approx(160e-9, rel=1e-3)
+    for bad in ((0.0, 10e-9), (1.0, 0.0), (1.0, float("nan"))):
+        with pytest.raises(gmid.SizingError):
+            gmid.mirror_current(sub, bad[0], bad[1], sub, 1.0)
+    with pytest.raises(gmid.SizingError):
+        gmid.mirror_current(sub, 1.0, 1.0, sub, 1.0)                 # 1 A: no such Vgs
+
+
+def test_netlist_rows_on_synthetic_tables():
+    tables = {}
+    for t in gmid.TYPES:
+        for c in gmid.CORNERS:
+            tab = {}
+            for w in (0.15, 10.0):
+                for l in sorted({d[5] for d in gmid.NETLIST}):
+                    tab[(w, l)] = ekv_sub(l_um=l, w_um=w, temp=gmid.CORNERS[c][1])
+            tables[(t, c)] = tab
+    rows, via = gmid.netlist_rows(tables)
+    assert set(rows) == {d[0] for d in gmid.NETLIST}
+    assert rows["pn"]["dens"] == pytest.approx(9e-9)
+    # W-independent curves: the computed currents are the plain width ratios
+    assert rows["bcn2"]["i"] == pytest.approx(138e-9 * 1.2 / 4.8, rel=1e-3)
+    assert rows["bcp2"]["i"] == pytest.approx(138e-9 * 0.3 / 1.2, rel=1e-3)
+    text = gmid.netlist_report(rows, via)
+    assert "| hyad_ag | XMN1/2 pair | nmos | 8 | 2 | 1 | 72.0 | 0.3 V | 9 |" in text
+    assert "model extrapolated" in text
+    del tables[("pmos", "ss")][(0.15, 16.0)]
+    with pytest.raises(gmid.SizingError):
+        gmid.netlist_rows(tables)

@@ -53,6 +53,37 @@ models at the stated corner (not kept in the repository).
    that made them, so f0 measured in one AC run was gone in the next (`load` failed, "g30 out of
    interval"). Fix: carry values across analyses in `set` variables.
 
+8. **f0 spread over corners twice the plan's** (`signoff run`, first whole run: f0_min 22.7 kHz at
+   ff 0 C, f0_max 44.7 kHz at ss 70 C; both tuning rows missed). Cause: the DAC's ratio units
+   (w = 1 um, drains at 0.8 to 1.0 V) carried 0.229, 0.176 and 0.295 of the w = 4 um master at tt,
+   ss and ff (hand run): the narrow-width effect and the NMOS's output conductance both move with
+   the corner. Fix: the master is four unit devices under a diode-connected replica of the units'
+   cascodes, and each ratio unit has a cascode on that gate, so every unit sits at the master's
+   Vds: 12.58, 12.53, 12.82 nA per unit at tt, ss, ff (hand run). The IBIAS pin now sits at
+   Vgs + Vgs (0.34 V at tt).
+9. **Off switches leaked 12 nA into PL at ff, 70 C** (hand run). Cause: an off NMOS switch in the
+   ratio stage has its source pulled to 0 V by its unit, so Vgs = 0 on a low-threshold device.
+   Longer switches (w 0.5, l 8 um) cut that but then **leaked through the gate**: a gate at VDD
+   passes about 1.3 nA per um2 at ff (twelve on code switches of 4 um2 added 60 nA to TN). Fix:
+   small W/L and small area: ratio-stage NMOS switches w 0.15, l 1 um; code switches w 0.5,
+   l 0.13 um. PL is then within 5% of ten units at ff (hand run).
+10. **Code range 4.16 against the ideal 4.75** (`tune`, tt). Causes: the DAC gives 4.53 (TN's
+    diode and the core tail sit at different Vds as the code moves TN), and the pairs' gm/ID falls
+    5.5% from code 0 to code 15 (hand run). Pairs widened from 4 to 8 um: range 4.27. With the
+    corner factors (f0 at code 0 x1.32 at ff 0 C; at code 15 x0.82 at ss 70 C) that leaves about
+    3% of total margin, so f0 was centred: code units at I(PL)/11 with C1m = 5.0 pF and
+    C2 = 14.2 pF. Tried on the way: I(PL)/12 with C1m = 5.2 pF and C2 = 14.6 pF gave
+    f0_max 46.8 kHz at ss 70 C (missed); I(PL)/11 gives f0_min 19.2 kHz at ff 0 C and f0_max
+    52.1 kHz at ss 70 C (`tune --corner ff`, `--corner ss`), both met by about 4%.
+11. **Operating point failed at some codes at ss, 0 C** (`tune --corner ss`: "not a bandpass
+    response" from the post script, because ngspice's transient fallback stopped with A and B at
+    0.2 and 0.07 V). Causes: A and B are GOhm nodes held only by the legs' DC feedback; the
+    start-up clamps (below) made Newton fail outright. Fixes: `.nodeset` guesses for IN, B and
+    VMID at 0.45 VDD in the fixture, and the clamps taken out; the ss tune then converges at every
+    code and QT setting.
+12. **Start-up transient aborted** ("timestep too small", node ibias, 7 us into the ramp) with the
+    clamps in; it ran with abstol = 1e-15 or with the clamps out. The clamps are out.
+
 ## Start-up (row startup, limit 200 us at code 0): attempts
 
 The filter nodes start at 0 V and must reach VMID. B (C2 = 14.2 pF) is charged only by gmF's B
@@ -67,11 +98,97 @@ f0).
 | 2 | PMOS diode clamps (w 1 um, l 1 um) from VMID to A and to B: they conduct while a node is ~0.3 V or more below VMID, ~2 pA at VMID | 202 (tt) |
 | 3 | clamps widened to w = 4 um (they release closer to VMID) | 187 (tt), 404 (ss) |
 
-Still open at ss (pending). Next ways: the degenerated gmS with C2 = C1 (halves B's slew), or a
+The clamps broke the operating point at ss, 0 C (failure 11 above) and were taken out: with the
+corner-stable DAC and the f0 centring the figure is 359 us at tt (`startup --corner tt`). Still
+open (pending). Next ways: the degenerated gmS with C2 = C1 (halves B's slew), or a
 large-signal boost leg on gmF that only conducts when the stage is driven far out of balance.
 
 ## Noise (row noise, limit 0.3 nA at the worst corner, both temperature ends): attempts
 
 | attempt | what | noise.in_rms_na |
 |---|---|---|
-| 1 | first cut | 0.287 (tt 0 C), 0.318 (tt 70 C), 0.313 (ss 70 C) |
+| 1 | first cut | 0.287 (tt 0 C), 0.318 (tt 70 C), 0.313 (ss 70 C), 0.343 (ff 70 C) |
+
+After the DAC and f0 changes above (not an attempt at noise): 0.324 nA at ff 70 C, code nearest
+50 kHz (`noise --corner ff`). Contributors at tt 70 C (first cut): gmF's PMOS diode load and BP
+leg mirror (9% of power each), gmF's PMOS tail and the DAC's TP diode (7% each), gmS's A-leg
+PMOS mirror (6%). Ways left: a BP copy of gain 2 (architecture section 3, noise levers), PMOS
+mirrors and tails in stronger inversion within the headroom, smaller C with Iu scaled.
+
+## hyad_mid and hyad_pdr: failures, causes and fixes
+
+Figures from `signoff sim ... mid_noise` / `pdr_rin` at the named corner (block alone), or hand runs.
+
+13. **hyad_mid at the 0.3 uA budget missed the ss noise limit.** The same pair, scaled to 0.31 uA
+   at tt, read 82 nV/sqrt(Hz) at ss against the 55 nV limit (hand run).
+   - Cause: the white noise is ~sqrt(4kT*1.1/(gmn+gmp)), and gm/ID is pinned at ~6 /V because
+     VMID fixes VGS. Larger area only lowers the 1/f part, and a two-NMOS stack was noisier per
+     ampere (hand run: 60 nV at tt at 0.58 uA).
+   - Fix: run the branch at 0.97 uA (tt), 0.49 (ss), 1.52 (ff). That is inside 0.15–2 uA, and
+     it costs ~0.8 uW more than the budget line.
+   - Two more trials: 0.80 uA at tt read 51.8 nV at ss; 1/f from a smaller PMOS (2u/15u) read
+     115 nV at 1 kHz.
+14. **The bypass for a VMID corner at f0/4 does not fit.** Rout is 120 kohm at ss, so a 3.6 kHz
+   corner needs 356 pF more at ss (486 tt, 558 ff).
+   - That is ~0.24 mm2 of cap_cmim (0.26 at wcs), about 12x the architecture's MIM budget of
+     0.02 mm2 for everything.
+   - Lowering Rout instead needs ~10x the current. This is an architecture-level conflict with
+     review R3's bypass rule; the block's noise limit itself is met without a bypass.
+15. **hyad_pdr HP DC error from PMOS gate current.** With w=4u l=16u PMOS halves, hp_dc_na was
+   −1.9 nA (tt), −1.0 (ss) and −4.3 (ff).
+   - Cause: the kit's PMOS gate current, ~0.4 pA/um2 at tt and ~0.8 at ff, flows from the 16
+     PMOS channels into GP. It starves the reference diode (−0.9% at tt, −1.9% at ff), and the
+     mirror copies that shortfall 7 times.
+   - Fix: smaller PMOS gate area (w=2u l=8u bottom, w=8u l=4u top, 48 um2 a unit). Now +0.14 /
+     +0.07 / +0.66 nA.
+16. **The NMOS sink's VDS dependence.** A w=4u l=16u NMOS moves from 50 to 60 nA between
+   VDS = 0.16 and 0.6 V (tt), which would set a large HP error against a reference sink at a
+   different VDS.
+   - Fix: split-length sink units, and a reference branch that is a 1/7 replica of the main
+     branch (with a 1/6 copy of the common-gate device), so both sinks sit at the same VDS.
+17. **hyad_pdr did not start at ss.** In the first version the VB stack was fed from the PMOS
+   mirror (GP), while the reference's cascode takes its gate from VB. That loop has a
+   zero-current state. A 10 us supply-ramp transient (Ipd = 30 nA) at ss stayed dead for 400 us
+   (VB 2 mV, HP −0.36 nA). At tt, HP reached only 18 nA by 400 us.
+   - Trials:
+     - A kick device from GP to VB (gate NB) started it, but slowly: ss had not settled in
+       400 us, and its leakage from GP adds HP error.
+     - A separate NB mirror branch feeding VB, plus a kick from VDD, took 182 us at ss with 5 pF
+       on VB.
+   - Fix: feed the stack from a long PMOS with its gate on VSS (no loop, no bias needed). It
+     settles in 51 / 82 / 32 us (tt / ss / ff).
+18. **PDR noise reaches node A, and the architecture's noise budget has no line for it.**
+   - PDR follows VB, and PDR's noise voltage drives the photodiode's 2 pF into node A as
+     sCpd*v, like VMID's sC1*v.
+   - Unbypassed, VB put ~410 nV/sqrt(Hz) on PDR at 40 kHz (tt, mirror-fed stack). By hand
+     estimate (flat above f0 in BP, integrated to 200 kHz) that is ~90 pA rms input-referred,
+     enough on its own to push the 0.29 nA budget past the 0.3 nA noise row.
+   - Fix: the quiet feeder (item 5) and 1.5 pF MIM on VB. Now 131 / 116 / 145 nV/sqrt(Hz) at
+     43.5 kHz, about 30 pA rms by the same hand estimate.
+   - Cost: HP at 200 kHz drops from 0.943 to 0.932, because VB no longer bootstraps the
+     common-gate Cgs. More C filters more but slows the start: 5 pF took ~200 us at ss.
+
+## hyad_pdr misuse (review R8), hand runs (HP held at 0.55 V, NB from 50 nA)
+
+- **PDR open** (anode at VSS, PDR left unconnected). The sink does not starve: the common-gate
+  device feeds it from HP, and PDR stays at its normal level. The block idles with HP ≈ 0.
+
+  | | PDR (V) | common-gate = sink current (nA) | HP (nA) | supply (uA) |
+  |---|---|---|---|---|
+  | tt | 0.211 | 302 | +0.23 | 0.370 |
+  | ss | 0.236 | 279 | +0.18 | 0.336 |
+  | ff | 0.168 | 329 | +0.90 | 0.410 |
+
+- **PDR shorted to VSS.** The common-gate device sees VGS = VB (0.36 V tt, 0.48 ss, 0.22 ff) and
+  draws 50.5 uA (tt), 82.0 uA (ss) and 20.6 uA (ff) into the HP pin from whatever holds HP. That
+  is far more than review R8's ~3 uA. The block's own supply current stays 0.370 / 0.336 /
+  0.409 uA: the extra current comes through the HP pin (about 28 uW from a 0.55 V hold at tt),
+  not from VDD. HP is invalid.
+
+## Kit facts met
+
+- The kit's MOS models are stated for L up to 10 um; the DAC units, tails and master use
+  L = 16 um, an extrapolation (sizing/gmid.py's tables run to 20 um). Not yet reworked.
+- NMOS output conductance is about 30%/V even at L = 16 um; PMOS about 2%/V.
+- Gate leakage about 1.3 nA/um2 with the gate at VDD at ff, 70 C (thin oxide).
+- Widths do not scale currents linearly (narrow-width effect): ratios are counts of unit devices.

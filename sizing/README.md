@@ -4,7 +4,7 @@
 
 Run it from the repository root:
 
-    python3 sizing/gmid.py              # sweep, size, check: about 12 s on one core
+    python3 sizing/gmid.py              # sweep, size, check: about 17 s on one core
     python3 sizing/gmid.py --no-sweep   # size again from the tables already built; no ngspice
 
 It needs numpy, ngspice on PATH and `$PDK_ROOT`. ngspice runs in batch mode, one process at a time, on one
@@ -17,7 +17,7 @@ the child.
    - corners tt 27 C, ss 0 C and ff 70 C, from the `mos_tt`, `mos_ss` and `mos_ff` sections of
      `cornerMOSlv.lib`;
    - L = 0.5, 1, 2, 4, 8, 16 and 20 um;
-   - finger widths W = 0.5, 1, 2, 4 and 10 um.
+   - finger widths W = 0.15 (the kit's minimum), 0.3, 0.5, 1, 2, 4 and 10 um.
 
    It writes `build/sizing/gmid_<nmos|pmos>_<tt|ss|ff>.csv` with these columns:
    - `l_um, vgs, id_a, id_per_w, gm_s, gm_id, gds_s, gm_gds`, all at |Vds| = 0.3 V;
@@ -50,8 +50,18 @@ the child.
    gm/ID at its current with the table's figures. Rows that differ by more than 10 mV or 5 % are marked
    CHECK.
 
-The report is printed and also written to `build/sizing/sizes.md`. Everything under `build/` is a
-build product.
+4. **Sizes as drawn.** It reads every device of `cells/hyad_vdta.spice` (hyad_ag at nu = 1) and
+   `cells/hyad_dac.spice` (nu = 1) listed in `NETLIST`, at its own finger width and L, at its
+   mid-code current per copy (tt). For each it gives gm/ID and Vgs at tt, ss and ff at that current,
+   and the current density and gm at tt. Mirror devices are read at |Vds| = 0.15 V. Diodes use the
+   diode sweep. Everything else is read at 0.3 V. Two currents are computed, not given: XBCN1 (on TP's
+   diode) and XBCP1 (on TN's diode). Each is the output device's current at the diode's Vgs. It also
+   estimates the Vds that the CN, CP and TNG stacks give the devices they bias. These are the figures
+   quoted in the netlists' comments.
+
+The sizing report is printed and also written to `build/sizing/sizes.md`. The drawn-size table is
+printed after it and written to `build/sizing/netlist_sizes.md`. Everything under `build/` is a build
+product.
 
 If any step fails, the script exits non-zero with a `gmid: error:` message. That covers a missing
 or garbled table, an unreachable target, an ngspice error and an unparsed output line.
@@ -59,8 +69,10 @@ or garbled table, an unreachable target, an ngspice error and an unparsed output
 ## Limits
 
 - The kit states L ≤ 10 um for its models. The 16 and 20 um rows go beyond that.
-- Widths below 0.5 um, quoted where a target needs one, are estimated on the 0.5 um table.
-- Every sweep has Vsb = 0. The cascodes' body effect is an estimate, (n - 1) Vsb.
+- The sizer's widths below 0.5 um, quoted where a target needs one, are estimated on the 0.5 um
+  table. The drawn-size table reads 0.15 to 0.5 um devices on the 0.15 and 0.3 um tables.
+- Every sweep has Vsb = 0. The cascodes' body effect is an estimate, (n - 1) Vsb. In the drawn-size
+  table, the Vgs of a row marked `Vsb > 0` is the Vsb = 0 figure.
 
 ## Test
 
