@@ -2,9 +2,11 @@
 * section 4; review R2). Writes startup.dat (vmid, va, vb) for benches/post/startup.py, which prints
 * settle_us: the time after which the mid-rail and both filter nodes stay within 2 mV of their final
 * values.
-* abstol 1e-15: with the default the ramp stopped 7 us in with 'timestep too small' at node
-* ibias (a nA node charged through 1 Gohm || 1 pF); a tighter tolerance is no easier a test.
-.options abstol=1e-15
+* Convergence aids for the ramp alone: with the defaults it stopped 7 us in with 'timestep too
+* small' at node ibias (a nA node fed through 1 Gohm || 1 pF). abstol 1e-15 is a tighter
+* tolerance; rshunt 1e12 puts 1 Tohm from every node to ground, which loads a 0.5 V node with
+* 0.5 pA, below every current this bench judges (abstol alone still stopped at some corners).
+.options abstol=1e-15 rshunt=1e12
 .include fixture.inc
 .include ../cells/hyad.spice
 .control

@@ -10,6 +10,12 @@
 *             between 0.3 V and VDD - 0.28 V by the next stage
 *   F3..F0    f0 code (binary, F3 the MSB), static levels
 *   QT1 QT0   Q trim: 00, 01 (nominal), 10, 11 give Q ~ 0.90, 1.00, 1.11, 1.22
+* Misuse of pins (hyad_pdr alone, hand runs recorded in docs/design-notes.md; the top-level misuse
+* runs are not built yet):
+*   PDR open: the conveyor idles (its sink is fed through the common-gate device), HP within 1 nA of 0.
+*   PDR shorted to VSS: do not. The common-gate device then draws 20 to 82 uA into the HP pin from
+*   whatever holds it (tt 50 uA); HP is invalid.
+*   IBIAS open, and a code pin left floating: not characterised yet.
 * Node A carries C1 = Cpd (2 pF, off chip) + C1m + wiring; node B carries C2 = 2 C1 (gmS at twice
 * gmF's bias keeps Q = sqrt(gmS C1 / (gmF C2)) = 1).
 .subckt hyad VDD VSS IBIAS IN PDR LP BP HP LPX F3 F2 F1 F0 QT1 QT0

@@ -172,7 +172,8 @@ XTNPC TP TNG TPX VSS sg13_lv_nmos w=2u m={nu} l=1u     ; cascode, 69 nA/um, gm/I
 *                                                       is ~30%/V even at L = 16 um, so an uncascoded copy at 0.76 V ran 10% high
 * TNG: the gate of XTNPC, from a branch fed by PL (one code unit's current) so that no loop runs
 * through TP: with the gate on CN (fed from TP) the DAC had a zero-current state and its operating
-* point failed at ss (design notes). TNG = Vgs(TN-like diode) + Vgs(replica of XTNPC).
+* point failed at ss (design notes). TNG = Vgs(TN-like diode) + Vgs(replica of XTNPC), which
+* holds XTNP's Vds at 0.20 V against TN's 0.28 V at tt (0.09 V at ff; sizing table estimate).
 XBT1 TNG PL VDD VDD sg13_lv_pmos w=1u l=16u          ; one code unit of current (11.5 nA at tt, code-independent)
 XBT2 TNG TNG TNGA VSS sg13_lv_nmos w=0.16u l=1u      ; replica of XTNPC at its density: 72 nA/um, gm/ID 30 at tt (sizing table, diode)
 XBT3 TNGA TNGA VSS VSS sg13_lv_nmos w=0.3u l=16u     ; 38 nA/um, gm/ID 21 at tt (sizing table, diode): Vgs 0.21 V against TN's 0.28 V, so XTNP's Vds ~ 0.2 V
@@ -180,7 +181,8 @@ XTP TP TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=16u      ; copy of the core's PMO
 
 * ---- cascode bias: branches of a quarter of a tail (IB/8), so the bias tracks the code ----
 * CN = Vgs(low-density NMOS) + Vgs(replica of the leg cascode): the leg's mirror device then keeps
-* Vds of about Vgs(low-density NMOS), 0.15 to 0.2 V, whatever the code (all densities track).
+* Vds of about Vgs(low-density NMOS), whatever the code (all densities track): 0.21, 0.28 and
+* 0.14 V at tt, ss and ff (sizing table estimate).
 XBCN1 CN TP VDD VDD sg13_lv_pmos w=0.3u m={nu} l=16u   ; quarter of the PMOS tail: IB/8 into the CN stack (40 nA, 135 nA/um, gm/ID 9.1 at tt (sizing table))
 XBCN2 CN CN CNA VSS sg13_lv_nmos w=0.25u m={nu} l=1u    ; replica of the leg's NMOS cascode but at 155 nA/um (the cascode's 72), gm/ID 28 at tt (sizing table, diode): Vgs 19 mV above it
 XBCN3 CNA CNA VSS VSS sg13_lv_nmos w=1.8u m={nu} l=16u  ; low density: 22 nA/um, gm/ID 24 at tt (sizing table, diode); Vgs 0.19 V sets the mirror's Vds (~0.21 V with XBCN2)

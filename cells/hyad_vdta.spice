@@ -27,7 +27,7 @@ XS VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2 ; gmS: minus leg to 
 * Currents at nu = 1, mid code, tt: IB = 288 nA (both tails), 72 nA in each pair device, diode and
 * leg side. nu multiplies every device by m (identical unit devices, so gmS is exactly twice gmF:
 * scaling W instead gave 1.84 from the narrow-width effect).
-* gm = (gm_n + gm_p)/2 of one pair device each ~ IB/(4 n UT) ~ 2.3 uS at nu = 1 (n ~ 1.2 measured).
+* gm = (gm_n + gm_p)/2 of one pair device each ~ IB/(4 n UT) ~ 2.2 uS at nu = 1 (sizing table; n ~ 1.2).
 .subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
 * -- NMOS pair and tail --
 XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID 31 at tt (sizing table): deep weak inversion, most gm per nA; 8 um2 against 1/f and offset

@@ -9,21 +9,22 @@ Tangsrirat, 2013) with two grounded MIM capacitors; both transconductors are Arb
 complementary pairs in weak inversion. Low-voltage cascode output copies of both transconductors
 deliver lowpass, bandpass and highpass as high-impedance currents that can drive a following
 stage (LP, BP, HP, and a second LP copy, LPX); a common-gate conveyor returns the photodiode's
-anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 from about 15 to
-65 kHz at constant Q, and a static ratio pin trims Q.
+anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 over about 4.2 to 1 at
+constant Q (14 to 58 kHz at tt and 70 C, 17 to 72 kHz at tt and 0 C, `signoff run`), and a static
+ratio pin trims Q.
 
 ```
           photodiode (30 nA ambient + signal, 2 pF)
-  PDR o--+--|<|--+------------------------------ IN = node A ---- C1m (5 pF MIM) -- VSS
+  PDR o--+--|<|--+------------------------------ IN = node A ---- C1m (4.75 pF MIM) -- VSS
          |       |                                    |
    [hyad_pdr]    +-> gmF in+          gmF in- = VMID  +<-- gmF minus leg, gmS minus leg
    conveyor      |                                    |
-     |           |   hyad_vdta: gmF --(B leg)--> node B ---- C2 (14.2 pF MIM) -- VSS
+     |           |   hyad_vdta: gmF --(B leg)--> node B ---- C2 (13.7 pF MIM) -- VSS
      |           |              gmS in+ = B, in- = VMID
      |           |   copies (+ legs): gmF -> BP, HP ; gmS -> LP, LPX, HP
      +--(-Ib)----+-------------------------------------------> HP (sum at the pin)
   IBIAS o--> hyad_dac (gmF, QT lowers)  hyad_dac x2 (gmS, QT raises): tails, cascode bias
-  F3..F0, QT1 QT0: static levels on switch gates      hyad_mid: VMID, bypassed
+  F3..F0, QT1 QT0: static levels on switch gates      hyad_mid: VMID, bypassed (9.6 pF)
 ```
 
 Node equations (architecture section 1): sC1 vA = Iin - gmF vA - gmS vB, sC2 vB = gmF vA, with
@@ -39,13 +40,37 @@ unless the row names another run. Noise is a .noise estimate.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| tuning_low | f0 over codes covers 20 kHz (lowest f0 <= 20 kHz), every QT | 19.5 kHz | ff, 0 C | met |
+| tuning_high | highest f0 >= 50 kHz, every QT | 51.0 kHz | ss, 70 C | met |
+| q | 0.8 to 1.2 at mid code, QT = 01 | 1.06 (1.00 to 1.06) | ff | met |
+| load | BP gain change < 1 dB, BP at 0.3 to 0.8 V into 1/gmF | 0.20 dB | ff, 70 C | met |
+| thd | <= 3% at 20% of IB,F peak, mid and lowest >= 20 kHz code | 2.23% | ss | met (stretch 1%: missed) |
+| noise | <= 0.3 nA rms, 1 to 200 kHz, input-referred (.noise estimate) | 0.288 nA | ff, 70 C | met |
+| spread | f0 sigma/mean <= 8%, 30 fixed seeds | 1.9% | tt | met |
+| power | <= 10 uW, mid code | 5.46 uW | tt | met |
+| function_tt | LP, BP, HP within 1 dB of their transfer functions, 2 to 200 kHz | 0.65 dB | tt | met |
+| function | BP at 32 kHz over BP at 100 Hz >= 40 dB, in a transient | 50.4 dB | ss | met |
+| stability | LP step overshoot <= 25% | 18.2% | ff | met |
+| startup | settled <= 200 us after a 10 us supply ramp, code 0 | 317 us (tt), 293 (ss), 293 (ff) | tt | missed (pending); from `signoff sim signoff/hyad.toml startup --corner C` after the deck's convergence options were set (in the whole run the deck stopped at 'timestep too small') |
+| model | model f0 within 5% of the extracted filter | none |  | not built (pending) |
+| mid_noise (own, R3) | VMID <= 55 nV/rtHz, 1 to 200 kHz, hyad_mid alone | 47.5 nV/rtHz | ss | met |
+| pdr_rin (own, R6) | conveyor Rin <= 140 kohm at 200 kHz, 90 nA trough | 129.9 kohm | ss | met |
+| q_every_code (own) | Q 0.8 to 1.2 at every code | 0.91 to 1.08 | ss 0 C / ff 0 C | met |
+| qtXX_ratio (own, R9) | Q(QT)/Q(01) bands around 0.90, 1.11, 1.22 | 0.91-0.93, 1.08-1.10, 1.17-1.20 | all | met |
 
 Largest noise contributors (R4), integrated 1 to 200 kHz and referred to the input, at the code
-nearest 50 kHz, tt 70 C (`signoff sim signoff/hyad.toml noise --corner tt`, post-script
-`benches/post/noise.py`):
+nearest 50 kHz, tt at 70 C, from the same whole run (`benches/post/noise.py`'s list):
 
-NOISE_TABLE
+| rank | device | what it is | nA rms | share of power |
+|---|---|---|---|---|
+| 1 | xdut.xv.xf.xmpl1 | gmF's PMOS diode load, in+ side | 0.070 | 6.7% |
+| 2 | xdut.xv.xf.xmpo2 | gmF's BP leg, PMOS mirror output | 0.069 | 6.5% |
+| 3 | xdut.xv.xf.xmpt | gmF's PMOS tail | 0.065 | 5.8% |
+| 4 | xdut.xdf.xtp | gmF DAC's TP diode (the PMOS tail's reference) | 0.064 | 5.6% |
+| 5 | xdut.xv.xf.xmnl1 | gmF's NMOS diode load, in+ side | 0.063 | 5.4% |
+
+The PMOS tail path (3 and 4) is not correlated with the NMOS tail, so its noise does not cancel
+in a leg (R4); total 0.270 nA at this point, code 12.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints; the design history,
 each failure's cause and fix and the attempts at missed rows are in `docs/design-notes.md`; the

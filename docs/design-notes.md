@@ -33,7 +33,7 @@ models at the stated corner (not kept in the repository).
    of the diode nodes (four mirror gates of 9.6 um2 each) gave gmF and gmS about 4 degrees of lag
    at f0; the two-integrator loop turns that lag into negative damping (about
    w0 C1 sin(phi) = 0.26 uS against gmF = 2.0 uS). Fix: mirror devices of 2.4 um2 (PMOS
-   0.6/4 um, NMOS 0.3/8 um): BP peak 1.03, tf_err_db 0.57 at tt. The price is mirror matching
+   0.6/4 um, later 0.3/8 um in noise attempt 3; NMOS 0.3/8 um): BP peak 1.03, tf_err_db 0.57 at tt. The price is mirror matching
    (about 2% and 4% per device) and flicker noise.
 3. **gmS/gmF = 1.84, not 2** (hand run). Cause: width scaling of unit devices (w = 1 um against
    w = 2 um) is not linear in this kit (narrow-width effect). Fix: every ratio is a count of
@@ -108,12 +108,18 @@ large-signal boost leg on gmF that only conducts when the stage is driven far ou
 | attempt | what | noise.in_rms_na |
 |---|---|---|
 | 1 | first cut | 0.287 (tt 0 C), 0.318 (tt 70 C), 0.313 (ss 70 C), 0.343 (ff 70 C) |
+| 2 | PMOS tail path in stronger inversion: core PMOS tail and the DAC's TP diode w 4.8 -> 1.2 um (l 16 um; gm/ID 15 -> 9), the quarter copy XBCN1 w 1.2 -> 0.3 um | 0.308 (ss 70 C), 0.314 (ff 70 C) |
+| 3 | as 2, and the PMOS leg mirrors and diode loads at the same area in stronger inversion: w 0.6 l 4 -> w 0.3 l 8 um (gm/ID 15.6 -> 8.4); the CP diode halved (w 0.15 um) so that the mirrors keep ~0.25 V of Vsd | 0.281 (ss 70 C), 0.286 (ff 70 C), 0.268 (tt 70 C): met |
 
-After the DAC and f0 changes above (not an attempt at noise): 0.324 nA at ff 70 C, code nearest
-50 kHz (`noise --corner ff`). Contributors at tt 70 C (first cut): gmF's PMOS diode load and BP
-leg mirror (9% of power each), gmF's PMOS tail and the DAC's TP diode (7% each), gmS's A-leg
-PMOS mirror (6%). Ways left: a BP copy of gain 2 (architecture section 3, noise levers), PMOS
-mirrors and tails in stronger inversion within the headroom, smaller C with Iu scaled.
+Between attempts 1 and 2, after the DAC and f0 changes above (not aimed at noise): 0.324 nA at ss 70 C, code nearest
+50 kHz (`signoff run`, second whole run).
+
+
+Before attempt 3 the PMOS leg mirrors and loads carried about 42% of the noise power at ss 70 C
+(thermal 66%, gate noise 19%, flicker 16% of the total). Attempt 3's price: a lower mirror pole
+(function_tt 0.54 -> 0.65 dB at tt) and a compressed top code, so f0 was centred again: C1m
+5.0 -> 4.75 pF and C2 14.2 -> 13.7 pF (tuning_low 19.5 kHz at ff 0 C, tuning_high 51.0 kHz at
+ss 70 C, `tune --corner ff`, `--corner ss`). The whole run after these changes is the README's.
 
 ## hyad_mid and hyad_pdr: failures, causes and fixes
 
