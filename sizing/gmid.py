@@ -403,15 +403,20 @@ def _diode(sub):
     return v, i
 
 
-def diode_at_density(sub, idw):
-    """A diode-connected device (Vds = Vgs) at ID/W: its Vgs and d(ln ID)/dVgs."""
-    v, i = _diode(sub)
+def _curve_at(v, i, idw, what):
+    """Vgs and d(ln ID)/dVgs at ID/W on one monotonic curve (v, i) of a table."""
     if not (i[0] <= idw <= i[-1]):
-        raise SizingError(f"diode ID/W = {idw:.3e} A/um outside the table's "
+        raise SizingError(f"{what} ID/W = {idw:.3e} A/um outside the table's "
                           f"{i[0]:.3e} .. {i[-1]:.3e}")
     x = np.log(i)
     return dict(vgs=float(np.interp(math.log(idw), x, v)),
                 gm_id=float(np.interp(math.log(idw), x, np.gradient(x, v))))
+
+
+def diode_at_density(sub, idw):
+    """A diode-connected device (Vds = Vgs) at ID/W: its Vgs and d(ln ID)/dVgs."""
+    v, i = _diode(sub)
+    return _curve_at(v, i, idw, "diode")
 
 
 def diode_density_at_vgs(sub, vgs):
@@ -767,12 +772,7 @@ def vds015_at_density(sub, idw):
     v, i = sub["vgs"][m], (sub["id_vds015_a"] / sub["w_um"])[m]
     if len(v) < 3 or np.any(np.diff(i) <= 0):
         raise SizingError("|Vds| = 0.15 V current not monotonic in the table")
-    if not (i[0] <= idw <= i[-1]):
-        raise SizingError(f"ID/W = {idw:.3e} A/um at |Vds| = 0.15 V outside the table's "
-                          f"{i[0]:.3e} .. {i[-1]:.3e}")
-    x = np.log(i)
-    return dict(vgs=float(np.interp(math.log(idw), x, v)),
-                gm_id=float(np.interp(math.log(idw), x, np.gradient(x, v))))
+    return _curve_at(v, i, idw, "|Vds| = 0.15 V")
 
 
 def op_at(sub, idw, bias):

@@ -81,8 +81,10 @@ models at the stated corner (not kept in the repository).
     start-up clamps (below) made Newton fail outright. Fixes: `.nodeset` guesses for IN, B and
     VMID at 0.45 VDD in the fixture, and the clamps taken out; the ss tune then converges at every
     code and QT setting.
-12. **Start-up transient aborted** ("timestep too small", node ibias, 7 us into the ramp) with the
-    clamps in; it ran with abstol = 1e-15 or with the clamps out. The clamps are out.
+12. **Start-up transient aborted** ("timestep too small", node ibias, 7 us into the ramp), first
+    with the clamps in and later, after noise attempt 3, without them at some corners even with
+    abstol = 1e-15. The start-up deck now sets abstol = 1e-15 and rshunt = 1e12 (1 Tohm from every
+    node to ground: 0.5 pA at 0.5 V, far below any current it judges) and runs at every corner.
 
 ## Start-up (row startup, limit 200 us at code 0): attempts
 
@@ -99,8 +101,9 @@ f0).
 | 3 | clamps widened to w = 4 um (they release closer to VMID) | 187 (tt), 404 (ss) |
 
 The clamps broke the operating point at ss, 0 C (failure 11 above) and were taken out: with the
-corner-stable DAC and the f0 centring the figure is 359 us at tt (`startup --corner tt`). Still
-open (pending). Next ways: the degenerated gmS with C2 = C1 (halves B's slew), or a
+corner-stable DAC and the f0 centring the figure was 359 us at tt (`startup --corner tt`); after
+the noise attempts and the second centring it is 317 us at tt and 293 us at ss and ff (`signoff
+run` on a clean clone, commit d2c4670). Still open (pending). Next ways: the degenerated gmS with C2 = C1 (halves B's slew), or a
 large-signal boost leg on gmF that only conducts when the stage is driven far out of balance.
 
 ## Noise (row noise, limit 0.3 nA at the worst corner, both temperature ends): attempts
