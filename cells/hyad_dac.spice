@@ -95,7 +95,7 @@ XSL1B PL QDIR l1 VDD sg13_lv_pmos w=0.3u l=1u  ; and QDIR low (carries two units
 XPL PL PL VDD VDD sg13_lv_pmos w=1u m=11 l=16u ; eleven code-unit devices in parallel (12 nA/um, gm/ID 21 at tt (sizing table, diode)): each code unit copies I(PL)/11; a single
 *                                               w = 12 um diode gave units 22% high (narrow-width effect, design notes)
 
-* ---- code units: PMOS copies of PL/12, nu x 11.5 nA each at nominal, tt (Iu of the DAC law) ----
+* ---- code units: PMOS copies of PL/11, nu x 11.5 nA each at nominal, tt (Iu of the DAC law) ----
 * Iu centres f0 between the tuning limits, the lowest f0 at ff 0 C and the highest at ss 70 C
 * (tune bench; design notes).
 * Each unit has a PMOS cascode (gate VKC) so that its Vsd equals PL's: uncascoded, the units ran

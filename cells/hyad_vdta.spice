@@ -24,13 +24,13 @@ XS VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2 ; gmS: minus leg to 
 * (O1..O3). Every leg is a cascoded PMOS mirror output over a cascoded NMOS mirror output; a plus leg
 * sources the copy of the NMOS pair's in+ drain and sinks the copy of the PMOS pair's in+ drain, so
 * its current is gm (vINP - vINN) and its quiescent IB/4 cancels.
-* Currents at nu = 1, mid code, tt: IB = 288 nA (both tails), 72 nA in each pair device, diode and
-* leg side. nu multiplies every device by m (identical unit devices, so gmS is exactly twice gmF:
+* Currents at nu = 1, mid code, tt: IB = 276 nA (both tails), about 70 nA in each pair device,
+* diode and leg side. nu multiplies every device by m (identical unit devices, so gmS is exactly twice gmF:
 * scaling W instead gave 1.84 from the narrow-width effect).
 * gm = (gm_n + gm_p)/2 of one pair device each ~ IB/(4 n UT) ~ 2.2 uS at nu = 1 (sizing table; n ~ 1.2).
 .subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
 * -- NMOS pair and tail --
-XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID 31 at tt (sizing table): deep weak inversion, most gm per nA; 8 um2 against 1/f and offset
+XMN1 DP1 INP SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in+: 9 nA/um, gm/ID 31 at tt (sizing table): deep weak inversion, most gm per nA; 16 um2 against 1/f and offset
 XMN2 DP2 INN SN VSS sg13_lv_nmos w=8u m={nu} l=2u     ; in-: matched to XMN1
 XMNT SN TN VSS VSS sg13_lv_nmos w=1.15u m={nu} l=16u  ; NMOS tail IB/2: copy of the DAC's TN diode (R4); 125 nA/um, gm/ID 15 at tt (sizing table), Vdsat ~ 0.13 V.
 *   Width 4% under the diode's 1.2 um: the tail sits at Vds ~ 0.35 V against the diode's 0.28 V, and this NMOS's
