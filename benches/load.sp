@@ -46,6 +46,11 @@ if d80 < lo
   let lo = d80
 end
 let delta = hi - lo
+* A difference of gains passes for a dead output too, so the gain itself must be a bandpass's:
+* at least 0.5 at f0 (design 1.0).
+if $g55v < 0.5
+  echo "Error: BP gain at f0 is $g55v at 0.55 V, not a working bandpass"
+end
 let f0k = $f0v/1000
 echo "bp_delta_db = $&delta"
 echo "bp_030_db = $&d30"

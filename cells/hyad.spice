@@ -26,7 +26,8 @@ XP VDD VSS PDR HP NB hyad_pdr      ; conveyor: passes -Ib (the photodiode branch
 XM VDD VSS VMID hyad_mid            ; mid-rail
 XC1 IN VSS cap_cmim w=56.3u l=56.3u   ; C1m = 4.75 pF: C1 = 2 + 4.75 + ~0.1 pF wiring and gates; sets f0 between the tuning limits with the DAC's Iu
 XC2 B VSS cap_cmim w=95.6u l=95.6u    ; C2 = 13.7 pF = 2 x C1
-XCB VMID VSS cap_cmim w=80u l=80u     ; VMID bypass, 9.6 pF (see hyad_mid: corner below f0/4)
+XCB VMID VSS cap_cmim w=80u l=80u     ; VMID bypass, 9.6 pF: what the MIM area allows. R3's corner at f0/4 would need
+*                                      ~356 pF at ss; hyad_mid meets its 55 nV/rtHz without any bypass (design notes, 14)
 * estimated wire loads between blocks
 XWA IN VSS cparasitic c=60f
 XWB B VSS cparasitic c=60f

@@ -7,8 +7,8 @@
 *   NB:  master bias gate (diode-connected sg13_lv_nmos w=4u l=16u at 50 nA, in the DAC).
 * Topology: a biased NMOS sink at PDR draws Ic to VSS; a common-gate NMOS (source PDR, drain HP)
 * carries Ic - Ipd; a matched PMOS source feeds Ic into HP, so HP = Ic - (Ic - Ipd) = +Ipd.
-*   - sink: 7 split-length units on NB (bottom w=4u l=16u, the master's unit; top w=16u l=4u
-*     shields it), Ic ~ 300 nA;
+*   - sink: 7 split-length units on NB (bottom w=4u l=16u, four master units wide; top w=16u l=4u
+*     shields it), Ic ~ 0.43 uA at tt on the DAC's master (see below);
 *   - PMOS source: 7 split-length units (the split is the cascode) mirrored 1:7 from a reference
 *     branch that replicates the main branch: one sink unit under a 1/6 copy of the common-gate
 *     device (so the reference sink sees the same VDS as the main sink), under a PMOS diode;
@@ -18,24 +18,30 @@
 *     photodiode stays reverse biased. A quiet long PMOS feeds it; 1.5 pF bypasses it.
 * Start-up: VB is fed from the supply, not from the mirror, so no zero-current state exists
 * (a VB fed from the PMOS mirror formed a loop through XNRC that did not start at ss).
-* Supply: Ic + reference (1/7 of Ic) + VB stack (~24 nA), 0.37 uA at tt.
-* Misuse (review R8), hand runs with HP held at 0.55 V: PDR open: PDR stays at its level (0.21 V
+* Supply: Ic + reference (1/7 of Ic) + VB stack (~24 nA): 0.50 uA at tt on the DAC's master
+* (0.37 uA against the single w=4u l=16u diode this block was first sized on).
+* Misuse (review R8), hand runs with HP held at 0.55 V and NB from the first, single-diode stand-in: PDR open: PDR stays at its level (0.21 V
 * at tt), the common-gate device carries the whole sink current, HP = +0.2 nA (tt), supply
 * 0.37 uA. PDR shorted to VSS: the common-gate device (VGS = VB) draws 50 uA (tt), 82 uA (ss),
 * 20 uA (ff) into HP from whatever holds HP; the block's own supply stays 0.34-0.41 uA.
 * Figures from benches/pdr_rin.sp (Ipd = 90 nA DC, 2 pF photodiode, HP held at 0.55 V; signoff
 * sim, schematic):
 *   corner  pdr_v  ipdr_ua  rin_kohm(200k/1k)  hp_gain(1k/200k)  hp_comp_pct  hp_dc_na  vn_pdr_nv
-*   tt      0.221  0.370    128 / 129          0.996 / 0.932     0.70         +0.14     131
-*   ss      0.246  0.336    130 / 131          0.995 / 0.930     0.54         +0.07     116
-*   ff      0.178  0.410    129 / 129          0.992 / 0.926     1.58         +0.66     145
+*   tt      0.209  0.497    85 / 86            0.996 / 0.963     1.01         +0.25     127
+*   ss      0.229  0.542    69 / 68            0.996 / 0.972     0.98         +0.16     110
+*   ff      0.173  0.463    108 / 109          0.991 / 0.939     1.87         +0.87     144
+*   (signoff sim ... pdr_rin --corner C, with NB from a copy of the DAC's master stack: four
+*   w=1u l=16u units under a cascode replica. The DAC's master was rebuilt so after this block was
+*   sized; a w=4u unit here carries more than four w=1u master units (narrow-width effect), so Ic
+*   is ~40% above its first design and varies more over corners; Rin only improves.)
 *   rin at Ipd = 90 nA; hp_dc_na at the 30 nA ambient point; vn_pdr_nv (nV/sqrt(Hz)) at 43.5 kHz,
 *   ambient point (.noise estimate). hp_dc_na is systematic; 20 fixed-seed mismatch samples at tt
 *   (hand run, mos_tt_mismatch) gave sigma 3.5 nA, by hand estimate mostly from the 1:7 reference
 *   (its one sink unit and one PMOS unit are copied 7 times).
 .subckt hyad_pdr VDD VSS PDR HP NB
-* --- sink: 7 separate units (independent mismatch draws), ~43 nA each at tt. Bottom: the
-* master's w=4u l=16u unit on NB, weak inversion (IC ~ 0.2), l=16u to track the master's VGS.
+* --- sink: 7 separate units (independent mismatch draws), ~60 nA each at tt. Bottom: the
+* w=4u l=16u unit on NB (the width of the DAC's four w=1u master units, but one device: it carries
+* ~1.4 x 50 nA at tt), weak inversion, l=16u to track the master's VGS.
 * Top: w=16u l=4u, 4x wider and short, deep weak inversion on the same gate: it holds the bottom's
 * VDS at 50-80 mV and raised the unit's output resistance ~10x in unit trials (the long NMOS
 * alone moves ~2.5% per 100 mV of VDS in this kit, even at l=16u).
@@ -57,7 +63,7 @@ XSB7 PDR NB s7 VSS sg13_lv_nmos w=16u l=4u ng=4
 * W/L = 12 puts it in deep weak inversion (~20 nA per square) so the source conductance is close to
 * I/UT: input 1/gms ~ 100 kohm at the trough. l=2u: its drain is held by HP; ng=6 folds it.
 XCG HP VB PDR VSS sg13_lv_nmos w=24u l=2u ng=6
-* --- PMOS source: 7 separate split-length units on GP, ~43 nA each. Bottom w=2u l=8u (W/L 1/4,
+* --- PMOS source: 7 separate split-length units on GP, one sink unit's current each. Bottom w=2u l=8u (W/L 1/4,
 * weak-moderate inversion, VSG ~ 0.38 V at tt) sets the current and sits at 65-80 mV VSD; top
 * w=8u l=4u (8x the bottom's W/L, deep weak inversion) cascodes it: HP current within 0.7% (tt)
 * of its 0.55 V value from HP = 0.3 V to VDD - 0.28 V. Gate area kept to 48 um2 a unit: the kit's PMOS

@@ -442,6 +442,18 @@ def round_w(w_um, grid=W_GRID_UM, wmin=W_MIN_UM):
     return round(max(r, wmin), 6)
 
 
+def bisect_log(excess, lo, hi, steps):
+    """The root of an increasing excess(x) between lo < hi (excess(lo) < 0 <= excess(hi)),
+    halving the interval on a log scale (x spans decades)."""
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        if excess(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
 def solve_w(table, l_um, i_a, density):
     """W (um) such that W * density(curves at W) = i_a, density being a function of the curves
     (e.g. ID/W at a gm/ID).  Returns (W, below_floor): below W_MIN_UM the W is estimated on the
@@ -456,14 +468,7 @@ def solve_w(table, l_um, i_a, density):
         hi *= 2
         if hi > 1e4:
             raise SizingError(f"no W up to 10 mm carries {i_a:.3e} A at L = {l_um:g} um")
-    lo = hi / 2
-    for _ in range(60):
-        mid = math.sqrt(lo * hi)
-        if excess(mid) < 0:
-            lo = mid
-        else:
-            hi = mid
-    return math.sqrt(lo * hi), False
+    return bisect_log(excess, hi / 2, hi, 60), False
 
 
 def slope_factor(sub, temp_c):
@@ -484,13 +489,7 @@ def stack(subn, wn, subp, wp, vdd):
 
     if not (lo < hi and excess(lo) < 0 < excess(hi)):
         raise SizingError(f"stack has no solution at VDD = {vdd} V in the table range")
-    for _ in range(100):
-        mid = math.sqrt(lo * hi)
-        if excess(mid) < 0:
-            lo = mid
-        else:
-            hi = mid
-    i = math.sqrt(lo * hi)
+    i = bisect_log(excess, lo, hi, 100)
     return i, diode_at_density(subn, i / wn)["vgs"]
 
 

@@ -292,3 +292,12 @@ def test_netlist_rows_on_synthetic_tables():
     del tables[("pmos", "ss")][(0.15, 16.0)]
     with pytest.raises(gmid.SizingError):
         gmid.netlist_rows(tables)
+
+
+def test_bisect_log_known_root():
+    # x^2 - 2e-6 has its root at sqrt(2) * 1e-3, two decades inside the interval
+    x = gmid.bisect_log(lambda v: v * v - 2e-6, 1e-5, 1e-1, 80)
+    assert x == pytest.approx(math.sqrt(2) * 1e-3, rel=1e-9)
+    # a factor of 2 in the target moves the root by sqrt(2), not 2
+    y = gmid.bisect_log(lambda v: v * v - 4e-6, 1e-5, 1e-1, 80)
+    assert y / x == pytest.approx(math.sqrt(2), rel=1e-9)

@@ -496,6 +496,17 @@ def test_sel_factor_two_and_sign(tmp_path):
     assert figs["sel_db"] == pytest.approx(db(0.1 / 1.0), abs=0.01)
 
 
+def test_sel_min_gain(tmp_path):
+    # a filter that passes nothing: both tones tiny, the ratio alone would read 40 dB
+    write_sel(tmp_path / "d.dat", 0.01e-9, 0.0003e-9)
+    figs, _ = ok("sel.py", ["--data", "d.dat"] + SEL, tmp_path)
+    assert figs["sel_db"] == pytest.approx(40.0, abs=0.01)
+    fails("sel.py", ["--data", "d.dat", "--min-g1", "0.5"] + SEL, tmp_path, ["min-g1"])
+    write_sel(tmp_path / "s.dat", 6e-9, 0.03e-9)          # gain 0.6 passes a 0.5 floor
+    figs, _ = ok("sel.py", ["--data", "s.dat", "--min-g1", "0.5"] + SEL, tmp_path)
+    assert figs["bp_f1_na"] == pytest.approx(6.0, rel=1e-3)
+
+
 def test_sel_whole_periods(tmp_path):
     write_sel(tmp_path / "s.dat", 5e-9, 0.03e-9, tend=10.5e-3)
     fails("sel.py", ["--data", "s.dat"] + SEL, tmp_path, ["whole"])

@@ -7,6 +7,8 @@ sampled, whose span from first to last sample is a whole number of periods of bo
 sample left out).  a1 and a2 are the input amplitudes at f1 and f2 (A).
 
 Prints sel_db = 20 log10((A(f1)/a1) / (A(f2)/a2)), bp_f1_na = A(f1) and bp_f2_na = A(f2) in nA.
+With --min-g1 G it fails unless the gain at f1, A(f1)/a1, is at least G: a ratio of two small
+numbers can look selective when the filter passes nothing.
 """
 
 import argparse
@@ -25,6 +27,7 @@ def main(argv):
     ap.add_argument("--a1", type=float, required=True)
     ap.add_argument("--f2", type=float, required=True)
     ap.add_argument("--a2", type=float, required=True)
+    ap.add_argument("--min-g1", type=float, default=None)
     args = ap.parse_args(argv)
     for key in ("f1", "a1", "f2", "a2"):
         v = getattr(args, key)
@@ -46,6 +49,9 @@ def main(argv):
         amps[key] = hp.dft_amp(x, t, f)
         if not amps[key] > 0:
             raise hp.PostError(f"{tab.path}: no component at {f:g} Hz")
+    if args.min_g1 is not None and not amps["f1"] / args.a1 >= args.min_g1:
+        raise hp.PostError(f"{tab.path}: gain at {args.f1:g} Hz is {amps['f1'] / args.a1:.3g}, "
+                           f"below --min-g1 {args.min_g1:g}: the filter does not pass the tone")
     sel = 20 * math.log10((amps["f1"] / args.a1) / (amps["f2"] / args.a2))
     out = hp.Out()
     out.fig("sel_db", sel)

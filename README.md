@@ -1,7 +1,7 @@
 # Hyad
 
 Hyad is a tunable current-mode bandpass filter for optical proximity sensor chips, on IHP SG13G2
-LV devices at 1.2 V (1.08 to 1.32 V, 0 to 70 C), drawing about 5 uW. It takes a photodiode's
+LV devices at 1.2 V (1.08 to 1.32 V, 0 to 70 C), drawing about 5.5 uW (the power row below). It takes a photodiode's
 current at its input node, passes an LED tone modulated near 32 kHz and rejects ambient light and
 100 Hz lamp flicker. The filter is one voltage differencing transconductance amplifier (VDTA,
 after "Single VDTA-based Current-mode Electronically-tunable Multifunction Filter", Satansup and
@@ -54,7 +54,7 @@ unless the row names another run. Noise is a .noise estimate.
 | startup | settled <= 200 us after a 10 us supply ramp, code 0 | 317 us (tt), 293 (ss), 293 (ff) | tt | missed (pending) |
 | model | model f0 within 5% of the extracted filter | none |  | not built (pending) |
 | mid_noise (own, R3) | VMID <= 55 nV/rtHz, 1 to 200 kHz, hyad_mid alone | 47.5 nV/rtHz | ss | met |
-| pdr_rin (own, R6) | conveyor Rin <= 140 kohm at 200 kHz, 90 nA trough | 129.9 kohm | ss | met |
+| pdr_rin (own, R6) | conveyor Rin <= 140 kohm at 200 kHz, 90 nA trough | 108 kohm | ff | met |
 | q_every_code (own) | Q 0.8 to 1.2 at every code | 0.91 to 1.08 | ss 0 C / ff 0 C | met |
 | qtXX_ratio (own, R9) | Q(QT)/Q(01) bands around 0.90, 1.11, 1.22 | 0.91-0.93, 1.08-1.10, 1.17-1.20 | all | met |
 

@@ -177,6 +177,21 @@ Figures from `signoff sim ... mid_noise` / `pdr_rin` at the named corner (block 
    - Cost: HP at 200 kHz drops from 0.943 to 0.932, because VB no longer bootstraps the
      common-gate Cgs. More C filters more but slows the start: 5 pF took ~200 us at ss.
 
+19. **hyad_pdr was sized on a master that the DAC no longer has.** Its sink and reference units
+    (w = 4 um, l = 16 um) copy NB, and its bench made NB from one w = 4 um diode; failure 8 rebuilt
+    the master as four w = 1 um units under a cascode replica. Against the real master the
+    conveyor carries 0.50 / 0.54 / 0.46 uA at tt / ss / ff (0.37 / 0.34 / 0.41 on the stand-in) and
+    Rin is 85 / 69 / 108 kohm (128 / 130 / 129). Found in the end-of-session review; fix: the
+    pdr_rin bench now makes NB from a copy of the master stack, so the block bench sees what the top
+    sees (`signoff sim ... pdr_rin --corner C`). The extra ~0.13 uA is in the power row already
+    (whole runs use the top cell). Not yet done: resizing the units to the master's unit width.
+20. **Bench data too coarse for the post scripts.** wrdata prints 9 significant digits by default,
+    so the time column of a long transient could not show a uniform step to 1e-6 and the thd and
+    sel scripts refused it. Fix: `set numdgt=15` in the transient benches.
+21. **`make` stopped before printing the typical table**, because `signoff sim` exits 1 when a
+    row is missed (startup at tt). Fix: the target prints the table and the exit status, and fails
+    only when no table was made.
+
 ## hyad_pdr misuse (review R8), hand runs (HP held at 0.55 V, NB from 50 nA)
 
 - **PDR open** (anode at VSS, PDR left unconnected). The sink does not starve: the common-gate
