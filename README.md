@@ -34,7 +34,7 @@ with room). BP = (w0/Q) s / D peaks at 1, LP = w0^2/D has DC gain 1, HP = -(C1-C
 ## Results
 
 Every figure is from the schematic (no block is drawn yet), from `signoff run signoff/hyad.toml`
-as `.ci/run` ran it on a clean clone of commit d2c4670, 2026-12-24 (the whole sign-off: corners tt 1.2 V 27 C, ss 1.08 V 0 C with
+as `.ci/run` ran it on a clean clone of commit 5fb27ab, 2026-12-24 (the whole sign-off: corners tt 1.2 V 27 C, ss 1.08 V 0 C with
 passives wcs, ff 1.32 V 70 C with passives bcs; the marked rows at 0 and 70 C at each corner),
 unless the row names another run. Noise is a .noise estimate.
 

@@ -5,7 +5,7 @@ review", section "Serious findings"), and one for each case of the second review
 Each row names the test or run that shows it fixed and its result now. Runs are on the schematic
 (no layout is drawn yet); `signoff run` means `signoff run signoff/hyad.toml`, the whole sign-off
 that CI makes, and `signoff sim ... B --corner C` a single bench. Figures below are from the runs
-of 2026-12-24 named in each row; `signoff run` is the whole run that `.ci/run` made on a clean clone of commit d2c4670, the one in the README (its figures equal those of the third whole run of the day, which differed only in the start-up deck).
+of 2026-12-24 named in each row; `signoff run` is the whole run that `.ci/run` made on a clean clone of commit 5fb27ab, the one in the README (its figures equal those of the third whole run of the day except start-up, which did not run there, and pdr_rin, whose bench now copies the DAC's master).
 
 ## Findings R1 to R10
 
