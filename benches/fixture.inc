@@ -1,5 +1,7 @@
 * Shared fixture of every Hyad bench (Hyad architecture, section 4).
-* - supply from {vdd} (the startup bench ramps it from vdd0 = 0 over tramp);
+* - supply from {vdd} (the startup bench ramps it from vdd0 = 0 over tramp; the psr bench gives it
+*   an AC ripple of vddac);
+* - AC stimulus: 1 A into node A (ipdac = 1) unless a bench sets it to 0;
 * - IBIAS: 100 nA from a source shunted by 1 Gohm || 1 pF (the source's own output impedance);
 * - the photodiode model between IN (cathode) and PDR (anode): 30 nA ambient and 2 pF; its branch
 *   current is sensed by vpd, so the current delivered into node A is iin = -i(vpd);
@@ -9,16 +11,16 @@
 * - outputs held at 0.55 V, the next stage's input level, through 0 V senses (positive = sourced);
 *   BP goes through rbp (1 ohm, a plain hold, unless the load bench sets the next stage's input
 *   resistance) to its own level vbph.
-.param code=8 qt=1 iamb=30n vhold=0.55 vdd0={vdd} tramp=10u rbp=1 vbph={vhold}
+.param code=8 qt=1 iamb=30n vhold=0.55 vdd0={vdd} tramp=10u rbp=1 vbph={vhold} vddac=0 ipdac=1
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 .param q1={floor(qt/2)} q0={qt-2*floor(qt/2)}
-vdd vdd 0 dc {vdd} pwl(0 {vdd0} {tramp} {vdd})
+vdd vdd 0 dc {vdd} ac {vddac} pwl(0 {vdd0} {tramp} {vdd})
 vss vss 0 0
 ibias vdd ibias 100n
 rbias vdd ibias 1g
 cbias vdd ibias 1p
 vpd in pdk 0
-ipd pdk pdr dc {iamb} ac 1
+ipd pdk pdr dc {iamb} ac {ipdac}
 cpd in pdr 2p
 ef3 f3d 0 vdd 0 {b3}
 ef2 f2d 0 vdd 0 {b2}

@@ -1,12 +1,13 @@
 * load: BP gain at f0 as the BP output sweeps 0.3, 0.55 and 0.8 V (Hyad architecture, section 4).
-* BP drives the next stage's input resistance at f0, 1/gmF = 490 kohm (gmF = 2.03 uS at mid code,
-* tt), returned to the swept level, and the current delivered into it is judged: a short-circuit
-* hold would hide a leg whose output resistance collapsed (second review, case 2).
+* BP drives the next stage's input resistance at f0, 1/gmF = 570 kohm (gmF = 2 pi f0 C1 = 1.75 uS
+* at mid code, tt: f0 48.3 kHz on the extracted core, C1 5.76 pF), returned to the swept level, and
+* the current delivered into it is judged: a short-circuit hold would hide a leg whose output
+* resistance collapsed (second review, case 2).
 * Prints bp_delta_db (largest minus smallest gain, dB) and the three gains.
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
-alterparam rbp=490k
+alterparam rbp=570k
 alterparam vbph=0.55
 reset
 ac dec 50 5k 200k

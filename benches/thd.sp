@@ -4,8 +4,9 @@
 * read at the operating point, then a transient of 10 settling periods and 4 recorded periods is
 * resampled uniformly (256 points a period) into thd_mid.dat / thd_low.dat (ibp) for
 * benches/post/thd.py, which prints thd_pct (the worse) and each case's figure.
-* The tails are read by device probes, which hold on the schematic (kind models); an extracted core
-* renames its devices.
+* The gmF bias is read in its DAC, which stays schematic: XTNPA is the NMOS tail's copy at the tail's
+* own Vds (held by the pair replica) and XTPA the PMOS tail's reference, so their sum is both tails'
+* current. The core's own devices are renamed once it is extracted.
 .include fixture.inc
 .include ../cells/hyad.spice
 ithd pdk pdr dc 0 sin(0 1n 40k)
@@ -15,7 +16,7 @@ set wr_vecnames
 set numdgt=15
 * -- mid code --
 op
-let ibf = @n.xdut.xv.xf.xmnt.nsg13_lv_nmos[ids] + @n.xdut.xv.xf.xmpt.nsg13_lv_pmos[ids]
+let ibf = @n.xdut.xdf.xtnpa.nsg13_lv_nmos[ids] + @n.xdut.xdf.xtpa.nsg13_lv_pmos[ids]
 let ibfn = ibf*1e9
 echo "ibf_mid_na = $&ibfn"
 set ibfv = $&ibf
@@ -59,7 +60,7 @@ end
 alterparam code=$clow
 reset
 op
-let ibf = @n.xdut.xv.xf.xmnt.nsg13_lv_nmos[ids] + @n.xdut.xv.xf.xmpt.nsg13_lv_pmos[ids]
+let ibf = @n.xdut.xdf.xtnpa.nsg13_lv_nmos[ids] + @n.xdut.xdf.xtpa.nsg13_lv_pmos[ids]
 let ibfn = ibf*1e9
 echo "ibf_low_na = $&ibfn"
 echo "thd_low_code = $clow"

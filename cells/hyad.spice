@@ -19,13 +19,16 @@
 * Node A carries C1 = Cpd (2 pF, off chip) + C1m + wiring; node B carries C2 = 2 C1 (gmS at twice
 * gmF's bias keeps Q = sqrt(gmS C1 / (gmF C2)) = 1).
 .subckt hyad VDD VSS IBIAS IN PDR LP BP HP LPX F3 F2 F1 F0 QT1 QT0
-XDF VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS TNF TPF CNF CPF NB hyad_dac nu=1   ; gmF's DAC: QT lowers gmF (QDIR low)
-XDS VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD TNS TPS CNS CPS NBS hyad_dac nu=2   ; gmS's DAC: QT raises gmS (QDIR high), twice the units
+XDF VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS VMID TNF TPF CNF CPF NB hyad_dac nu=1   ; gmF's DAC: QT lowers gmF (QDIR low)
+XDS VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD VMID TNS TPS CNS CPS NBS hyad_dac nu=2   ; gmS's DAC: QT raises gmS (QDIR high), twice the units
 XV VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS hyad_vdta ; core; both HP copies sum at the HP pin
 XP VDD VSS PDR HP NB hyad_pdr      ; conveyor: passes -Ib (the photodiode branch current) to HP, unfolded (R1)
 XM VDD VSS VMID hyad_mid            ; mid-rail
-XC1 IN VSS cap_cmim w=56.3u l=56.3u   ; C1m = 4.75 pF: C1 = 2 + 4.75 + ~0.1 pF wiring and gates; sets f0 between the tuning limits with the DAC's Iu
-XC2 B VSS cap_cmim w=95.6u l=95.6u    ; C2 = 13.7 pF = 2 x C1
+* C1m and C2 return to VMID, bottom plate (MINUS) on VMID: a discharged C2 then starts B at
+* VMID, not 0.55 V below it (S1), and supply ripple on VMID no longer drives s(C1+C2) vMID into
+* the nodes (S2). VMID's impedance carries their currents, which lowers f0 2 to 4% (S3).
+XC1 IN VMID cap_cmim w=49.4u l=49.4u  ; C1m = 3.66 pF: C1 = 2 + 3.66 + ~0.1 pF wiring and gates = 5.76 pF; with K = 3 it centres f0's range with 5% margin on both tuning rows (S3)
+XC2 B VMID cap_cmim w=87.6u l=87.6u   ; C2 = 11.5 pF = 2 x C1
 XCB VMID VSS cap_cmim w=80u l=80u     ; VMID bypass, 9.6 pF: what the MIM area allows. R3's corner at f0/4 would need
 *                                      ~356 pF at ss; hyad_mid meets its 55 nV/rtHz without any bypass (design notes, 14)
 * estimated wire loads between blocks

@@ -17,11 +17,11 @@
 * Current law: I(PL) = Ir x units, Ir = one ratio unit (a copy of one master unit, 12.6 nA at tt), with
 *   QDIR = VDD: units = 9 + QT  -> 9, 10, 11, 12 for QT = 00, 01, 10, 11
 *   QDIR = VSS: units = 8 + (3 - QT) -> 11, 10, 9, 8
-* Each code unit copies I(PL)/11, so each tail carries nu x Ir x (units/11) x (4 + code), and
+* Each code unit copies I(PL)/11, so each tail carries nu x Ir x (units/11) x (3 + code), and
 * Q = sqrt(gmS/gmF) moves 0.90, 1.00, 1.11, 1.22 with f0 within 2% (R9).
 * Every branch after PL is 1:1 with the tail it feeds (R4): TN's diode is a copy of the core's NMOS
 * tail, TP's diode a copy of its PMOS tail.
-.subckt hyad_dac VDD VSS IREF F3 F2 F1 F0 QT1 QT0 QDIR TN TP CN CP NB params: nu=1
+.subckt hyad_dac VDD VSS IREF F3 F2 F1 F0 QT1 QT0 QDIR VMID TN TP CN CP NB params: nu=1
 
 * ---- master: 50 nA of the 100 nA IBIAS (the other half in the twin DAC) ----
 * Four unit devices (the ratio units' own size, so no narrow-width error) under a diode-connected
@@ -103,22 +103,19 @@ XPL PL PL VDD VDD sg13_lv_pmos w=1u m=11 l=16u ; eleven code-unit devices in par
 XKR KR KR VDD VDD sg13_lv_pmos w=1u l=16u        ; VKC replica: at a unit's density its Vsg is PL's
 XKC VKC VKC KR VDD sg13_lv_pmos w=1u l=1u        ; diode replica of the unit cascodes: VKC = V(PL) - Vsg(cascode)
 XKS VKC NB VSS VSS sg13_lv_nmos w=1u l=16u       ; one master unit (12.5 nA) feeds the replica branch
-* K = 4 always-on units and 1, 2, 4, 8 switched ones; each unit a separate instance (matching).
+* K = 3 always-on units and 1, 2, 4, 8 switched ones (range 18/3 = 6, S3; K = 4 gave 4.75); each unit a separate instance (matching).
 * Switches: NMOS in the unit's drain, gate on the code pin; the summing node is TN, near 0.3 V,
 * so a high gate (VDD) leaves 0.7 V or more of drive even at 1.08 V. Off, the unit side rises to
 * VDD and Vgs = -0.3 V; the gate area is small (w 0.5, l 0.13 um) against gate leakage at ff.
-XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 4: 11.5 nA per nu, 12 nA/um, gm/ID 21 at tt (sizing table); 16 um2 for sigma(I) ~ 1.2%
+XK0 k0 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit 1 of 3: 11.5 nA per nu, 12 nA/um, gm/ID 21 at tt (sizing table); 16 um2 for sigma(I) ~ 1.2%
 XK0C k0c VKC k0 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XK1 k1 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
 XK1C k1c VKC k1 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XK2 k2 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
 XK2C k2c VKC k2 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
-XK3 k3 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u   ; K unit: 12 nA/um, gm/ID 21 at tt (sizing table)
-XK3C k3c VKC k3 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSK0 TN VDD k0c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch (matches the switched units' drop)
 XSK1 TN VDD k1c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
 XSK2 TN VDD k2c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
-XSK3 TN VDD k3c VSS sg13_lv_nmos w=0.5u l=0.13u      ; always-on switch
 XC00 c00 PL VDD VDD sg13_lv_pmos w=1u m={nu} l=16u ; F0 weight 1: 12 nA/um, gm/ID 21 at tt (sizing table)
 XC00C c00c VKC c00 VDD sg13_lv_pmos w=1u m={nu} l=1u   ; cascode: holds the unit's Vsd at PL's; 12 nA/um, gm/ID 30 at tt (sizing table)
 XSC00 TN F0 c00c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F0 switch
@@ -166,27 +163,31 @@ XSC36 TN F3 c36c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 XSC37 TN F3 c37c VSS sg13_lv_nmos w=0.5u l=0.13u     ; F3 switch
 
 * ---- tail reference node TN and its PMOS twin TP (R4: both tails from one node, 1:1) ----
-XTN TN TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u      ; copy of the core's NMOS tail: 138 nA per nu at mid code, 115 nA/um, gm/ID 15 at tt (sizing table, diode)
-XTNP TPX TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=16u    ; second copy of TN: the same current into TP's diode
-XTNPC TP TNG TPX VSS sg13_lv_nmos w=2u m={nu} l=1u     ; cascode, 69 nA/um, gm/ID 29 at tt (sizing table): holds XTNP's Vds near TN's (table estimate 0.20 V, TN 0.28 V); the NMOS's output conductance
-*                                                       is ~30%/V even at L = 16 um, so an uncascoded copy at 0.76 V ran 10% high
-* TNG: the gate of XTNPC, from a branch fed by PL (one code unit's current) so that no loop runs
-* through TP: with the gate on CN (fed from TP) the DAC had a zero-current state and its operating
-* point failed at ss (design notes). TNG = Vgs(TN-like diode) + Vgs(replica of XTNPC), which
-* holds XTNP's Vds at 0.20 V against TN's 0.28 V at tt (0.09 V at ff; sizing table estimate).
-XBT1 TNG PL VDD VDD sg13_lv_pmos w=1u l=16u          ; one code unit of current (11.5 nA at tt, code-independent)
-XBT2 TNG TNG TNGA VSS sg13_lv_nmos w=0.16u l=1u      ; replica of XTNPC at its density: 72 nA/um, gm/ID 30 at tt (sizing table, diode)
-XBT3 TNGA TNGA VSS VSS sg13_lv_nmos w=0.3u l=16u     ; 38 nA/um, gm/ID 21 at tt (sizing table, diode): Vgs 0.21 V against TN's 0.28 V, so XTNP's Vds ~ 0.2 V
-XTP TP TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=16u      ; copy of the core's PMOS tail: 115 nA/um, gm/ID 9.2 at tt (sizing table, diode)
+* Each 16 um channel is two 8 um units in series on one gate (kit models stated to L = 10 um, S5),
+* the same stack as the core's tails.
+XTNA TN TN tna VSS sg13_lv_nmos w=1.2u m={nu} l=8u      ; copy of the core's NMOS tail: 130 nA per nu at mid code (thd bench, tt), gm/ID 15 (sizing table, diode)
+XTNB tna TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=8u
+XTNPA TPX TN tnp VSS sg13_lv_nmos w=1.2u m={nu} l=8u    ; second copy of TN, the same stack: its current feeds TP's diode
+XTNPB tnp TN VSS VSS sg13_lv_nmos w=1.2u m={nu} l=8u
+* Replica of the core's NMOS input pair, gate on VMID (S4): two pair devices at IB/4 each hold
+* TPX at VMID - Vgs(pair), the core's NMOS tail source SN, at every corner and code. XTNPA/B and
+* the core tail then see the same Vds, so the PMOS tail (a copy of TP) carries the NMOS tail's
+* current; the NMOS's ~30%/V output conductance no longer enters the balance.
+XRPA TP VMID TPX VSS sg13_lv_nmos w=8u m={nu} l=2u       ; as the core's XMN1
+XRPB TP VMID TPX VSS sg13_lv_nmos w=8u m={nu} l=2u       ; as the core's XMN2
+XTPA tpa TP VDD VDD sg13_lv_pmos w=1.2u m={nu} l=8u      ; copy of the core's PMOS tail, the same stack: gm/ID 9.2 at tt (sizing table, diode)
+XTPB TP TP tpa VDD sg13_lv_pmos w=1.2u m={nu} l=8u
 
 * ---- cascode bias: branches of a quarter of a tail (IB/8), so the bias tracks the code ----
 * CN = Vgs(low-density NMOS) + Vgs(replica of the leg cascode): the leg's mirror device then keeps
 * Vds of about Vgs(low-density NMOS), whatever the code (all densities track): 0.21, 0.28 and
 * 0.14 V at tt, ss and ff (sizing table estimate).
-XBCN1 CN TP VDD VDD sg13_lv_pmos w=0.3u m={nu} l=16u   ; quarter of the PMOS tail: IB/8 into the CN stack (40 nA, 135 nA/um, gm/ID 9.1 at tt (sizing table))
+XBCN1A cn1 TP VDD VDD sg13_lv_pmos w=0.3u m={nu} l=8u   ; quarter of the PMOS tail (a quarter-width stack): IB/8 into the CN stack (40 nA, gm/ID 9.1 at tt (sizing table))
+XBCN1B CN TP cn1 VDD sg13_lv_pmos w=0.3u m={nu} l=8u
 XBCN2 CN CN CNA VSS sg13_lv_nmos w=0.25u m={nu} l=1u    ; replica of the leg's NMOS cascode but at 155 nA/um (the cascode's 72), gm/ID 28 at tt (sizing table, diode): Vgs 19 mV above it
 XBCN3 CNA CNA VSS VSS sg13_lv_nmos w=1.8u m={nu} l=16u  ; low density: 22 nA/um, gm/ID 24 at tt (sizing table, diode); Vgs 0.19 V sets the mirror's Vds (~0.21 V with XBCN2)
 * CP: one PMOS diode at a density far above the leg cascode's, so that VDD - CP = Vsg(cascode) + ~0.15 V
-XBCP1 CP TN VSS VSS sg13_lv_nmos w=0.3u m={nu} l=16u    ; quarter of the NMOS tail: IB/8 out of the CP diode (39 nA, 129 nA/um, gm/ID 14 at tt (sizing table))
+XBCP1A CP TN cp1 VSS sg13_lv_nmos w=0.3u m={nu} l=8u    ; quarter of the NMOS tail (a quarter-width stack): IB/8 out of the CP diode (39 nA, gm/ID 14 at tt (sizing table))
+XBCP1B cp1 TN VSS VSS sg13_lv_nmos w=0.3u m={nu} l=8u
 XBCP2 CP CP VDD VDD sg13_lv_pmos w=0.15u m={nu} l=16u   ; high density: 259 nA/um, gm/ID 7.1 at tt (sizing table, diode); Vsg 0.62 V: PMOS mirror Vsd ~ 0.25 V (table estimate), above its ~0.2 V Vdsat
 .ends hyad_dac
