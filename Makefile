@@ -1,19 +1,40 @@
-# Hyad: build targets. `make` characterises the filter at typical (every bench at tt) and prints
-# the table; `make test` runs the measurement tests, the whole sign-off and prints the open items.
+# Hyad: build targets. `make` draws the core and characterises the filter at typical (every bench
+# at tt) and prints the table; `make test` draws the core, runs the measurement tests, the whole
+# sign-off of both configurations and prints the open items.
 CONFIG  := signoff/hyad.toml
-BENCHES := resp tune load thd noise spread power sel step startup mid_noise pdr_rin
+CORE    := signoff/hyad_vdta.toml
+BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise pdr_rin
+# each block's shortest bench, for the crossings (review R10): mid-rail, conveyor, filter, DACs
+CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
+GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc clean
 
 all: typical
+
+# The VDTA core's layout (gdstk, with the kit's PCells through KLayout); never committed.
+layout: $(GDS)
+
+$(GDS): layout/hyad_vdta.py cells/hyad_vdta.spice
+	$(PYTHON) layout/hyad_vdta.py $(GDS)
+
+# The datasheet's picture of the layout (committed).
+layout-png: $(GDS)
+	$(PYTHON) layout/plot.py $(GDS) docs/hyad_vdta_layout.png
+
+# Crossings (outside CI, about 30 minutes): the shortest bench of each block at the corners of
+# benches/crossings.toml; docs/crossings.md is generated from the runs.
+crossings: $(GDS)
+	$(PYTHON) benches/crossings/run.py $(CROSS)
+	$(PYTHON) benches/crossings/table.py
 
 # Typical characterisation: every bench at tt (spread over the row's 30 fixed seeds), in one run
 # of signoff sim; its table is printed and kept in build/signoff/typical/spec/table.md.
 # signoff sim exits non-zero when a row is missed at tt; the table is still the characterisation,
 # so it is printed with that status said plainly. No table (a crash, a bench that could not run)
 # fails the target. The gate is `make test`.
-typical:
+typical: $(GDS)
 	@rm -f build/signoff/typical/spec/table.md
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/signoff/typical || status=$$?; \
 	  test -s build/signoff/typical/spec/table.md || { echo "typical: signoff sim made no table (exit $$status)"; exit 1; }; \
@@ -22,11 +43,12 @@ typical:
 
 test: pytest signoff pending
 
-pytest:
+pytest: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run, even when the first fails; either failing fails the target.
+signoff: $(GDS)
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE) || status=1; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

@@ -106,6 +106,11 @@ the noise attempts and the second centring it is 317 us at tt and 293 us at ss a
 run` on a clean clone, commit d2c4670). Still open (pending). Next ways: the degenerated gmS with C2 = C1 (halves B's slew), or a
 large-signal boost leg on gmF that only conducts when the stage is driven far out of balance.
 
+Met by a fourth change, found in the review of the first build (S1; failure 22 below): the filter
+capacitors return to VMID, so B starts at its operating point and only its small-signal settling
+remains (about 2Q/w0 at code 0). Now 118 / 140 / 100 us (tt / ss / ff, every bench at the three
+corners on the extracted core, `signoff sim signoff/hyad.toml ... --corner tt,ss,ff`, 2026-12-25).
+
 ## Noise (row noise, limit 0.3 nA at the worst corner, both temperature ends): attempts
 
 | attempt | what | noise.in_rms_na |
@@ -192,6 +197,82 @@ Figures from `signoff sim ... mid_noise` / `pdr_rin` at the named corner (block 
     row is missed (startup at tt). Fix: the target prints the table and the exit status, and fails
     only when no table was made.
 
+## The first build's review (S1 to S5): failures, causes and fixes
+
+Runs: "bench run" is `signoff sim signoff/hyad.toml` of every bench at tt, ss and ff on the
+extracted core, 2026-12-25; "trial" a `signoff sim` of one bench on the schematic the same day.
+
+22. **Start-up missed, and supply ripple reached BP, because C1m and C2 returned to VSS** (S1,
+    S2). A discharged C2 held B 0.55 V below its operating point, and 10 mV of supply ripple at
+    32 kHz moved the diode-stack VMID by 5 mV, driving s(C1 + C2) vMID into the nodes: 18.8 nA at
+    BP. Fix: both capacitors return to VMID, bottom plate (MINUS) on VMID, and a `psr` bench with
+    its project row (2 nA). Start-up now 118 / 140 / 100 us, psr 1.38 / 1.42 / 1.31 nA (tt / ss /
+    ff, bench run).
+23. **psr stays above the 1 nA aim.** What is left enters through Cpd, which returns to PDR, not
+    VMID: the conveyor holds PDR, and VMID's ripple drives sCpd (vMID - vPDR) into A. Not pursued
+    in this issue (the row is 2 nA); the way on is a PDR reference that follows VMID.
+24. **With the capacitors on VMID, tuning_high lost its margin** (S3). VMID's impedance now
+    carries the capacitor currents; through Cpd that adds about 0.5 pF at A at the top code.
+    Attempts (each with the replica of failure 25 in place):
+    - trial with K = 4 always-on units and the old capacitors (C1m 4.75 pF, C2 13.7 pF):
+      tuning_high 50.5 kHz at ss 70 C (QT = 11 the worst), tuning_low 19.9 kHz at ff 0 C: both
+      met, neither with the 5% margin that extraction needs;
+    - fix: K = 3 (range (3 + 15)/3 = 6 against 19/4 = 4.75) and f0 recentred by smaller
+      capacitors, C1m 3.66 pF and C2 11.5 pF (C1 = 5.76 pF with Cpd and wiring). Trial: 57.5 kHz
+      at ss 70 C, 17.4 kHz at ff 0 C; bench run on the extracted core: 57.3 and 17.2 kHz, and the
+      stretch row tuning_high_1v0 is now met (54.5 kHz). Mid code moves up to 48 kHz at tt; the
+      code nearest 32 kHz is now 4 (sel bench), and the load bench's 1/gmF is 570 kohm.
+25. **The tails drifted apart over corners** (S4; HP's DC +3.7 / -20 / +52 nA, tt / ss / ff).
+    The NMOS tail's Vds is VMID - Vgs(pair), while the copy of TN that feeds TP's diode sat at a
+    Vds set by NMOS gate drops; with the NMOS's ~30%/V output conductance no width trim held at
+    more than one corner. Fix: a replica of the input pair (two w 8 um l 2 um devices at IB/4
+    each, gate on VMID) in that copy's drain, so it sits at the tail's own source voltage; VMID
+    is routed to both DACs; the cascode XTNPC, its bias branch (TNG) and the 4% width offset of
+    failure 1 are gone. No zero-current loop returns (failure 6): the replica's gate comes from
+    hyad_mid. Now HP -1.0 / +0.6 / -6.7 nA and LP -31.2 / -29.5 / -37.8 nA (bench run). Planted
+    fault: the replica's gates on its drain (tests/faults/circuit_replica_diode.patch) gives HP
+    -15.6 nA and LP -46.6 nA at ff (trial); signoff's faults check applies it.
+26. **Devices beyond the kit models' L** (S5). The tails, the DAC's TN, TP and copies, and the
+    cascode-bias quarter branches used L = 16 um. Fix: each is two L = 8 um instances in series on
+    one gate (same W L, so the same mismatch and flicker); the test tests/test_device_range.py
+    reads every cell. The rest of the DAC, hyad_mid and hyad_pdr remain at 16 to 20 um (pending:
+    kit-l-range).
+27. **The thd bench read the tails by device probes in the core**, which the extraction renames.
+    Fix: it reads gmF's bias in its DAC, which stays schematic: XTNPA (the NMOS tail's copy, held
+    at the tail's Vds by the replica) plus XTPA (the PMOS tail's reference).
+28. **The first crossings run failed at once at every corner**: the runner's snapshot of the
+    project held cells, benches and signoff but not the layout, and `signoff/hyad.toml` now
+    simulates the drawn core. Fix: the snapshot takes layout/ and draws the GDS inside it.
+29. **hyad_mid misses its noise limit at ss, 1.08 V, 70 C** (crossings run of 2026-12-25,
+    docs/crossings.md): 58.1 nV/rtHz against 55, at both MIM corners, with imid 0.50 uA. The
+    three sign-off corners hold (47.5 at ss 1.08 V 0 C), so the miss is the hot end of the
+    slow corner, where the stack's gm falls with mobility. Not mended yet: raising its current
+    by the 15% that the noise needs moves ff 1.32 V 0 C from 1.75 uA to about 2.0 uA, the
+    bound of review R10; the rework with the stack inside the kit's L range (pending:
+    kit-l-range) is where it gets its margin. Listed in pending as crossings-mid-noise. The
+    filter's noise row at ss 70 C stays met (0.253 nA). Also at the crossings, the tt-only row
+    function_tt (<= 1 dB, read for information) reads 1.25 dB at ff 1.08 V 70 C and 1.10 dB
+    at fs 1.2 V 70 C; every other row is met at all ten.
+
+## The drawn core (hyad_vdta)
+
+- `layout/hyad_vdta.py` (gdstk; the kit's nmos and pmos PCells made one variant at a time through
+  KLayout): each stage is four bands in their own tie rings, top to bottom the PMOS mirrors over
+  their cascodes (n-well on VDD), the PMOS pair ABBA with a dummy at each end (its own n-well on
+  SP), the two tails side by side, and the NMOS pair (ABBA, dummies) with the NMOS cascodes over
+  their mirrors (substrate ring on VSS). The diode loads sit among their legs' mirror outputs
+  (O1 L1 O2 OM L2 O3). gmS is gmF's drawing at twice the units. Metal2 tracks in the channels,
+  one Metal3 column a net; ports labelled on Metal3 in the top cell.
+- `signoff run signoff/hyad_vdta.toml --only drc,lvs,pex` (2026-12-25): no DRC marker, LVS 64
+  devices (after parallel units are merged) and 18 ports match, 463 fF of wiring; 73.9 x 119.7 um
+  = 8844 um2, under the 0.01 mm2 aim.
+- The specification's two kit rules, LU.b and the wide-metal spacing, are measured again by
+  rules/latchup.drc and rules/widemetal.drc; kind analog takes no own decks under signoff, so
+  tests/test_rules.py runs them on the drawn core and on small cases with known answers
+  (pending: decks-own, a 'tool:' row).
+- Planted layout fault: the PMOS pairs' n-well ring on VDD like the other PMOS wells, instead of
+  on their sources SP (tests/faults/layout_pair_well_vdd.patch); LVS must refuse it.
+
 ## hyad_pdr misuse (review R8), hand runs (HP held at 0.55 V, NB from 50 nA)
 
 - **PDR open** (anode at VSS, PDR left unconnected). The sink does not starve: the common-gate
@@ -211,8 +292,9 @@ Figures from `signoff sim ... mid_noise` / `pdr_rin` at the named corner (block 
 
 ## Kit facts met
 
-- The kit's MOS models are stated for L up to 10 um; the DAC units, tails and master use
-  L = 16 um, an extrapolation (sizing/gmid.py's tables run to 20 um). Not yet reworked.
+- The kit's MOS models are stated for L up to 10 um; the core and the DAC's tail stacks now stay
+  inside (failure 26); the DAC's units and master, hyad_mid and hyad_pdr still use 16 to 20 um,
+  an extrapolation (sizing/gmid.py's tables run to 20 um).
 - NMOS output conductance is about 30%/V even at L = 16 um; PMOS about 2%/V.
 - Gate leakage about 1.3 nA/um2 with the gate at VDD at ff, 70 C (thin oxide).
 - Widths do not scale currents linearly (narrow-width effect): ratios are counts of unit devices.

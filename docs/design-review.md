@@ -1,31 +1,46 @@
 # Hyad design review table
 
 One row for each serious finding of the plan's design review (R1 to R10, "Hyad plan: design
-review", section "Serious findings"), and one for each case of the second review of the plan.
-Each row names the test or run that shows it fixed and its result now. Runs are on the schematic
-(no layout is drawn yet); `signoff run` means `signoff run signoff/hyad.toml`, the whole sign-off
-that CI makes, and `signoff sim ... B --corner C` a single bench. Figures below are from the runs
-of 2026-12-24 named in each row; `signoff run` is the whole run that `.ci/run` made on a clean clone of commit 5fb27ab, the one in the README (its figures equal those of the third whole run of the day except start-up, which did not run there, and pdr_rin, whose bench now copies the DAC's master).
+review", section "Serious findings"), one for each case of the second review of the plan, and one
+for each finding of the review of the first build (S1 to S5, section "Review of the first build").
+Each row names the test or run that shows it fixed and its result now. The VDTA core is drawn
+(`layout/hyad_vdta.py`); every whole-filter figure below is on its extraction (capacitance), with
+the DAC, conveyor and mid-rail on their schematics. `signoff run` means `signoff run
+signoff/hyad.toml`, the whole sign-off that CI makes, and `signoff sim ... B --corner C` a single
+bench. Figures are from the run named in each row: "CI run" is the `.ci/run` on a clean clone
+named in the README's results; "bench run" is `signoff sim signoff/hyad.toml` of every bench at
+tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 kohm, the CI run's
+570 kohm).
 
 ## Findings R1 to R10
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| R1 | HP sum had the conveyor's sign reversed (60 nA DC, +7.5 dB at f0) | `resp`: hp_dc_na with the 30 nA ambient, and the phase error of HP against its signed design gain -(C1-Cpd)/C1 | at tt: hp_dc_na = +3.7 nA (60 nA with the sign reversed), hp_err_db 0.42 dB, hp_phase_deg 7.9 (`signoff run`, resp at tt). Over corners HP's DC moves to -20 nA (ss) and +52 nA (ff): the stages' NMOS and PMOS tails drift apart, so the ambient no longer cancels exactly; open, pending item hp-dc-corners. The conveyor's own systematic HP error is +0.2 to +0.9 nA (`pdr_rin`, tt/ss/ff) |
-| R2 | the ambient and flicker ride in gmS | gmS at twice gmF's bias with C2 = 2 C1 (design notes, "Choices"); `thd` at mid code and at the lowest code with f0 >= 20 kHz; `resp` Q at code 0; `startup` at code 0 | thd_pct 1.6 to 2.2% over corners (limit 3%; worst 2.23% at ss, lowest code); q_c00 = 0.96 at tt (`signoff run`). Startup misses (see the startup row of the pending list). The model's gm(Iout) is not built yet (pending: model) |
-| R3 | VMID noise target too loose; its path described wrongly | `mid_noise` (hyad_mid alone, no bypass), project row mid_noise (max 55 nV/rtHz), at every corner; the noise bench's contributor list | vn_max_nv = 47.5 at ss, 44.8 tt, 46.8 ff (limit 55; `signoff run`). The bypass corner f0/4 at ss needs ~356 pF (about 0.24 mm2 of MIM): not built; the top carries 9.6 pF and the limit is met without a bypass (design notes) |
-| R4 | tail and DAC noise under-counted; DAC legs at 1:2 | DAC legs 1:1 with the tails, both tails from TN (hyad_dac); the noise bench's five largest contributors (README) | The PMOS tail path (core tail, DAC TP diode) is still among the five largest (5.8% and 5.6% of power at tt 70 C, README): its noise is not correlated with the NMOS tail's. Noise attempts 2 and 3 moved it and the PMOS mirrors into stronger inversion; the noise row is met (R7) |
-| R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code | met at every corner: f0_min worst 19.5 kHz (ff 0 C, limit 20), f0_max worst 51.0 kHz (ss 70 C, limit 50) (`signoff run`) |
-| R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 85 tt, 69 ss, 108 ff (`signoff run`, with NB from a copy of the DAC's master stack; 128 to 130 against the first, single-diode stand-in); function_tt 0.65 dB at tt (`signoff run`) |
-| R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | runs as planned; met after three attempts (design notes): worst 0.288 nA at ff 70 C (limit 0.3; 0.23 to 0.29 over the six points, `signoff run`) |
+| R1 | HP sum had the conveyor's sign reversed (60 nA DC, +7.5 dB at f0) | `resp`: hp_dc_na with the 30 nA ambient, and the phase error of HP against its signed design gain -(C1-Cpd)/C1; project row hp_dc (within ±10 nA at every corner, S4) | hp_dc_na -1.0 / +0.6 / -6.7 nA (tt / ss / ff, bench run; +60 nA with the sign reversed); hp_err_db 0.52 / 0.56 / 0.88 dB. The tails' drift over corners that left +52 nA at ff is fixed by the replica (S4). The conveyor's own systematic HP error is +0.2 to +0.9 nA (`pdr_rin`, tt/ss/ff) |
+| R2 | the ambient and flicker ride in gmS | gmS at twice gmF's bias with C2 = 2 C1 (design notes, "Choices"); `thd` at mid code and at the lowest code with f0 >= 20 kHz; `resp` Q at code 0; `startup` at code 0 | thd_pct 2.15 / 2.17 / 2.37% (tt / ss / ff, worst at the lowest code; limit 3%); q_c00 0.91 to 0.95; start-up met (S1) (bench run). The model's gm(Iout) is not built yet (pending: model) |
+| R3 | VMID noise target too loose; its path described wrongly | `mid_noise` (hyad_mid alone, no bypass), project row mid_noise (max 55 nV/rtHz), at every corner; the noise bench's contributor list | vn_max_nv = 44.8 tt, 47.5 ss, 46.8 ff (limit 55; bench run). With the capacitors on VMID (S1) VMID reaches node A through Cpd alone. The bypass corner f0/4 at ss needs ~356 pF: not built; the top carries 9.6 pF and the limit is met without a bypass (design notes) |
+| R4 | tail and DAC noise under-counted; DAC legs at 1:2 | DAC legs 1:1 with the tails, both tails from TN (hyad_dac); the noise bench's five largest contributors (README) | At ss 70 C, code 12 (the worst point), the five largest are gmF's PMOS BP-leg mirror and PMOS diode load, its NMOS diode load and BP-leg mirror (5.1 to 7.0% of power each) and gmF's PMOS tail (3.8%) (bench run, README); the noise row is met (R7) |
+| R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.2 kHz (ff 0 C, limit 20), f0_max worst 57.3 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (bench run) |
+| R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 85 tt, 69 ss, 108 ff (bench run); function_tt 0.79 dB at tt, 0.88 at ff (bench run) |
+| R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.253 nA at ss 70 C (limit 0.3; 0.21 to 0.25 over the six points, bench run, extracted core) |
 | R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (not built yet); hyad_pdr's own runs of PDR open and PDR shorted (design notes) | PDR open: the block idles, HP within 1 nA of 0. PDR shorted: 50 uA at tt (20 to 82 uA over corners) flows into the HP pin; documented in the top cell's header. The top-level misuse runs are pending (misuse) |
-| R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.91 to 0.93 / 1 / 1.08 to 1.10 / 1.17 to 1.20 over all corners (planned 0.90 / 1 / 1.11 / 1.22; `signoff run`); f0 within about 1% over QT (f0r_qtK) |
-| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.49 uA (ss), 0.97 uA (tt), 1.52 uA (ff): x3.1, inside 0.15 to 2 uA. The crossings run is not built yet (pending: crossings) |
+| R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.91 to 0.93 / 1 / 1.08 to 1.10 / 1.16 to 1.20 over all corners and both temperature ends (planned 0.90 / 1 / 1.11 / 1.22; bench run) |
+| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.49 uA (ss), 0.97 uA (tt), 1.52 uA (ff): x3.1, inside 0.15 to 2 uA (bench run). Crossings run (`make crossings`, 2026-12-25, docs/crossings.md): imid 0.49 to 1.75 uA over the ten crossings, inside the bound; mid_noise misses at ss 1.08 V 70 C (58.1 nV/rtHz against 55), listed in pending as crossings-mid-noise |
 
 ## Second review of the plan (cases 1 to 3)
 
 | | case | what was done | result now |
 |---|---|---|---|
-| 1 | gmS degeneration by kit resistors does not follow the DAC, so Q drifts with code | not built that way: gmS runs at twice the bias with C2 doubled, so nothing has to track; project rows q_every_code_min/max hold Q at every code (0.8 to 1.2) | Q over the 16 codes and both temperature ends: 0.91 to 1.08 over all corners (`signoff run`) |
-| 2 | the load bench held BP by an ideal source, so lost output impedance went unseen | `load` drives the next stage's input resistance at f0 (1/gmF = 490 kohm) returned to 0.3 / 0.55 / 0.8 V and judges the current delivered | bp_delta_db 0.02 to 0.20 dB over all corners, worst at ff 70 C (limit 1 dB; `signoff run`) |
+| 1 | gmS degeneration by kit resistors does not follow the DAC, so Q drifts with code | not built that way: gmS runs at twice the bias with C2 doubled, so nothing has to track; project rows q_every_code_min/max hold Q at every code (0.8 to 1.2) | Q over the 16 codes and both temperature ends: 0.91 to 1.12 over all corners (bench run) |
+| 2 | the load bench held BP by an ideal source, so lost output impedance went unseen | `load` drives the next stage's input resistance at f0 (1/gmF = 570 kohm at mid code, tt) returned to 0.3 / 0.55 / 0.8 V and judges the current delivered | bp_delta_db 0.02 to 0.19 dB over all corners, worst at ff 70 C (limit 1 dB; bench run, 560 kohm) |
 | 3 | the Q trim was never measured; a dead or reversed pin passed | QDIR sets each DAC's sense; `tune` fits Q at each QT; three project rows hold each ratio in a band that a reversal (~1.1 at QT = 00) or dead legs (1.0) fall out of | met at every corner (row R9 above) |
+
+## Review of the first build (S1 to S5)
+
+| | finding | shown by | result now |
+|---|---|---|---|
+| S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 140 / 100 us (tt / ss / ff; bench run, extracted core). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
+| S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.38 / 1.42 / 1.31 nA (tt / ss / ff; bench run): met. The aim of 1 nA is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
+| S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.2 kHz at ff 0 C (limit 20, aim 19), f0_max 57.3 kHz at ss 70 C (limit 50, aim 52.5) (bench run): 14% and 15% margin. The Cpd term in the model is part of the model (pending: model) |
+| S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.0 / +0.6 / -6.7 nA, lp_dc_na -31.2 / -29.5 / -37.8 nA (tt / ss / ff; bench run). With the replica's gates on its drain (the planted fault, schematic trial): HP -15.6 nA and LP -46.6 nA at ff. The fault's verdict is in the CI run |
+| S5 | devices outside the kit models' stated L (to 10 um) | every device of hyad_vdta and the DAC's tail stacks (TN, TP, their copies and the replica-held copy) and cascode-bias quarter stacks are L <= 10 um, longer channels as series stacks on one gate; `tests/test_device_range.py` reads every cell | the core and those DAC devices pass; the rest of hyad_dac, hyad_mid and hyad_pdr are listed misses (expected failures) and pending (kit-l-range) |
