@@ -1,6 +1,6 @@
 # Hyad: build targets. `make` draws the core and characterises the filter at typical (every bench
-# at tt) and prints the table; `make test` draws the core, runs the measurement tests, the whole
-# sign-off of both configurations and prints the open items.
+# at tt) and prints the table; `make test` draws the core, runs the measurement tests, prints the open
+# items and runs the whole sign-off of both configurations.
 CONFIG  := signoff/hyad.toml
 CORE    := signoff/hyad_vdta.toml
 BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise pdr_rin
@@ -38,10 +38,10 @@ typical: $(GDS)
 	@rm -f build/signoff/typical/spec/table.md
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/signoff/typical || status=$$?; \
 	  test -s build/signoff/typical/spec/table.md || { echo "typical: signoff sim made no table (exit $$status)"; exit 1; }; \
-	  echo; echo "== typical characterisation (schematic, tt) =="; cat build/signoff/typical/spec/table.md; \
+	  echo; echo "== typical characterisation (tt; the core extracted, the other blocks schematic) =="; cat build/signoff/typical/spec/table.md; \
 	  if [ $$status -ne 0 ]; then echo; echo "typical: signoff sim exited $$status: rows missed at tt are listed above as missed (signoff/pending says why)"; fi
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest: $(GDS)
 	$(PYTHON) -m pytest -q tests

@@ -38,7 +38,7 @@ return to VMID. BP = (w0/Q) s / D peaks at 1, LP = w0^2/D has DC gain 1, HP = -(
 
 Every whole-filter figure is on the drawn core's extraction (capacitance; the DAC, conveyor and
 mid-rail on their schematics), from `signoff run signoff/hyad.toml` as `.ci/run` ran it on a clean
-clone of commit CIRUN (the whole sign-off: corners tt 1.2 V 27 C, ss 1.08 V 0 C with passives wcs,
+clone of commit 0592ec8, 2026-12-25 (the whole sign-off: corners tt 1.2 V 27 C, ss 1.08 V 0 C with passives wcs,
 ff 1.32 V 70 C with passives bcs; the marked rows at 0 and 70 C at each corner), unless the row
 names another run. The block rows (mid_noise, pdr_rin) are on the blocks' schematics. Noise is a
 .noise estimate.
@@ -48,10 +48,10 @@ names another run. The block rows (mid_noise, pdr_rin) are on the blocks' schema
 | tuning_low | lowest f0 <= 20 kHz, every QT (0 and 70 C) | 17.2 kHz | ff, 0 C | extracted core | met |
 | tuning_high | highest f0 >= 50 kHz, every QT (0 and 70 C) | 57.3 kHz | ss, 70 C | extracted core | met |
 | q | 0.8 to 1.2 at mid code, QT = 01 | 1.09 (1.04 to 1.09) | ff | extracted core | met |
-| load | BP gain change < 1 dB, BP at 0.3 to 0.8 V into 1/gmF (0 and 70 C) | LOAD dB | ff, 70 C | extracted core | met |
+| load | BP gain change < 1 dB, BP at 0.3 to 0.8 V into 1/gmF (0 and 70 C) | 0.187 dB | ff, 70 C | extracted core | met |
 | thd | <= 3% at 20% of IB,F peak, mid and lowest >= 20 kHz code | 2.37% | ff | extracted core | met (stretch 1%: missed) |
 | noise | <= 0.3 nA rms, 1 to 200 kHz, input-referred (0 and 70 C) | 0.253 nA | ss, 70 C | extracted core | met |
-| spread | f0 sigma/mean <= 8%, 30 fixed seeds | SPREAD | tt | extracted core | met |
+| spread | f0 sigma/mean <= 8%, 30 fixed seeds | 1.88% | tt | extracted core | met |
 | power | <= 10 uW, mid code, typical | 5.25 uW | tt | extracted core | met |
 | function_tt | LP, BP, HP within 1 dB of their transfer functions, 2 to 200 kHz | 0.79 dB | tt | extracted core | met |
 | function | BP at 32 kHz over BP at 100 Hz >= 40 dB, in a transient | 50.2 dB | ss | extracted core | met |
@@ -72,7 +72,9 @@ q_1v0 1.08, load_1v0 0.39 dB, thd_1v0 2.18%, noise_1v0 0.257 nA, spread_1v0 2.1%
 
 The drawn core, `signoff run signoff/hyad_vdta.toml` in the same CI run: DRC with no marker, LVS
 match (64 devices after parallel units merge, 18 ports), 463 fF of wiring, 8844 um2
-(73.9 x 119.7 um), and Q on the extracted core QCORE at the three corners (limit 0.8 to 1.2).
+(73.9 x 119.7 um), and Q on the extracted core 1.04 to 1.09 at the three corners (limit 0.8 to 1.2). signoff holds
+that Q as its item q/schematic and leaves the row q open, since the DAC, conveyor and mid-rail
+are not drawn (pending: hyad_vdta:spec:q); the architecture draws the core alone.
 Its layout is `docs/hyad_vdta_layout.png` (`make layout-png`).
 
 ![hyad_vdta layout](docs/hyad_vdta_layout.png)

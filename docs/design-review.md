@@ -42,5 +42,14 @@ tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 koh
 | S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 140 / 100 us (tt / ss / ff; bench run, extracted core). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
 | S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.38 / 1.42 / 1.31 nA (tt / ss / ff; bench run): met. The aim of 1 nA is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
 | S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.2 kHz at ff 0 C (limit 20, aim 19), f0_max 57.3 kHz at ss 70 C (limit 50, aim 52.5) (bench run): 14% and 15% margin. The Cpd term in the model is part of the model (pending: model) |
-| S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.0 / +0.6 / -6.7 nA, lp_dc_na -31.2 / -29.5 / -37.8 nA (tt / ss / ff; bench run). With the replica's gates on its drain (the planted fault, schematic trial): HP -15.6 nA and LP -46.6 nA at ff. The fault's verdict is in the CI run |
+| S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.0 / +0.6 / -6.7 nA, lp_dc_na -31.2 / -29.5 / -37.8 nA (tt / ss / ff; bench run). With the replica's gates on its drain (the planted fault, schematic trial): HP -15.6 nA and LP -46.6 nA at ff. In the CI run (commit 0592ec8) signoff's faults check caught it (1 of 1) |
 | S5 | devices outside the kit models' stated L (to 10 um) | every device of hyad_vdta and the DAC's tail stacks (TN, TP, their copies and the replica-held copy) and cascode-bias quarter stacks are L <= 10 um, longer channels as series stacks on one gate; `tests/test_device_range.py` reads every cell | the core and those DAC devices pass; the rest of hyad_dac, hyad_mid and hyad_pdr are listed misses (expected failures) and pending (kit-l-range) |
+
+## The drawn core (architecture section 5)
+
+| | item | shown by | result now |
+|---|---|---|---|
+| L1 | the core clean, matched and extracted | `signoff run signoff/hyad_vdta.toml`: drc, lvs, pex | CI run (commit 0592ec8): no DRC marker, LVS match (64 devices after parallel units merge, 18 ports), 463 fF of wiring, 8844 um2 |
+| L2 | Q on the extracted core | the locked row q of hyad_vdta.limits.toml, in the whole filter | 1.04 to 1.09 at tt, ss, ff (CI run, item q/schematic); the row stays open while the DAC, conveyor and mid-rail are undrawn (pending: hyad_vdta:spec:q) |
+| L3 | a layout slip is caught | planted fault pair_well_on_vdd (tests/faults/layout_pair_well_vdd.patch: the PMOS pairs' well ring on VDD instead of on their sources SP), `[[fault]]` in signoff/hyad_vdta.toml, fails lvs | caught in the CI run (faults 1 of 1) |
+| L4 | the specification's kit rules LU.b and wide-metal spacing, by the project's own scripts | rules/latchup.drc, rules/widemetal.drc, run by tests/test_rules.py on the drawn core and on small cases with known answers (kind analog takes no `[decks] own`: pending decks-own, a 'tool:' row) | no marker on the core; each planted case caught (pytest in the CI run) |
