@@ -9,7 +9,7 @@ CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc plots clean
 
 all: typical
 
@@ -53,6 +53,14 @@ signoff: $(GDS)
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
+
+# The datasheet's curves (outside CI, about 15 minutes): one whole signoff run of the filter, then
+# datasheet/plots.py on its spec folder, into docs/plots/; each plot names the run.
+plots: $(GDS)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff run $(CONFIG)
+	$(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots \
+	  --run "signoff run of $$(git describe --always --dirty), $$(date -u +%F)"
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -1,4 +1,7 @@
-* Shared fixture of every Hyad bench (Hyad architecture, section 4).
+*-------------------------------------------------------------------------------
+* fixture.inc  the shared fixture of every Hyad bench
+*-------------------------------------------------------------------------------
+* Hyad architecture, section 4.
 * - supply from {vdd} (the startup bench ramps it from vdd0 = 0 over tramp; the psr bench gives it
 *   an AC ripple of vddac);
 * - AC stimulus: 1 A into node A (ipdac = 1) unless a bench sets it to 0;

@@ -1,4 +1,6 @@
-* load: BP gain at f0 as the BP output sweeps 0.3, 0.55 and 0.8 V (Hyad architecture, section 4).
+* load.sp  BP gain at f0 against the output level
+*-------------------------------------------------------------------------------
+* BP gain at f0 as the BP output sweeps 0.3, 0.55 and 0.8 V (Hyad architecture, section 4).
 * BP drives the next stage's input resistance at f0, 1/gmF = 570 kohm (gmF = 2 pi f0 C1 = 1.75 uS
 * at mid code, tt: f0 48.3 kHz on the extracted core, C1 5.76 pF), returned to the swept level, and
 * the current delivered into it is judged: a short-circuit hold would hide a leg whose output

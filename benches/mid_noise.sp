@@ -1,4 +1,6 @@
-* mid_noise: hyad_mid alone: VMID level, branch current, output resistance and VMID noise
+* mid_noise.sp  hyad_mid alone: VMID, its current, Rout and noise
+*-------------------------------------------------------------------------------
+* Hyad_mid alone: VMID level, branch current, output resistance and VMID noise
 * (Hyad architecture, section 3, VMID row; design review R3). No bypass capacitor: the top adds it.
 * Prints vmid_v, imid_ua, rout_kohm, cself_pf, cbyp_pf, vn_1k_nv, vn_10k_nv, vn_max_nv.
 .include ../cells/hyad_mid.spice

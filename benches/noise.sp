@@ -1,4 +1,6 @@
-* noise: BP output noise from 1 to 200 kHz, referred to the input by the BP gain at f0, at mid code
+* noise.sp  input-referred BP noise, 1 to 200 kHz
+*-------------------------------------------------------------------------------
+* BP output noise from 1 to 200 kHz, referred to the input by the BP gain at f0, at mid code
 * and at the code whose f0 is nearest 50 kHz (Hyad architecture, section 4; review R4, R7). The BP
 * current is sensed by the 0 V source vbp and turned into a voltage by a noiseless CCVS (1e9 V/A).
 * .noise is an estimate: ngspice has no periodic noise analysis. Writes noise_mid.dat and

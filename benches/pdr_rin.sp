@@ -1,4 +1,6 @@
-* pdr_rin: hyad_pdr alone: PDR level, input resistance, HP gain and DC error, supply current
+* pdr_rin.sp  hyad_pdr alone: input resistance, HP gain and DC
+*-------------------------------------------------------------------------------
+* Hyad_pdr alone: PDR level, input resistance, HP gain and DC error, supply current
 * (Hyad architecture, sections 1 and 3, conveyor row; design review R1, R6).
 * Prints pdr_v, ipdr_ua, rin_kohm, rin_lf_kohm, hp_gain_1k, hp_gain_200k, hp_comp_pct, hp_dc_na,
 * vn_pdr_nv.

@@ -1,4 +1,6 @@
-* power: supply power at mid code, from the mean supply current of a settled transient (Hyad
+* power.sp  supply power at mid code
+*-------------------------------------------------------------------------------
+* Supply power at mid code, from the mean supply current of a settled transient (Hyad
 * architecture, section 4). Prints power_uw and idd_ua. The supply current includes IBIAS, which the
 * fixture draws from the same supply.
 .include fixture.inc

@@ -1,4 +1,6 @@
-* psr: BP current for 10 mV of supply ripple at 32 kHz, mid code (Hyad architecture, section 4;
+* psr.sp  BP current for 10 mV of supply ripple
+*-------------------------------------------------------------------------------
+* BP current for 10 mV of supply ripple at 32 kHz, mid code (Hyad architecture, section 4;
 * review S2). The ripple rides on vdd (AC 10 mV); the code pins and IBIAS follow the supply, as a
 * register and a bias generator on the same supply would; the photodiode's AC stimulus is off.
 * Prints bp_psr_na (|BP| at 32 kHz, nA) and the response at 1 and 100 kHz beside it.

@@ -1,4 +1,6 @@
-* resp: LP, BP and HP against the biquad's transfer functions, at mid code and at code 0
+* resp.sp  LP, BP and HP against their transfer functions
+*-------------------------------------------------------------------------------
+* LP, BP and HP against the biquad's transfer functions, at mid code and at code 0
 * (Hyad architecture, section 4; review R1 and R2). Writes resp.dat and resp_c00.dat (iin, lp, bp,
 * hp as complex vectors; iin = current delivered into node A) for benches/post/resp.py, which fits
 * f0 and Q from BP and prints q, f0_khz, tf_err_db, phase_err_deg (and q_c00 for code 0).

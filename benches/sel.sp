@@ -1,4 +1,6 @@
-* sel: the main function in a transient: the 30 nA ambient with 100% lamp flicker at 100 Hz and a
+* sel.sp  LED tone against lamp flicker, in a transient
+*-------------------------------------------------------------------------------
+* The main function in a transient: the 30 nA ambient with 100% lamp flicker at 100 Hz and a
 * 10 nA LED tone at 32 kHz, at the code nearest 32 kHz at typical (code 4: 34.5 and 28.3 kHz at 0
 * and 70 C in the tune bench at tt), held at every corner (Hyad architecture, section 4). 10 ms
 * (one flicker period, 320 tone periods) are recorded after 2 ms and resampled at 0.5 us into

@@ -1,4 +1,6 @@
-* spread: f0 at mid code for one mismatch sample (signoff draws 30 fixed seeds; Hyad architecture,
+* spread.sp  f0 at mid code, one mismatch sample
+*-------------------------------------------------------------------------------
+* F0 at mid code for one mismatch sample (signoff draws 30 fixed seeds; Hyad architecture,
 * section 4). Writes spread.dat (iin, bp) for benches/post/bpfit.py, which prints f0_khz and q.
 .include fixture.inc
 .include ../cells/hyad.spice

@@ -1,4 +1,6 @@
-* startup: supply ramp from 0 to vdd in 10 us at code 0, the least current (Hyad architecture,
+* startup.sp  settling after the supply ramp, code 0
+*-------------------------------------------------------------------------------
+* Supply ramp from 0 to vdd in 10 us at code 0, the least current (Hyad architecture,
 * section 4; review R2). Writes startup.dat (vmid, va, vb) for benches/post/startup.py, which prints
 * settle_us: the time after which the mid-rail and both filter nodes stay within 2 mV of their final
 * values.

@@ -1,4 +1,6 @@
-* step: LP's response to a 10 nA input step (1 us edge) at mid code, ratio pin nominal (Hyad
+* step.sp  LP step response and its overshoot
+*-------------------------------------------------------------------------------
+* LP's response to a 10 nA input step (1 us edge) at mid code, ratio pin nominal (Hyad
 * architecture, section 4). Writes step.dat (ilp) for benches/post/step.py, which prints
 * overshoot_pct (ideal Q = 1: 16%).
 .include fixture.inc

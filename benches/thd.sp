@@ -1,4 +1,6 @@
-* thd: BP distortion at f0 for a peak input of 20% of the gmF bias (both tails, as measured), with
+* thd.sp  BP distortion at f0
+*-------------------------------------------------------------------------------
+* BP distortion at f0 for a peak input of 20% of the gmF bias (both tails, as measured), with
 * the 30 nA ambient, at mid code and at the lowest code whose f0 is at least 20 kHz (Hyad
 * architecture, section 4; review R2). Each case: an AC run finds f0 (BP phase zero), the tails are
 * read at the operating point, then a transient of 10 settling periods and 4 recorded periods is

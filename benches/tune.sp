@@ -1,4 +1,6 @@
-* tune: BP at all 16 codes and all 4 settings of the ratio pin (Hyad architecture, section 4;
+* tune.sp  f0 and Q at every code and ratio setting
+*-------------------------------------------------------------------------------
+* BP at all 16 codes and all 4 settings of the ratio pin (Hyad architecture, section 4;
 * review R5, R9). Writes tune_q{K}_c{NN}.dat (iin, bp) for benches/post/tune.py, which fits f0 and
 * Q of each and prints f0_min_khz, f0_max_khz, f0_cNN_khz, q_cNN, q_qtK and qr_qtK.
 .include fixture.inc

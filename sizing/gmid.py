@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# gmid.py  gm/ID tables of the kit devices, and sizing
+# ------------------------------------------------------------------------------
 """Hyad gm/ID sizing.
 
 Part 1 sweeps sg13_lv_nmos and sg13_lv_pmos at the three locked corners with ngspice and writes

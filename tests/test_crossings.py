@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_crossings.py  the crossings runner and table
+# ------------------------------------------------------------------------------
 """Tests of the crossings scripts in benches/crossings/ (run: python3 -m pytest -q tests/test_crossings.py).
 
 table.py reads what each crossing's signoff sim run left (its log, its decks, the figures that

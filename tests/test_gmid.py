@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_gmid.py  sizing/gmid.py on synthetic EKV tables
+# ------------------------------------------------------------------------------
 """Tests of sizing/gmid.py's pure functions on synthetic EKV tables (no ngspice)."""
 
 import importlib.util

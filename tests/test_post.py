@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# test_post.py  the post scripts in benches/post/
+# ------------------------------------------------------------------------------
 """Tests of the post scripts in benches/post/ (run: python3 -m pytest -q tests/test_post.py).
 
 Each script is run as the benches run it, `python3 benches/post/X.py ARGS` with SIGNOFF_DIR set,

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# bpfit.py  f0 and Q of the bandpass response
+# ------------------------------------------------------------------------------
 """bpfit: f0 and Q of the bandpass response, gain fixed at 1.
 
 Usage: python3 benches/post/bpfit.py --data FILE

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# hyadpost.py  shared measurement code for Hyad's post scripts
+# ------------------------------------------------------------------------------
 """Shared measurement code for Hyad's post scripts.
 
 The benches write ngspice `wrdata` files with `set wr_singlescale` and `set wr_vecnames`: one header

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# noise.py  input-referred BP noise and its largest contributors
+# ------------------------------------------------------------------------------
 """noise: input-referred BP noise, 1 kHz to 200 kHz, and its largest contributors (a .noise
 estimate).
 

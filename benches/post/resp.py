@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# resp.py  LP, BP and HP against the ideal biquad
+# ------------------------------------------------------------------------------
 """resp: LP, BP and HP against the ideal biquad, with f0 and Q fitted from BP.
 
 Usage: python3 benches/post/resp.py --cpd CPD --c1 C1 FILE [FILE:TAG ...]

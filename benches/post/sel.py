@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# sel.py  BP selectivity, LED tone against lamp flicker
+# ------------------------------------------------------------------------------
 """sel: selectivity of BP between the LED tone and the lamp flicker.
 
 Usage: python3 benches/post/sel.py --data FILE --f1 32000 --a1 10e-9 --f2 100 --a2 30e-9

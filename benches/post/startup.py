@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# startup.py  settling time after the supply ramp
+# ------------------------------------------------------------------------------
 """startup: settling time after the supply ramp.
 
 Usage: python3 benches/post/startup.py --data FILE --t0 T0 --band B

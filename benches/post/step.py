@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# step.py  overshoot of LP after an input step
+# ------------------------------------------------------------------------------
 """step: overshoot of LP after an input step.
 
 Usage: python3 benches/post/step.py --data FILE --tstep T

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# thd.py  BP harmonic distortion over whole periods
+# ------------------------------------------------------------------------------
 """thd: harmonic distortion of BP from transients over a whole number of periods.
 
 Usage: python3 benches/post/thd.py --periods N FILE:TAG [FILE:TAG ...]

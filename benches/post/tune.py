@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------
+# tune.py  f0 and Q at every code and Q-trim setting
+# ------------------------------------------------------------------------------
 """tune: f0 and Q at all 16 codes and 4 Q-trim settings.
 
 Usage: python3 benches/post/tune.py

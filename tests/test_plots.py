@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# test_plots.py  the datasheet plots' readers: known answers, bad inputs
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "datasheet"))
+import plots  # noqa: E402
+import hyadpost as hp  # noqa: E402
+
+
+def tune_log(path, f0_of_code, q_of_qt):
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, "post.log"), "w") as fh:
+        for k in range(16):
+            fh.write(f"f0_c{k:02d}_khz = {f0_of_code(k)}\n")
+        for k in range(4):
+            fh.write(f"q_qt{k} = {q_of_qt[k]}\n")
+        fh.write("contributor line without a figure\n")
+
+
+def all_tune(spec, f0_of_code=lambda k: 15 + 3 * k, q=(0.9, 1.0, 1.1, 1.2)):
+    for c in plots.CORNERS:
+        for t in plots.TEMPS:
+            tune_log(os.path.join(spec, "tune", f"{c}_temp_{t}"), f0_of_code, q)
+
+
+# ---- known answers ---------------------------------------------------------------
+
+def test_tuning_reads_every_code_and_qt(tmp_path):
+    all_tune(str(tmp_path))
+    f0, q = plots.tuning(str(tmp_path))
+    assert set(f0) == {(c, t) for c in plots.CORNERS for t in plots.TEMPS}
+    assert f0["ss", 70][0] == 15 and f0["ss", 70][15] == 60
+    assert q["ff", 0] == [0.9, 1.0, 1.1, 1.2]
+
+
+def test_noise_density_divides_by_the_transresistance(tmp_path):
+    d = tmp_path / "noise" / "tt_temp_70"
+    d.mkdir(parents=True)
+    (d / "noise_mid.dat").write_text(
+        " frequency onoise_spectrum\n 1e3 2e-6\n 1e4 1e-6\n")
+    f, dens = plots.noise_density(str(tmp_path), "tt_temp_70", "mid")
+    assert np.allclose(f, [1e3, 1e4])
+    assert np.allclose(dens, [2e-15, 1e-15], rtol=1e-12)   # 1 uV/rtHz over 1 GOhm: 1 fA/rtHz
+
+
+def test_responses_are_magnitudes_over_the_input(tmp_path):
+    d = tmp_path / "resp" / "tt"
+    d.mkdir(parents=True)
+    head = " frequency iin iin lp lp bp bp hp hp\n"
+    # iin = -1 (the bench's sign), lp = -2, bp = +0.5j, hp = 0.25
+    row = " {f} -1 0 -2 0 0 0.5 0.25 0\n"
+    for name in ("resp.dat", "resp_c00.dat"):
+        (d / name).write_text(head + row.format(f=1e3) + row.format(f=2e3))
+    r = plots.responses(str(tmp_path))
+    f, h = r["mid"]
+    assert np.allclose(h["lp"], 2) and np.allclose(h["bp"], 0.5) and np.allclose(h["hp"], 0.25)
+
+
+def test_thd_csv_columns_by_corner(tmp_path):
+    p = tmp_path / "thd.csv"
+    p.write_text("amp_pct,tt,ss\n5,0.5,0.7\n50,6.0,4.0\n")
+    amp, cols = plots.thd_csv(str(p))
+    assert list(amp) == [5, 50]
+    assert list(cols["tt"]) == [0.5, 6.0] and list(cols["ss"]) == [0.7, 4.0]
+
+
+# ---- bad inputs fail ---------------------------------------------------------------
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(hp.PostError, match="no such run folder"):
+        plots.tuning(str(tmp_path))
+
+
+def test_missing_figure_fails(tmp_path):
+    all_tune(str(tmp_path))
+    log = tmp_path / "tune" / "ss_temp_0" / "post.log"
+    log.write_text(log.read_text().replace("q_qt3 =", "q_qtX ="))
+    with pytest.raises(hp.PostError, match="no figure q_qt3"):
+        plots.tuning(str(tmp_path))
+
+
+def test_repeated_figure_with_two_values_fails(tmp_path):
+    p = tmp_path / "post.log"
+    p.write_text("a = 1\na = 2\n")
+    with pytest.raises(hp.PostError, match="twice"):
+        plots.figures(str(p))
+
+
+def test_garbled_data_file_fails(tmp_path):
+    d = tmp_path / "startup" / "tt"
+    d.mkdir(parents=True)
+    (d / "startup.dat").write_text(" time vmid va vb\n 0 0.1 0.2 x\n")
+    with pytest.raises(hp.PostError, match="unparsed"):
+        plots.startup(str(tmp_path), "tt")
+
+
+def test_garbled_thd_csv_fails(tmp_path):
+    p = tmp_path / "thd.csv"
+    p.write_text("amp_pct,tt\n5,0.5\n50,abc\n")
+    with pytest.raises(hp.PostError, match="unparsed"):
+        plots.thd_csv(str(p))
+
+
+def test_command_without_spec_folder_exits_2(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "datasheet", "plots.py"),
+                        str(tmp_path / "none"), str(tmp_path / "out"), "--run", "x"],
+                       capture_output=True, text=True)
+    assert r.returncode == 2 and "no such spec folder" in r.stderr
