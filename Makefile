@@ -9,7 +9,7 @@ CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc plots clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc datasheet clean
 
 all: typical
 
@@ -54,13 +54,16 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# The datasheet's curves (outside CI, about 15 minutes): one whole signoff run of the filter, then
-# datasheet/plots.py on its spec folder, into docs/plots/; each plot names the run.
-plots: $(GDS)
+# The datasheet's curves and its table of electrical characteristics (outside CI, about 15
+# minutes): one whole signoff run of the filter, then datasheet/plots.py on its spec folder (into
+# docs/plots/) and datasheet/table.py on its values.csv (into docs/datasheet.md, between its
+# markers). Each plot and the table name the run.
+datasheet: $(GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff run $(CONFIG)
-	$(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots \
-	  --run "signoff run of $$(git describe --always --dirty), $$(date -u +%F)"
+	@run="signoff run of $$(git describe --always --dirty), $$(date -u +%F)"; \
+	  $(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots --run "$$run" && \
+	  $(PYTHON) datasheet/table.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_plots.py  the datasheet plots' readers: known answers, bad inputs
+# test_datasheet.py  the datasheet scripts: known answers, bad inputs
 # ------------------------------------------------------------------------------
 import os
 import subprocess
@@ -11,6 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "datasheet"))
 import plots  # noqa: E402
+import table  # noqa: E402
 import hyadpost as hp  # noqa: E402
 
 
@@ -113,3 +114,86 @@ def test_command_without_spec_folder_exits_2(tmp_path):
                         str(tmp_path / "none"), str(tmp_path / "out"), "--run", "x"],
                        capture_output=True, text=True)
     assert r.returncode == 2 and "no such spec folder" in r.stderr
+
+
+# ---- table.py ------------------------------------------------------------------------
+
+CONFIG = '''include = "LIMITS"
+[[spec]]
+name = "gain"
+figure = "b.gain"
+min = 40
+unit = "dB"
+'''
+LIMITS = '''[[spec]]
+name = "noise"
+figure = "b.n"
+max = 0.3
+unit = "nA"
+[[spec]]
+name = "q"
+figure = "b.q"
+min = 0.8
+max = 1.2
+'''
+
+
+def project(tmp_path, values):
+    (tmp_path / "lim.toml").write_text(LIMITS)
+    (tmp_path / "cfg.toml").write_text(CONFIG.replace("LIMITS", str(tmp_path / "lim.toml")))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    return str(tmp_path / "values.csv"), str(tmp_path / "cfg.toml")
+
+
+def row_of(text, name):
+    return [l for l in text.splitlines() if l.startswith(f"| {name} |")][0].split(" | ")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_table_picks_the_least_margin_in_both_orders(tmp_path, order):
+    noise = ["noise,tt,0.20,nA,s\n", "noise,ss,0.28,nA,s\n"]
+    gain = ["gain,tt,55,dB,s\n", "gain,ff,42,dB,s\n"]
+    q = ["q,tt,1.00,,s\n", "q,ss,0.85,,s\n", "q,ff,1.17,,s\n"]   # ff: 0.03 from 1.2
+    if order:
+        noise, gain, q = noise[::-1], gain[::-1], q[::-1]
+    v, c = project(tmp_path, "".join(noise + gain + q))
+    text = table.table(c, v, "run X")
+    assert row_of(text, "noise")[4:6] == ["0.28", "ss"]      # a max alone: the highest
+    assert row_of(text, "gain")[4:6] == ["42", "ff"]         # a min alone: the lowest
+    assert row_of(text, "q")[4:6] == ["1.17", "ff"]
+    assert "run X" in text
+
+
+def test_table_says_missed_and_not_measured(tmp_path):
+    v, c = project(tmp_path, "noise,tt,0.31,nA,s\nq,tt,1.0,,s\n")
+    text = table.table(c, v, "r")
+    assert row_of(text, "noise")[-1].startswith("missed")
+    assert row_of(text, "gain")[-1].startswith("not measured")
+
+
+def test_table_garbled_value_fails(tmp_path):
+    v, c = project(tmp_path, "noise,tt,abc,nA,s\n")
+    with pytest.raises(table.TableError, match="unparsed"):
+        table.table(c, v, "r")
+
+
+def test_table_stray_row_fails(tmp_path):
+    v, c = project(tmp_path, "other,tt,1,,s\n")
+    with pytest.raises(table.TableError, match="not in"):
+        table.table(c, v, "r")
+
+
+def test_table_missing_values_fails(tmp_path):
+    _, c = project(tmp_path, "")
+    with pytest.raises(table.TableError, match="no such file"):
+        table.table(c, str(tmp_path / "none.csv"), "r")
+
+
+def test_table_rewrites_between_markers_only(tmp_path):
+    doc = tmp_path / "ds.md"
+    doc.write_text(f"head\n{table.BEGIN}\nold\n{table.END}\ntail\n")
+    table.rewrite(str(doc), "new")
+    assert doc.read_text() == f"head\n{table.BEGIN}\nnew\n{table.END}\ntail\n"
+    doc.write_text("no markers\n")
+    with pytest.raises(table.TableError, match="needs one"):
+        table.rewrite(str(doc), "new")

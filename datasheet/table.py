@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# table.py  the datasheet's electrical characteristics, from a signoff run
+# ------------------------------------------------------------------------------
+"""Usage: python3 datasheet/table.py VALUES CONFIG --run NAME [--doc DOC]
+
+VALUES is the spec/values.csv that `signoff run` leaves (row, where, value, unit, netlist), CONFIG
+the configuration (signoff/hyad.toml) whose [[spec]] rows, with those of the files it includes,
+give each row's limits, unit and words.  For every row the worst value over the corners is the one
+with the least margin to its limits (the lowest for a row with a minimum alone, the highest for one
+with a maximum alone).  Prints a markdown table, or with --doc rewrites the lines between
+'<!-- table.py begin -->' and '<!-- table.py end -->' of DOC.
+
+A row of the configuration with no value is printed as not measured; a value whose row is not in
+the configuration, a missing file, an unparsed value or a missing marker fails with exit 2.
+"""
+
+import argparse
+import csv
+import math
+import os
+import sys
+import tomllib
+
+BEGIN = "<!-- table.py begin -->"
+END = "<!-- table.py end -->"
+
+# where each row's figure comes from; every other row simulates the whole filter
+SOURCE = {
+    "mid_noise": "hyad_mid alone, schematic",
+    "pdr_rin": "hyad_pdr alone, schematic",
+    "model": "model against the extracted core",
+}
+WHOLE = "whole filter, core extracted"
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(config, seen=None):
+    """[[spec]] rows of CONFIG and its includes, in order; paths relative to the project root."""
+    seen = seen or set()
+    if not os.path.isfile(config):
+        raise TableError(f"{config}: no such file")
+    if config in seen:
+        raise TableError(f"{config}: included twice")
+    seen.add(config)
+    with open(config, "rb") as fh:
+        try:
+            doc = tomllib.load(fh)
+        except tomllib.TOMLDecodeError as exc:
+            raise TableError(f"{config}: {exc}")
+    out = []
+    inc = doc.get("include")
+    for path in ([inc] if isinstance(inc, str) else inc or []):
+        out += rows_of(path, seen)
+    for spec in doc.get("spec", []):
+        if "name" not in spec or ("min" not in spec and "max" not in spec):
+            raise TableError(f"{config}: a [[spec]] without a name or a limit")
+        out.append(spec)
+    return out
+
+
+def values_of(path):
+    """{row: [(where, value)]} from values.csv."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    with open(path, newline="") as fh:
+        rd = csv.DictReader(fh)
+        if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
+            raise TableError(f"{path}: header must hold row, where, value")
+        out = {}
+        for num, r in enumerate(rd, start=2):
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: line {num}: unparsed value {r['value']!r}")
+            if not math.isfinite(v):
+                raise TableError(f"{path}: line {num}: value {v}")
+            out.setdefault(r["row"], []).append((r["where"], v))
+    return out
+
+
+def margin(spec, v):
+    m = math.inf
+    if "min" in spec:
+        m = min(m, v - spec["min"])
+    if "max" in spec:
+        m = min(m, spec["max"] - v)
+    return m
+
+
+def worst(spec, vals):
+    """(where, value) of least margin; ties keep the first."""
+    return min(vals, key=lambda wv: margin(spec, wv[1]))
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
+
+
+def table(config, values, run):
+    specs = rows_of(config)
+    vals = values_of(values)
+    names = {s["name"] for s in specs}
+    stray = sorted(set(vals) - names)
+    if stray:
+        raise TableError(f"{values}: rows not in {config}: {', '.join(stray)}")
+    lines = [f"From `{run}`; values.csv of that run, worst corner of each row (least margin).",
+             "",
+             "| row | what | limit | unit | worst | where | range over corners | source | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for s in specs:
+        n = s["name"]
+        kind = " (stretch)" if s.get("stretch") else ""
+        if n not in vals:
+            lines.append(f"| {n} | {s.get('about', '')} | {limit_text(s)} | {s.get('unit', '')}"
+                         f" | none | | | {SOURCE.get(n, WHOLE)} | not measured{kind} |")
+            continue
+        where, v = worst(s, vals[n])
+        lo = min(x for _, x in vals[n])
+        hi = max(x for _, x in vals[n])
+        status = ("met" if margin(s, v) >= 0 else "missed") + kind
+        span = f"{lo:.4g} to {hi:.4g}" if len(vals[n]) > 1 else ""
+        lines.append(f"| {n} | {s.get('about', '')} | {limit_text(s)} | {s.get('unit', '')}"
+                     f" | {v:.4g} | {where} | {span} | {SOURCE.get(n, WHOLE)} | {status} |")
+    return "\n".join(lines)
+
+
+def rewrite(doc, text):
+    if not os.path.isfile(doc):
+        raise TableError(f"{doc}: no such file")
+    with open(doc) as fh:
+        body = fh.read()
+    if body.count(BEGIN) != 1 or body.count(END) != 1 or body.index(BEGIN) > body.index(END):
+        raise TableError(f"{doc}: needs one '{BEGIN}' line before one '{END}' line")
+    head, rest = body.split(BEGIN)
+    _, tail = rest.split(END)
+    with open(doc, "w") as fh:
+        fh.write(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(prog="table.py", description=__doc__.splitlines()[0])
+    ap.add_argument("values")
+    ap.add_argument("config")
+    ap.add_argument("--run", required=True)
+    ap.add_argument("--doc")
+    a = ap.parse_args(argv)
+    text = table(a.config, a.values, a.run)
+    if a.doc:
+        rewrite(a.doc, text)
+    else:
+        print(text)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except TableError as exc:
+        sys.stderr.write(f"table.py: error: {exc}\n")
+        sys.exit(2)
