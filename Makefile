@@ -9,7 +9,7 @@ CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc misuse clean
 
 all: typical
 
@@ -28,6 +28,12 @@ layout-png: $(GDS)
 crossings: $(GDS)
 	$(PYTHON) benches/crossings/run.py $(CROSS)
 	$(PYTHON) benches/crossings/table.py
+
+# Misuse runs (outside CI, review R8): each misuse deck of benches/misuse.toml at tt, ss and ff;
+# docs/misuse.md is generated from the runs.
+misuse: $(GDS)
+	$(PYTHON) benches/misuse/run.py
+	$(PYTHON) benches/misuse/table.py
 
 # Typical characterisation: every bench at tt (spread over the row's 30 fixed seeds), in one run
 # of signoff sim; its table is printed and kept in build/signoff/typical/spec/table.md.

@@ -1,0 +1,511 @@
+# ------------------------------------------------------------------------------
+# table.py  docs/misuse.md from the misuse runs
+# ------------------------------------------------------------------------------
+"""Write docs/misuse.md from the runs that benches/misuse/run.py left in build/misuse/.
+
+Usage: python3 benches/misuse/table.py [--config benches/misuse.toml] [--runs build/misuse]
+                                       [--doc docs/misuse.md]
+
+The benches are the misuse configuration's own; the corners are those of the files that it
+includes (the locked tt, ss and ff), read, never typed here. For each corner it reads:
+- C.json: the run's date, commit, command and signoff sim's exit status (run.py writes it);
+- C.log: what signoff sim printed: a line of figures for each bench, or its failure;
+- C/spec/BENCH/C/run.sp: the deck that signoff built, held to the corner's transistor and MIM
+  sections, temperature and supply;
+- C/spec/BENCH/C/run.log and post.log: the figures, as the deck and post script printed them.
+
+Anything missing or garbled (no record, a failed run, a figure that was not printed or is not a
+finite number, a deck at another corner, a tree that moved during the run) stops it with exit 1
+and no document: a misuse never drops out of the table silently.
+
+Failures (the brief of the misuse runs, architecture section 4): a misuse that draws more than
+10 uW (the supply's power and the power that the output holds deliver into the pins, the mean
+over the misuse window or any one tone period), or a filter that is not back within the band of
+its normal gains after the cause is removed.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+POWER_LIMIT_UW = 10.0
+
+# misuse: (bench, what it is, kind); kind static: the misuse holds for the whole run (window
+# mis); dynamic: normal (on), misuse (mis), then the cause removed (after, recovery)
+MISUSES = {
+    "pdr_open": ("misuse_pdr_open", "PDR open, photodiode anode at VSS", "static"),
+    "pdr_gnd": ("misuse_pdr_gnd", "PDR tied to VSS, then released", "dynamic"),
+    "ibias_open": ("misuse_ibias_open", "IBIAS open, then reconnected", "dynamic"),
+    "f3_float": ("misuse_f3_float", "F3 floating at mid code", "static"),
+    "amb_step": ("misuse_amb_step", "ambient 30 to 300 nA, then back", "dynamic"),
+}
+NORMAL = "misuse_normal"
+
+FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+BENCH_RE = re.compile(r"^([A-Za-z0-9_]+) ([A-Za-z0-9_]+)((?: [a-z]+=\S+)*): (.*)$")
+FIGS_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=")
+DECK_LIB_RE = re.compile(r"^\.lib\s+\S*/(cornerMOSlv|cornerCAP)\.lib\s+(\w+)", re.I)
+
+
+class MisuseError(Exception):
+    """A run that did not happen, or a record that cannot be read: no document."""
+
+
+# ----------------------------------------------------------------------------------------------
+# configuration
+
+class Config:
+    """The misuse configuration: its own benches, and the corners of the files it includes."""
+
+    def __init__(self, root, path):
+        self.root = root
+        self.path = path
+        self.files = []
+        self.corners = {}
+        self.benches = []
+        self._read(path, top=True)
+        if not self.corners:
+            raise MisuseError(f"{path} and its includes name no [[corner]]")
+        want = [NORMAL] + [b for b, _w, _k in MISUSES.values()]
+        if sorted(self.benches) != sorted(want):
+            raise MisuseError(f"{path} has benches {', '.join(self.benches) or 'none'}, not "
+                              f"{', '.join(want)}")
+
+    def _read(self, path, top):
+        if path in self.files:
+            raise MisuseError(f"{path} is included twice")
+        try:
+            with open(os.path.join(self.root, path), "rb") as fh:
+                data = tomllib.load(fh)
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise MisuseError(f"cannot read {path}: {err}") from err
+        self.files.append(path)
+        inc = data.get("include", [])
+        for sub in [inc] if isinstance(inc, str) else inc:
+            self._read(sub, top=False)
+        for c in data.get("corner", []):
+            for key in ("name", "process", "vdd", "temp"):
+                if key not in c:
+                    raise MisuseError(f"corner {c.get('name', '?')} in {path} has no {key}")
+            self.corners[c["name"]] = dict(c)
+        if top:
+            self.benches = [b["name"] for b in data.get("bench", [])]
+
+
+# ----------------------------------------------------------------------------------------------
+# what a run left
+
+def check_log(text, corner, benches):
+    """Fail on a bench that printed no figures (an ngspice or post failure) or a cut-off log."""
+    lines = text.splitlines()
+    if not any(ln.startswith("Not a sign-off.") for ln in lines):
+        raise MisuseError("signoff sim did not finish (no closing line in its log)")
+    seen = set()
+    for ln in lines:
+        m = BENCH_RE.match(ln)
+        if m and m.group(1) in benches and m.group(2) == corner:
+            if not FIGS_RE.match(m.group(4)):
+                raise MisuseError(f"bench {m.group(1)} failed: {m.group(4)}")
+            if m.group(3):
+                raise MisuseError(f"bench {m.group(1)} ran at another point ({m.group(3).strip()})")
+            seen.add(m.group(1))
+    missing = [b for b in benches if b not in seen]
+    if missing:
+        raise MisuseError(f"no figures from {', '.join(missing)} in signoff sim's log")
+
+
+def netlists(text):
+    for ln in text.splitlines():
+        m = re.match(r"^Not a sign-off\. (.+?); runs in ", ln)
+        if m:
+            return m.group(1)
+    raise MisuseError("signoff sim did not say which netlists ran")
+
+
+def run_folder(folder, bench):
+    base = os.path.join(folder, "spec", bench)
+    subs = sorted(os.listdir(base)) if os.path.isdir(base) else []
+    if len(subs) != 1:
+        raise MisuseError(f"{base} holds {len(subs)} runs, not one")
+    return os.path.join(base, subs[0])
+
+
+def read_figures(rundir):
+    """{name: value} printed by the deck (run.log) and its post script (post.log)."""
+    figs = {}
+    logs = [os.path.join(rundir, n) for n in ("run.log", "post.log")]
+    for log in logs:
+        if not os.path.isfile(log):
+            raise MisuseError(f"{log} is missing")
+        with open(log, errors="replace") as fh:
+            for ln in fh:
+                m = FIG_RE.match(ln)
+                if not m:
+                    continue
+                name, text = m.groups()
+                try:
+                    value = float(text)
+                except ValueError as err:
+                    raise MisuseError(f"{log}: {name} = {text} is not a number") from err
+                if not math.isfinite(value):
+                    raise MisuseError(f"{log}: {name} = {text} is not a finite number")
+                if name in figs and figs[name] != value:
+                    raise MisuseError(f"{log}: {name} printed twice ({figs[name]:g}, {value:g})")
+                figs[name] = value
+    if not figs:
+        raise MisuseError(f"{rundir} printed no figure")
+    return figs
+
+
+def deck_conditions(path):
+    cond = {}
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as err:
+        raise MisuseError(f"cannot read {path}: {err}") from err
+    for ln in text.splitlines():
+        m = DECK_LIB_RE.match(ln)
+        if m:
+            key = "process" if m.group(1).lower() == "cornermoslv" else "cap"
+            cond[key] = m.group(2).split("_", 1)[1]
+        elif ln.lower().startswith(".temp "):
+            cond["temp"] = float(ln.split()[1])
+        elif re.match(r"^\.param\s+vdd\s*=", ln, re.I):
+            cond["vdd"] = float(ln.split("=", 1)[1].split()[0])
+    for key in ("process", "cap", "temp", "vdd"):
+        if key not in cond:
+            raise MisuseError(f"{path} sets no {key}")
+    return cond
+
+
+def check_deck(cond, corner):
+    want = {"process": corner["process"], "cap": corner.get("cap", "typ"),
+            "temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
+    for key, value in want.items():
+        got = cond[key]
+        same = math.isclose(got, value) if isinstance(value, float) else got == value
+        if not same:
+            raise MisuseError(f"deck at {key} {got}, not the corner's {value}")
+
+
+NEEDED = {
+    "static": ["mis_lp_gain", "mis_bp_gain", "mis_hp_dc_na", "mis_lp_dc_na", "mis_idd_ua",
+               "mis_pvdd_uw", "mis_ppin_uw", "mis_power_uw", "max_power_uw"],
+    "dynamic": ["on_lp_gain", "on_bp_gain", "mis_lp_gain", "mis_bp_gain", "mis_hp_dc_na",
+                "mis_lp_dc_na", "mis_idd_ua", "mis_pvdd_uw", "mis_ppin_uw", "mis_power_uw",
+                "after_lp_gain", "after_bp_gain", "after_hp_dc_na", "after_power_uw",
+                "max_power_uw", "recovered", "rec_band_db"],
+    "normal": ["on_lp_gain", "on_bp_gain", "on_hp_dc_na", "on_lp_dc_na", "on_idd_ua",
+               "on_pvdd_uw", "on_ppin_uw", "on_power_uw", "f0_khz", "q"],
+}
+
+
+def check_figures(bench, kind, figs):
+    missing = [n for n in NEEDED[kind] if n not in figs]
+    if missing:
+        raise MisuseError(f"{bench} printed no {', '.join(missing)}")
+    if kind == "dynamic":
+        if figs["recovered"] not in (0, 1):
+            raise MisuseError(f"{bench}: recovered = {figs['recovered']:g}, not 0 or 1")
+        if (figs["recovered"] == 1) != ("rec_us" in figs):
+            raise MisuseError(f"{bench}: recovered = {figs['recovered']:g} "
+                              f"{'without' if figs['recovered'] == 1 else 'with'} rec_us")
+
+
+def load_corner(runs, name, conf, tree=None):
+    """Record and figures {bench: {name: value}} of one corner's run; tree, when given, is the
+    one that every corner must have run on."""
+    try:
+        with open(os.path.join(runs, name + ".json")) as fh:
+            record = json.load(fh)
+    except (OSError, ValueError) as err:
+        raise MisuseError(f"{name}: no readable run record ({err}); run `make misuse`") from err
+    if sorted(record.get("benches", [])) != sorted(conf.benches):
+        raise MisuseError(f"{name}: ran {record.get('benches')}, not {conf.benches}")
+    if record.get("exit") != 0:
+        raise MisuseError(f"{name}: signoff sim exited {record.get('exit')}")
+    if not record.get("tree_after"):
+        raise MisuseError(f"{name}: the tree changed while it ran")
+    if tree is not None and record["tree"]["sources"] != tree["sources"]:
+        raise MisuseError(f"{name}: run on another tree than the other corners")
+    try:
+        with open(os.path.join(runs, name + ".log")) as fh:
+            text = fh.read()
+    except OSError as err:
+        raise MisuseError(f"{name}: no log ({err})") from err
+    check_log(text, name, conf.benches)
+    record["netlists"] = netlists(text)
+    kinds = {NORMAL: "normal", **{b: k for b, _w, k in MISUSES.values()}}
+    figures = {}
+    for bench in conf.benches:
+        rundir = run_folder(os.path.join(runs, name), bench)
+        check_deck(deck_conditions(os.path.join(rundir, "run.sp")), conf.corners[name])
+        figs = read_figures(rundir)
+        check_figures(bench, kinds[bench], figs)
+        figures[bench] = figs
+    return record, figures
+
+
+# ----------------------------------------------------------------------------------------------
+# the document
+
+def g(v):
+    return f"{v:.3g}"
+
+
+def span(values, fmt=g):
+    lo, hi = min(values), max(values)
+    return fmt(lo) if fmt(lo) == fmt(hi) else f"{fmt(lo)} to {fmt(hi)}"
+
+
+def failures(key, figs):
+    """Sentences: why a misuse's run fails the brief (empty: it does not)."""
+    out = []
+    worst = max(figs["mis_power_uw"], figs["max_power_uw"])
+    if worst > POWER_LIMIT_UW:
+        out.append(f"draws {g(worst)} uW (limit {POWER_LIMIT_UW:g})")
+    if MISUSES[key][2] == "dynamic" and figs["recovered"] != 1:
+        out.append("not back within the band after the cause is removed")
+    return out
+
+
+def document(conf, names, loaded, command):
+    recs = [loaded[c][0] for c in names]
+    tree = recs[0]["tree"]
+    fig = {c: loaded[c][1] for c in names}
+    nrm = {c: fig[c][NORMAL] for c in names}
+    mis = {k: {c: fig[c][b] for c in names} for k, (b, _w, _k) in MISUSES.items()}
+    first = min(r["started"] for r in recs)
+    last = max(r["finished"] for r in recs)
+    band = mis["pdr_gnd"][names[0]]["rec_band_db"]
+
+    def cell_pair(key, c, name, fmt=g):
+        return f"{fmt(nrm[c][name.replace('mis_', 'on_')])} / {fmt(mis[key][c][name])}"
+
+    L = [
+        "# Hyad misuse runs",
+        "",
+        f"Generated by `{command}` from the runs of `make misuse` in build/misuse/; do not edit "
+        "by hand. Outside CI: the architecture (section 4) and review R8 ask for the filter's "
+        "behaviour when a pin is wired or driven wrongly.",
+        "",
+        f"Run: {first} to {last} (UTC), at commit {tree['commit'][:7]}"
+        + (f" with uncommitted changes in {', '.join(tree['uncommitted'])}" if tree["uncommitted"]
+           else " (clean tree)")
+        + f". Each corner is one `signoff sim` of the benches "
+        + ", ".join(f"`{b}`" for b in conf.benches)
+        + f" on `{conf.path}` (signoff/hyad.toml with the misuse benches added), e.g.:",
+        "",
+        f"    {recs[0]['command']}",
+        "",
+        "Netlists, in signoff sim's words: " + "; ".join(sorted({r["netlists"] for r in recs}))
+        + " (the VDTA core on its extraction). Every deck was checked to carry its corner's "
+        "transistor and MIM sections, temperature and supply.",
+        "",
+        "## 1. Conditions",
+        "",
+        "Each misuse is a plain deck in benches/misuse/ on the fixture of every bench (photodiode "
+        "30 nA with 2 pF between IN and PDR, IBIAS 100 nA through 1 Gohm with 1 pF, code pins "
+        "through 10 kohm at mid code 8, QT = 01, outputs held at 0.55 V through 0 V senses), "
+        "changed only where the misuse is, with a 2 nA tone at the nominal f0 of mid code at tt "
+        "(48 kHz) on the photocurrent. Gains are each output's tone over the input's, by a fit "
+        "over whole periods; DC figures are window means. Static misuses (PDR open, F3 floating) "
+        "hold for the whole 500 us record (window 400 to 500 us). The others are normal to "
+        "300 us, misused from 300 to 900 us (window 700 to 900 us), and the cause is removed at "
+        "900 us (1 us edges; window 2200 to 2400 us); a bench switch (1 ohm closed, 1 Tohm open) "
+        "makes the misuse in the bench, never in the IP. Power is the supply's (IBIAS included) "
+        "plus the power that the output holds deliver into the pins.",
+        "",
+        "| corner | transistors | supply (V) | temperature (C) | MIM |",
+        "|---|---|---|---|---|",
+    ]
+    for c in names:
+        k = conf.corners[c]
+        L.append(f"| {c} | {k['process']} | {k['vdd']:g} | {k['temp']:g} | {k.get('cap', 'typ')} |")
+    L += ["", "## 2. Normal figures", "",
+          "The same fixture with no misuse (`misuse_normal`), at each corner: the figures that "
+          "the misuse tables set beside theirs.", "",
+          "| corner | f0 (kHz) | Q | LP gain at 48 kHz | BP gain at 48 kHz | HP DC (nA) | LP DC (nA) "
+          "| supply (uA) | power (uW) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for c in names:
+        n = nrm[c]
+        L.append(f"| {c} | {g(n['f0_khz'])} | {g(n['q'])} | {g(n['on_lp_gain'])} | "
+                 f"{g(n['on_bp_gain'])} | {g(n['on_hp_dc_na'])} | {g(n['on_lp_dc_na'])} | "
+                 f"{g(n['on_idd_ua'])} | {g(n['on_power_uw'])} |")
+
+    L += ["", "## 3. The filter under misuse", "",
+          "LP and BP gains at the tone, and HP's and LP's DC currents, normal / under the "
+          "misuse, one row per misuse and corner (the misuse window).", "",
+          "| misuse | corner | LP gain | BP gain | HP DC (nA) | LP DC (nA) | IN (V) | PDR (V) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for key, (_b, what, _k) in MISUSES.items():
+        for c in names:
+            m = mis[key][c]
+            L.append(f"| {what} | {c} | {cell_pair(key, c, 'mis_lp_gain')} | "
+                     f"{cell_pair(key, c, 'mis_bp_gain')} | {cell_pair(key, c, 'mis_hp_dc_na')} | "
+                     f"{cell_pair(key, c, 'mis_lp_dc_na')} | {g(m['mis_vin_v'])} | "
+                     f"{g(m['mis_vpdr_v'])} |")
+
+    L += ["", "## 4. Supply and power", "",
+          f"Supply current and power, normal / under the misuse; 'pins' is the power that the "
+          f"output holds deliver into the IP; 'peak' the largest one-period mean of the total "
+          f"over the whole record. A misuse over {POWER_LIMIT_UW:g} uW fails.", "",
+          "| misuse | corner | supply (uA) | supply power (uW) | pins (uW) | total (uW) | peak (uW) "
+          "| verdict |",
+          "|---|---|---|---|---|---|---|---|"]
+    for key, (_b, what, _k) in MISUSES.items():
+        for c in names:
+            m = mis[key][c]
+            over = max(m["mis_power_uw"], m["max_power_uw"]) > POWER_LIMIT_UW
+            L.append(f"| {what} | {c} | {cell_pair(key, c, 'mis_idd_ua')} | "
+                     f"{cell_pair(key, c, 'mis_pvdd_uw')} | {cell_pair(key, c, 'mis_ppin_uw')} | "
+                     f"{cell_pair(key, c, 'mis_power_uw')} | {g(m['max_power_uw'])} | "
+                     f"{'**fails: over 10 uW**' if over else 'within 10 uW'} |")
+
+    L += ["", "## 5. Removal and recovery", "",
+          f"Where the run removes the cause (at 900 us), the time from the removal until LP's and "
+          f"BP's gains, period by period, stay within +-{band:g} dB of the same run's normal "
+          f"window (200 to 300 us) to the end of the record (at least five periods), and the "
+          f"figures at the end (2200 to 2400 us) against that window. A filter not back in the "
+          f"band fails.", "",
+          "| misuse | corner | back within +-1 dB after (us) | LP gain, end / normal | "
+          "BP gain, end / normal | HP DC (nA), end / normal | power (uW), end |",
+          "|---|---|---|---|---|---|---|"]
+    for key, (_b, what, kind) in MISUSES.items():
+        if kind != "dynamic":
+            continue
+        for c in names:
+            m = mis[key][c]
+            rec = g(m["rec_us"]) if m["recovered"] == 1 else "**not recovered**"
+            L.append(f"| {what} | {c} | {rec} | {g(m['after_lp_gain'])} / {g(m['on_lp_gain'])} | "
+                     f"{g(m['after_bp_gain'])} / {g(m['on_bp_gain'])} | "
+                     f"{g(m['after_hp_dc_na'])} / {g(m['on_hp_dc_na'])} | "
+                     f"{g(m['after_power_uw'])} |")
+
+    f3 = mis["f3_float"]
+    L += ["", "## 6. A floating code pin", "",
+          "F3 (the MSB, the only bit set at mid code) carries only the gates of sixteen code "
+          "switches; their gate leakage sets its level. The deck finds the level where the pin's "
+          "leakage is zero, then lets the pin float from there; leakage is the pin's current "
+          "held at VDD and at 0 V (positive into the pin).", "",
+          "| corner | floating level (V) | leakage at VDD (pA) | leakage at 0 V (pA) | F3 at the "
+          "end (V) | f0 floating / normal (kHz) | Q floating / normal |",
+          "|---|---|---|---|---|---|---|"]
+    for c in names:
+        m = f3[c]
+        for n in ("f3_vfloat_v", "f3_leak_hi_pa", "f3_leak_lo_pa", "mis_vf3_v", "f0_khz", "q"):
+            if n not in m:
+                raise MisuseError(f"{c}: misuse_f3_float printed no {n}")
+        L.append(f"| {c} | {g(m['f3_vfloat_v'])} | {g(m['f3_leak_hi_pa'])} | "
+                 f"{g(m['f3_leak_lo_pa'])} | {g(m['mis_vf3_v'])} | {g(m['f0_khz'])} / "
+                 f"{g(nrm[c]['f0_khz'])} | {g(m['q'])} / {g(nrm[c]['q'])} |")
+
+    L += ["", "## 7. Pins under misuse", "",
+          "Each pin of the top cell `hyad` with its behaviour under misuse, from the runs above "
+          "(ranges over tt, ss and ff); a pin with no misuse run says so.", "",
+          "| pin | under misuse |", "|---|---|"]
+    L += [f"| {p} | {t} |" for p, t in pin_rows(names, nrm, mis)]
+
+    fails = [(MISUSES[k][1], c, s) for k in MISUSES for c in names for s in failures(k, mis[k][c])]
+    L += ["", "## 8. Failures", ""]
+    if fails:
+        L += ["These misuse runs fail the brief; each has a note with its cause in the design "
+              "notes.", ""]
+        L += [f"- {what}, {c}: {s}." for what, c, s in fails]
+    else:
+        L += ["No misuse draws more than 10 uW, and every filter is back within the band after "
+              "its cause is removed."]
+    return "\n".join(L) + "\n"
+
+
+def pin_rows(names, nrm, mis):
+    def rng(key, name, fmt=g):
+        return span([mis[key][c][name] for c in names], fmt)
+
+    def nrng(name):
+        return span([nrm[c][name] for c in names])
+
+    def rec(key):
+        ok = [mis[key][c] for c in names if mis[key][c]["recovered"] == 1]
+        if len(ok) != len(names):
+            bad = ", ".join(c for c in names if mis[key][c]["recovered"] != 1)
+            return f"not back within the band at {bad}"
+        return f"back within +-1 dB {span([m['rec_us'] for m in ok])} us after"
+
+    po, pg, ib, f3, am = (mis[k] for k in ("pdr_open", "pdr_gnd", "ibias_open", "f3_float",
+                                             "amb_step"))
+    hp_ua = [-pg[c]["mis_hp_dc_na"] / 1e3 for c in names]
+    return [
+        ("VDD", "supply, 1.08 to 1.32 V (the corners); no misuse run."),
+        ("VSS", "ground; no misuse run."),
+        ("IBIAS", f"open (its 1 pF alone): the DACs and the conveyor carry no current and the "
+                  f"filter is dead (LP gain {rng('ibias_open', 'mis_lp_gain')}, BP "
+                  f"{rng('ibias_open', 'mis_bp_gain')}); supply {rng('ibias_open', 'mis_idd_ua')} "
+                  f"uA (the mid-rail), HP {rng('ibias_open', 'mis_hp_dc_na')} nA, LP "
+                  f"{rng('ibias_open', 'mis_lp_dc_na')} nA, IN at {rng('ibias_open', 'mis_vin_v')} V. "
+                  f"Reconnected: {rec('ibias_open')}."),
+        ("IN", f"ambient 300 nA (ten times the specified 30): LP carries "
+               f"{rng('amb_step', 'mis_lp_dc_na')} nA and loses the tone (gain "
+               f"{rng('amb_step', 'mis_lp_gain')}), BP gain {rng('amb_step', 'mis_bp_gain')} "
+               f"(normal {nrng('on_bp_gain')}), HP {rng('amb_step', 'mis_hp_dc_na')} nA, power "
+               f"{rng('amb_step', 'mis_power_uw')} uW. Back to 30 nA: {rec('amb_step')}."),
+        ("PDR", f"open with the photodiode's anode at VSS (the documented wiring): LP and BP work "
+                f"(gains {rng('pdr_open', 'mis_lp_gain')} and {rng('pdr_open', 'mis_bp_gain')}, "
+                f"f0 {rng('pdr_open', 'f0_khz')} kHz); HP is invalid, {rng('pdr_open', 'mis_hp_dc_na')} "
+                f"nA DC; power {rng('pdr_open', 'mis_power_uw')} uW. Tied to VSS: do not: "
+                f"{span(hp_ua)} uA flow into the HP pin from its load (total "
+                f"{rng('pdr_gnd', 'mis_power_uw')} uW), LP and BP keep working (gains "
+                f"{rng('pdr_gnd', 'mis_lp_gain')}, {rng('pdr_gnd', 'mis_bp_gain')}); released, "
+                f"{rec('pdr_gnd')}."),
+        ("LP", "held at 0.55 V in every run; open or shorted not run."),
+        ("BP", "held at 0.55 V in every run; open or shorted not run."),
+        ("HP", f"held at 0.55 V in every run; with PDR tied to VSS it sinks {span(hp_ua)} uA "
+               f"from its load (see PDR); open or shorted not run."),
+        ("LPX", "held at 0.55 V in every run; open or shorted not run."),
+        ("F3", f"floating (mid code, where it is the only bit set): the gate leakage holds it at "
+               f"{rng('f3_float', 'f3_vfloat_v')} V, f0 {rng('f3_float', 'f0_khz')} kHz against "
+               f"{nrng('f0_khz')} driven; a level set by leakage, not a logic level."),
+        ("F2", "floating not run (F3 drives the most switches: 8 units a DAC against 4)."),
+        ("F1", "floating not run (2 units a DAC)."),
+        ("F0", "floating not run (1 unit a DAC)."),
+        ("QT1", "floating not run."),
+        ("QT0", "floating not run."),
+    ]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--config", default="benches/misuse.toml")
+    ap.add_argument("--runs", default="build/misuse")
+    ap.add_argument("--doc", default="docs/misuse.md")
+    args = ap.parse_args(argv)
+    command = "python3 benches/misuse/table.py" + "".join(
+        f" {a}" for a in (argv if argv is not None else sys.argv[1:]))
+    runs = os.path.join(ROOT, args.runs)
+    try:
+        conf = Config(ROOT, args.config)
+        names = list(conf.corners)
+        loaded = {}
+        tree = None
+        for c in names:
+            loaded[c] = load_corner(runs, c, conf, tree)
+            tree = tree or loaded[c][0]["tree"]
+        text = document(conf, names, loaded, command)
+    except MisuseError as err:
+        print(f"misuse table: {err}", file=sys.stderr)
+        return 1
+    with open(os.path.join(ROOT, args.doc), "w") as fh:
+        fh.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
