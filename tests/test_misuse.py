@@ -251,3 +251,253 @@ def test_post_exits_2_on_error(tmp_path):
                          cwd=tmp_path, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                          capture_output=True, text=True)
     assert res.returncode == 2 and "no such file" in res.stderr and res.stdout == ""
+
+
+# ----------------------------------------------------------------------------------------------
+# the decks, the fixture and the configuration agree
+
+def element_lines(path, stop=None):
+    out = []
+    with open(path) as fh:
+        for ln in fh:
+            if stop and stop in ln:
+                break
+            s = ln.strip()
+            if s and not s.startswith("*"):
+                out.append(s)
+    return out
+
+
+def test_misuse_fixture_is_the_fixture():
+    fixture = element_lines(os.path.join(ROOT, "benches", "fixture.inc"))
+    base = element_lines(os.path.join(MISUSE, "fixture.inc"), stop="added for the misuse runs")
+    with open(os.path.join(MISUSE, "normal.sp")) as fh:
+        text = fh.read()
+    part = text.split("the three parts as benches/fixture.inc writes them")[1].split("*----")[0]
+    three = [s.strip() for s in part.splitlines()[1:] if s.strip() and not s.startswith("*")]
+    assert sorted(base + three) == sorted(fixture)
+    assert len(three) == 7
+
+
+def test_post_lines_follow_the_decks():
+    with open(os.path.join(ROOT, "benches", "misuse.toml"), "rb") as fh:
+        conf = tomllib.load(fh)
+    with open(os.path.join(MISUSE, "fixture.inc")) as fh:
+        ftone = re.search(r"^\.param ftone=(\d+)k", fh.read(), re.M)
+    assert ftone
+    for b in conf["bench"]:
+        args = b["post"].split()
+        assert float(args[args.index("--ftone") + 1]) == float(ftone.group(1)) * 1e3, b["name"]
+        with open(os.path.join(ROOT, b["deck"])) as fh:
+            deck = fh.read()
+        stop = re.search(r"^tran \$&dt (\S+) ", deck, re.M).group(1)
+        stop = float(stop.replace("u", "e-6").replace("m", "e-3"))
+        ends = [float(w.split(":")[2]) for w in args[1:] if w.count(":") == 2]
+        assert ends and max(ends) <= stop * (1 + 1e-9), b["name"]
+        if "--removed" in args:
+            t = float(args[args.index("--removed") + 1])
+            assert re.search(r"\b900u\b", deck) and t == 900e-6, b["name"]
+            assert f"{args[args.index('--data') + 1]}" in deck
+
+
+# ----------------------------------------------------------------------------------------------
+# table.py and run.py
+
+import table  # noqa: E402
+import run  # noqa: E402
+
+CORNERS = {"tt": ("tt", 1.2, 27, "typ"), "ss": ("ss", 1.08, 0, "wcs"), "ff": ("ff", 1.32, 70, "bcs")}
+LIMITS = "".join(
+    f'[[corner]]\nname = "{n}"\nprocess = "{p}"\nvdd = {v}\ntemp = {t}\n'
+    + (f'cap = "{c}"\n' if c != "typ" else "") for n, (p, v, t, c) in CORNERS.items())
+BENCHES = ["misuse_normal"] + [b for b, _w, _k in table.MISUSES.values()]
+MTOML = 'include = "signoff/x.toml"\n' + "".join(
+    f'[[bench]]\nname = "{b}"\ndeck = "benches/misuse/{b}.sp"\n' for b in BENCHES)
+
+
+def figs_for(bench, corner):
+    """Figures as the decks print them; PDR grounded draws 32.8 uW, the rest are normal."""
+    win = {"on_lp_gain": 1.12, "on_bp_gain": 1.05, "on_hp_dc_na": -1.0, "on_lp_dc_na": -31.2,
+           "on_idd_ua": 4.37, "on_pvdd_uw": 5.25, "on_ppin_uw": 0.035, "on_power_uw": 5.28,
+           "on_vin_v": 0.553, "on_vpdr_v": 0.204}
+    mis = {k.replace("on_", "mis_"): v for k, v in win.items()}
+    if bench == "misuse_normal":
+        return dict(win, max_power_uw=5.28, f0_khz=48.3, q=1.07)
+    if bench == "misuse_pdr_gnd":
+        mis.update(mis_hp_dc_na=-50117.0, mis_ppin_uw=27.6, mis_power_uw=32.8)
+    f = dict(mis, max_power_uw=max(5.28, mis["mis_power_uw"]))
+    if table.MISUSES[[k for k, v in table.MISUSES.items() if v[0] == bench][0]][2] == "dynamic":
+        f.update(win)
+        f.update({"after_lp_gain": 1.12, "after_bp_gain": 1.05, "after_hp_dc_na": -1.0,
+                  "after_power_uw": 5.28, "recovered": 1, "rec_us": 125.0, "rec_band_db": 1})
+    else:
+        f.update(f0_khz=48.2, q=1.06)
+    if bench == "misuse_f3_float":
+        f.update(f3_vfloat_v=0.62, f3_leak_hi_pa=31.2, f3_leak_lo_pa=-9.0, mis_vf3_v=0.62)
+    return f
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write(text)
+
+
+def make_runs(tmp_path, change=None):
+    root = tmp_path / "root"
+    write(str(root / "signoff" / "x.limits.toml"), LIMITS)
+    write(str(root / "signoff" / "x.toml"), 'include = "signoff/x.limits.toml"\n')
+    write(str(root / "benches" / "misuse.toml"), MTOML)
+    runs = root / "build" / "misuse"
+    tree = {"commit": "0123456789abcdef", "uncommitted": [], "taken": "2026-12-25T01:00:00+00:00",
+            "sources": {"cells/hyad.spice": "aa"}}
+    for c, (p, v, t, cap) in CORNERS.items():
+        rec = {"corner": c, "benches": BENCHES, "config": "benches/misuse.toml",
+               "command": f"signoff sim benches/misuse.toml ... --corner {c}",
+               "started": "2026-12-25T01:01:00+00:00", "finished": "2026-12-25T01:05:00+00:00",
+               "exit": 0, "tree": tree, "tree_after": True}
+        log = ""
+        for b in BENCHES:
+            f = figs_for(b, c)
+            if change == "not_recovered" and b == "misuse_amb_step" and c == "ss":
+                f["recovered"] = 0
+                del f["rec_us"]
+            log += f"{b} {c}: " + ", ".join(f"{k}={v:g}" for k, v in f.items()) + "\n"
+            d = runs / c / "spec" / b / c
+            write(str(d / "run.sp"), f"* run at {c}\n.lib /k/cornerMOSlv.lib mos_{p}\n"
+                  f".lib /k/cornerCAP.lib cap_{cap}\n.temp {t}\n.param vdd={v}\n")
+            deck = {k: x for k, x in f.items() if k.startswith("f3_")}
+            write(str(d / "run.log"), "".join(f"{k} = {x}\n" for k, x in deck.items()) + "done\n")
+            write(str(d / "post.log"), "".join(f"{k} = {x}\n" for k, x in f.items()
+                                               if k not in deck))
+        log += "Not a sign-off. Schematic of hyad_dac, hyad_pdr, hyad_mid; runs in x\n"
+        write(str(runs / f"{c}.json"), json.dumps(rec))
+        write(str(runs / f"{c}.log"), log)
+    return root, runs
+
+
+def make_doc(root, runs, tmp_path):
+    doc = tmp_path / "misuse.md"
+    code = table.main(["--config", "benches/misuse.toml",
+                       "--runs", str(runs), "--doc", str(doc)])
+    return code, (doc.read_text() if doc.exists() else None)
+
+
+def test_document_known(tmp_path, monkeypatch):
+    root, runs = make_runs(tmp_path)
+    monkeypatch.setattr(table, "ROOT", str(root))
+    code, doc = make_doc(root, runs, tmp_path)
+    assert code == 0
+    assert "Generated by `python3 benches/misuse/table.py" in doc and "commit 0123456" in doc
+    assert "| ss | ss | 1.08 | 0 | wcs |" in doc
+    assert "| tt | 48.3 | 1.07 | 1.12 | 1.05 | -1 | -31.2 | 4.37 | 5.28 |" in doc
+    assert ("| PDR tied to VSS, then released | ff | 0.035 / 27.6 |" not in doc)
+    assert ("| PDR tied to VSS, then released | ff | 4.37 / 4.37 | 5.25 / 5.25 | 0.035 / 27.6 | "
+            "5.28 / 32.8 | 32.8 | **fails: over 10 uW** |") in doc
+    assert ("| ambient 30 to 300 nA, then back | tt | 4.37 / 4.37 | 5.25 / 5.25 | 0.035 / 0.035 | "
+            "5.28 / 5.28 | 5.28 | within 10 uW |") in doc
+    assert "| IBIAS open, then reconnected | ss | 125 | 1.12 / 1.12 |" in doc
+    assert "| tt | 0.62 | 31.2 | -9 | 0.62 | 48.2 / 48.3 | 1.06 / 1.07 |" in doc
+    assert "| PDR | open with the photodiode's anode at VSS" in doc
+    assert "50.1 uA flow into the HP pin" in doc
+    assert "0.62 / 0.62 / 0.62 V (tt / ss / ff); f0 48.2 / 48.2 / 48.2 kHz (tt / ss / ff) against 48.3" in doc
+    for pin in ("VDD", "VSS", "IBIAS", "IN", "PDR", "LP", "BP", "HP", "LPX", "F3", "F2", "F1",
+                "F0", "QT1", "QT0"):
+        assert f"\n| {pin} | " in doc
+    assert "- PDR tied to VSS, then released, tt: draws 32.8 uW (limit 10)." in doc
+    assert doc.count("draws 32.8 uW") == 3 and "not back within" not in doc
+
+
+def test_document_not_recovered_is_a_failure(tmp_path, monkeypatch):
+    root, runs = make_runs(tmp_path, change="not_recovered")
+    monkeypatch.setattr(table, "ROOT", str(root))
+    code, doc = make_doc(root, runs, tmp_path)
+    assert code == 0
+    assert "| ambient 30 to 300 nA, then back | ss | **not recovered** |" in doc
+    assert ("- ambient 30 to 300 nA, then back, ss: not back within the band after the cause is "
+            "removed.") in doc
+    assert "not back within the band at ss" in doc
+
+
+@pytest.mark.parametrize("change, why", [
+    ("no_record", "no readable run record"),
+    ("exit1", "exited 1"),
+    ("tree_moved", "tree changed"),
+    ("other_tree", "another tree"),
+    ("bench_failed", "bench misuse_ibias_open failed"),
+    ("cut_log", "did not finish"),
+    ("figure", "printed no mis_bp_gain"),
+    ("rec_without_time", "without rec_us"),
+    ("garbled", "not a number"),
+    ("deck", "deck at temp"),
+    ("two_runs", "2 runs"),
+])
+def test_document_stops_on_a_bad_run(tmp_path, monkeypatch, capsys, change, why):
+    root, runs = make_runs(tmp_path)
+    monkeypatch.setattr(table, "ROOT", str(root))
+    ss = runs / "ss.json"
+    rec = json.loads(ss.read_text())
+    d = runs / "ss" / "spec" / "misuse_ibias_open" / "ss"
+    if change == "no_record":
+        os.remove(ss)
+    elif change == "exit1":
+        rec["exit"] = 1
+    elif change == "tree_moved":
+        rec["tree_after"] = False
+    elif change == "other_tree":
+        rec["tree"]["sources"] = {"cells/hyad.spice": "bb"}
+    elif change == "bench_failed":
+        log = (runs / "ss.log").read_text().splitlines()
+        log = [f"misuse_ibias_open ss: the post of bench misuse_ibias_open exited with 2"
+               if ln.startswith("misuse_ibias_open ss:") else ln for ln in log]
+        write(str(runs / "ss.log"), "\n".join(log) + "\n")
+    elif change == "cut_log":
+        write(str(runs / "ss.log"), "\n".join((runs / "ss.log").read_text().splitlines()[:-1]))
+    elif change == "figure":
+        write(str(d / "post.log"), re.sub(r"mis_bp_gain = \S+\n", "", (d / "post.log").read_text()))
+    elif change == "rec_without_time":
+        write(str(d / "post.log"), re.sub(r"rec_us = \S+\n", "", (d / "post.log").read_text()))
+    elif change == "garbled":
+        write(str(d / "post.log"), (d / "post.log").read_text().replace("mis_lp_gain = 1.12",
+                                                                         "mis_lp_gain = 1.1.2"))
+    elif change == "deck":
+        write(str(d / "run.sp"), (d / "run.sp").read_text().replace(".temp 0", ".temp 27"))
+    elif change == "two_runs":
+        (d.parent / "ss_vdd_1.0").mkdir()
+    if change in ("exit1", "tree_moved", "other_tree"):
+        write(str(ss), json.dumps(rec))
+    code, doc = make_doc(root, runs, tmp_path)
+    assert code == 1 and doc is None
+    assert why in capsys.readouterr().err
+
+
+def test_config_needs_the_misuse_benches(tmp_path):
+    root, _runs = make_runs(tmp_path)
+    write(str(root / "benches" / "misuse.toml"), MTOML.replace('name = "misuse_f3_float"',
+                                                                'name = "misuse_f2_float"'))
+    with pytest.raises(table.MisuseError, match="not misuse_normal"):
+        table.Config(str(root), "benches/misuse.toml")
+    write(str(root / "benches" / "misuse.toml"), "[[bench]\n")
+    with pytest.raises(table.MisuseError, match="cannot read"):
+        table.Config(str(root), "benches/misuse.toml")
+
+
+def test_config_reads_the_real_configuration():
+    conf = table.Config(ROOT, "benches/misuse.toml")
+    assert list(conf.corners) == ["tt", "ss", "ff"]
+    assert sorted(conf.benches) == sorted(BENCHES)
+
+
+def test_runner_bounds():
+    with pytest.raises(SystemExit):
+        run.main(["--jobs", "3"])
+    with pytest.raises(SystemExit):
+        run.main(["--jobs", "0"])
+    assert run.main(["--corners", "tt,xx"]) == 2
+    assert run.main(["--corners", "tt,tt"]) == 2
+
+
+def test_header_only_record_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", CASES)
+    with pytest.raises(hyadpost.PostError, match="no data lines"):
+        post.main(["--data", "header_only.dat", "--ftone", "48e3", "--win", "on:0:1e-4"])

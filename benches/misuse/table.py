@@ -354,6 +354,22 @@ def document(conf, names, loaded, command):
                      f"{cell_pair(key, c, 'mis_lp_dc_na')} | {g(m['mis_vin_v'])} | "
                      f"{g(m['mis_vpdr_v'])} |")
 
+    beyond = []
+    for key, (_b, what, _k) in MISUSES.items():
+        for c in names:
+            m = mis[key][c]
+            vdd = float(conf.corners[c]["vdd"])
+            out = [f"{pin} at {g(m[n])} V" for pin, n in (("IN", "mis_vin_v"), ("PDR", "mis_vpdr_v"))
+                   if not -0.05 <= m[n] <= vdd + 0.05]
+            if out:
+                beyond.append(f"{what} at {c} ({', '.join(out)})")
+    if beyond:
+        L += ["", "Past the supply: " + "; ".join(beyond) + ". The fixture's photodiode is an ideal "
+              "current source with its 2 pF, so with nothing to carry its current it drives IN "
+              "and PDR until a device's leakage does; a real photodiode's junction would "
+              "forward-bias near its open-circuit voltage (a few tenths of a volt) first. These "
+              "levels are the bench's, not the IP's."]
+
     L += ["", "## 4. Supply and power", "",
           f"Supply current and power, normal / under the misuse; 'pins' is the power that the "
           f"output holds deliver into the IP; 'peak' the largest one-period mean of the total "
@@ -374,8 +390,8 @@ def document(conf, names, loaded, command):
           f"Where the run removes the cause (at 900 us), the time from the removal until LP's and "
           f"BP's gains, period by period, stay within +-{band:g} dB of the same run's normal "
           f"window (200 to 300 us) to the end of the record (at least five periods), and the "
-          f"figures at the end (2200 to 2400 us) against that window. A filter not back in the "
-          f"band fails.", "",
+          f"figures at the end (2200 to 2400 us) against that window. The time is counted in "
+          f"whole tone periods ({1e3 / 48:.3g} us). A filter not back in the band fails.", "",
           "| misuse | corner | back within +-1 dB after (us) | LP gain, end / normal | "
           "BP gain, end / normal | HP DC (nA), end / normal | power (uW), end |",
           "|---|---|---|---|---|---|---|"]
@@ -430,6 +446,9 @@ def pin_rows(names, nrm, mis):
     def rng(key, name, fmt=g):
         return span([mis[key][c][name] for c in names], fmt)
 
+    def each(vals, unit):
+        return " / ".join(g(v) for v in vals) + f" {unit} ({' / '.join(names)})"
+
     def nrng(name):
         return span([nrm[c][name] for c in names])
 
@@ -446,12 +465,12 @@ def pin_rows(names, nrm, mis):
     return [
         ("VDD", "supply, 1.08 to 1.32 V (the corners); no misuse run."),
         ("VSS", "ground; no misuse run."),
-        ("IBIAS", f"open (its 1 pF alone): the DACs and the conveyor carry no current and the "
-                  f"filter is dead (LP gain {rng('ibias_open', 'mis_lp_gain')}, BP "
-                  f"{rng('ibias_open', 'mis_bp_gain')}); supply {rng('ibias_open', 'mis_idd_ua')} "
-                  f"uA (the mid-rail), HP {rng('ibias_open', 'mis_hp_dc_na')} nA, LP "
-                  f"{rng('ibias_open', 'mis_lp_dc_na')} nA, IN at {rng('ibias_open', 'mis_vin_v')} V. "
-                  f"Reconnected: {rec('ibias_open')}."),
+        ("IBIAS", f"open (its 1 pF alone): the filter is dead (LP gain "
+                  f"{rng('ibias_open', 'mis_lp_gain')}, BP {rng('ibias_open', 'mis_bp_gain')}); "
+                  f"supply {each([ib[c]['mis_idd_ua'] for c in names], 'uA')}, HP "
+                  f"{rng('ibias_open', 'mis_hp_dc_na')} nA, LP {rng('ibias_open', 'mis_lp_dc_na')} "
+                  f"nA; nothing carries the photocurrent, so IN and PDR go where the bench's ideal "
+                  f"photodiode drives them (section 3). Reconnected: {rec('ibias_open')}."),
         ("IN", f"ambient 300 nA (ten times the specified 30): LP carries "
                f"{rng('amb_step', 'mis_lp_dc_na')} nA and loses the tone (gain "
                f"{rng('amb_step', 'mis_lp_gain')}), BP gain {rng('amb_step', 'mis_bp_gain')} "
@@ -471,8 +490,10 @@ def pin_rows(names, nrm, mis):
                f"from its load (see PDR); open or shorted not run."),
         ("LPX", "held at 0.55 V in every run; open or shorted not run."),
         ("F3", f"floating (mid code, where it is the only bit set): the gate leakage holds it at "
-               f"{rng('f3_float', 'f3_vfloat_v')} V, f0 {rng('f3_float', 'f0_khz')} kHz against "
-               f"{nrng('f0_khz')} driven; a level set by leakage, not a logic level."),
+               f"{each([f3[c]['f3_vfloat_v'] for c in names], 'V')}; f0 "
+               f"{each([f3[c]['f0_khz'] for c in names], 'kHz')} against "
+               f"{' / '.join(g(nrm[c]['f0_khz']) for c in names)} kHz driven. A level set by leakage, not a "
+               f"logic level: where it sits near the switches' threshold, f0 moves."),
         ("F2", "floating not run (F3 drives the most switches: 8 units a DAC against 4)."),
         ("F1", "floating not run (2 units a DAC)."),
         ("F0", "floating not run (1 unit a DAC)."),
