@@ -2,7 +2,7 @@
 *-------------------------------------------------------------------------------
 * Normal to 300 us; from 300 to 900 us the bias source is gone: its current falls to 0 (1 us edge)
 * and a bench switch lifts its 1 Gohm, so the pin keeps its 1 pF and a 1 Tohm leak (to the
-* source's side, near VDD: under 1 pA into the master). Reconnected at 900 us, recorded to 2.4 ms.
+* source's side, near VDD: about 1 pA into the master). Reconnected at 900 us, recorded to 2.4 ms.
 * Windows (post): normal 200-300 us, misuse 700-900 us, after 2200-2400 us; recovery from 900 us.
 .include fixture.inc
 .include ../../cells/hyad.spice

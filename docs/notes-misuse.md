@@ -17,9 +17,9 @@ them, run by ngspice with one change each, not kept.
       misuse: 50.5 / 82.0 / 20.6 uA); review R8's ~3 uA was low by about x17 at tt.
     - Not mended (the cells are not this block's). What would mend it: keep XCG's drain off the
       pin, on an internal node fed by the 7-unit PMOS source, and take HP from that node by a
-      further folded copy; a grounded PDR could then take at most the sink's Ic (about 0.4 uA at tt) from VDD.
-      Its price is a second fold's noise and mismatch in HP (R1's sign holds with two folds), and
-      the headroom of one more cascode. Or keep R8's rule as the fix: the pin table says never
+      further folded copy; a grounded PDR could then take at most the sink's Ic (about 0.4 uA at
+      tt) from VDD. Its price is a second fold's noise and mismatch in HP (R1's sign holds with
+      two folds), and the headroom of one more cascode. Or keep R8's rule as the fix: the pin table says never
       tie PDR to VSS (docs/misuse.md, section 7).
 51. **IBIAS open: the bench's photodiode drives PDR past the supply** (not a failure of the IP).
     With no bias nothing carries the 30 nA ambient, and the fixture's photodiode, an ideal current
