@@ -19,8 +19,8 @@ them, run by ngspice with one change each, not kept.
       pin, on an internal node fed by the 7-unit PMOS source, and take HP from that node by a
       further folded copy; a grounded PDR could then take at most the sink's Ic (about 0.4 uA at
       tt) from VDD. Its price is a second fold's noise and mismatch in HP (R1's sign holds with
-      two folds), and the headroom of one more cascode. Or keep R8's rule as the fix: the pin table says never
-      tie PDR to VSS (docs/misuse.md, section 7).
+      two folds), and the headroom of one more cascode. Or keep R8's rule as the fix: the pin
+      table says never tie PDR to VSS (docs/misuse.md, section 7).
 51. **IBIAS open: the bench's photodiode drives PDR past the supply** (not a failure of the IP).
     With no bias nothing carries the 30 nA ambient, and the fixture's photodiode, an ideal current
     source with 2 pF, pulls IN to -0.15 / -0.18 V and PDR to 2.19 / 2.35 V (tt / ss) within
