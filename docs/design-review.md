@@ -23,7 +23,7 @@ tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 koh
 | R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.2 kHz (ff 0 C, limit 20), f0_max worst 57.3 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (bench run) |
 | R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 85 tt, 69 ss, 108 ff (bench run); function_tt 0.79 dB at tt, 0.88 at ff (bench run) |
 | R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.253 nA at ss 70 C (limit 0.3; 0.21 to 0.25 over the six points, bench run, extracted core) |
-| R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (not built yet); hyad_pdr's own runs of PDR open and PDR shorted (design notes) | PDR open: the block idles, HP within 1 nA of 0. PDR shorted: 50 uA at tt (20 to 82 uA over corners) flows into the HP pin; documented in the top cell's header. The top-level misuse runs are pending (misuse) |
+| R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (benches/misuse/, docs/misuse.md): PDR open with the anode at VSS, PDR tied to VSS then released, IBIAS open then reconnected, F3 floating, an ambient step to 300 nA and back, at tt, ss, ff; hyad_pdr's own runs (design notes) | misuse run (commit d03ef59, 2026-12-25): PDR open: LP and BP work, HP invalid (-29 to -37 nA DC), power unchanged. PDR tied to VSS: 20 to 82 uA flow from HP's load into the pin, 18 to 49 uW in all: a failure by the 10 uW rule, listed in pending (misuse-pdr-grounded); the datasheet's rule is never to tie PDR to VSS. LP and BP back within 1 dB 42 us after release. IBIAS open: filter dead, back in 125 us. F3 floating: f0 unchanged at tt and ff, 37.2 against 46.7 kHz at ss. Ambient 300 nA: LP saturates, BP gain 0.64 to 0.70, back in 104 to 125 us |
 | R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.91 to 0.93 / 1 / 1.08 to 1.10 / 1.16 to 1.20 over all corners and both temperature ends (planned 0.90 / 1 / 1.11 / 1.22; bench run) |
 | R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.49 uA (ss), 0.97 uA (tt), 1.52 uA (ff): x3.1, inside 0.15 to 2 uA (bench run). Crossings run (`make crossings`, 2026-12-25, docs/crossings.md): imid 0.49 to 1.75 uA over the ten crossings, inside the bound; mid_noise misses at ss 1.08 V 70 C (58.1 nV/rtHz against 55), listed in pending as crossings-mid-noise |
 
