@@ -2,8 +2,8 @@
 # test_device_range.py  every MOS of the cells within the kit models' L range
 # ------------------------------------------------------------------------------
 # The kit states its LV MOS models up to L = 10 um (review of the first build, S5): a longer
-# channel is a series stack of separate instances on one gate. Cells not reworked yet stand here
-# as listed misses (xfail, strict: a reworked cell that passes must drop its mark).
+# channel is a series stack of separate instances on one gate. Every cell is read; none is a
+# listed miss.
 import re
 from pathlib import Path
 
@@ -91,20 +91,14 @@ def test_dac_tail_mirrors_in_range():
     assert too_long(ROOT / "cells" / "hyad_dac.spice", lambda s, n: DAC_TAIL.match(n)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (pending kit-l-range): the DAC's master, "
-                   "ratio and code units, PL and bias stacks still use L = 16 um")
 def test_dac_rest_in_range():
     assert too_long(ROOT / "cells" / "hyad_dac.spice", lambda s, n: not DAC_TAIL.match(n)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (pending kit-l-range): hyad_mid's diodes "
-                   "are stacks of L = 20 um units")
 def test_mid_in_range():
     assert too_long(ROOT / "cells" / "hyad_mid.spice") == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (pending kit-l-range): hyad_pdr's sink "
-                   "(L = 16 um), feeder (L = 20 um) and replica (L = 16 um)")
 def test_pdr_in_range():
     assert too_long(ROOT / "cells" / "hyad_pdr.spice") == []
 
