@@ -18,6 +18,18 @@
 * N 1800 um2) keeps 1/f below the white floor at 1 kHz; it puts ~45 pF on VMID.
 * Channel length (review S5): each diode is a series stack of separate l = 10 um instances on one
 * gate, as one drawn device per finger row.
+* Cost of the gate area: the ~45 pF on VMID, mostly P gate returned to VDD, carries more supply
+* ripple onto VMID (psr 1.75 nA at ss, was 1.42) and slows the start (164 us at ss, was 140).
+*
+* Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate; 2026-12-25):
+* signoff sim signoff/hyad.toml mid_noise --corner C, and benches/crossings.toml at the two
+* binding crossings (--at temp=T --at vdd=V).
+*   corner            vmid_v  imid_ua  rout_kohm  C on VMID  vn_1k  vn_10k  vn_max (nV/rtHz)
+*   tt                0.541   1.065    81.0       44.8 pF    39.9   37.9    39.9
+*   ss                0.465   0.534    110.6      42.9 pF    43.2   40.7    43.2
+*   ff                0.629   1.695    69.2       45.9 pF    40.9   38.9    40.9
+*   ss 1.08 V 70 C    0.475   0.543    131.2      42.4 pF    53.2   49.5    53.2   (limit 55)
+*   ff 1.32 V 0 C     0.606   1.937    55.0       46.8 pF    32.4   30.7    32.4   (bound 2 uA)
 .subckt hyad_mid VDD VSS VMID
 
 *---- PMOS diode: W/L = 40/160 in 16 units, ~1.07 uA at tt ---------------------

@@ -11,11 +11,11 @@
 *
 * A biased NMOS sink at PDR draws Ic to VSS; a common-gate NMOS (source PDR, drain HP) carries
 * Ic - Ipd; a matched PMOS source feeds Ic into HP, so HP = Ic - (Ic - Ipd) = +Ipd.
-*   - sink: split-length units on NB, each a copy of the master's stack under a wide short shield;
+*   - sink: split-length units on NB, each three of the master's units under a wide short shield;
 *   - PMOS source: as many split-length units (the split is the cascode), mirrored from a
-*     reference branch that replicates one unit of the main branch: one sink unit under a 1/6 copy
-*     of the common-gate device (so the reference sink sees the main sink's Vds), under a PMOS
-*     diode;
+*     reference branch that replicates one unit of the main branch: one sink unit under a copy of
+*     the common-gate device at its density (so the reference sink sees the main sink's Vds),
+*     under a PMOS diode;
 *   - common-gate bias VB: a replica diode stack, a diode at the sink's density (its Vgs tracks NB)
 *     under a diode at ~4x the common-gate device's density, so PDR sits ~n UT ln4 above the
 *     sink's Vgs: the sink stays saturated and the photodiode reverse biased at every corner. A
@@ -24,6 +24,20 @@
 * fed from the PMOS mirror formed a loop through XNRC that did not start at ss, design notes 17).
 * Channel length (review S5): every device is at most 10 um long; longer channels are series
 * instances on one gate.
+* Supply: Ic + reference (Ic/10) + VB stack (~24 nA) = 0.40 uA at tt (review R6's budget 0.4 uA).
+* Misuse (review R8): PDR open and PDR shorted, hand runs on the first sizing, are in the design
+* notes; not rerun on this sizing.
+*
+* Figures from benches/pdr_rin.sp (Ipd = 90 nA DC, 2 pF photodiode, HP held at 0.55 V; .noise
+* estimate; 2026-12-25), `signoff sim signoff/hyad.toml pdr_rin --corner C` on a scratch copy
+* whose bench makes NB from the restacked master (two w 1 l 8 um m = 4 in series, design notes
+* 31; the committed bench still copies the old single 16 um master and reads Rin 174 kohm at tt):
+*   corner          pdr_v  ipdr_ua  rin_kohm(200k/1k)  hp_gain_200k  hp_comp_pct  hp_dc_na  vn_pdr_nv
+*   tt              0.232  0.402    108 / 108          0.947         0.68         -0.27     129
+*   ss              0.263  0.387    101 / 101          0.952         0.46         -0.25     113
+*   ff              0.183  0.425    116 / 117          0.934         1.95         +0.06     144
+*   ss 1.08 V 70 C  0.197  0.391    121 / 122          0.933         0.63         -0.27     117
+*   rin at Ipd = 90 nA; hp_dc_na at the 30 nA ambient point; vn_pdr_nv at 43.5 kHz.
 .subckt hyad_pdr VDD VSS PDR HP NB
 
 *---- sink: 10 units on NB, three master units each, Ic ~ 345 nA at tt ---------
