@@ -88,3 +88,36 @@ crossings of benches/crossings.toml, 2026-12-25 (pdr_rin on the scratch copy of 
 | hyad_pdr | supply | 0.42 uA | ff 1.32 V 70 C | 0.39 to 0.42 |
 
 The whole-filter benches (resp, power, tune) were not run at the crossings in this work.
+
+## Every bench after the restacking
+
+`signoff sim signoff/hyad.toml resp tune load thd noise power sel step startup psr mid_noise
+pdr_rin --corner C -j 1` at tt, ss and ff, and `signoff sim signoff/hyad.toml spread --corner tt
+-j 1` (30 fixed seeds), 2026-12-25, on the worktree: the core extracted (build/gds from `make
+layout`), the DAC, conveyor and mid-rail schematic. Worst over each corner's temperatures.
+
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| tuning_low (<= 20 kHz) | 14.95 | 13.16 | 17.03 |
+| tuning_high (>= 50 kHz) | 65.3 | 57.9 | 76.8 |
+| q (0.8 to 1.2) | 1.054 | 1.032 | 1.076 |
+| q_every_code (0.8 to 1.2) | 0.928 to 1.082 | 0.905 to 1.056 | 0.943 to 1.110 |
+| qt00 / qt10 / qt11 ratios | 0.916 / 1.093 / 1.195 | 0.913 / 1.094 / 1.202 | 0.930 / 1.080 / 1.163 |
+| load (< 1 dB) | 0.037 | 0.033 | 0.142 |
+| thd (<= 3%) | 2.15 | 2.16 | 2.09 |
+| noise (<= 0.3 nA) | 0.248 | 0.258 | 0.243 |
+| power (<= 10 uW) | 5.23 | 3.97 | 7.01 |
+| function_tt (<= 1 dB) | 0.78 | 0.73 | 0.86 |
+| function (>= 40 dB) | 50.5 | 50.0 | 50.9 |
+| stability (<= 25%) | 17.9 | 17.2 | 18.5 |
+| startup (<= 200 us) | 118 | 164 | 99.6 |
+| hp_dc (+-10 nA) | -1.67 | -0.01 | -6.42 |
+| lp_dc (-40 to -20 nA) | -31.4 | -29.7 | -36.6 |
+| psr (<= 2 nA) | 1.64 | 1.75 | 1.53 |
+| mid_noise (<= 55 nV/rtHz) | 39.9 | 43.2 | 40.9 |
+| pdr_rin (<= 140 kohm), committed bench | 174 (missed) | 214 (missed) | 153 (missed) |
+| pdr_rin, bench with the restacked master (entry 31) | 108 | 101 | 116 |
+
+spread (<= 8%): 1.92% at tt (1.94% at 1.0 V). thd_1pct (1%, stretch) is missed at 2.1%, as
+before. The pdr_rin misses are the bench's stale copy of the master (entry 31), not the
+conveyor; they hold until the bench's xdm is restacked.
