@@ -7,12 +7,13 @@
 .include ../cells/hyad_pdr.spice
 
 vdd vdd 0 {vdd}
-* NB: 50 nA into a copy of the DAC's master stack (hyad_dac: four w=1u l=16u unit devices as the
-* diode NB, under a diode-connected replica of the ratio units' cascodes, w=1u l=1u m=4), so that NB
-* is the gate voltage the conveyor sees in the top cell.
+* NB: 50 nA into a copy of the DAC's master stack (hyad_dac: four w=1u units of two l=8u devices
+* in series on one gate, XMREFA/B, under a diode-connected replica of the ratio units' cascodes,
+* w=1u l=1u m=4), so that NB is the gate voltage the conveyor sees in the top cell.
 inb 0 nbtop dc 50n
 xdmc nbtop nbtop nb 0 sg13_lv_nmos w=1u l=1u m=4
-xdm nb nb 0 0 sg13_lv_nmos w=1u l=16u m=4
+xdma nb nb nbm 0 sg13_lv_nmos w=1u l=8u m=4
+xdmb nbm nb 0 0 sg13_lv_nmos w=1u l=8u m=4
 cnb nb 0 1p
 * the photodiode: cathode on node a, held at 0.55 V (VMID's level), anode on PDR; the
 * photocurrent flows from a into PDR: 90 nA DC (the input trough: 30 nA ambient + 60 nA swing) and
