@@ -1,0 +1,31 @@
+* model pdr: hyad_pdr alone at the 30 nA ambient, Norton admittance and noise at PDR
+* (HP held at 0.55 V; NB from a copy of the DAC's master stack, as benches/pdr_rin.sp)
+.include @HEADER@
+.include @NETLIST@
+vdd vdd 0 {vdd}
+inb 0 nbtop dc 50n
+xdmc nbtop nbtop nb 0 sg13_lv_nmos w=1u l=1u m=4
+xdm nb nb 0 0 sg13_lv_nmos w=1u l=16u m=4
+cnb nb 0 1p
+* the photodiode's DC: 30 nA into PDR from a node at VMID's level; the AC injection
+va a 0 0.55
+ipd a pdr dc 30n ac 1
+vhold hps 0 0.55
+vhp hp hps 0
+x1 vdd 0 pdr hp nb hyad_pdr
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+op
+let vp = v(pdr)
+echo "pdr_v = $&vp"
+ac dec 10 100 2meg
+let z = v(pdr)
+wrdata pdr_ac.dat z
+noise v(pdr) ipd dec 10 100 2meg
+setplot noise1
+wrdata pdr_noise.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,390 @@
+# ------------------------------------------------------------------------------
+# run.py  the model bench: block decks, fit, prediction, whole filter
+# ------------------------------------------------------------------------------
+"""signoff's command bench `model`, once a corner (SIGNOFF_CORNER, _VDD, _TEMP, _DIR, _HEADER,
+_NETLIST set). Every deck is written in $SIGNOFF_DIR and includes $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (the core as extracted, the other cells schematic).
+
+  1. mid.sp, pdr.sp, caps.sp      hyad_mid and hyad_pdr as Norton ports; each MIM of hyad
+  2. core_dc.sp                    the core on its DACs: DC sweeps of each stage's input
+  3. core_ac.sp                    the same block held at the filter's DC point: admittances, noise
+  4. model/                        parameters (params.json), f0, Q, input noise at codes 0, 8, 15
+  5. filter.sp                     hyad through the benches' fixture at the same codes
+Prints f0_err_pct (worst |model - filter| / filter over the codes, the locked row), q_err_pct,
+noise_err_pct and each code's figures. With HYAD_MODEL_SWEEP=1 (make model-sweep) it also fits
+every code and QT setting and writes sweep.json. Any failed simulation or unread figure: exit 1.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import hyadpost as hp  # noqa: E402  (first: one BLAS thread)
+
+import numpy as np  # noqa: E402
+
+from model import hyad, params  # noqa: E402
+
+CODES = (0, 8, 15)
+QT = 1
+VD = (-0.25, 0.25, 0.002)        # DC sweep of a stage's input, V
+AMB = 30e-9                       # the fixture's ambient photocurrent
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---- ngspice ------------------------------------------------------------------
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"{name} is not set (run under signoff)")
+    return v
+
+
+def spiceinit(sdir):
+    osdi = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(sdir, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=12\n")
+        for lib in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+            fh.write(f"osdi {osdi}/{lib}.osdi\n")
+
+
+def deck(name, text=None, **tokens):
+    """Write deck NAME in $SIGNOFF_DIR from benches/model/NAME (or text), filling @TOKENS@."""
+    if text is None:
+        with open(os.path.join(HERE, name)) as fh:
+            text = fh.read()
+    tokens = dict(HEADER=env("SIGNOFF_HEADER"), NETLIST=env("SIGNOFF_NETLIST"), ROOT=ROOT, **tokens)
+    for k, v in tokens.items():
+        text = text.replace(f"@{k}@", v)
+    if "@" in re.sub(r"@(?=[a-z])", "", text.split(".control")[0]):
+        raise BenchError(f"{name}: an unfilled token")
+    with open(os.path.join(env("SIGNOFF_DIR"), name), "w") as fh:
+        fh.write(text)
+
+
+def ngspice(name):
+    """Run one deck; a non-zero exit or an error line in its log fails the bench."""
+    sdir = env("SIGNOFF_DIR")
+    log = name.replace(".sp", ".log")
+    res = subprocess.run(["ngspice", "-b", name, "-o", log], cwd=sdir,
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = open(os.path.join(sdir, log), errors="replace").read() if \
+        os.path.isfile(os.path.join(sdir, log)) else ""
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|singular matrix", ln, re.I)]
+    if res.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {res.returncode}): "
+                         + (bad[0] if bad else res.stderr.strip()[-200:]))
+    return text
+
+
+def echoed(text, key, where):
+    m = re.findall(rf"^\s*{re.escape(key)}\s*=\s*(\S+)", text, re.M)
+    if len(m) != 1:
+        raise BenchError(f"{where}: {key} printed {len(m)} times")
+    try:
+        v = float(m[0])
+    except ValueError:
+        raise BenchError(f"{where}: {key} is not a number ({m[0]!r})") from None
+    if not math.isfinite(v):
+        raise BenchError(f"{where}: {key} is not finite")
+    return v
+
+
+# ---- capacitors of the top cell -------------------------------------------------
+
+def si(tok):
+    m = re.fullmatch(r"([+-]?[\d.]+(?:e[+-]?\d+)?)(meg|[fpnumkg])?", tok.lower())
+    if not m:
+        raise BenchError(f"cells/hyad.spice: unreadable value {tok!r}")
+    return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
+
+
+def top_caps():
+    """MIM instances and wire loads of hyad, by the nodes they join."""
+    lines, inside = [], False
+    for ln in open(os.path.join(ROOT, "cells", "hyad.spice")):
+        t = ln.split(";")[0].split()
+        if t[:2] == [".subckt", "hyad"]:
+            inside = True
+        elif t[:1] == [".ends"]:
+            inside = False
+        elif inside and len(t) >= 4 and t[0][0] in "xX":
+            lines.append(t)
+    mims, wires = {}, {}
+    role = {("IN", "VMID"): "c1m", ("B", "VMID"): "c2", ("VMID", "VSS"): "cb"}
+    for t in lines:
+        kw = dict(x.lower().split("=") for x in t[4:] if "=" in x)
+        if t[3] == "cap_cmim":
+            r = role.get((t[1], t[2]))
+            if r is None or r in mims:
+                raise BenchError(f"cells/hyad.spice: MIM {t[0]} on {t[1]}, {t[2]} has no role")
+            mims[r] = (si(kw["w"]), si(kw["l"]))
+        elif t[3] == "cparasitic" and t[2] == "VSS":
+            r = {"IN": "cwa", "B": "cwb", "VMID": "cwm"}.get(t[1])
+            if r:
+                wires[r] = wires.get(r, 0.0) + si(kw["c"])
+    if set(mims) != {"c1m", "c2", "cb"}:
+        raise BenchError(f"cells/hyad.spice: MIMs found {sorted(mims)}, need c1m, c2, cb")
+    fix = open(os.path.join(ROOT, "benches", "fixture.inc")).read()
+    m = re.search(r"^cpd\s+in\s+pdr\s+(\S+)", fix, re.M | re.I)
+    if not m:
+        raise BenchError("benches/fixture.inc: no photodiode capacitance cpd")
+    return mims, {**{k: wires.get(k, 0.0) for k in ("cwa", "cwb", "cwm")}, "cpd": si(m.group(1))}
+
+
+def caps_deck(mims):
+    body = ["* model caps: each MIM of hyad at the corner, 10 kHz",
+            ".include @HEADER@", ".include @NETLIST@"]
+    for r, (w, l) in mims.items():
+        body += [f"v{r} p{r} 0 dc 0 ac 1", f"x{r} p{r} 0 cap_cmim w={w:.6g} l={l:.6g}"]
+    body += [".control", "set num_threads=1", "ac lin 1 10k 10k"]
+    for r in mims:
+        body += [f"let c{r} = abs(imag(i(v{r})))/(2*pi*1e4)", f'echo "c_{r} = $&c{r}"']
+    body += [".endc", ".end", ""]
+    deck("caps.sp", "\n".join(body))
+    text = ngspice("caps.sp")
+    return {r: echoed(text, f"c_{r}", "caps.sp") for r in mims}
+
+
+# ---- hyad_mid and hyad_pdr as Norton ports --------------------------------------
+
+def port(tag):
+    text = ngspice(f"{tag}.sp")
+    z = hp.read_ac(f"{tag}_ac.dat").cplx("z")
+    f = hp.read_ac(f"{tag}_ac.dat").scale
+    nz = hp.read_noise(f"{tag}_noise.dat")
+    # ngspice's AC and noise sweeps step slightly differently: Z is taken at the noise points
+    z = hyad.interp_c(nz.scale, f, z)
+    vn = nz.real("onoise_spectrum")
+    return text, {"f": nz.scale, "y": 1 / z, "in2": (vn / np.abs(z)) ** 2}
+
+
+# ---- the core on its DACs ---------------------------------------------------------
+
+def code_qt(key):
+    c, q = (key.split("q") + [str(QT)])[:2]
+    return int(c), int(q)
+
+
+def core_dc(keys, vm):
+    lo, hi, st = VD
+    runs = [f"alterparam vm={vm:.6f}"]
+    for k in keys:
+        c, q = code_qt(k)
+        runs += [f"alterparam code={c}", f"alterparam qt={q}", "reset",
+                 f"dc va {vm + lo:.6f} {vm + hi:.6f} {st}",
+                 "let vd = v(a) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
+                 "let ibp = vbp#branch", f"wrdata core_dc_f_{k}.dat vd ia ib ibp"] + \
+                [f"let g{i} = v({n})" for i, n in enumerate(GUESS)] + [
+                 f"wrdata core_dcg_{k}.dat vd " + " ".join(f"g{i}" for i in range(len(GUESS))),
+                 "destroy all",
+                 f"dc vb {vm + lo:.6f} {vm + hi:.6f} {st}",
+                 "let vd = v(b) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
+                 "let ilp = vlp#branch", f"wrdata core_dc_s_{k}.dat vd ia ib ilp", "destroy all"]
+    deck("core_dc.sp", SWEEPS="\n".join(runs))
+    ngspice("core_dc.sp")
+    out = {}
+    for k in keys:
+        tf = hp.Table(hp.data_path(f"core_dc_f_{k}.dat"), False)
+        ts = hp.Table(hp.data_path(f"core_dc_s_{k}.dat"), False)
+        # i(vX) is the current the core delivers into the held node (A, B) or sources at a pin
+        out[k] = {"vd": tf.real("vd"), "iA_F": tf.real("ia"), "iB_F": tf.real("ib"),
+                  "iBP_F": tf.real("ibp"),
+                  "iA_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ia")),
+                  "iB_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ib")),
+                  "iLP_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ilp"))}
+        tg = hp.Table(hp.data_path(f"core_dcg_{k}.dat"), False)
+        out[k]["guess"] = {n: tg.real(f"g{i}") for i, n in enumerate(GUESS)}
+    return out
+
+
+# DAC nodes given to core_ac as starting guesses, from core_dc's sweep at the DC point: from
+# zero, the operating point of the held core finds a state with its DACs nearly off
+GUESS = ["ibias", "tnf", "tpf", "cnf", "cpf", "nb", "tns", "tps", "cns", "cps", "nbs"] + \
+    [f"{d}.{n}" for d in ("xdf", "xds")
+     for n in ("pl", "kr", "vkc", "tpx", "cna", "tna", "tnp", "tpa", "cn1", "cp1")]
+
+
+EXCITE = {"a": "va", "b": "vb", "m": "vm", "bp": "vhbp", "lp": "vhlp"}
+NOISE = {"N_A": "zna", "N_B": "znb", "N_BP": "znbp", "N_LP": "znlp", "N_BmBP": "zdb",
+         "N_LPmLPX": "zdl", "N_ApB": "zab", "N_ApLP": "zal"}
+
+
+def core_ac(keys, vm, guess, with_noise):
+    for k in keys:
+        c, q = code_qt(k)
+        # at zero input: the model carries each stage's gm(Iout) from the DC sweeps
+        va = vb = vm
+        g = guess[k]
+        sets = ".nodeset " + " ".join(f"v({n})={np.interp(0.0, g['vd'], g[n]):.5f}" for n in GUESS)
+        runs = [f"alterparam code={c}", f"alterparam qt={q}", f"alterparam vm={vm:.6f}",
+                f"alterparam va={va:.7f}", f"alterparam vb={vb:.7f}", "reset"]
+        for x, src in EXCITE.items():
+            runs += [f"alter {s} acmag={int(s == src)}" for s in EXCITE.values()] + [
+                "ac dec 10 100 2meg",
+                "let ia = va#branch", "let ib = vb#branch", "let im = vm#branch",
+                "let ibp = vbp#branch", "let ilp = vlp#branch", "let ilpx = vlpx#branch",
+                "let ihpf = vhpf#branch", "let ihps = vhps#branch",
+                f"wrdata core_ac_{x}_{k}.dat ia ib im ibp ilp ilpx ihpf ihps", "destroy all"]
+        if with_noise:
+            runs += [f"alter {s} acmag=0" for s in EXCITE.values()]
+            for node in NOISE.values():
+                runs += [f"noise v({node}) va dec 10 500 400k", "setplot noise1",
+                         f"wrdata core_noise_{node}_{k}.dat onoise_spectrum", "destroy all"]
+        deck(f"core_ac_{k}.sp", open(os.path.join(HERE, "core_ac.sp")).read(),
+             RUNS="\n".join(runs), NODESET=sets)
+        ngspice(f"core_ac_{k}.sp")
+    out = {}
+    for k in keys:
+        t = {x: hp.read_ac(f"core_ac_{x}_{k}.dat") for x in EXCITE}
+        f = t["a"].scale
+        # the core's admittance: current delivered into node/pin per volt at the excited node
+        y = {"A.A": t["a"].cplx("ia"), "B.A": t["a"].cplx("ib"), "BP.A": t["a"].cplx("ibp"),
+             "HPF.A": t["a"].cplx("ihpf"), "A.B": t["b"].cplx("ia"), "B.B": t["b"].cplx("ib"),
+             "LP.B": t["b"].cplx("ilp"), "LPX.B": t["b"].cplx("ilpx"),
+             "HPS.B": t["b"].cplx("ihps"), "A.M": t["m"].cplx("ia"), "B.M": t["m"].cplx("ib"),
+             "BP.M": t["m"].cplx("ibp"), "M.M": t["m"].cplx("im"),
+             "BP.BP": t["bp"].cplx("ibp"), "LP.LP": t["lp"].cplx("ilp")}
+        out[k] = {"f": f, "y": y}
+        if with_noise:
+            nz = {}
+            for key, node in NOISE.items():
+                tab = hp.read_noise(f"core_noise_{node}_{k}.dat")
+                nz["f"] = tab.scale
+                nz[key] = tab.real("onoise_spectrum") ** 2
+            out[k]["noise"] = nz
+    return out
+
+
+# ---- the whole filter ----------------------------------------------------------
+
+def filter_sim():
+    runs = []
+    for c in CODES:
+        runs += [f"alterparam code={c}", f"alterparam qt={QT}", "reset", "op",
+                 "let lpdc = i(vlp)*1e9", f'echo "lp_dc_{c:02d} = $&lpdc"',
+                 "let hpdc = i(vhp)*1e9", f'echo "hp_dc_{c:02d} = $&hpdc"',
+                 "ac dec 100 1k 1meg", "let iin = -i(vpd)", "let bp = i(vbp)",
+                 f"wrdata filter_ac_{c:02d}.dat iin bp", "destroy all",
+                 "noise v(nsen) ipd dec 20 1k 200k 1", "setplot noise1",
+                 f"wrdata filter_noise_{c:02d}.dat onoise_spectrum", "destroy all"]
+    deck("filter.sp", RUNS="\n".join(runs))
+    text = ngspice("filter.sp")
+    out = {}
+    for c in CODES:
+        tab = hp.read_ac(f"filter_ac_{c:02d}.dat")
+        try:
+            f0, q, g0 = hyad.f0_q(tab.scale, hp.ratio(tab, "bp", "iin"))
+        except ValueError as exc:
+            raise BenchError(f"filter_ac_{c:02d}.dat: {exc}") from None
+        nz = hp.read_noise(f"filter_noise_{c:02d}.dat")
+        p = (nz.real("onoise_spectrum") / 1e9) ** 2
+        n = math.sqrt(hp.band_integral(nz.scale, p, 1e3, 200e3, nz.path)) / g0
+        out[c] = {"f0": f0, "q": q, "noise": n, "lp_dc": echoed(text, f"lp_dc_{c:02d}", "filter")}
+    return out
+
+
+# ---- main ----------------------------------------------------------------------
+
+def fit(keys, vm, noise_keys):
+    dc = core_dc(keys, vm)
+    ops = {}
+    for k in keys:
+        try:
+            ops[k] = hyad.dc_point({"dc": dc[k]}, AMB)
+        except (ValueError, np.linalg.LinAlgError) as exc:
+            raise BenchError(f"code {k}: {exc}") from None
+    guess = {k: {"vd": dc[k]["vd"], **dc[k].pop("guess")} for k in keys}
+    ac = core_ac([k for k in keys if k in noise_keys], vm, guess, True)
+    rest = [k for k in keys if k not in noise_keys]
+    if rest:
+        ac.update(core_ac(rest, vm, guess, False))
+    return {k: {**ac[k], "dc": dc[k], "op": {"vdf": ops[k][0], "vds": ops[k][1]}} for k in keys}
+
+
+def main():
+    sdir = env("SIGNOFF_DIR")
+    spiceinit(sdir)
+    for name in ("mid.sp", "pdr.sp"):
+        deck(name)
+    mims, fixed = top_caps()
+    caps = {**caps_deck(mims), **fixed}
+    mid_log, mid = port("mid")
+    _, pdr = port("pdr")
+    vm = echoed(mid_log, "vmid_v", "mid.sp")
+    sweep = os.environ.get("HYAD_MODEL_SWEEP") == "1"
+    keys = [f"{c}" for c in CODES]
+    if sweep:
+        keys += [f"{c}q{q}" for q in range(4) for c in range(16)]
+    p = {"corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+         "temp": float(env("SIGNOFF_TEMP")), "caps": caps, "mid": mid, "pdr": pdr,
+         "codes": fit(keys, vm, [f"{c}" for c in CODES])}
+    params.save(p, os.path.join(sdir, "params.json"))
+    p = params.load(os.path.join(sdir, "params.json"))
+    sim = filter_sim()
+
+    out = hp.Out()
+    errs = {"f0": [], "q": [], "noise": []}
+    for c in CODES:
+        k = f"{c}"
+        try:
+            f0, q, _ = hyad.predict_f0_q(p, k)
+            nin, share = hyad.input_noise(p, k)
+        except ValueError as exc:
+            raise BenchError(f"model, code {c}: {exc}") from None
+        s = sim[c]
+        errs["f0"].append(abs(f0 - s["f0"]) / s["f0"] * 100)
+        errs["q"].append(abs(q - s["q"]) / s["q"] * 100)
+        errs["noise"].append(abs(nin - s["noise"]) / s["noise"] * 100)
+        out.fig(f"f0_model_c{c:02d}_khz", f0 / 1e3)
+        out.fig(f"f0_sim_c{c:02d}_khz", s["f0"] / 1e3)
+        out.fig(f"q_model_c{c:02d}", q)
+        out.fig(f"q_sim_c{c:02d}", s["q"])
+        out.fig(f"noise_model_c{c:02d}_na", nin * 1e9)
+        out.fig(f"noise_sim_c{c:02d}_na", s["noise"] * 1e9)
+        lp = hyad.offsets(p["codes"][k])["LP_dc"]
+        out.fig(f"lp_dc_model_c{c:02d}_na", lp * 1e9)
+        out.fig(f"lp_dc_sim_c{c:02d}_na", s["lp_dc"])
+        sm = hyad.summary(p["codes"][k])
+        out.note(f"model code {c}: gmF {sm['gmF'] * 1e6:.3f} uS (x{sm['gmF_comp']:.3f} at the DC "
+                 f"point), gmS {sm['gmS'] * 1e6:.3f} uS (x{sm['gmS_comp']:.3f}), IB,F "
+                 f"{sm['ibF'] * 1e9:.1f} nA, tracking BP {100 * sm['track_BP']:+.2f}% LP "
+                 f"{100 * sm['track_LP']:+.2f}%, go BP {sm['go_BP'] * 1e9:.2f} nS, go B "
+                 f"{sm['go_B'] * 1e9:.2f} nS")
+        top = sorted(share.items(), key=lambda kv: -kv[1])[:4]
+        out.note(f"model code {c} noise shares: " + ", ".join(f"{n} {100 * v:.0f}%" for n, v in top))
+    out.fig("f0_err_pct", max(errs["f0"]))
+    out.fig("q_err_pct", max(errs["q"]))
+    out.fig("noise_err_pct", max(errs["noise"]))
+    if sweep:
+        table = {}
+        for k in keys[len(CODES):]:
+            c, q = code_qt(k)
+            f0, qq, _ = hyad.predict_f0_q(p, k)
+            table[f"{c},{q}"] = [f0, qq]
+        with open(os.path.join(sdir, "sweep.json"), "w") as fh:
+            json.dump({"corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
+                       "f0_q": table}, fh, indent=1)
+        out.note(f"sweep: {len(table)} code and QT settings in sweep.json")
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        o = main()
+    except (BenchError, hp.PostError, params.ParamError) as exc:
+        sys.stderr.write(f"run.py: error: {str(exc).replace('=', ':')}\n")
+        sys.exit(1)
+    o.emit()
