@@ -9,7 +9,7 @@ CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc model-thd model-sweep clean
 
 all: typical
 
@@ -28,6 +28,38 @@ layout-png: $(GDS)
 crossings: $(GDS)
 	$(PYTHON) benches/crossings/run.py $(CROSS)
 	$(PYTHON) benches/crossings/table.py
+
+# The model's long records (outside CI), written into docs/model.md. model-thd: the model bench at
+# tt, ss and ff, then BP THD against amplitude from each stage's gm(Iout). model-sweep: the model
+# bench at every crossing corner of benches/crossings.toml with every code and QT fitted
+# (HYAD_MODEL_SWEEP=1), two corners at once; a corner whose run fails is listed as failed.
+# signoff sim exits 1 when the model row is missed, so a run counts by the file that it leaves.
+MODEL_OUT   := build/model
+MODEL_CROSS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | grep -v crossings)
+MODEL_DATE  := $(shell date -u +%Y-%m-%d)
+
+model-thd: $(GDS)
+	@mkdir -p $(MODEL_OUT)
+	@for c in tt ss ff; do \
+	  signoff sim $(CONFIG) model --corner $$c --out $(MODEL_OUT)/thd-$$c > $(MODEL_OUT)/thd-$$c.log 2>&1; \
+	  test -s $(MODEL_OUT)/thd-$$c/spec/model/$$c/params.json || { echo "model-thd: no parameters at $$c (see $(MODEL_OUT)/thd-$$c.log)"; exit 1; }; \
+	done
+	$(PYTHON) -m model.report thd --png docs/model_thd.png \
+	  --run "signoff sim $(CONFIG) model --corner tt|ss|ff, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" \
+	  $(MODEL_OUT)/thd-tt/spec/model/tt/params.json $(MODEL_OUT)/thd-ss/spec/model/ss/params.json \
+	  $(MODEL_OUT)/thd-ff/spec/model/ff/params.json
+
+model-sweep: $(GDS)
+	@mkdir -p $(MODEL_OUT)
+	@echo $(MODEL_CROSS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
+	  'HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner {} --out $(MODEL_OUT)/sweep-{} -j 1 > $(MODEL_OUT)/sweep-{}.log 2>&1; true'
+	@ok=""; bad=""; for c in $(MODEL_CROSS); do \
+	  f=$(MODEL_OUT)/sweep-$$c/spec/model/$$c/sweep.json; \
+	  if test -s $$f; then ok="$$ok $$f"; else bad="$$bad,$$c"; echo "model-sweep: no sweep at $$c (see $(MODEL_OUT)/sweep-$$c.log)"; fi; \
+	done; \
+	$(PYTHON) -m model.report sweep --png docs/model_sweep.png --failed "$${bad#,}" \
+	  --run "HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner NAME, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" $$ok; \
+	test -z "$$bad"
 
 # Typical characterisation: every bench at tt (spread over the row's 30 fixed seeds), in one run
 # of signoff sim; its table is printed and kept in build/signoff/typical/spec/table.md.

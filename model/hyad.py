@@ -288,3 +288,14 @@ def summary(code):
             "go_BP": -y["BP.BP"].real, "go_LP": -y["LP.LP"].real, "go_B": -y["B.B"].real,
             "ibF": float(np.max(dc["iBP_F"]) - np.min(dc["iBP_F"])),
             "ibS": float(np.max(dc["iLP_S"]) - np.min(dc["iLP_S"]))}
+
+
+def worst_error(model, sim):
+    """The worst |model - sim| / sim over paired figures, in %."""
+    model, sim = list(model), list(sim)
+    if not model or len(model) != len(sim):
+        raise ValueError("model and simulation figures do not pair up")
+    if any(not (s > 0 and math.isfinite(s)) for s in sim) or \
+            any(not math.isfinite(m) for m in model):
+        raise ValueError("a figure is not a finite positive number")
+    return max(abs(m - s) / s * 100 for m, s in zip(model, sim))

@@ -34,6 +34,7 @@ from model import hyad, params  # noqa: E402
 CODES = (0, 8, 15)
 QT = 1
 VD = (-0.25, 0.25, 0.002)        # DC sweep of a stage's input, V
+VD_SWEEP = (-0.15, 0.15, 0.003)  # the same for the 64 settings of make model-sweep (time)
 AMB = 30e-9                       # the fixture's ambient photocurrent
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -178,8 +179,8 @@ def code_qt(key):
     return int(c), int(q)
 
 
-def core_dc(keys, vm):
-    lo, hi, st = VD
+def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
+    lo, hi, st = vd
     runs = [f"alterparam vm={vm:.6f}"]
     for k in keys:
         c, q = code_qt(k)
@@ -193,8 +194,8 @@ def core_dc(keys, vm):
                  f"dc vb {vm + lo:.6f} {vm + hi:.6f} {st}",
                  "let vd = v(b) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
                  "let ilp = vlp#branch", f"wrdata core_dc_s_{k}.dat vd ia ib ilp", "destroy all"]
-    deck("core_dc.sp", SWEEPS="\n".join(runs))
-    ngspice("core_dc.sp")
+    deck(name, open(os.path.join(HERE, "core_dc.sp")).read(), SWEEPS="\n".join(runs))
+    ngspice(name)
     out = {}
     for k in keys:
         tf = hp.Table(hp.data_path(f"core_dc_f_{k}.dat"), False)
@@ -299,7 +300,10 @@ def filter_sim():
 # ---- main ----------------------------------------------------------------------
 
 def fit(keys, vm, noise_keys):
-    dc = core_dc(keys, vm)
+    dc = core_dc([k for k in keys if k in noise_keys], vm)
+    rest = [k for k in keys if k not in noise_keys]
+    if rest:
+        dc.update(core_dc(rest, vm, VD_SWEEP, "core_dc_sweep.sp"))
     ops = {}
     for k in keys:
         try:
@@ -308,7 +312,6 @@ def fit(keys, vm, noise_keys):
             raise BenchError(f"code {k}: {exc}") from None
     guess = {k: {"vd": dc[k]["vd"], **dc[k].pop("guess")} for k in keys}
     ac = core_ac([k for k in keys if k in noise_keys], vm, guess, True)
-    rest = [k for k in keys if k not in noise_keys]
     if rest:
         ac.update(core_ac(rest, vm, guess, False))
     return {k: {**ac[k], "dc": dc[k], "op": {"vdf": ops[k][0], "vds": ops[k][1]}} for k in keys}
@@ -336,7 +339,7 @@ def main():
     sim = filter_sim()
 
     out = hp.Out()
-    errs = {"f0": [], "q": [], "noise": []}
+    figs = {"f0": ([], []), "q": ([], []), "noise": ([], [])}
     for c in CODES:
         k = f"{c}"
         try:
@@ -345,9 +348,9 @@ def main():
         except ValueError as exc:
             raise BenchError(f"model, code {c}: {exc}") from None
         s = sim[c]
-        errs["f0"].append(abs(f0 - s["f0"]) / s["f0"] * 100)
-        errs["q"].append(abs(q - s["q"]) / s["q"] * 100)
-        errs["noise"].append(abs(nin - s["noise"]) / s["noise"] * 100)
+        for name, m in (("f0", f0), ("q", q), ("noise", nin)):
+            figs[name][0].append(m)
+            figs[name][1].append(s[name])
         out.fig(f"f0_model_c{c:02d}_khz", f0 / 1e3)
         out.fig(f"f0_sim_c{c:02d}_khz", s["f0"] / 1e3)
         out.fig(f"q_model_c{c:02d}", q)
@@ -365,9 +368,11 @@ def main():
                  f"{sm['go_B'] * 1e9:.2f} nS")
         top = sorted(share.items(), key=lambda kv: -kv[1])[:4]
         out.note(f"model code {c} noise shares: " + ", ".join(f"{n} {100 * v:.0f}%" for n, v in top))
-    out.fig("f0_err_pct", max(errs["f0"]))
-    out.fig("q_err_pct", max(errs["q"]))
-    out.fig("noise_err_pct", max(errs["noise"]))
+    try:
+        for name in figs:
+            out.fig(f"{name}_err_pct", hyad.worst_error(*figs[name]))
+    except ValueError as exc:
+        raise BenchError(str(exc)) from None
     if sweep:
         table = {}
         for k in keys[len(CODES):]:

@@ -1,0 +1,205 @@
+"""Tests of the model (model/) and its bench's script (benches/model/run.py).
+
+Known answers on an ideal core built here: tanh stages, no capacitance in the core, VMID and PDR
+held by large admittances. Inputs that must fail are in tests/cases/model/.
+"""
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import hyad, params, thd  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+GMF, GMS = 1.9e-6, 3.8e-6
+CPD, C1M, C2 = 2e-12, 3.7e-12, 11.5e-12
+C1 = CPD + C1M
+NUT = 0.036                       # n UT of the tanh stages, V
+
+
+def ideal(gmf=GMF, gms=GMS, c1m=C1M, c2=C2, held=1e3):
+    """Parameters of an ideal core: Y_BA = gmF, Y_AA = -gmF, Y_AB = -gmS, nothing else."""
+    f = np.logspace(2, 6.3, 44)
+    z = np.zeros(f.size, dtype=complex)
+    one = np.ones(f.size)
+    y = {k: z.copy() for k in params.Y_KEYS}
+    y.update({"A.A": -gmf * one, "B.A": gmf * one, "BP.A": gmf * one, "HPF.A": gmf * one,
+              "A.B": -gms * one, "LP.B": gms * one, "LPX.B": gms * one, "HPS.B": gms * one,
+              "A.M": (gmf + gms) * one, "B.M": -gmf * one, "BP.M": -gmf * one})
+    y = {k: v + 0j for k, v in y.items()}
+    vd = np.linspace(-0.25, 0.25, 251)
+    i0f, i0s = 2 * NUT * gmf, 2 * NUT * gms          # tanh: gm = I0 / (2 n UT)
+    tf, ts = i0f * np.tanh(vd / (2 * NUT)), i0s * np.tanh(vd / (2 * NUT))
+    dc = {"vd": vd, "iA_F": -tf, "iB_F": tf, "iBP_F": tf, "iA_S": -ts, "iB_S": 0 * vd,
+          "iLP_S": ts}
+    code = {"f": f, "y": y, "dc": dc, "op": {"vdf": 0.0, "vds": 0.0}}
+    code["op"] = dict(zip(("vdf", "vds"), hyad.dc_point(code, 0.0)))
+    port = {"f": f, "y": held * one + 0j, "in2": 1e-60 * one}
+    return {"corner": "test", "vdd": 1.2, "temp": 27.0,
+            "caps": {"c1m": c1m, "c2": c2, "cb": 0.0, "cpd": CPD, "cwa": 0.0, "cwb": 0.0,
+                     "cwm": 0.0},
+            "mid": port, "pdr": copy.deepcopy(port), "codes": {"8": code}}
+
+
+def f0_q_of(p):
+    f0, q, _ = hyad.predict_f0_q(p, "8")
+    return f0, q
+
+
+# ---- the equations --------------------------------------------------------------
+
+def test_ideal_biquad_f0_q():
+    f0, q = f0_q_of(ideal())
+    assert f0 == pytest.approx(math.sqrt(GMF * GMS / (C1 * C2)) / (2 * math.pi), rel=2e-3)
+    assert q == pytest.approx(math.sqrt(GMS * C1 / (GMF * C2)), rel=5e-3)
+
+
+def test_ideal_response_is_the_textbook_bp():
+    p = ideal()
+    f = hyad.grid(1e3, 1e6, 20)
+    h = hyad.bp(p, p["codes"]["8"], f)
+    assert np.allclose(h, hyad.ideal_bp(f, GMF, GMS, C1, C2), rtol=2e-3, atol=1e-4)
+
+
+def test_c2_doubled():
+    f0, q = f0_q_of(ideal())
+    f2, q2 = f0_q_of(ideal(c2=2 * C2))
+    assert f2 == pytest.approx(f0 / math.sqrt(2), rel=3e-3)
+    assert q2 == pytest.approx(q / math.sqrt(2), rel=5e-3)
+
+
+def test_c1_doubled():
+    f0, q = f0_q_of(ideal())
+    f2, q2 = f0_q_of(ideal(c1m=2 * C1 - CPD))
+    assert f2 == pytest.approx(f0 / math.sqrt(2), rel=3e-3)
+    assert q2 == pytest.approx(q * math.sqrt(2), rel=5e-3)
+
+
+def test_gm_sign_matters():
+    # a swapped minus leg (gmS feeding A with + sign) is no bandpass
+    p = ideal()
+    p["codes"]["8"]["y"]["A.B"] = -p["codes"]["8"]["y"]["A.B"]
+    with pytest.raises(ValueError):
+        f0_q_of(p)
+
+
+def test_vmid_impedance_lowers_f0():
+    # S3: VMID on a finite impedance adds charge at A through Cpd; f0 falls
+    f0, _ = f0_q_of(ideal())
+    fz, _ = f0_q_of(ideal(held=1 / 100e3))
+    assert fz < f0
+
+
+# ---- gm(Iout) and the DC point ----------------------------------------------------
+
+def test_compression_of_tanh():
+    # 30 nA out of gmS: gm(I)/gm(0) = 1 - (I/I0)^2 for I = I0 tanh(v/(2nUT))
+    p = ideal()
+    code = p["codes"]["8"]
+    code["op"] = dict(zip(("vdf", "vds"), hyad.dc_point(code, 30e-9)))
+    i0 = 2 * NUT * GMS
+    kf, ks = hyad.compression(code)
+    assert ks == pytest.approx(1 - (30e-9 / i0) ** 2, rel=2e-3)
+    assert kf == pytest.approx(1.0, abs=1e-3)
+    assert code["op"]["vds"] < 0          # the legs return the ambient: B below VMID
+
+
+def test_thd_grows_with_amplitude():
+    p = ideal()
+    small, large = thd.thd(p, "8", 0.05), thd.thd(p, "8", 0.3)
+    assert 0 < small < large
+    with pytest.raises(ValueError):
+        thd.thd(p, "8", 1.5)
+
+
+# ---- noise --------------------------------------------------------------------
+
+def test_noise_parts_recovered():
+    d, c, o = 3.0, 2.0, 0.5
+    ds, cs, os_ = 5.0, 1.0, 0.25
+    one = np.ones(3)
+    nz = {"N_B": (d + c + o) * one, "N_BP": (d + c + o) * one, "N_LP": (ds + cs + os_) * one,
+          "N_BmBP": 2 * o * one, "N_LPmLPX": 2 * os_ * one,
+          "N_ApB": (4 * c + 2 * o + ds + cs + os_) * one,
+          "N_ApLP": (4 * cs + 2 * os_ + d + c + o) * one,
+          "N_A": (d + c + o + ds + cs + os_) * one}
+    got = hyad.noise_parts(nz)
+    for k, v in {"dF": d, "cF": c, "oF": o, "dS": ds, "cS": cs, "oS": os_}.items():
+        assert got[k] == pytest.approx(v * one)
+
+
+def test_white_current_at_a_is_input_noise():
+    # only the gmS minus leg's own noise, S A^2/Hz at A: input-referred it is S through BP,
+    # integrated 1 to 200 kHz over the peak gain
+    s = 1e-28
+    p = ideal()
+    f = np.logspace(2.5, 5.6, 40)
+    z = 1e-60 * np.ones(f.size)
+    p["codes"]["8"]["noise"] = {"f": f, "N_A": s + z, "N_B": z, "N_BP": z, "N_LP": s + z,
+                                "N_BmBP": z, "N_LPmLPX": 2 * s + z, "N_ApB": s + z,
+                                "N_ApLP": 2 * s + z}
+    got, share = hyad.input_noise(p, "8")
+    fi = np.logspace(3, math.log10(200e3), 20001)
+    h = np.abs(hyad.ideal_bp(fi, GMF, GMS, C1, C2))
+    h2 = h ** 2
+    want = math.sqrt(s * np.sum((h2[1:] + h2[:-1]) / 2 * np.diff(fi))) / h.max()
+    assert got == pytest.approx(want, rel=0.02)
+    assert share["gmS minus leg"] > 0.99
+
+
+# ---- the worst of the codes ----------------------------------------------------------
+
+def test_worst_error_both_orders():
+    m, s = [10.0, 20.0], [10.0, 21.0]
+    assert hyad.worst_error(m, s) == pytest.approx(100 / 21)
+    assert hyad.worst_error(m[::-1], s[::-1]) == pytest.approx(100 / 21)
+    assert hyad.worst_error([11.0, 20.0], [10.0, 20.0]) == pytest.approx(10.0)
+    assert hyad.worst_error([9.0, 20.0], [10.0, 20.0]) == pytest.approx(10.0)   # sign
+    with pytest.raises(ValueError):
+        hyad.worst_error([1.0], [0.0])
+    with pytest.raises(ValueError):
+        hyad.worst_error([], [])
+
+
+# ---- the parameter file --------------------------------------------------------------
+
+def test_params_round_trip(tmp_path):
+    p = ideal()
+    path = tmp_path / "params.json"
+    params.save(p, str(path))
+    q = params.load(str(path))
+    assert f0_q_of(q) == pytest.approx(f0_q_of(p))
+
+
+@pytest.mark.parametrize("case", ["garbled.json", "missing_caps.json", "nan_gm.json"])
+def test_bad_parameter_file_fails(case):
+    with pytest.raises(params.ParamError):
+        params.load(os.path.join(CASES, case))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(params.ParamError):
+        params.load(str(tmp_path / "none.json"))
+
+
+def test_thd_command_fails_on_bad_file(tmp_path):
+    for path in (os.path.join(CASES, "garbled.json"), str(tmp_path / "none.json")):
+        res = subprocess.run([sys.executable, "-m", "model.report", "thd", path], cwd=ROOT,
+                             capture_output=True, text=True)
+        assert res.returncode != 0
+        assert "error" in res.stderr
+
+
+def test_bench_fails_outside_signoff():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    res = subprocess.run([sys.executable, "benches/model/run.py"], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    assert res.returncode != 0
+    assert "f0_err_pct" not in res.stdout
