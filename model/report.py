@@ -85,7 +85,7 @@ def thd_report(args):
     if args.png:
         plot(args.png, "BP THD at f0 (model)", "input peak, % of IB,F", "THD (%)", series,
              hline=3.0)
-        text += f"\n![BP THD against amplitude](../{args.png})\n"
+        text += f"\n![BP THD against amplitude]({os.path.relpath(args.png, os.path.dirname(args.doc))})\n"
     replace_section(args.doc, "model-thd", text)
 
 
@@ -118,7 +118,7 @@ def sweep_report(args):
         text += f"\nNo sweep (the run failed): {args.failed.replace(',', ', ')}.\n"
     if args.png:
         plot(args.png, "f0 over codes, QT = 01 (model)", "code", "f0 (kHz)", series)
-        text += f"\n![f0 over codes](../{args.png})\n"
+        text += f"\n![f0 over codes]({os.path.relpath(args.png, os.path.dirname(args.doc))})\n"
     replace_section(args.doc, "model-sweep", text)
 
 
