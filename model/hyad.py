@@ -275,6 +275,14 @@ def offsets(code):
             "LP_dc": float(np.interp(op["vds"], vd, dc["iLP_S"]))}
 
 
+def hp_dc(p, name):
+    """HP's DC: both HP copies at the filter's DC point plus what the conveyor sources (its
+    +Ipd and its own error); 0 by design with the ambient (R1, S4)."""
+    dc, op = p["codes"][name]["dc"], p["codes"][name]["op"]
+    return (float(np.interp(op["vdf"], dc["vd"], dc["iHPF_F"]))
+            + float(np.interp(op["vds"], dc["vd"], dc["iHPS_S"])) + p["pdr"]["hp_dc"])
+
+
 def summary(code):
     """Named parameters at the lowest AC frequency: gm, tracking, conductances, IB."""
     y = {k: v[0] for k, v in code["y"].items()}

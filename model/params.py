@@ -6,11 +6,13 @@
     corner, vdd, temp                  where the blocks ran
     caps   {c1m, c2, cb, cpd, cwa, cwb, cwm}          F
     mid    {f, y, in2}                 hyad_mid: admittance at VMID (S), Norton noise (A^2/Hz)
-    pdr    {f, y, in2}                 hyad_pdr: admittance at PDR, Norton noise, 30 nA ambient
+    pdr    {f, y, in2, hp_dc}          hyad_pdr: admittance at PDR, Norton noise, HP's DC (A),
+                                       at the 30 nA ambient
     codes  {"8": code, ...}            the core on its DACs, at each code (QT = 01 unless named):
       f                                AC frequencies (Hz)
       y    {"A.A": z, ...}             Y[out.in]: current delivered into node/pin out per volt at in
-      dc   {vd, iA_F, iB_F, iBP_F, iA_S, iB_S, iLP_S}  DC sweeps of vA - vMID and vB - vMID (A)
+      dc   {vd, iA_F, iB_F, iBP_F, iHPF_F, iA_S, iB_S, iLP_S, iHPS_S}   DC sweeps of vA - vMID
+                                       (_F) and vB - vMID (_S): each leg's current (A)
       op   {vdf, vds}                  the filter's DC point (30 nA ambient)
       noise {f, N_A, N_B, N_BP, N_LP, N_BmBP, N_LPmLPX, N_ApB, N_ApLP}   (A^2/Hz)
 A complex z is stored as [re list, im list]. Anything missing or not a finite number raises.
@@ -28,7 +30,7 @@ class ParamError(Exception):
 CAPS = ("c1m", "c2", "cb", "cpd", "cwa", "cwb", "cwm")
 Y_KEYS = ("A.A", "B.A", "BP.A", "HPF.A", "A.B", "B.B", "LP.B", "LPX.B", "HPS.B",
           "A.M", "B.M", "BP.M", "M.M", "BP.BP", "LP.LP")
-DC_KEYS = ("vd", "iA_F", "iB_F", "iBP_F", "iA_S", "iB_S", "iLP_S")
+DC_KEYS = ("vd", "iA_F", "iB_F", "iBP_F", "iHPF_F", "iA_S", "iB_S", "iLP_S", "iHPS_S")
 NOISE_KEYS = ("N_A", "N_B", "N_BP", "N_LP", "N_BmBP", "N_LPmLPX", "N_ApB", "N_ApLP")
 
 
@@ -85,6 +87,7 @@ def check(raw, where="parameters"):
         raise ParamError(f"{where}.caps: a negative or zero capacitance")
     p["mid"] = _port(_get(raw, "mid", where), where + ".mid")
     p["pdr"] = _port(_get(raw, "pdr", where), where + ".pdr")
+    p["pdr"]["hp_dc"] = _num(_get(raw["pdr"], "hp_dc", where + ".pdr"), where + ".pdr.hp_dc")
     codes = _get(raw, "codes", where)
     if not isinstance(codes, dict) or not codes:
         raise ParamError(f"{where}.codes: no code")

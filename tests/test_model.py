@@ -37,11 +37,11 @@ def ideal(gmf=GMF, gms=GMS, c1m=C1M, c2=C2, held=1e3):
     vd = np.linspace(-0.25, 0.25, 251)
     i0f, i0s = 2 * NUT * gmf, 2 * NUT * gms          # tanh: gm = I0 / (2 n UT)
     tf, ts = i0f * np.tanh(vd / (2 * NUT)), i0s * np.tanh(vd / (2 * NUT))
-    dc = {"vd": vd, "iA_F": -tf, "iB_F": tf, "iBP_F": tf, "iA_S": -ts, "iB_S": 0 * vd,
-          "iLP_S": ts}
+    dc = {"vd": vd, "iA_F": -tf, "iB_F": tf, "iBP_F": tf, "iHPF_F": tf, "iA_S": -ts,
+          "iB_S": 0 * vd, "iLP_S": ts, "iHPS_S": ts}
     code = {"f": f, "y": y, "dc": dc, "op": {"vdf": 0.0, "vds": 0.0}}
     code["op"] = dict(zip(("vdf", "vds"), hyad.dc_point(code, 0.0)))
-    port = {"f": f, "y": held * one + 0j, "in2": 1e-60 * one}
+    port = {"f": f, "y": held * one + 0j, "in2": 1e-60 * one, "hp_dc": 30e-9}
     return {"corner": "test", "vdd": 1.2, "temp": 27.0,
             "caps": {"c1m": c1m, "c2": c2, "cb": 0.0, "cpd": CPD, "cwa": 0.0, "cwb": 0.0,
                      "cwm": 0.0},
@@ -117,6 +117,18 @@ def test_thd_grows_with_amplitude():
     assert 0 < small < large
     with pytest.raises(ValueError):
         thd.thd(p, "8", 1.5)
+
+
+def test_hp_dc_sums_copies_and_conveyor():
+    # 30 nA out of gmS: its HP copy sinks 30 nA, the conveyor sources +30 nA: HP's DC is 0;
+    # a conveyor 2 nA high shows as +2 nA, and the sign of the copies matters
+    p = ideal()
+    p["codes"]["8"]["op"] = dict(zip(("vdf", "vds"), hyad.dc_point(p["codes"]["8"], 30e-9)))
+    assert hyad.hp_dc(p, "8") == pytest.approx(0.0, abs=0.05e-9)
+    p["pdr"]["hp_dc"] = 32e-9
+    assert hyad.hp_dc(p, "8") == pytest.approx(2e-9, abs=0.05e-9)
+    p["codes"]["8"]["dc"]["iHPS_S"] = -p["codes"]["8"]["dc"]["iHPS_S"]
+    assert hyad.hp_dc(p, "8") == pytest.approx(62e-9, abs=0.1e-9)
 
 
 # ---- noise --------------------------------------------------------------------

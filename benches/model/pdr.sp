@@ -21,6 +21,9 @@ set numdgt=12
 op
 let vp = v(pdr)
 echo "pdr_v = $&vp"
+* the HP current that the conveyor sources at the ambient (+30 nA by design)
+let ihp = i(vhp)*1e9
+echo "pdr_hp_na = $&ihp"
 ac dec 10 100 2meg
 let z = v(pdr)
 wrdata pdr_ac.dat z

@@ -34,7 +34,7 @@ from model import hyad, params  # noqa: E402
 CODES = (0, 8, 15)
 QT = 1
 VD = (-0.25, 0.25, 0.002)        # DC sweep of a stage's input, V
-VD_SWEEP = (-0.15, 0.15, 0.003)  # the same for the 64 settings of make model-sweep (time)
+VD_SWEEP = (-0.12, 0.12, 0.004)  # the same for the 64 settings of make model-sweep (time)
 AMB = 30e-9                       # the fixture's ambient photocurrent
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -187,13 +187,15 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
         runs += [f"alterparam code={c}", f"alterparam qt={q}", "reset",
                  f"dc va {vm + lo:.6f} {vm + hi:.6f} {st}",
                  "let vd = v(a) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
-                 "let ibp = vbp#branch", f"wrdata core_dc_f_{k}.dat vd ia ib ibp"] + \
+                 "let ibp = vbp#branch", "let ihp = vhpf#branch",
+                 f"wrdata core_dc_f_{k}.dat vd ia ib ibp ihp"] + \
                 [f"let g{i} = v({n})" for i, n in enumerate(GUESS)] + [
                  f"wrdata core_dcg_{k}.dat vd " + " ".join(f"g{i}" for i in range(len(GUESS))),
                  "destroy all",
                  f"dc vb {vm + lo:.6f} {vm + hi:.6f} {st}",
                  "let vd = v(b) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
-                 "let ilp = vlp#branch", f"wrdata core_dc_s_{k}.dat vd ia ib ilp", "destroy all"]
+                 "let ilp = vlp#branch", "let ihp = vhps#branch",
+                 f"wrdata core_dc_s_{k}.dat vd ia ib ilp ihp", "destroy all"]
     deck(name, open(os.path.join(HERE, "core_dc.sp")).read(), SWEEPS="\n".join(runs))
     ngspice(name)
     out = {}
@@ -205,7 +207,9 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
                   "iBP_F": tf.real("ibp"),
                   "iA_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ia")),
                   "iB_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ib")),
-                  "iLP_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ilp"))}
+                  "iLP_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ilp")),
+                  "iHPF_F": tf.real("ihp"),
+                  "iHPS_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ihp"))}
         tg = hp.Table(hp.data_path(f"core_dcg_{k}.dat"), False)
         out[k]["guess"] = {n: tg.real(f"g{i}") for i, n in enumerate(GUESS)}
     return out
@@ -223,7 +227,7 @@ NOISE = {"N_A": "zna", "N_B": "znb", "N_BP": "znbp", "N_LP": "znlp", "N_BmBP": "
          "N_LPmLPX": "zdl", "N_ApB": "zab", "N_ApLP": "zal"}
 
 
-def core_ac(keys, vm, guess, with_noise):
+def core_ac(keys, vm, guess, with_noise, per_dec=10):
     for k in keys:
         c, q = code_qt(k)
         # at zero input: the model carries each stage's gm(Iout) from the DC sweeps
@@ -234,7 +238,7 @@ def core_ac(keys, vm, guess, with_noise):
                 f"alterparam va={va:.7f}", f"alterparam vb={vb:.7f}", "reset"]
         for x, src in EXCITE.items():
             runs += [f"alter {s} acmag={int(s == src)}" for s in EXCITE.values()] + [
-                "ac dec 10 100 2meg",
+                f"ac dec {per_dec} 100 2meg",
                 "let ia = va#branch", "let ib = vb#branch", "let im = vm#branch",
                 "let ibp = vbp#branch", "let ilp = vlp#branch", "let ilpx = vlpx#branch",
                 "let ihpf = vhpf#branch", "let ihps = vhps#branch",
@@ -293,7 +297,8 @@ def filter_sim():
         nz = hp.read_noise(f"filter_noise_{c:02d}.dat")
         p = (nz.real("onoise_spectrum") / 1e9) ** 2
         n = math.sqrt(hp.band_integral(nz.scale, p, 1e3, 200e3, nz.path)) / g0
-        out[c] = {"f0": f0, "q": q, "noise": n, "lp_dc": echoed(text, f"lp_dc_{c:02d}", "filter")}
+        out[c] = {"f0": f0, "q": q, "noise": n, "lp_dc": echoed(text, f"lp_dc_{c:02d}", "filter"),
+                  "hp_dc": echoed(text, f"hp_dc_{c:02d}", "filter")}
     return out
 
 
@@ -313,7 +318,7 @@ def fit(keys, vm, noise_keys):
     guess = {k: {"vd": dc[k]["vd"], **dc[k].pop("guess")} for k in keys}
     ac = core_ac([k for k in keys if k in noise_keys], vm, guess, True)
     if rest:
-        ac.update(core_ac(rest, vm, guess, False))
+        ac.update(core_ac(rest, vm, guess, False, per_dec=5))
     return {k: {**ac[k], "dc": dc[k], "op": {"vdf": ops[k][0], "vds": ops[k][1]}} for k in keys}
 
 
@@ -325,7 +330,8 @@ def main():
     mims, fixed = top_caps()
     caps = {**caps_deck(mims), **fixed}
     mid_log, mid = port("mid")
-    _, pdr = port("pdr")
+    pdr_log, pdr = port("pdr")
+    pdr["hp_dc"] = echoed(pdr_log, "pdr_hp_na", "pdr.sp") * 1e-9
     vm = echoed(mid_log, "vmid_v", "mid.sp")
     sweep = os.environ.get("HYAD_MODEL_SWEEP") == "1"
     keys = [f"{c}" for c in CODES]
@@ -360,6 +366,8 @@ def main():
         lp = hyad.offsets(p["codes"][k])["LP_dc"]
         out.fig(f"lp_dc_model_c{c:02d}_na", lp * 1e9)
         out.fig(f"lp_dc_sim_c{c:02d}_na", s["lp_dc"])
+        out.fig(f"hp_dc_model_c{c:02d}_na", hyad.hp_dc(p, k) * 1e9)
+        out.fig(f"hp_dc_sim_c{c:02d}_na", s["hp_dc"])
         sm = hyad.summary(p["codes"][k])
         out.note(f"model code {c}: gmF {sm['gmF'] * 1e6:.3f} uS (x{sm['gmF_comp']:.3f} at the DC "
                  f"point), gmS {sm['gmS'] * 1e6:.3f} uS (x{sm['gmS_comp']:.3f}), IB,F "
