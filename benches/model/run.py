@@ -82,8 +82,10 @@ def ngspice(name):
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     text = open(os.path.join(sdir, log), errors="replace").read() if \
         os.path.isfile(os.path.join(sdir, log)) else ""
+    # a 'singular matrix' warning of an off DAC switch's floating node, met on the way to an
+    # operating point, is not a failure: a failed analysis leaves no data, and the readers fail
     bad = [ln for ln in text.splitlines()
-           if re.search(r"\berror\b|aborted|timestep too small|singular matrix", ln, re.I)]
+           if re.search(r"\berror\b|aborted|timestep too small|no convergence", ln, re.I)]
     if res.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {res.returncode}): "
                          + (bad[0] if bad else res.stderr.strip()[-200:]))
@@ -336,7 +338,7 @@ def main():
     sweep = os.environ.get("HYAD_MODEL_SWEEP") == "1"
     keys = [f"{c}" for c in CODES]
     if sweep:
-        keys += [f"{c}q{q}" for q in range(4) for c in range(16)]
+        keys += [f"{c}q{q}" for q in range(4) for c in range(16) if not (q == QT and c in CODES)]
     p = {"corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
          "temp": float(env("SIGNOFF_TEMP")), "caps": caps, "mid": mid, "pdr": pdr,
          "codes": fit(keys, vm, [f"{c}" for c in CODES])}
@@ -383,10 +385,14 @@ def main():
         raise BenchError(str(exc)) from None
     if sweep:
         table = {}
-        for k in keys[len(CODES):]:
-            c, q = code_qt(k)
-            f0, qq, _ = hyad.predict_f0_q(p, k)
-            table[f"{c},{q}"] = [f0, qq]
+        for c in range(16):
+            for q in range(4):
+                k = f"{c}" if (q == QT and c in CODES) else f"{c}q{q}"
+                try:
+                    f0, qq, _ = hyad.predict_f0_q(p, k)
+                except ValueError as exc:
+                    raise BenchError(f"model, code {c}, QT {q}: {exc}") from None
+                table[f"{c},{q}"] = [f0, qq]
         with open(os.path.join(sdir, "sweep.json"), "w") as fh:
             json.dump({"corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
                        "f0_q": table}, fh, indent=1)

@@ -37,3 +37,11 @@ unless another run is named.
     (differential, common, each leg's own) is what the legs' sums and differences measure, and
     it matches the filter's .noise within 0.9% at tt, ss and ff; the names now say differential
     and common, not pairs and tails.
+45. **The first sweep run (ss_hot) failed after 12 minutes on a warning.** The bench failed any
+    log line with 'singular matrix'; the filter deck's operating point at mid code met one at an
+    off DAC switch's floating node (xdut.xdf.c34c), then gmin stepping converged and every
+    analysis wrote its data. Fix: the warning is not a failure; a non-zero exit, an error,
+    'aborted', 'timestep too small' or 'no convergence' is, and a failed analysis leaves no data,
+    which its reader refuses. The sweep also took 12 min 15 s for one corner (64 settings); its
+    settings now use a coarser DC sweep (4 mV over ±0.12 V) and 5 AC points a decade, and reuse
+    the three bench codes.
