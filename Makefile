@@ -48,17 +48,23 @@ model-thd: $(GDS)
 	  --run "signoff sim $(CONFIG) model --corner tt|ss|ff, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" \
 	  $(MODEL_OUT)/thd-tt/spec/model/tt/params.json $(MODEL_OUT)/thd-ss/spec/model/ss/params.json \
 	  $(MODEL_OUT)/thd-ff/spec/model/ff/params.json
+	$(PYTHON) -m model.report bench --section model-bench \
+	  --run "signoff sim $(CONFIG) model --corner tt|ss|ff, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" \
+	  $(MODEL_OUT)/thd-tt/spec/model/tt/command.log $(MODEL_OUT)/thd-ss/spec/model/ss/command.log \
+	  $(MODEL_OUT)/thd-ff/spec/model/ff/command.log
 
 model-sweep: $(GDS)
 	@mkdir -p $(MODEL_OUT)
 	@echo $(MODEL_CROSS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
 	  'HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner {} --out $(MODEL_OUT)/sweep-{} -j 1 > $(MODEL_OUT)/sweep-{}.log 2>&1; true'
-	@ok=""; bad=""; for c in $(MODEL_CROSS); do \
+	@ok=""; logs=""; bad=""; for c in $(MODEL_CROSS); do \
 	  f=$(MODEL_OUT)/sweep-$$c/spec/model/$$c/sweep.json; \
-	  if test -s $$f; then ok="$$ok $$f"; else bad="$$bad,$$c"; echo "model-sweep: no sweep at $$c (see $(MODEL_OUT)/sweep-$$c.log)"; fi; \
+	  if test -s $$f; then ok="$$ok $$f"; logs="$$logs $${f%sweep.json}command.log"; \
+	  else bad="$$bad,$$c"; echo "model-sweep: no sweep at $$c (see $(MODEL_OUT)/sweep-$$c.log)"; fi; \
 	done; \
-	$(PYTHON) -m model.report sweep --png docs/model_sweep.png --failed "$${bad#,}" \
-	  --run "HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner NAME, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" $$ok; \
+	run="HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner NAME, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)"; \
+	$(PYTHON) -m model.report sweep --png docs/model_sweep.png --failed "$${bad#,}" --run "$$run" $$ok && \
+	$(PYTHON) -m model.report bench --section model-bench-cross --run "$$run" $$logs; \
 	test -z "$$bad"
 
 # Typical characterisation: every bench at tt (spread over the row's 30 fixed seeds), in one run

@@ -215,3 +215,15 @@ def test_bench_fails_outside_signoff():
                          capture_output=True, text=True)
     assert res.returncode != 0
     assert "f0_err_pct" not in res.stdout
+
+
+def test_bench_report_fails_on_missing_figure(tmp_path):
+    params.save(ideal(), str(tmp_path / "params.json"))
+    (tmp_path / "command.log").write_text("q_err_pct = 0.2\nnoise_err_pct = 0.5\n")
+    doc = tmp_path / "doc.md"
+    doc.write_text("<!-- generated: model-bench -->\n<!-- end: model-bench -->\n")
+    res = subprocess.run([sys.executable, "-m", "model.report", "bench", "--doc", str(doc),
+                          str(tmp_path / "command.log")], cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode != 0
+    assert "f0_err_pct" in res.stderr
+    assert "Generated" not in doc.read_text()
