@@ -59,12 +59,14 @@ def core(code, f, compress=True):
     cap_a = y["A.A"].imag / (TWO_PI * f)
     go_a = -y["BP.BP"].real - y["LP.LP"].real
     gmf_m = -(y["A.A"] - s * cap_a) - go_a
+    gms_m = -y["A.B"]
     y["A.A"] = -(kf * gmf_m + go_a) + s * cap_a
+    # both minus legs answer vMID with +gm, each at its own stage's compression
+    y["A.M"] = y["A.M"] + (kf - 1) * gmf_m + (ks - 1) * gms_m
     for k in ("B.A", "BP.A", "HPF.A", "B.M", "BP.M"):
         y[k] = kf * y[k]
     for k in ("A.B", "LP.B", "LPX.B", "HPS.B"):
         y[k] = ks * y[k]
-    y["A.M"] = y["A.M"] * (kf + ks) / 2
     return y
 
 

@@ -68,7 +68,7 @@ def deck(name, text=None, **tokens):
     tokens = dict(HEADER=env("SIGNOFF_HEADER"), NETLIST=env("SIGNOFF_NETLIST"), ROOT=ROOT, **tokens)
     for k, v in tokens.items():
         text = text.replace(f"@{k}@", v)
-    if "@" in re.sub(r"@(?=[a-z])", "", text.split(".control")[0]):
+    if re.search(r"@[A-Z]+@", text):
         raise BenchError(f"{name}: an unfilled token")
     with open(os.path.join(env("SIGNOFF_DIR"), name), "w") as fh:
         fh.write(text)
