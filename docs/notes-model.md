@@ -45,3 +45,9 @@ unless another run is named.
     which its reader refuses. The sweep also took 12 min 15 s for one corner (64 settings); its
     settings now use a coarser DC sweep (4 mV over ±0.12 V) and 5 AC points a decade, and reuse
     the three bench codes.
+46. **The model reads f0 1.3 to 1.7% high at hot corners with fast NMOS** (`make model-sweep`,
+    2026-12-25: ff_capwcs_hot 1.71%, ff_lowv_hot 1.42%, fs_hot 1.33%; ff at 70 C 1.53%; 0.4% or
+    less at the other nine corners), worst at code 0. Within the 2% aim and the 5% row; cause not
+    found yet. Found on the way: VMID's admittance into A (both minus legs) was scaled by the mean
+    of the two stages' compressions instead of each stage's own; fixed after the sweep (the sweep's
+    figures are from the code before it, commit 3bf303b).
