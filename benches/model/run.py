@@ -221,7 +221,7 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
 # zero, the operating point of the held core finds a state with its DACs nearly off
 GUESS = ["ibias", "tnf", "tpf", "cnf", "cpf", "nb", "tns", "tps", "cns", "cps", "nbs"] + \
     [f"{d}.{n}" for d in ("xdf", "xds")
-     for n in ("pl", "kr", "vkc", "tpx", "cna", "tna", "tnp", "tpa", "cn1", "cp1")]
+     for n in ("pl", "kr", "vkc", "tpx", "cna", "tnm", "tnpm", "tpa", "cn1", "cp1")]
 
 
 EXCITE = {"a": "va", "b": "vb", "m": "vm", "bp": "vhbp", "lp": "vhlp"}
