@@ -69,3 +69,10 @@ with the passives at their best case), the rows marked so at 0 and 70 C at each.
 | signal photocurrent, peak at f0 | | | 20 | % of IB,F | the THD row's condition; about 52 nA at mid code, tt (IB,F 260 nA) |
 | LP, BP, HP, LPX pin voltage | 0.3 | 0.55 | VDD - 0.28 | V | held by the next stage; the load row sweeps BP 0.3 to 0.8 V |
 | F3..F0, QT1, QT0 | VSS | | VDD | V | static levels; the benches drive them through 10 kOhm |
+
+## 4. Electrical characteristics
+
+@@EC_INTRO@@
+
+<!-- table.py begin -->
+<!-- table.py end -->
