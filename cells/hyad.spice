@@ -15,14 +15,15 @@
 * gmF's bias: Q = sqrt(gmS C1 / (gmF C2)) = 1.
 .subckt hyad VDD VSS IBIAS IN PDR LP BP HP LPX F3 F2 F1 F0 QT1 QT0
 
-*---- bias: two DACs and the mid-rail -----------------------------------------
+*---- bias: two DACs ---------------------------------------------------------
 XDF  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS VMID TNF TPF CNF CPF NB   hyad_dac nu=1  ; gmF: QT lowers it (QDIR low)
 XDS  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD VMID TNS TPS CNS CPS NBS  hyad_dac nu=2  ; gmS: QT raises it, twice the units (R2)
-XM   VDD VSS VMID                                                    hyad_mid
 
-*---- core and conveyor --------------------------------------------------------
+*---- core, conveyor and mid-rail ----------------------------------------------
+* Keep this order: the start-up deck's ramp at ff stops in another (design notes, failure 37).
 XV   VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS  hyad_vdta     ; both HP copies sum at the pin
 XP   VDD VSS PDR HP NB                                                hyad_pdr       ; -Ib into HP, unfolded (R1)
+XM   VDD VSS VMID                                                    hyad_mid
 
 *---- filter capacitors --------------------------------------------------------
 * C1m and C2 return to VMID, bottom plate (MINUS) on VMID: C2 starts at the operating point (S1)

@@ -273,6 +273,259 @@ extracted core, 2026-12-25; "trial" a `signoff sim` of one bench on the schemati
 - Planted layout fault: the PMOS pairs' n-well ring on VDD like the other PMOS wells, instead of
   on their sources SP (tests/faults/layout_pair_well_vdd.patch); LVS must refuse it.
 
+## The rest inside the kit's L range (S5) and the conveyor on the master
+
+Each failure met while the DAC, the mid-rail and the conveyor were restacked inside the kit
+models' stated L range (review of the first build, S5), with its cause and fix. Figures name
+their run: "trial" is `signoff sim signoff/hyad.toml BENCH --corner C` (or `signoff sim
+benches/crossings.toml ... --corner X --at temp=T --at vdd=V` at a crossing) on the working
+copy, 2026-12-25; "hand sweep" a plain ngspice deck of hyad_mid alone on the kit's corner
+sections (the mid_noise bench's circuit and measures), not kept.
+
+30. **hyad_mid cannot buy its ss, 1.08 V, 70 C noise with current** (failure 29). The noise is the white floor sqrt(4kT x 1.1 / gsum),
+    gsum = gmn + gmp = 1/Rout, plus a little 1/f at 1 kHz; the limit (55 nV/rtHz) binds at ss,
+    1.08 V, 70 C and the current bound (2 uA, review R10) at ff, 1.32 V, 0 C.
+    - Cause: VMID ~ 0.55 V fixes both diodes' Vgs, so their inversion level is set by the supply
+      and the thresholds, and size sets only the scale. Hand sweeps of the restacked pair put
+      gsum at the noise corner per uA at the current corner at 3.94 to 3.99 uS/uA for every size,
+      unit L (1 to 10 um) and P-to-N ratio that keeps VMID within 20 mV of 0.55 V. It rises only
+      with VMID far off (4.28 at VMID 0.44 V, 4.42 at 0.67 V, tt), which would move the core's
+      tails' headroom.
+    - Attempts (hand sweeps, noise at ss 1.08 V 70 C / current at ff 1.32 V 0 C):
+      - the old stack at L = 10 um units (W/L kept): 58.7 nV / 1.72 uA;
+      - 4x the gate area (P 6400 um2, N 1600 um2), same W/L: 55.2 / 1.81: 1/f gone at 1 kHz, the
+        white floor left;
+      - a series kit resistor at the stack's top (rppd, 50 and 100 kohm) to soften the current's
+        supply law: 54.6 / 1.72 and 55.5 / 1.58; an ideal resistor reached 4.18 and 4.58 uS/uA,
+        but the kit's corners pair the high sheet resistance (wcs) with ss and the low (bcs) with
+        ff, which takes the gain back (4.01 and 4.05); rhigh's corners are wider (+-25%). Dropped.
+      - PMOS units each on their own well (bulk on source): 3.96 to 4.05 uS/uA. Dropped.
+    - Fix: the diode pair itself, scaled to share the margin between the two bounds: P W/L 40/160
+      (16 units of w 40, l 10 um), N W/L 9/200 (20 units of w 9, l 10 um); the large gate area
+      keeps 1/f under the floor. Trial: 53.2 nV/rtHz at ss 1.08 V 70 C (3% under 55), 1.94 uA at
+      ff 1.32 V 0 C (3% under 2), VMID 0.541 V at tt (was 0.553). Both margins are thin, and no
+      sizing widens them; a wider margin needs a different mid-rail circuit (an architecture
+      change, not made here).
+31. **The conveyor's block bench no longer models the master it copies.** With the DAC's master
+    restacked as two l = 8 um units on one gate, the pdr_rin bench still makes NB from one
+    w 1 l 16 um device (m = 4), the old master. The kit's model at 16 um is an extrapolation and
+    differs from two 8 um units in series: the same conveyor drew 0.288 uA on the bench's
+    stand-in and 0.395 uA on a copy of the restacked master (trial and hand copy of the deck, tt),
+    and its Rin read 191 against 117 kohm.
+    - Cause: the bench's copy of the master (benches/pdr_rin.sp, xdm) was not restacked with the
+      DAC; the bench is outside this work's files.
+    - Fix: in benches/pdr_rin.sp (and the model's conveyor deck), xdm became two w 1 l 8 um m = 4
+      instances in series on nb, as XMREFA and XMREFB. Figures for the conveyor below were taken
+      on a copy with that change before it was made in the bench; the whole-filter benches use
+      the real DAC and are not affected.
+32. **hyad_pdr at its design current** (pending pdr-master-width; design notes 19). The sink and
+    reference units were one w 4 l 16 um device, which carries ~1.4x four w 1 um master units
+    (narrow-width effect): 0.50 uA at tt against a 0.37 uA design.
+    - Fix, first try: each sink unit the master's own stack (four w 1 um units, 8 + 8 um), 7
+      units as before: 0.38 to 0.42 uA over the corners and crossings, but Rin 131 kohm at ss
+      1.08 V 70 C and 130 at sf 70 C (the common-gate's Rin is UT/(Ic - Ipd), highest hot), under
+      10% margin to 140.
+    - Fix: 10 sink units of three master units each (Ic = 30 master units, ~345 nA at tt), a
+      1/10 reference, XNRC at the common-gate device's density (w 2.6 um). The reference and VB
+      stack then cost less of the supply than 8 units of four: 0.39 to 0.42 uA (review R6's
+      0.4 uA budget), and Rin at most 121 kohm (ss 1.08 V 70 C), 14% under 140. See the table in
+      cells/hyad_pdr.spice.
+33. **`signoff sim` of every bench ran 17 ngspice processes at once.** It runs benches and
+    temperatures in parallel unless told otherwise. Fix: `-j 1` on every whole-bench run (two
+    such runs at most at a time on the shared machine).
+34. **psr and start-up lost margin with the mid-rail's gate area.** `signoff sim signoff/hyad.toml
+    ... --corner C -j 1` (every bench, 2026-12-25): psr 1.64 / 1.75 nA at tt / ss (CI run of
+    0592ec8: 1.38 / 1.42), start-up 118 / 164 us (118 / 140). Both rows are met.
+    - Cause: the ~45 pF on VMID (was ~11 pF), mostly the P diode's gate returned to VDD, carries
+      more supply ripple onto VMID, and VMID's larger capacitance settles later.
+    - Not mended here: a P diode of 12 units of w 30, l 10 um (3600 um2, W/L kept) read 53.6 nV
+      at ss 1.08 V 70 C in a hand sweep (53.2 with 6400 um2) and would take back part of both; it
+      was not run through the benches.
+35. **Planted fault on the restacked DAC.** tests/faults/circuit_replica_diode.patch regenerated
+    against the new cell (`patch -p1 --dry-run` clean on a copy). On a scratch copy with the patch
+    applied, `signoff sim signoff/hyad.toml resp --corner ff -j 1`: hp_dc -16.9 nA (limit
+    +-10) and lp_dc -47.0 nA (-40 to -20), both missed, as the fault entry expects
+    (-15.6 / -46.6 in the trial of design notes 25).
+
+36. **A false operating point at one crossing** (`make crossings`, 2026-12-25, run at 8341327):
+    q_every_code_max 1.855 at ss, 1.08 V, 0 C, MIM bcs, from code 14 alone (f0 30.1 kHz where
+    codes 13 and 15 read 76.4 and 84.5). The tune deck's operating point there had VMID 32 mV
+    high and LP at -263 nA, and was no solution: hyad_mid's series units carried 314 to 458 nA in
+    one stack. A transient from the same state settled at the normal point (v(in) 0.4645 V).
+    - Cause: the Newton iteration stopped inside its tolerance (reltol 1e-4 with vntol 1 uV)
+      while far from the solution, on the 36-unit series stacks of the restacked mid-rail.
+    - Fix: vntol 1 nV in signoff/hyad.toml's [spice] options (reltol 1e-5 did as well; the
+      transients keep reltol 1e-4, which they need). The same deck then found the true point;
+      `signoff sim benches/crossings.toml tune --corner ss_capbcs_cold --at temp=0 --at vdd=1.08`
+      read q_every_code_max 1.103 and every tune row met. docs/crossings.md still shows the run
+      before the fix.
+37. **The start-up deck stopped at ff after the top cell was restyled** ('timestep too small' at
+    node ibias, 5.1 us into the supply ramp; `signoff run` of 2026-12-25 for the datasheet). The
+    restyle changed only the order of the top cell's instances (the mid-rail listed before the
+    core); the netlist was otherwise the same, and with the old order the same deck settled in
+    99.6 us. Neither vntol, gmin 1e-13, abstol 1e-14 nor rshunt 1e11 got the new order through.
+    - Cause: the ramp's transient is on the edge of ngspice's step control at ff (a nA node fed
+      through 1 Gohm || 1 pF as the supply rises); the matrix order alone decides it.
+    - Fix: the top cell keeps its instances in the order that runs (DACs, core, conveyor,
+      mid-rail), with the order said in its comment. Not robust: a change anywhere may tip it
+      again; a start-up bench with a bias source that follows the ramp would be.
+
+### Crossings of the two blocks (review R10)
+
+`signoff sim benches/crossings.toml mid_noise --corner X --at temp=T --at vdd=V -j 1` at the ten
+crossings of benches/crossings.toml, 2026-12-25 (pdr_rin on the scratch copy of failure 31):
+
+| block | figure | worst | where | range over the ten |
+|---|---|---|---|---|
+| hyad_mid | vn_max (limit 55 nV/rtHz) | 53.2 | ss 1.08 V 70 C (both MIM corners) | 32.4 to 53.2 |
+| hyad_mid | imid (bound 0.15 to 2 uA) | 1.94 | ff 1.32 V 0 C | 0.53 to 1.94 |
+| hyad_pdr | rin at 200 kHz (limit 140 kohm) | 121 | ss 1.08 V 70 C | 99 to 121 |
+| hyad_pdr | supply | 0.42 uA | ff 1.32 V 70 C | 0.39 to 0.42 |
+
+The whole crossings run that followed (`make crossings` at 8341327, docs/crossings.md) read
+the same block figures and met every row at the ten crossings but one, the false operating
+point of failure 36.
+
+### Every bench after the restacking
+
+`signoff sim signoff/hyad.toml resp tune load thd noise power sel step startup psr mid_noise
+pdr_rin --corner C -j 1` at tt, ss and ff, and `signoff sim signoff/hyad.toml spread --corner tt
+-j 1` (30 fixed seeds), 2026-12-25, on the worktree: the core extracted (build/gds from `make
+layout`), the DAC, conveyor and mid-rail schematic. Worst over each corner's temperatures.
+
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| tuning_low (<= 20 kHz) | 14.95 | 13.16 | 17.03 |
+| tuning_high (>= 50 kHz) | 65.3 | 57.9 | 76.8 |
+| q (0.8 to 1.2) | 1.054 | 1.032 | 1.076 |
+| q_every_code (0.8 to 1.2) | 0.928 to 1.082 | 0.905 to 1.056 | 0.943 to 1.110 |
+| qt00 / qt10 / qt11 ratios | 0.916 / 1.093 / 1.195 | 0.913 / 1.094 / 1.202 | 0.930 / 1.080 / 1.163 |
+| load (< 1 dB) | 0.037 | 0.033 | 0.142 |
+| thd (<= 3%) | 2.15 | 2.16 | 2.09 |
+| noise (<= 0.3 nA) | 0.248 | 0.258 | 0.243 |
+| power (<= 10 uW) | 5.23 | 3.97 | 7.01 |
+| function_tt (<= 1 dB) | 0.78 | 0.73 | 0.86 |
+| function (>= 40 dB) | 50.5 | 50.0 | 50.9 |
+| stability (<= 25%) | 17.9 | 17.2 | 18.5 |
+| startup (<= 200 us) | 118 | 164 | 99.6 |
+| hp_dc (+-10 nA) | -1.67 | -0.01 | -6.42 |
+| lp_dc (-40 to -20 nA) | -31.4 | -29.7 | -36.6 |
+| psr (<= 2 nA) | 1.64 | 1.75 | 1.53 |
+| mid_noise (<= 55 nV/rtHz) | 39.9 | 43.2 | 40.9 |
+| pdr_rin (<= 140 kohm), committed bench | 174 (missed) | 214 (missed) | 153 (missed) |
+| pdr_rin, bench with the restacked master (failure 31) | 108 | 101 | 116 |
+
+spread (<= 8%): 1.92% at tt (1.94% at 1.0 V). thd_1pct (1%, stretch) is missed at 2.1%, as
+before. The pdr_rin misses were the bench's stale copy of the master (failure 31), not the
+conveyor; with the bench restacked, `signoff sim signoff/hyad.toml pdr_rin --corner ss` read
+100.8 kohm.
+
+## The model (failures 40 to 46)
+
+For the model (`model/`) and its command
+bench `model` (`benches/model/`). Runs: `signoff sim signoff/hyad.toml model --corner C --out
+build/w-model/C`, 2026-12-25, on the extracted core (the DAC, conveyor and mid-rail schematic),
+unless another run is named.
+
+40. **One corner took 3 min 44 s, nearly all of it in core_ac.** Every operating point of the
+    held core failed Newton and gmin stepping and ended in source stepping (39 times, about 4.5 s
+    each). Cause: the noise senses were CCVS at 1e9 V/A, as in the noise bench, but here they
+    sense the DC currents of the held nodes too (30 nA at A, and sums of them), so their outputs
+    sat at tens of volts and Newton's first steps were far off. Fix: senses at 1 V/A (the noise
+    is read in A/sqrt(Hz) directly), and one reset a code with the AC excitations moved by
+    `alter ... acmag` instead of `alterparam` and a reset each: 1 min 18 s to 1 min 28 s a corner,
+    the whole filter included.
+41. **The core's gm read a hundred times low in AC (0.015 uS against 1.9 uS in the DC sweep).**
+    Cause: a noise sense node was named `nb`, which is also the node of gmF's DAC's NB port (the
+    master bias gate) in the block deck; the CCVS held NB at 1 V/A times i(vb), about 0 V, so
+    both DACs were off in core_ac but not in core_dc. Fix: every sense node starts with z
+    (zna, znb, ...). The deck also gives the DACs' nodes starting guesses from core_dc's sweep
+    (`.nodeset`); they were added while this cause was not yet found and are kept as guesses.
+42. **Model f0 9.0% and Q 9.5% low at code 0, tt** (0.6% and 0.1% at codes 8 and 15). Cause:
+    gmS's compression counted twice. core_ac held B at the filter's DC point (B 29 mV below VMID
+    at code 0, where gmS carries the 30 nA ambient), so its AC gmS was already compressed, and the
+    model scaled it again by gm(Iout)/gm(0) = 0.83 from the DC sweep. Fix: the AC admittances are
+    taken at zero input (A = B = VMID), and gm(Iout) enters once, from the DC sweeps at the DC
+    point that the model solves. Then f0 within 0.11% and Q within 0.21% at tt.
+43. **hyad_mid's admittance and noise were not on one frequency grid.** ngspice's `ac dec` and
+    `noise dec` over the same range step differently (125.8995 Hz against 125.8925 Hz at the
+    second point), so the check that the two grids agree failed. Fix: the impedance is
+    interpolated (log f) onto the noise points; so for hyad_pdr.
+44. **The noise split by 'pairs' and 'tails' was mislabelled.** A diode load's noise reaches its
+    own side's legs only (the plus legs copy the in+ side, the minus leg the in- side), so half of
+    it is differential and half common to every leg, like the tails' difference. The split
+    (differential, common, each leg's own) is what the legs' sums and differences measure, and
+    it matches the filter's .noise within 0.9% at tt, ss and ff; the names now say differential
+    and common, not pairs and tails.
+45. **The first sweep run (ss_hot) failed after 12 minutes on a warning.** The bench failed any
+    log line with 'singular matrix'; the filter deck's operating point at mid code met one at an
+    off DAC switch's floating node (xdut.xdf.c34c), then gmin stepping converged and every
+    analysis wrote its data. Fix: the warning is not a failure; a non-zero exit, an error,
+    'aborted', 'timestep too small' or 'no convergence' is, and a failed analysis leaves no data,
+    which its reader refuses. The sweep also took 12 min 15 s for one corner (64 settings); its
+    settings now use a coarser DC sweep (4 mV over ±0.12 V) and 5 AC points a decade, and reuse
+    the three bench codes.
+46. **The model reads f0 1.3 to 1.7% high at hot corners with fast NMOS** (`make model-sweep`,
+    2026-12-25: ff_capwcs_hot 1.71%, ff_lowv_hot 1.42%, fs_hot 1.33%; ff at 70 C 1.53%; 0.4% or
+    less at the other nine corners), worst at code 0. Within the 2% aim and the 5% row; cause not
+    found yet. Found on the way: VMID's admittance into A (both minus legs) was scaled by the mean
+    of the two stages' compressions instead of each stage's own; fixed after the sweep (the sweep's
+    figures are from the code before it, commit 3bf303b).
+
+## Misuse runs (failures 50 to 54)
+
+Figures are from the first `make misuse`, at commit d03ef59 (2026-12-25, tt, ss and ff; the VDTA
+core extracted, the other blocks schematic), unless a hand run is named. docs/misuse.md holds the
+second run, at 0b466b1 on the restacked cells (failures 30 to 32): with PDR tied to VSS it reads
+19.7 / 38.7 / 61.7 uW in all (ff / tt / ss), and every other finding below stands. Hand runs are the misuse decks as signoff built
+them, run by ngspice with one change each, not kept.
+
+50. **PDR tied to VSS draws 18 to 49 uW** (misuse failure: over 10 uW). HP sinks 50.1 / 81.5 /
+    20.2 uA (tt / ss / ff) from its load: 27.6 / 44.9 / 11.2 uW through the HP pin on top of the
+    supply's 5.25 / 4.10 / 6.86 uW, which does not move. LP and BP keep their gains (1.14 and 1.07
+    at tt against 1.12 and 1.05), and 41.7 us after PDR is released (two tone periods) both are
+    back within 1 dB, at every corner.
+    - Cause: the conveyor's common-gate device XCG (hyad_pdr; W/L 12, deep weak inversion) has
+      its gate on VB and its source on PDR. Tied to VSS, PDR drops by its 0.16 to 0.22 V, so XCG's
+      VGS rises by as much: its current grows by e^(dV/(n UT)), about x200, and its drain is the
+      HP pin, so the load supplies it. The figures match hyad_pdr's own runs (design notes, hyad_pdr
+      misuse: 50.5 / 82.0 / 20.6 uA); review R8's ~3 uA was low by about x17 at tt.
+    - Not mended (the cells are not this block's). What would mend it: keep XCG's drain off the
+      pin, on an internal node fed by the 7-unit PMOS source, and take HP from that node by a
+      further folded copy; a grounded PDR could then take at most the sink's Ic (about 0.4 uA at
+      tt) from VDD. Its price is a second fold's noise and mismatch in HP (R1's sign holds with
+      two folds), and the headroom of one more cascode. Or keep R8's rule as the fix: the pin
+      table says never tie PDR to VSS (docs/misuse.md, section 7).
+51. **IBIAS open: the bench's photodiode drives PDR past the supply** (not a failure of the IP).
+    With no bias nothing carries the 30 nA ambient, and the fixture's photodiode, an ideal current
+    source with 2 pF, pulls IN to -0.15 / -0.18 V and PDR to 2.19 / 2.35 V (tt / ss) within
+    300 us; at ff PDR was still rising through 1.2 V at 900 us. A real photodiode's junction
+    would forward-bias at a few tenths of a volt first. The filter is dead (BP gain under 0.006),
+    the supply falls to 1.04 / 0.53 / 1.80 uA, and after reconnection it is back within 1 dB in
+    125 us at every corner, from these bench levels. A photodiode junction in the misuse fixture
+    would give the IP's own levels; it was not added, since the runs keep the fixture of every
+    bench.
+52. **A floating F3 moves f0 by 20% at ss.** F3 carries only the gates of sixteen code switches;
+    their gate leakage (31 pA held at VDD at tt, 1.7 pA at ss, 480 pA at ff) sets its level at
+    0.62 / 0.74 / 0.46 V (tt / ss / ff). At tt and ff that is well above the switches' threshold
+    and F3 reads as set (f0 48.3 and 51.2 kHz, as driven); at ss, 1.08 V and 0 C, it is near the
+    threshold: f0 37.2 kHz against 46.7 driven, Q 0.945 against 1.04, supply 3.23 uA against
+    3.80. Not a failure by the misuse rule (no power, no dead filter), but a pin with no level of
+    its own. What would mend it (hyad_dac, not this block's): a weak pull-down on each code and
+    trim pin (a long NMOS at a few nA, well above the 2 to 500 pA of leakage), so an open pin reads
+    0 at every corner; or the datasheet's rule that every code pin is driven.
+53. **The floating F3 drifted in the first trial.** Without the bench switch, Newton's gmin
+    stepping failed and source stepping left F3 at 0.62 V (tt); the transient then drifted it to
+    0.40 V in 500 us, with the BP gain falling to 0.39. Cause: the default abstol of 1 pA is the
+    size of F3's whole leakage, so its charge was not held. With abstol 1e-15 (hand runs, tt,
+    3 ms), F3 started at its leakage level stayed at 0.6226 V, and F3 released from 1.2 V decayed
+    to 0.78 V (0.93 V at 500 us) toward it. Fix: the deck finds the level by a DC sweep of a
+    switched source, floats the pin from there, and sets abstol 1e-15.
+54. **The first post script read tone gains 0.7% low.** It removed each window's straight line
+    before the DFT, and over whole periods a sine correlates with a ramp, so the line took part of
+    the tone (a known-answer test with a cosine at gain 1 read 0.993). Fix: the line and the tone
+    are fitted together by least squares (benches/misuse/post.py, tone_amp).
+
 ## hyad_pdr misuse (review R8), hand runs (HP held at 0.55 V, NB from 50 nA)
 
 - **PDR open** (anode at VSS, PDR left unconnected). The sink does not starve: the common-gate
@@ -292,9 +545,10 @@ extracted core, 2026-12-25; "trial" a `signoff sim` of one bench on the schemati
 
 ## Kit facts met
 
-- The kit's MOS models are stated for L up to 10 um; the core and the DAC's tail stacks now stay
-  inside (failure 26); the DAC's units and master, hyad_mid and hyad_pdr still use 16 to 20 um,
-  an extrapolation (sizing/gmid.py's tables run to 20 um).
+- The kit's MOS models are stated for L up to 10 um; every device now stays inside (failures 26
+  and 30 to 32), longer channels as series units on one gate. Two 8 um units in series are not
+  the kit's 16 um device: the conveyor drew 0.288 uA on a 16 um master and 0.395 uA on the
+  stacked one (failure 31).
 - NMOS output conductance is about 30%/V even at L = 16 um; PMOS about 2%/V.
 - Gate leakage about 1.3 nA/um2 with the gate at VDD at ff, 70 C (thin oxide).
 - Widths do not scale currents linearly (narrow-width effect): ratios are counts of unit devices.
