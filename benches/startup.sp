@@ -9,6 +9,8 @@
 * tolerance; rshunt 1e12 puts 1 Tohm from every node to ground, which loads a 0.5 V node with
 * 0.5 pA, below every current this bench judges (abstol alone still stopped at some corners).
 .options abstol=1e-15 rshunt=1e12
+* Largest step 0.2 us: with 1 us the ramp's transient stopped at node ibias at ss or at ff,
+* depending on the order of the top cell's instances alone (design notes, failure 37).
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
@@ -18,7 +20,7 @@ set numdgt=15
 alterparam vdd0=0
 alterparam code=0
 reset
-tran 0.2u 600u 0 1u
+tran 0.2u 600u 0 0.2u
 let vmid = v(xdut.vmid)
 let va = v(in)
 let vb = v(xdut.b)

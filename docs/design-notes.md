@@ -362,14 +362,14 @@ sections (the mid_noise bench's circuit and measures), not kept.
 37. **The start-up deck stopped at ff after the top cell was restyled** ('timestep too small' at
     node ibias, 5.1 us into the supply ramp; `signoff run` of 2026-12-25 for the datasheet). The
     restyle changed only the order of the top cell's instances (the mid-rail listed before the
-    core); the netlist was otherwise the same, and with the old order the same deck settled in
-    99.6 us. Neither vntol, gmin 1e-13, abstol 1e-14 nor rshunt 1e11 got the new order through.
-    - Cause: the ramp's transient is on the edge of ngspice's step control at ff (a nA node fed
-      through 1 Gohm || 1 pF as the supply rises); the matrix order alone decides it.
-    - Fix: the top cell keeps its instances in the order that runs (DACs, core, conveyor,
-      mid-rail), with the order said in its comment. Not robust: a change anywhere may tip it
-      again; a start-up bench with a bias source that follows the ramp would be.
-
+    core); with the old order the same deck settled in 99.6 us at ff, and then stopped at ss
+    instead (9.5 us in). Neither vntol, gmin 1e-13, abstol 1e-14 nor rshunt 1e11 got it through.
+    - Cause: the ramp's transient was on the edge of ngspice's step control (a nA node fed through
+      1 Gohm || 1 pF as the supply rises), with a largest step of 1 us; the matrix order decided it.
+    - Tried and dropped: IBIAS ramped with the supply ran at every corner but settled in 181 to
+      198 us, a different start-up condition from the specification's fixed 100 nA source.
+    - Fix: the deck's largest step is 0.2 us (`signoff sim ... startup --corner C`: 117.9 / 163.4 /
+      99.4 us at tt / ss / ff, as before the restyle). The top cell keeps the old order too.
 ### Crossings of the two blocks (review R10)
 
 `signoff sim benches/crossings.toml mid_noise --corner X --at temp=T --at vdd=V -j 1` at the ten
