@@ -100,14 +100,14 @@ pending:
 
 # The datasheet's curves and its table of electrical characteristics (outside CI, about 15
 # minutes): one whole signoff run of the filter, then datasheet/plots.py on its spec folder (into
-# docs/plots/) and datasheet/table.py on its values.csv (into docs/datasheet.md, between its
+# docs/plots/) and datasheet/characteristics.py on its values.csv (into docs/datasheet.md, between its
 # markers). Each plot and the table name the run.
 datasheet: $(GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff run $(CONFIG)
 	@run="signoff run of $$(git describe --always --dirty), $$(date -u +%F)"; \
 	  $(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots --run "$$run" && \
-	  $(PYTHON) datasheet/table.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
+	  $(PYTHON) datasheet/characteristics.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -11,7 +11,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "datasheet"))
 import plots  # noqa: E402
-import table  # noqa: E402
+import characteristics as table  # noqa: E402
 import hyadpost as hp  # noqa: E402
 
 
@@ -116,7 +116,7 @@ def test_command_without_spec_folder_exits_2(tmp_path):
     assert r.returncode == 2 and "no such spec folder" in r.stderr
 
 
-# ---- table.py ------------------------------------------------------------------------
+# ---- characteristics.py ------------------------------------------------------------------------
 
 CONFIG = '''include = "LIMITS"
 [[spec]]

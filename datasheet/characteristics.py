@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# table.py  the datasheet's electrical characteristics, from a signoff run
+# characteristics.py  the datasheet's electrical characteristics, from a signoff run
 # ------------------------------------------------------------------------------
-"""Usage: python3 datasheet/table.py VALUES CONFIG --run NAME [--doc DOC]
+"""Usage: python3 datasheet/characteristics.py VALUES CONFIG --run NAME [--doc DOC]
 
 VALUES is the spec/values.csv that `signoff run` leaves (row, where, value, unit, netlist), CONFIG
 the configuration (signoff/hyad.toml) whose [[spec]] rows, with those of the files it includes,
 give each row's limits, unit and words.  For every row the worst value over the corners is the one
 with the least margin to its limits (the lowest for a row with a minimum alone, the highest for one
 with a maximum alone).  Prints a markdown table, or with --doc rewrites the lines between
-'<!-- table.py begin -->' and '<!-- table.py end -->' of DOC.
+'<!-- characteristics.py begin -->' and '<!-- characteristics.py end -->' of DOC.
 
 A row of the configuration with no value is printed as not measured; a value whose row is not in
 the configuration, a missing file, an unparsed value or a missing marker fails with exit 2.
@@ -22,8 +22,8 @@ import os
 import sys
 import tomllib
 
-BEGIN = "<!-- table.py begin -->"
-END = "<!-- table.py end -->"
+BEGIN = "<!-- characteristics.py begin -->"
+END = "<!-- characteristics.py end -->"
 
 # where each row's figure comes from; every other row simulates the whole filter
 SOURCE = {
@@ -144,7 +144,7 @@ def rewrite(doc, text):
 
 
 def main(argv):
-    ap = argparse.ArgumentParser(prog="table.py", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="characteristics.py", description=__doc__.splitlines()[0])
     ap.add_argument("values")
     ap.add_argument("config")
     ap.add_argument("--run", required=True)
@@ -161,5 +161,5 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except TableError as exc:
-        sys.stderr.write(f"table.py: error: {exc}\n")
+        sys.stderr.write(f"characteristics.py: error: {exc}\n")
         sys.exit(2)

@@ -74,5 +74,5 @@ with the passives at their best case), the rows marked so at 0 and 70 C at each.
 
 @@EC_INTRO@@
 
-<!-- table.py begin -->
-<!-- table.py end -->
+<!-- characteristics.py begin -->
+<!-- characteristics.py end -->
