@@ -18,7 +18,7 @@ Anything missing or garbled (no record, a failed run, a figure that was not prin
 finite number, a deck at another corner, a tree that moved during the run) stops it with exit 1
 and no document: a misuse never drops out of the table silently.
 
-Failures (the brief of the misuse runs, architecture section 4): a misuse that draws more than
+Failures (the misuse rule, architecture section 4): a misuse that draws more than
 10 uW (the supply's power and the power that the output holds deliver into the pins, the mean
 over the misuse window or any one tone period), or a filter that is not back within the band of
 its normal gains after the cause is removed.
@@ -266,7 +266,7 @@ def span(values, fmt=g):
 
 
 def failures(key, figs):
-    """Sentences: why a misuse's run fails the brief (empty: it does not)."""
+    """Sentences: why a misuse's run fails the misuse rule (empty: it does not)."""
     out = []
     worst = max(figs["mis_power_uw"], figs["max_power_uw"])
     if worst > POWER_LIMIT_UW:
@@ -433,7 +433,7 @@ def document(conf, names, loaded, command):
     fails = [(MISUSES[k][1], c, s) for k in MISUSES for c in names for s in failures(k, mis[k][c])]
     L += ["", "## 8. Failures", ""]
     if fails:
-        L += ["These misuse runs fail the brief; each has a note with its cause in the design "
+        L += ["These misuse runs fail the misuse rule (over 10 uW, or a filter left dead); each has a note with its cause in the design "
               "notes.", ""]
         L += [f"- {what}, {c}: {s}." for what, c, s in fails]
     else:

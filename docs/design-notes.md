@@ -390,7 +390,7 @@ point of failure 36.
 
 `signoff sim signoff/hyad.toml resp tune load thd noise power sel step startup psr mid_noise
 pdr_rin --corner C -j 1` at tt, ss and ff, and `signoff sim signoff/hyad.toml spread --corner tt
--j 1` (30 fixed seeds), 2026-12-25, on the worktree: the core extracted (build/gds from `make
+-j 1` (30 fixed seeds), 2026-12-25, on the working copy: the core extracted (build/gds from `make
 layout`), the DAC, conveyor and mid-rail schematic. Worst over each corner's temperatures.
 
 | row (limit) | tt | ss | ff |

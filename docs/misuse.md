@@ -124,7 +124,7 @@ Each pin of the top cell `hyad` with its behaviour under misuse, from the runs a
 
 ## 8. Failures
 
-These misuse runs fail the brief; each has a note with its cause in the design notes.
+These misuse runs fail the misuse rule (over 10 uW, or a filter left dead); each has a note with its cause in the design notes.
 
 - PDR tied to VSS, then released, tt: draws 38.7 uW (limit 10).
 - PDR tied to VSS, then released, ss: draws 61.7 uW (limit 10).
