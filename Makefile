@@ -45,6 +45,7 @@ MODEL_CROSS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml |
 MODEL_DATE  := $(shell date -u +%Y-%m-%d)
 
 model-thd: $(GDS)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p $(MODEL_OUT)
 	@for c in tt ss ff; do \
 	  signoff sim $(CONFIG) model --corner $$c --out $(MODEL_OUT)/thd-$$c > $(MODEL_OUT)/thd-$$c.log 2>&1; \
@@ -60,6 +61,7 @@ model-thd: $(GDS)
 	  $(MODEL_OUT)/thd-ff/spec/model/ff/command.log
 
 model-sweep: $(GDS)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p $(MODEL_OUT)
 	@echo $(MODEL_CROSS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
 	  'HYAD_MODEL_SWEEP=1 signoff sim benches/crossings.toml model --corner {} --out $(MODEL_OUT)/sweep-{} -j 1 > $(MODEL_OUT)/sweep-{}.log 2>&1; true'

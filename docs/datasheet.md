@@ -163,6 +163,20 @@ tt and ss at 70 C:
 
 ![noise](plots/noise.png)
 
+The five largest contributors at the noise row's worst point, ss at 70 C, code 12 (the code
+nearest 50 kHz; 0.258 nA in all), integrated 1 to 200 kHz and referred to the input, from `signoff
+sim signoff/hyad.toml noise --corner ss` at commit d6e4eba, 2026-12-25 (the noise bench's post
+script lists them; the extracted core's devices are numbered, named here from the extracted
+netlist):
+
+| rank | device | what it is | nA rms | share of power |
+|---|---|---|---|---|
+| 1 | xdut.xv.x40 | gmF's PMOS diode load, in+ side (XMPL1) | 0.068 | 6.9% |
+| 2 | xdut.xv.x107 | gmF's BP leg, PMOS mirror output (XMPO2) | 0.068 | 6.9% |
+| 3 | xdut.xv.x82 | gmF's NMOS diode load, in+ side (XMNL1) | 0.061 | 5.7% |
+| 4 | xdut.xv.x70 | gmF's BP leg, NMOS mirror output (XMNO2) | 0.058 | 5.0% |
+| 5 | xdut.xv.x9 | gmF's PMOS tail, upper unit (XMPTA) | 0.050 | 3.8% |
+
 VMID and the two filter nodes after a 10 us supply ramp at code 0, the least current:
 
 ![start-up](plots/startup.png)
@@ -220,7 +234,8 @@ within 10 nA of 0. Up to the specified 30 nA the filter holds its rows; at 300 n
 and BP loses a third of its gain, and it recovers within about 125 us of the ambient's return.
 
 **Bias.** IBIAS takes 100 nA from a high-impedance source (1 GOhm or more). gm is IB/(4 n UT) in
-weak inversion, so with a constant IBIAS f0 falls about 18% from 0 to 70 C at a fixed code: pick
+weak inversion, so with a constant IBIAS f0 falls about 18% from 0 to 70 C at a fixed code
+(section 5, f0 against the code): pick
 the code for the temperature, or feed IBIAS from a current proportional to absolute temperature.
 
 **Code pins.** F3..F0 set f0 in 16 steps: K = 3 always-on units plus 1, 2, 4, 8 switched ones,
@@ -247,6 +262,12 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   core is met at every corner.
 - **The project's own LU.b and wide-metal scripts run in the tests, not under signoff**, whose
   analog configurations take no own rule decks.
-- **The stretch row of 1% THD** is missed (about 2.1 to 2.4% at 20% of IB,F); every 1.0 V
+- **The stretch row of 1% THD** is missed (2.1 to 2.2% at 20% of IB,F, section 4); every 1.0 V
   stretch row is met.
+- **Two aims of the architecture's budget are missed**, though their rows are met: the supply is
+  5.2 uW against an aim of 5 uW (row: 10 uW), and 10 mV of supply ripple at 32 kHz gives up to
+  1.7 nA at BP against an aim below the 0.3 nA noise (row: 2 nA); the ripple enters through Cpd,
+  whose return, PDR, does not follow VMID.
 - The model's records at the crossings are of the circuit before its last restacking.
+- The crossings' margins on the mid-rail are thin: its noise reads up to 53.2 nV/rtHz at ss,
+  1.08 V, 70 C against 55 (docs/crossings.md).

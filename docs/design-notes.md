@@ -186,10 +186,10 @@ Figures from `signoff sim ... mid_noise` / `pdr_rin` at the named corner (block 
     (w = 4 um, l = 16 um) copy NB, and its bench made NB from one w = 4 um diode; failure 8 rebuilt
     the master as four w = 1 um units under a cascode replica. Against the real master the
     conveyor carries 0.50 / 0.54 / 0.46 uA at tt / ss / ff (0.37 / 0.34 / 0.41 on the stand-in) and
-    Rin is 85 / 69 / 108 kohm (128 / 130 / 129). Found in the end-of-session review; fix: the
+    Rin is 85 / 69 / 108 kohm (128 / 130 / 129). Found by reading the bench against the top cell; fix: the
     pdr_rin bench now makes NB from a copy of the master stack, so the block bench sees what the top
     sees (`signoff sim ... pdr_rin --corner C`). The extra ~0.13 uA is in the power row already
-    (whole runs use the top cell). Not yet done: resizing the units to the master's unit width.
+    (whole runs use the top cell). Resizing the units to the master's unit width came later (failure 32).
 20. **Bench data too coarse for the post scripts.** wrdata prints 9 significant digits by default,
     so the time column of a long transient could not show a uniform step to 1e-6 and the thd and
     sel scripts refused it. Fix: `set numdgt=15` in the transient benches.
@@ -208,9 +208,10 @@ extracted core, 2026-12-25; "trial" a `signoff sim` of one bench on the schemati
     BP. Fix: both capacitors return to VMID, bottom plate (MINUS) on VMID, and a `psr` bench with
     its project row (2 nA). Start-up now 118 / 140 / 100 us, psr 1.38 / 1.42 / 1.31 nA (tt / ss /
     ff, bench run).
-23. **psr stays above the 1 nA aim.** What is left enters through Cpd, which returns to PDR, not
-    VMID: the conveyor holds PDR, and VMID's ripple drives sCpd (vMID - vPDR) into A. Not pursued
-    in this issue (the row is 2 nA); the way on is a PDR reference that follows VMID.
+23. **psr stays above its aim**, which the architecture's budget puts below the 0.3 nA noise.
+    What is left enters through Cpd, which returns to PDR, not
+    VMID: the conveyor holds PDR, and VMID's ripple drives sCpd (vMID - vPDR) into A. Not pursued,
+    since the row (2 nA) is met; the way on is a PDR reference that follows VMID.
 24. **With the capacitors on VMID, tuning_high lost its margin** (S3). VMID's impedance now
     carries the capacitor currents; through Cpd that adds about 0.5 pF at A at the top code.
     Attempts (each with the replica of failure 25 in place):
@@ -542,6 +543,18 @@ them, run by ngspice with one change each, not kept.
   is far more than review R8's ~3 uA. The block's own supply current stays 0.370 / 0.336 /
   0.409 uA: the extra current comes through the HP pin (about 28 uW from a 0.55 V hold at tt),
   not from VDD. HP is invalid.
+
+## The stretch rows
+
+55. **thd_1pct (BP THD at most 1% at 20% of IB,F, a stretch row) is missed**: 2.09 to 2.16% in
+    the signoff run of a81c9b1 (datasheet, section 4), at the lowest code with f0 >= 20 kHz. Cause,
+    from the model's large-signal node equations (docs/model.md, section 5, `make model-thd` at
+    1d2553c): both stages are weak-inversion pairs, whose tanh compresses enough that BP's THD at
+    20% of the tail is 1.3 to 1.5% already at mid and top codes, and at the low codes
+    gmS also carries the 30 nA ambient on a tail of 2 x 74 nA, so its gm is at 0.81 to 0.84 of its
+    zero-input value (review R2) and THD doubles (2.7 to 3.0% at code 0). Ways on, not tried: a
+    degenerated or multi-tanh pair (more area and noise per nA), or more tail current at the low
+    codes (the supply has room: 5.2 of 10 uW). No attempt is recorded; the row gates nothing.
 
 ## Kit facts met
 

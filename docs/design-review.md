@@ -19,7 +19,7 @@ tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 koh
 | R1 | HP sum had the conveyor's sign reversed (60 nA DC, +7.5 dB at f0) | `resp`: hp_dc_na with the 30 nA ambient, and the phase error of HP against its signed design gain -(C1-Cpd)/C1; project row hp_dc (within ±10 nA at every corner, S4) | hp_dc_na -1.0 / +0.6 / -6.7 nA (tt / ss / ff, bench run; +60 nA with the sign reversed); hp_err_db 0.52 / 0.56 / 0.88 dB. The tails' drift over corners that left +52 nA at ff is fixed by the replica (S4). The conveyor's own systematic HP error is +0.2 to +0.9 nA (`pdr_rin`, tt/ss/ff) |
 | R2 | the ambient and flicker ride in gmS | gmS at twice gmF's bias with C2 = 2 C1 (design notes, "Choices"); `thd` at mid code and at the lowest code with f0 >= 20 kHz; `resp` Q at code 0; `startup` at code 0 | thd_pct 2.15 / 2.17 / 2.37% (tt / ss / ff, worst at the lowest code; limit 3%); q_c00 0.91 to 0.95; start-up met (S1) (bench run). The model's gm(Iout) (docs/model.md, `make model-thd` at 1d2553c): gmS, which carries the ambient, is at 0.81 to 0.84 of its zero-input gm at code 0; the model with it agrees with the filter on f0 within 1.23% and Q within 1.22% at tt, ss, ff; its THD at 20% of IB,F is 1.3 to 1.5% at mid and top codes and 2.7 to 3.0% at code 0, below the tuning band (transistors: thd row met, 2.1 to 2.4%) |
 | R3 | VMID noise target too loose; its path described wrongly | `mid_noise` (hyad_mid alone, no bypass), project row mid_noise (max 55 nV/rtHz), at every corner; the noise bench's contributor list | vn_max_nv = 44.8 tt, 47.5 ss, 46.8 ff (limit 55; bench run). With the capacitors on VMID (S1) VMID reaches node A through Cpd alone. The bypass corner f0/4 at ss needs ~356 pF: not built; the top carries 9.6 pF and the limit is met without a bypass (design notes) |
-| R4 | tail and DAC noise under-counted; DAC legs at 1:2 | DAC legs 1:1 with the tails, both tails from TN (hyad_dac); the noise bench's five largest contributors (README) | At ss 70 C, code 12 (the worst point), the five largest are gmF's PMOS BP-leg mirror and PMOS diode load, its NMOS diode load and BP-leg mirror (5.1 to 7.0% of power each) and gmF's PMOS tail (3.8%) (bench run, README); the noise row is met (R7) |
+| R4 | tail and DAC noise under-counted; DAC legs at 1:2 | DAC legs 1:1 with the tails, both tails from TN (hyad_dac); the noise bench's five largest contributors (datasheet, section 5) | At ss 70 C, code 12 (the worst point), the five largest are gmF's PMOS diode load and PMOS BP-leg mirror, its NMOS diode load and BP-leg mirror (5.0 to 6.9% of power each) and gmF's PMOS tail (3.8%) (`signoff sim ... noise --corner ss` at d6e4eba, datasheet section 5); the noise row is met (R7) |
 | R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.2 kHz (ff 0 C, limit 20), f0_max worst 57.3 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (bench run) |
 | R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 85 tt, 69 ss, 108 ff (bench run); function_tt 0.79 dB at tt, 0.88 at ff (bench run) |
 | R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.253 nA at ss 70 C (limit 0.3; 0.21 to 0.25 over the six points, bench run, extracted core) |
@@ -40,7 +40,7 @@ tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 koh
 | | finding | shown by | result now |
 |---|---|---|---|
 | S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 140 / 100 us (tt / ss / ff; bench run, extracted core). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
-| S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.38 / 1.42 / 1.31 nA (tt / ss / ff; bench run): met. The aim of 1 nA is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
+| S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.38 / 1.42 / 1.31 nA (tt / ss / ff; bench run): met. The architecture's aim, below the 0.3 nA noise, is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
 | S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.2 kHz at ff 0 C (limit 20, aim 19), f0_max 57.3 kHz at ss 70 C (limit 50, aim 52.5) (bench run): 14% and 15% margin. The model carries Cx = Cpd + wiring to PDR and VMID's impedance (docs/model.md, section 1; a test holds that a finite VMID impedance lowers f0); with them it meets the model row: f0 within 0.03 / 0.09 / 1.23% of the filter at tt / ss / ff (`make model-thd` at 1d2553c) |
 | S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.0 / +0.6 / -6.7 nA, lp_dc_na -31.2 / -29.5 / -37.8 nA (tt / ss / ff; bench run). With the replica's gates on its drain (the planted fault, schematic trial): HP -15.6 nA and LP -46.6 nA at ff. In the CI run (commit 0592ec8) signoff's faults check caught it (1 of 1) |
 | S5 | devices outside the kit models' stated L (to 10 um) | every device of every cell is L <= 10 um, longer channels as series stacks of separate units on one gate; `tests/test_device_range.py` reads every cell and fails on any device above 10 um | every cell passes (tests/test_device_range.py, no listed misses); the DAC's master and units, hyad_mid and hyad_pdr are series stacks of l <= 10 um units (design notes, failures 30 to 32) |

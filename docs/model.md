@@ -105,7 +105,7 @@ devices have the largest leg output conductance and gate leakage.
 The largest noise sources at mid code (shares of power, the bench's notes in the runs of commit
 9290a13) are gmF's common part
 (34 to 35%), gmF's differential part (14 to 15%), gmF's BP leg's own mirror output (11 to 12%)
-and gmS's common part (11%), at all three corners. The noise bench's contributor list (README)
+and gmS's common part (11%), at all three corners. The noise bench's contributor list (datasheet, section 5)
 ranks single devices; here the tails' difference and the diode loads' common half are one line.
 
 The same bench ran at the ten crossing corners of benches/crossings.toml within `make
@@ -179,7 +179,8 @@ figure, and the bench outside signoff.
 
 The model's BP distortion (`model/thd.py`): the node equations at large signal with the legs'
 DC transfer curves, VMID and PDR held, RK4 at 512 steps a period, 10 periods settled and 4 kept.
-The linearity row holds the transistors (the `thd` bench: 2.37% worst, at ff); these are the
+The linearity row holds the transistors (the `thd` bench; its worst figure is in the datasheet,
+section 4); these are the
 model's, over the amplitude range the row does not sweep.
 
 <!-- generated: model-thd -->
