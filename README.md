@@ -10,7 +10,7 @@ Arbel-Goldminz complementary pairs in weak inversion. Low-voltage cascode output
 transconductors deliver lowpass, bandpass and highpass as high-impedance currents that can drive a
 following stage (LP, BP, HP, and a second LP copy, LPX); a common-gate conveyor returns the
 photodiode's anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 over
-about 5.4 to 1 at constant Q (12 to 66 kHz at tt and 70 C, 15 to 81 kHz at tt and 0 C), and a
+about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C), and a
 static ratio pin trims Q. The VDTA core is drawn (`layout/hyad_vdta.py`, 74 x 120 um); the DACs,
 conveyor and mid-rail are schematics.
 
@@ -40,14 +40,19 @@ The datasheet (`docs/datasheet.md`) holds the figures: its section 2 gives every
 each does when misused, section 4 every row of the specification and of the project with its
 worst figure over the corners, where it comes from (the extracted core, a block's schematic or
 the model) and the run that made it, section 5 the typical curves, section 6 the layout and
-section 9, in plain words, what is not met. In short, at the worst corner of each row: f0 tunes
+section 9, in plain words, what is not met. In short, at the worst corner of each row, from
+`.ci/run` on a clean clone of commit c16fad8 (2026-12-25): f0 tunes
 from 17.0 kHz or lower to 57.9 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code,
 0.26 nA rms of input noise (limit 0.3), 5.2 uW at mid code (limit 10), start-up in 163 us
 (limit 200), and the model's f0 within 1.23% of the extracted filter (limit 5%). The THD stretch
 row of 1% is missed (2.2%), and a PDR tied to VSS draws up to 62 uW (a misuse failure, listed).
 
-The drawn core, `signoff run signoff/hyad_vdta.toml`: no DRC marker, LVS match, 8844 um2
-(73.9 x 119.7 um); its picture is `docs/hyad_vdta_layout.png` (`make layout-png`).
+In that run `signoff run signoff/hyad.toml` ended SIGNOFF PASS: every binding row of the whole
+filter met at every corner (the stretch rows are printed and gate nothing), both planted circuit faults caught. `signoff run signoff/hyad_vdta.toml`, the
+drawn core, ended SIGNOFF OPEN: no DRC marker, LVS match, 8844 um2 (73.9 x 119.7 um), the layout
+slip caught, and its Q row, met on the extracted core at 1.03 to 1.08, left open because the DAC,
+conveyor and mid-rail are not drawn (pending: hyad_vdta:spec:q). Its picture is
+`docs/hyad_vdta_layout.png` (`make layout-png`).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints; the design history,
 each failure's cause and fix and the attempts at missed rows are in `docs/design-notes.md`; the

@@ -66,7 +66,7 @@ commit 0b466b1, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the thre
 | HP | current output | highpass, gain -(C1 - Cpd)/C1 | as LP; with PDR tied to VSS it sinks the conveyor's current (above) |
 | LPX | current output | a second copy of LP | as LP |
 | F3, F2, F1, F0 | static level | f0 code, F3 the MSB; high = unit on | F3 floating (mid code): gate leakage holds it at 0.46 to 0.74 V; f0 unchanged at tt and ff, 37.5 against 46.9 kHz at ss. F2 to F0 floating not run. Drive every code pin |
-| QT1, QT0 | static level | Q trim: 00, 01 (nominal), 10, 11 give Q about 0.91, 1.00, 1.09, 1.18 of nominal | floating not run; drive both |
+| QT1, QT0 | static level | Q trim: 00, 01 (nominal), 10, 11 give Q about 0.92, 1.00, 1.09, 1.19 of nominal | floating not run; drive both |
 
 ## 3. Operating conditions
 
@@ -93,10 +93,11 @@ the corners (least margin), at the corners and temperatures that the row names. 
 core extracted" is the filter with the drawn core's extraction (capacitance) and the DAC,
 conveyor and mid-rail on their schematics; noise figures are .noise estimates. The model row
 holds the Python model (section 7) against that filter. Stretch rows are printed and gate
-nothing.
+nothing. In the run named below, the whole filter's sign-off ended SIGNOFF PASS: every binding
+row met at every corner.
 
 <!-- characteristics.py begin -->
-From `signoff run of a81c9b1-dirty, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
+From `CI run (.ci/run on a clean clone) of c16fad8, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
 
 | row | what | limit | unit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -192,7 +193,7 @@ dummies) with the NMOS cascodes over their mirrors. gmS is gmF drawn at twice th
 | item | figure | run |
 |---|---|---|
 | area | 73.9 x 119.7 um = 8844 um2 (aim 0.01 mm2) | `make layout` |
-| devices | 116 drawn, 64 after LVS merges parallel units; 18 ports | `signoff run signoff/hyad_vdta.toml` |
+| devices | 116 drawn, 64 after LVS merges parallel units; 18 ports | `signoff run signoff/hyad_vdta.toml`, CI run of c16fad8 |
 | DRC | no marker; the kit rules LU.b and wide-metal spacing also by the project's own scripts | same, and tests/test_rules.py |
 | extraction | capacitance only, 463 fF of wiring; every row of section 4 runs on it | same |
 
@@ -208,8 +209,8 @@ parts (the stages' differential and common parts, each leg's own, VMID, the conv
 parameters come from block decks run at the same corner by the command bench `model`, which
 also simulates the whole filter at codes 0, 8 and 15.
 
-The model against the whole filter (`make model-thd` at commit 1d2553c, 2026-12-25), worst over
-the three codes:
+The model against the whole filter (`make model-thd` at commit 1d2553c, 2026-12-25; the CI run
+of c16fad8 reads the same figures), worst over the three codes:
 
 | corner | f0 error (row: at most 5%) | Q error | noise error |
 |---|---|---|---|

@@ -7,49 +7,58 @@ Each row names the test or run that shows it fixed and its result now. The VDTA 
 (`layout/hyad_vdta.py`); every whole-filter figure below is on its extraction (capacitance), with
 the DAC, conveyor and mid-rail on their schematics. `signoff run` means `signoff run
 signoff/hyad.toml`, the whole sign-off that CI makes, and `signoff sim ... B --corner C` a single
-bench. Figures are from the run named in each row: "CI run" is the `.ci/run` on a clean clone
-named in the README's results; "bench run" is `signoff sim signoff/hyad.toml` of every bench at
-tt, ss and ff on the same circuit, 2026-12-25 (the load bench there with 560 kohm, the CI run's
-570 kohm).
+bench. Figures are from the run named in each row: "CI run" is `.ci/run` on a clean clone of commit
+c16fad8, 2026-12-25, with an empty HOME (`make test`: the tests, then `signoff run` of both
+configurations; tt at 1.2 V and 27 C, ss at 1.08 V and 0 C with the MIM capacitors wcs, ff at
+1.32 V and 70 C with them bcs, the marked rows at both 0 and 70 C); each row's figures per corner
+are from that run's bench logs and values.csv. The runs outside CI (misuse, crossings, the
+model's records) are named where they are used.
 
 ## Findings R1 to R10
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| R1 | HP sum had the conveyor's sign reversed (60 nA DC, +7.5 dB at f0) | `resp`: hp_dc_na with the 30 nA ambient, and the phase error of HP against its signed design gain -(C1-Cpd)/C1; project row hp_dc (within ±10 nA at every corner, S4) | hp_dc_na -1.0 / +0.6 / -6.7 nA (tt / ss / ff, bench run; +60 nA with the sign reversed); hp_err_db 0.52 / 0.56 / 0.88 dB. The tails' drift over corners that left +52 nA at ff is fixed by the replica (S4). The conveyor's own systematic HP error is +0.2 to +0.9 nA (`pdr_rin`, tt/ss/ff) |
-| R2 | the ambient and flicker ride in gmS | gmS at twice gmF's bias with C2 = 2 C1 (design notes, "Choices"); `thd` at mid code and at the lowest code with f0 >= 20 kHz; `resp` Q at code 0; `startup` at code 0 | thd_pct 2.15 / 2.17 / 2.37% (tt / ss / ff, worst at the lowest code; limit 3%); q_c00 0.91 to 0.95; start-up met (S1) (bench run). The model's gm(Iout) (docs/model.md, `make model-thd` at 1d2553c): gmS, which carries the ambient, is at 0.81 to 0.84 of its zero-input gm at code 0; the model with it agrees with the filter on f0 within 1.23% and Q within 1.22% at tt, ss, ff; its THD at 20% of IB,F is 1.3 to 1.5% at mid and top codes and 2.7 to 3.0% at code 0, below the tuning band (transistors: thd row met, 2.1 to 2.4%) |
-| R3 | VMID noise target too loose; its path described wrongly | `mid_noise` (hyad_mid alone, no bypass), project row mid_noise (max 55 nV/rtHz), at every corner; the noise bench's contributor list | vn_max_nv = 44.8 tt, 47.5 ss, 46.8 ff (limit 55; bench run). With the capacitors on VMID (S1) VMID reaches node A through Cpd alone. The bypass corner f0/4 at ss needs ~356 pF: not built; the top carries 9.6 pF and the limit is met without a bypass (design notes) |
+| R1 | HP sum had the conveyor's sign reversed (60 nA DC, +7.5 dB at f0) | `resp`: hp_dc_na with the 30 nA ambient, and the phase error of HP against its signed design gain -(C1-Cpd)/C1; project row hp_dc (within ±10 nA at every corner, S4) | hp_dc_na -1.68 / -0.01 / -6.42 nA (tt / ss / ff, CI run; +60 nA with the sign reversed); hp_err_db 0.53 / 0.49 / 0.83 dB. The tails' drift over corners that left +52 nA at ff is fixed by the replica (S4). The conveyor passes the input to HP with a gain of 0.998 / 0.998 / 0.993 at 1 kHz (`pdr_rin`, CI run) |
+| R2 | the ambient and flicker ride in gmS | gmS at twice gmF's bias with C2 = 2 C1 (design notes, "Choices"); `thd` at mid code and at the lowest code with f0 >= 20 kHz; `resp` Q at code 0; `startup` at code 0 | thd 2.15 / 2.16 / 2.09% (tt / ss / ff, worst at the lowest code with f0 >= 20 kHz; limit 3%); q_c00 0.93 / 0.90 / 0.94; start-up met (S1) (CI run). The model's gm(Iout) (docs/model.md, `make model-thd` at 1d2553c): gmS, which carries the ambient, is at 0.81 to 0.84 of its zero-input gm at code 0; the model with it agrees with the filter on f0 within 1.23% and Q within 1.22% at tt, ss, ff; its THD at 20% of IB,F is 1.3 to 1.5% at mid and top codes and 2.7 to 3.0% at code 0, below the tuning band (transistors: thd row met, 2.09 to 2.16%, CI run). In the CI run the model row reads 0.03 / 0.09 / 1.23% |
+| R3 | VMID noise target too loose; its path described wrongly | `mid_noise` (hyad_mid alone, no bypass), project row mid_noise (max 55 nV/rtHz), at every corner; the noise bench's contributor list | vn_max_nv = 39.9 tt, 43.2 ss, 40.9 ff (limit 55; CI run). With the capacitors on VMID (S1) VMID reaches node A through Cpd alone. The bypass corner f0/4 at ss needs ~356 pF: not built; the top carries 9.6 pF and the limit is met without a bypass (design notes) |
 | R4 | tail and DAC noise under-counted; DAC legs at 1:2 | DAC legs 1:1 with the tails, both tails from TN (hyad_dac); the noise bench's five largest contributors (datasheet, section 5) | At ss 70 C, code 12 (the worst point), the five largest are gmF's PMOS diode load and PMOS BP-leg mirror, its NMOS diode load and BP-leg mirror (5.0 to 6.9% of power each) and gmF's PMOS tail (3.8%) (`signoff sim ... noise --corner ss` at d6e4eba, datasheet section 5); the noise row is met (R7) |
-| R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.2 kHz (ff 0 C, limit 20), f0_max worst 57.3 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (bench run) |
-| R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 85 tt, 69 ss, 108 ff (bench run); function_tt 0.79 dB at tt, 0.88 at ff (bench run) |
-| R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.253 nA at ss 70 C (limit 0.3; 0.21 to 0.25 over the six points, bench run, extracted core) |
+| R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.03 kHz (ff 0 C, limit 20), f0_max worst 57.88 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (CI run) |
+| R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 108 tt, 101 ss, 116 ff (CI run; the conveyor on the restacked master, design notes 31 and 32); function_tt 0.78 dB at tt (CI run) |
+| R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.258 nA at ss 70 C (limit 0.3; 0.227 to 0.258 over the six points, CI run, extracted core) |
 | R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (benches/misuse/, docs/misuse.md): PDR open with the anode at VSS, PDR tied to VSS then released, IBIAS open then reconnected, F3 floating, an ambient step to 300 nA and back, at tt, ss, ff; hyad_pdr's own runs (design notes) | misuse run (commit 0b466b1, 2026-12-25, on the restacked cells): PDR open: LP and BP work, HP invalid (-30 to -36 nA DC), power unchanged. PDR tied to VSS: 23 to 105 uA flow from HP's load into the pin, 19.7 to 61.7 uW in all: a failure by the 10 uW rule, listed in pending (misuse-pdr-grounded; mend in design notes, failure 50), and the datasheet's rule is never to tie PDR to VSS; LP and BP back within 1 dB after release. IBIAS open: filter dead, back in 125 to 146 us. F3 floating: f0 unchanged at tt and ff, 37.5 against 46.9 kHz at ss. Ambient 300 nA: LP saturates, BP gain 0.58 to 0.68, back in 104 to 125 us |
-| R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.91 to 0.93 / 1 / 1.08 to 1.10 / 1.16 to 1.20 over all corners and both temperature ends (planned 0.90 / 1 / 1.11 / 1.22; bench run) |
-| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.53 uA (ss), 1.07 uA (tt), 1.70 uA (ff) after the restack (design notes, failure 30). Crossings run (`make crossings` at 8341327, 2026-12-25, docs/crossings.md): imid 0.53 to 1.94 uA, inside 0.15 to 2 uA; mid_noise at most 53.2 nV/rtHz (ss 1.08 V 70 C; limit 55): met at all ten. The first crossings run (before the restack) missed it at 58.1 |
+| R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.913 to 0.930 / 1 / 1.080 to 1.096 / 1.163 to 1.202 over all corners and both temperature ends (planned 0.90 / 1 / 1.11 / 1.22; CI run) |
+| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.53 uA (ss), 1.06 uA (tt), 1.69 uA (ff) (CI run; the stack of design notes, failure 30). Crossings run (`make crossings` at 8341327, 2026-12-25, docs/crossings.md): imid 0.53 to 1.94 uA, inside 0.15 to 2 uA; mid_noise at most 53.2 nV/rtHz (ss 1.08 V 70 C; limit 55): met at all ten. The first crossings run (before the restack) missed it at 58.1 |
 
 ## Second review of the plan (cases 1 to 3)
 
 | | case | what was done | result now |
 |---|---|---|---|
-| 1 | gmS degeneration by kit resistors does not follow the DAC, so Q drifts with code | not built that way: gmS runs at twice the bias with C2 doubled, so nothing has to track; project rows q_every_code_min/max hold Q at every code (0.8 to 1.2) | Q over the 16 codes and both temperature ends: 0.91 to 1.12 over all corners (bench run) |
-| 2 | the load bench held BP by an ideal source, so lost output impedance went unseen | `load` drives the next stage's input resistance at f0 (1/gmF = 570 kohm at mid code, tt) returned to 0.3 / 0.55 / 0.8 V and judges the current delivered | bp_delta_db 0.02 to 0.19 dB over all corners, worst at ff 70 C (limit 1 dB; bench run, 560 kohm) |
+| 1 | gmS degeneration by kit resistors does not follow the DAC, so Q drifts with code | not built that way: gmS runs at twice the bias with C2 doubled, so nothing has to track; project rows q_every_code_min/max hold Q at every code (0.8 to 1.2) | Q over the 16 codes and both temperature ends: 0.905 to 1.110 over all corners (CI run) |
+| 2 | the load bench held BP by an ideal source, so lost output impedance went unseen | `load` drives the next stage's input resistance at f0 (1/gmF = 570 kohm at mid code, tt) returned to 0.3 / 0.55 / 0.8 V and judges the current delivered | bp_delta_db 0.018 to 0.142 dB over all corners, worst at ff 70 C (limit 1 dB; CI run, 570 kohm) |
 | 3 | the Q trim was never measured; a dead or reversed pin passed | QDIR sets each DAC's sense; `tune` fits Q at each QT; three project rows hold each ratio in a band that a reversal (~1.1 at QT = 00) or dead legs (1.0) fall out of | met at every corner (row R9 above) |
 
 ## Review of the first build (S1 to S5)
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 140 / 100 us (tt / ss / ff; bench run, extracted core). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
-| S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.38 / 1.42 / 1.31 nA (tt / ss / ff; bench run): met. The architecture's aim, below the 0.3 nA noise, is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
-| S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.2 kHz at ff 0 C (limit 20, aim 19), f0_max 57.3 kHz at ss 70 C (limit 50, aim 52.5) (bench run): 14% and 15% margin. The model carries Cx = Cpd + wiring to PDR and VMID's impedance (docs/model.md, section 1; a test holds that a finite VMID impedance lowers f0); with them it meets the model row: f0 within 0.03 / 0.09 / 1.23% of the filter at tt / ss / ff (`make model-thd` at 1d2553c) |
-| S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.0 / +0.6 / -6.7 nA, lp_dc_na -31.2 / -29.5 / -37.8 nA (tt / ss / ff; bench run). With the replica's gates on its drain (the planted fault, schematic trial): HP -15.6 nA and LP -46.6 nA at ff. In the CI run (commit 0592ec8) signoff's faults check caught it (1 of 1) |
+| S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 163 / 99 us (tt / ss / ff; CI run, extracted core; ss slowed from 140 us by the mid-rail's larger gate area, design notes 34). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
+| S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.64 / 1.75 / 1.53 nA (tt / ss / ff; CI run): met. The architecture's aim, below the 0.3 nA noise, is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
+| S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.03 kHz at ff 0 C (limit 20, aim 19), f0_max 57.88 kHz at ss 70 C (limit 50, aim 52.5) (CI run): 15% and 16% margin. The model carries Cx = Cpd + wiring to PDR and VMID's impedance (docs/model.md, section 1; a test holds that a finite VMID impedance lowers f0); with them it meets the model row: f0 within 0.03 / 0.09 / 1.23% of the filter at tt / ss / ff (CI run; the same in `make model-thd` at 1d2553c). The model's Cx term: Cpd (2 pF) and the wiring at A that returns to PDR, not VMID (docs/model.md, section 1) |
+| S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.68 / -0.01 / -6.42 nA, lp_dc_na -31.4 / -29.7 / -36.6 nA (tt / ss / ff; CI run). With the replica's gates on its drain (the planted fault): HP -16.9 nA at ff, so hp_dc fails; signoff's faults check caught it in the CI run (with mid_pdiode_narrow, M2 below: 2 of 2) |
 | S5 | devices outside the kit models' stated L (to 10 um) | every device of every cell is L <= 10 um, longer channels as series stacks of separate units on one gate; `tests/test_device_range.py` reads every cell and fails on any device above 10 um | every cell passes (tests/test_device_range.py, no listed misses); the DAC's master and units, hyad_mid and hyad_pdr are series stacks of l <= 10 um units (design notes, failures 30 to 32) |
 
 ## The drawn core (architecture section 5)
 
 | | item | shown by | result now |
 |---|---|---|---|
-| L1 | the core clean, matched and extracted | `signoff run signoff/hyad_vdta.toml`: drc, lvs, pex | CI run (commit 0592ec8): no DRC marker, LVS match (64 devices after parallel units merge, 18 ports), 463 fF of wiring, 8844 um2 |
-| L2 | Q on the extracted core | the locked row q of hyad_vdta.limits.toml, in the whole filter | 1.04 to 1.09 at tt, ss, ff (CI run, item q/schematic); the row stays open while the DAC, conveyor and mid-rail are undrawn (pending: hyad_vdta:spec:q) |
+| L1 | the core clean, matched and extracted | `signoff run signoff/hyad_vdta.toml`: drc, lvs, pex | CI run: no DRC marker, LVS match (64 devices after parallel units merge, 18 ports), 463 fF of wiring, 8844 um2 |
+| L2 | Q on the extracted core | the locked row q of hyad_vdta.limits.toml, in the whole filter | 1.03 to 1.08 at tt, ss, ff (CI run, item q/schematic); the row stays open while the DAC, conveyor and mid-rail are undrawn (pending: hyad_vdta:spec:q) |
 | L3 | a layout slip is caught | planted fault pair_well_on_vdd (tests/faults/layout_pair_well_vdd.patch: the PMOS pairs' well ring on VDD instead of on their sources SP), `[[fault]]` in signoff/hyad_vdta.toml, fails lvs | caught in the CI run (faults 1 of 1) |
 | L4 | the specification's kit rules LU.b and wide-metal spacing, by the project's own scripts | rules/latchup.drc, rules/widemetal.drc, run by tests/test_rules.py on the drawn core and on small cases with known answers (kind analog takes no `[decks] own`: pending decks-own, a 'tool:' row) | no marker on the core; each planted case caught (pytest in the CI run) |
+
+## The model and its planted fault (architecture section 1)
+
+| | item | shown by | result now |
+|---|---|---|---|
+| M1 | the model holds to the transistors | the command bench `model` (benches/model/run.py): block decks fit the parameters at the corner, the model predicts f0, Q and noise at codes 0, 8, 15, and the whole filter (core extracted) is simulated at the same codes; locked row model (f0 within 5%) at every corner; tests/test_model.py (an ideal biquad's f0 and Q, a capacitor doubled, missing or garbled parameters) | f0 within 0.03 / 0.09 / 1.23%, Q within 0.19 / 0.29 / 1.22%, noise within 0.40 / 0.30 / 0.55% (tt / ss / ff; CI run): inside the 2% and 10% aims |
+| M2 | a slip in a schematic block that moves a figure of the model is caught | planted fault mid_pdiode_narrow (tests/faults/circuit_mid_pdiode_narrow.patch: hyad_mid's PMOS diode units at w = 4 um instead of 40 um), `[[fault]]` in signoff/hyad.toml, fails mid_noise; VMID's impedance and noise are parameters that the model reads | caught in the CI run: mid_noise 64.4 to 70.4 nV/rtHz against 55 with the fault (faults 2 of 2 in signoff/hyad.toml) |
