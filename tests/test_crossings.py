@@ -15,25 +15,14 @@ import sys
 
 import pytest
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bypath  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "crossings"))
 
-
-def _load(name, path):
-    # by path, under a name of its own: benches/misuse/ has a run.py and a table.py too
-    import importlib.util
-    for other in ("table", "run"):      # a sibling imported by the other folder's scripts
-        sys.modules.pop(other, None)
-    sys.path.insert(0, os.path.dirname(path))
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
-
-
-run = _load("crossings_run", os.path.join(ROOT, "benches", "crossings", "run.py"))
-table = _load("crossings_table", os.path.join(ROOT, "benches", "crossings", "table.py"))
+run = bypath.load("crossings_run", os.path.join(ROOT, "benches", "crossings", "run.py"))
+table = bypath.load("crossings_table", os.path.join(ROOT, "benches", "crossings", "table.py"))
 
 BENCHES = ["mid_noise", "power"]
 

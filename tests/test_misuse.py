@@ -16,6 +16,9 @@ import tomllib
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bypath  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MISUSE = os.path.join(ROOT, "benches", "misuse")
 CASES = os.path.join(ROOT, "tests", "cases", "misuse")
@@ -303,21 +306,8 @@ def test_post_lines_follow_the_decks():
 # ----------------------------------------------------------------------------------------------
 # table.py and run.py
 
-def _load(name, path):
-    # by path, under a name of its own: benches/crossings/ has a run.py and a table.py too
-    import importlib.util
-    for other in ("table", "run"):      # a sibling imported by the other folder's scripts
-        sys.modules.pop(other, None)
-    sys.path.insert(0, os.path.dirname(path))
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
-
-
-table = _load("misuse_table", os.path.join(MISUSE, "table.py"))
-run = _load("misuse_run", os.path.join(MISUSE, "run.py"))
+table = bypath.load("misuse_table", os.path.join(MISUSE, "table.py"))
+run = bypath.load("misuse_run", os.path.join(MISUSE, "run.py"))
 
 CORNERS = {"tt": ("tt", 1.2, 27, "typ"), "ss": ("ss", 1.08, 0, "wcs"), "ff": ("ff", 1.32, 70, "bcs")}
 LIMITS = "".join(

@@ -29,8 +29,6 @@ the same before and after the copy (an edit landing mid-copy is retried, three t
 
 import argparse
 import concurrent.futures
-import datetime
-import hashlib
 import json
 import os
 import shlex
@@ -41,6 +39,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import simruns  # noqa: E402
 import table  # noqa: E402
 
 MAX_JOBS = 3
@@ -52,23 +52,11 @@ LAYOUT = ("layout/hyad_vdta.py", "build/gds/hyad_vdta.gds")  # the drawn core, b
 # the run's record
 
 def git(*args):
-    res = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if res.returncode != 0:
-        raise table.CrossingError(f"git {' '.join(args)} failed: {res.stderr.strip()}")
-    return res.stdout
+    return simruns.git(ROOT, *args)
 
 
 def source_hashes(root):
-    """sha256 of every file under the snapshot's folders (build output excluded)."""
-    out = {}
-    for top in SNAPSHOT:
-        for base, dirs, files in os.walk(os.path.join(root, top)):
-            dirs[:] = sorted(d for d in dirs if d != "__pycache__")
-            for f in sorted(files):
-                path = os.path.join(base, f)
-                with open(path, "rb") as fh:
-                    out[os.path.relpath(path, root)] = hashlib.sha256(fh.read()).hexdigest()
-    return out
+    return simruns.source_hashes(root, SNAPSHOT)
 
 
 def take_snapshot(dest, tries=3):
@@ -101,12 +89,12 @@ def run_crossing(config, corner, benches, out, src, tree):
         "benches": list(benches),
         "config": config,
         "command": shlex.join(cmd),
-        "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+        "started": simruns.now(),
         "snapshot": tree,
     }
     with open(os.path.join(out, name + ".log"), "w") as fh:
         res = subprocess.run(cmd, cwd=src, stdout=fh, stderr=subprocess.STDOUT)
-    record["finished"] = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
+    record["finished"] = simruns.now()
     record["exit"] = res.returncode
     with open(os.path.join(out, name + ".json"), "w") as fh:
         json.dump(record, fh, indent=1, sort_keys=True)
@@ -155,7 +143,7 @@ def main(argv=None):
                 "commit": git("rev-parse", "HEAD").strip(),
                 "uncommitted": sorted(ln[3:] for ln in git(
                     "status", "--porcelain", "--", *SNAPSHOT).splitlines()),
-                "taken": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+                "taken": simruns.now(),
                 "sources": take_snapshot(src),
             }
             with open(stamp, "w") as fh:
@@ -188,12 +176,7 @@ def main(argv=None):
             print(f"crossing {record['crossing']}: {state} (signoff sim exit {record['exit']}, "
                   f"{record['started']} to {record['finished']})", flush=True)
             problems += found
-    if problems:
-        print("crossings: these runs failed; their figures are not a result:", file=sys.stderr)
-        for p in problems:
-            print("  " + p, file=sys.stderr)
-        return 1
-    return 0
+    return simruns.report_problems("crossings", problems)
 
 
 if __name__ == "__main__":

@@ -27,9 +27,11 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import simruns  # noqa: E402
+from simruns import deck_conditions, netlists, run_folder  # noqa: E402,F401
 
 # The figures each table shows; None: every figure that the bench prints, in its order.
 SHOWN = {
@@ -52,14 +54,10 @@ ABOUT = {
             "every code at QT = 01",
 }
 
-FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 ROW_RE = re.compile(r"^row ([A-Za-z0-9_]+), (met|missed|not measured)\b(.*)$")
-BENCH_RE = re.compile(r"^([A-Za-z0-9_]+) ([A-Za-z0-9_]+)((?: [a-z]+=\S+)*): (.*)$")
-FIGS_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=")
 
-
-class CrossingError(Exception):
-    """A crossing that did not run, or a record that cannot be read: no table."""
+# A crossing that did not run, or a record that cannot be read: no table.
+CrossingError = simruns.RunError
 
 
 # ----------------------------------------------------------------------------------------------
@@ -71,32 +69,17 @@ class Config:
     def __init__(self, root, path):
         self.root = root
         self.path = path
-        self.files = []
         self.crossings = []
         self.benches = {}
         self.rows = []
-        self._read(path, top=True)
+        self.files = simruns.read_config(root, path, self._visit)
         if not self.crossings:
             raise CrossingError(f"{path} names no [[corner]]: no crossing to run")
 
-    def _read(self, path, top):
-        if path in self.files:
-            raise CrossingError(f"{path} is included twice")
-        try:
-            with open(os.path.join(self.root, path), "rb") as fh:
-                data = tomllib.load(fh)
-        except (OSError, tomllib.TOMLDecodeError) as err:
-            raise CrossingError(f"cannot read {path}: {err}") from err
-        self.files.append(path)
-        inc = data.get("include", [])
-        for sub in [inc] if isinstance(inc, str) else inc:
-            self._read(sub, top=False)
+    def _visit(self, path, data, top):
         if top:
-            for c in data.get("corner", []):
-                for key in ("name", "process", "vdd", "temp"):
-                    if key not in c:
-                        raise CrossingError(f"crossing {c.get('name', '?')} in {path} has no {key}")
-                self.crossings.append(dict(c))
+            self.crossings += [simruns.check_corner(c, path, "crossing")
+                               for c in data.get("corner", [])]
         for b in data.get("bench", []):
             self.benches[b["name"]] = b
         for r in data.get("spec", []):
@@ -139,16 +122,13 @@ def check_log(text, crossing, benches):
     """Verdicts {row: (status, rest)} from signoff sim's output of one crossing; fails on a bench
     that printed no figures (an ngspice or post error), an unknown verdict or a cut-off log."""
     lines = text.splitlines()
-    if not any(ln.startswith("Not a sign-off.") for ln in lines):
-        raise CrossingError("signoff sim did not finish (no closing line in its log)")
+    simruns.check_finished(lines)
     seen = set()
     verdicts = {}
     for ln in lines:
-        m = BENCH_RE.match(ln)
-        if m and m.group(1) in benches and m.group(2) == crossing:
-            if not FIGS_RE.match(m.group(4)):
-                raise CrossingError(f"bench {m.group(1)} failed: {m.group(4)}")
-            seen.add(m.group(1))
+        found = simruns.bench_line(ln, crossing, benches)
+        if found:
+            seen.add(found[0])
             continue
         if ln.startswith("row "):
             r = ROW_RE.match(ln)
@@ -159,97 +139,18 @@ def check_log(text, crossing, benches):
             if r.group(1) in verdicts:
                 raise CrossingError(f"row {r.group(1)} has two verdicts")
             verdicts[r.group(1)] = (r.group(2), r.group(3).strip())
-    missing = [b for b in benches if b not in seen]
-    if missing:
-        raise CrossingError(f"no figures from {', '.join(missing)} in signoff sim's log")
+    simruns.check_seen(seen, benches)
     return verdicts
 
 
-def netlists(text):
-    """signoff sim's own words on which netlists ran: 'Schematic of hyad_mid, ...'."""
-    for ln in text.splitlines():
-        m = re.match(r"^Not a sign-off\. (.+?); runs in ", ln)
-        if m:
-            return m.group(1)
-    raise CrossingError("signoff sim did not say which netlists ran")
-
-
-def run_folder(folder, bench):
-    """The one run folder of a bench: spec/BENCH/<corner and point>/."""
-    base = os.path.join(folder, "spec", bench)
-    subs = sorted(os.listdir(base)) if os.path.isdir(base) else []
-    if len(subs) != 1:
-        raise CrossingError(f"{base} holds {len(subs)} runs, not one")
-    return os.path.join(base, subs[0])
-
-
 def read_figures(rundir):
-    """{name: value} printed by the deck (run.log) and its post script (post.log), in order.
-    A name printed twice with two values, a value that is no finite number, or no figure at
-    all is an error."""
-    figs = {}
-    logs = [os.path.join(rundir, n) for n in ("run.log", "post.log")]
-    if not os.path.isfile(logs[0]):
-        raise CrossingError(f"{logs[0]} is missing")
-    for log in logs:
-        if not os.path.isfile(log):
-            continue
-        with open(log, errors="replace") as fh:
-            for ln in fh:
-                m = FIG_RE.match(ln)
-                if not m:
-                    continue
-                name, text = m.groups()
-                try:
-                    value = float(text)
-                except ValueError as err:
-                    raise CrossingError(f"{log}: {name} = {text} is not a number") from err
-                if not math.isfinite(value):
-                    raise CrossingError(f"{log}: {name} = {text} is not a finite number")
-                if name in figs and figs[name] != value:
-                    raise CrossingError(f"{log}: {name} printed twice ({figs[name]:g}, {value:g})")
-                figs[name] = value
-    if not figs:
-        raise CrossingError(f"{rundir} printed no figure")
-    return figs
-
-
-DECK_LIB_RE = re.compile(r"^\.lib\s+\S*/(cornerMOSlv|cornerCAP|cornerRES)\.lib\s+(\w+)", re.I)
-
-
-def deck_conditions(path):
-    """Process, MIM and resistor sections, temperature and supply of a deck that signoff built."""
-    cond = {}
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as err:
-        raise CrossingError(f"cannot read {path}: {err}") from err
-    for ln in text.splitlines():
-        m = DECK_LIB_RE.match(ln)
-        if m:
-            key = {"cornermoslv": "process", "cornercap": "cap", "cornerres": "res"}[m.group(1).lower()]
-            cond[key] = m.group(2).split("_", 1)[1]
-        elif ln.lower().startswith(".temp "):
-            cond["temp"] = float(ln.split()[1])
-        elif re.match(r"^\.param\s+vdd\s*=", ln, re.I):
-            cond["vdd"] = float(ln.split("=", 1)[1].split()[0])
-    for key in ("process", "cap", "temp", "vdd"):
-        if key not in cond:
-            raise CrossingError(f"{path} sets no {key}")
-    return cond
+    """{name: value} printed by the deck and, where the bench has one, its post script."""
+    return simruns.read_figures(rundir, post_needed=False)
 
 
 def check_deck(cond, crossing):
-    """The deck is at the crossing: transistors, MIM, temperature, supply (typical passives by
-    default)."""
-    want = {"process": crossing["process"], "cap": crossing.get("cap", "typ"),
-            "temp": float(crossing["temp"]), "vdd": float(crossing["vdd"])}
-    for key, value in want.items():
-        got = cond[key]
-        same = math.isclose(got, value) if isinstance(value, float) else got == value
-        if not same:
-            raise CrossingError(f"deck at {key} {got}, not the crossing's {value}")
+    """The deck is at the crossing: transistors, MIM, temperature, supply."""
+    simruns.check_deck(cond, crossing, "crossing")
 
 
 # ----------------------------------------------------------------------------------------------

@@ -22,8 +22,6 @@ reported, and the script exits 1 once every corner has run.
 
 import argparse
 import concurrent.futures
-import datetime
-import hashlib
 import json
 import os
 import shlex
@@ -32,6 +30,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import simruns  # noqa: E402
 import table  # noqa: E402
 
 MAX_JOBS = 2
@@ -39,37 +39,21 @@ TREE = ("cells", "benches", "signoff", "layout")  # what the figures depend on
 
 
 def git(*args):
-    res = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if res.returncode != 0:
-        raise table.MisuseError(f"git {' '.join(args)} failed: {res.stderr.strip()}")
-    return res.stdout
+    return simruns.git(ROOT, *args)
 
 
 def source_hashes(root):
-    """sha256 of every file under the tree's folders (build output excluded)."""
-    out = {}
-    for top in TREE:
-        for base, dirs, files in os.walk(os.path.join(root, top)):
-            dirs[:] = sorted(d for d in dirs if d != "__pycache__")
-            for f in sorted(files):
-                path = os.path.join(base, f)
-                with open(path, "rb") as fh:
-                    out[os.path.relpath(path, root)] = hashlib.sha256(fh.read()).hexdigest()
-    return out
-
-
-def now():
-    return datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
+    return simruns.source_hashes(root, TREE)
 
 
 def run_corner(config, corner, benches, out, tree):
     folder = os.path.join(out, corner)
     cmd = ["signoff", "sim", config, *benches, "--corner", corner, "--out", folder, "-j", "1"]
     record = {"corner": corner, "benches": list(benches), "config": config,
-              "command": shlex.join(cmd), "started": now(), "tree": tree}
+              "command": shlex.join(cmd), "started": simruns.now(), "tree": tree}
     with open(os.path.join(out, corner + ".log"), "w") as fh:
         res = subprocess.run(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
-    record["finished"] = now()
+    record["finished"] = simruns.now()
     record["exit"] = res.returncode
     record["tree_after"] = source_hashes(ROOT) == tree["sources"]
     with open(os.path.join(out, corner + ".json"), "w") as fh:
@@ -97,7 +81,7 @@ def main(argv=None):
         tree = {"commit": git("rev-parse", "HEAD").strip(),
                 "uncommitted": sorted(ln[3:] for ln in git("status", "--porcelain", "--",
                                                            *TREE).splitlines()),
-                "taken": now(), "sources": source_hashes(ROOT)}
+                "taken": simruns.now(), "sources": source_hashes(ROOT)}
     except table.MisuseError as err:
         print(f"misuse: {err}", file=sys.stderr)
         return 2
@@ -120,12 +104,7 @@ def main(argv=None):
                 problems.append(found)
             print(f"misuse {record['corner']}: {'FAILED' if found else 'ran'} (signoff sim exit "
                   f"{record['exit']}, {record['started']} to {record['finished']})", flush=True)
-    if problems:
-        print("misuse: these runs failed; their figures are not a result:", file=sys.stderr)
-        for p in problems:
-            print("  " + p, file=sys.stderr)
-        return 1
-    return 0
+    return simruns.report_problems("misuse", problems)
 
 
 if __name__ == "__main__":

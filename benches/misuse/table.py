@@ -26,13 +26,14 @@ its normal gains after the cause is removed.
 
 import argparse
 import json
-import math
 import os
-import re
 import sys
-import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import simruns  # noqa: E402
+from simruns import (check_deck, deck_conditions, netlists, read_figures,  # noqa: E402,F401
+                     run_folder)
 
 POWER_LIMIT_UW = 10.0
 
@@ -47,14 +48,8 @@ MISUSES = {
 }
 NORMAL = "misuse_normal"
 
-FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-BENCH_RE = re.compile(r"^([A-Za-z0-9_]+) ([A-Za-z0-9_]+)((?: [a-z]+=\S+)*): (.*)$")
-FIGS_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=")
-DECK_LIB_RE = re.compile(r"^\.lib\s+\S*/(cornerMOSlv|cornerCAP)\.lib\s+(\w+)", re.I)
-
-
-class MisuseError(Exception):
-    """A run that did not happen, or a record that cannot be read: no document."""
+# A run that did not happen, or a record that cannot be read: no document.
+MisuseError = simruns.RunError
 
 
 # ----------------------------------------------------------------------------------------------
@@ -66,10 +61,9 @@ class Config:
     def __init__(self, root, path):
         self.root = root
         self.path = path
-        self.files = []
         self.corners = {}
         self.benches = []
-        self._read(path, top=True)
+        self.files = simruns.read_config(root, path, self._visit)
         if not self.corners:
             raise MisuseError(f"{path} and its includes name no [[corner]]")
         want = [NORMAL] + [b for b, _w, _k in MISUSES.values()]
@@ -77,23 +71,10 @@ class Config:
             raise MisuseError(f"{path} has benches {', '.join(self.benches) or 'none'}, not "
                               f"{', '.join(want)}")
 
-    def _read(self, path, top):
-        if path in self.files:
-            raise MisuseError(f"{path} is included twice")
-        try:
-            with open(os.path.join(self.root, path), "rb") as fh:
-                data = tomllib.load(fh)
-        except (OSError, tomllib.TOMLDecodeError) as err:
-            raise MisuseError(f"cannot read {path}: {err}") from err
-        self.files.append(path)
-        inc = data.get("include", [])
-        for sub in [inc] if isinstance(inc, str) else inc:
-            self._read(sub, top=False)
+    def _visit(self, path, data, top):
         for c in data.get("corner", []):
-            for key in ("name", "process", "vdd", "temp"):
-                if key not in c:
-                    raise MisuseError(f"corner {c.get('name', '?')} in {path} has no {key}")
-            self.corners[c["name"]] = dict(c)
+            c = simruns.check_corner(c, path, "corner")
+            self.corners[c["name"]] = c
         if top:
             self.benches = [b["name"] for b in data.get("bench", [])]
 
@@ -104,95 +85,15 @@ class Config:
 def check_log(text, corner, benches):
     """Fail on a bench that printed no figures (an ngspice or post failure) or a cut-off log."""
     lines = text.splitlines()
-    if not any(ln.startswith("Not a sign-off.") for ln in lines):
-        raise MisuseError("signoff sim did not finish (no closing line in its log)")
+    simruns.check_finished(lines)
     seen = set()
     for ln in lines:
-        m = BENCH_RE.match(ln)
-        if m and m.group(1) in benches and m.group(2) == corner:
-            if not FIGS_RE.match(m.group(4)):
-                raise MisuseError(f"bench {m.group(1)} failed: {m.group(4)}")
-            if m.group(3):
-                raise MisuseError(f"bench {m.group(1)} ran at another point ({m.group(3).strip()})")
-            seen.add(m.group(1))
-    missing = [b for b in benches if b not in seen]
-    if missing:
-        raise MisuseError(f"no figures from {', '.join(missing)} in signoff sim's log")
-
-
-def netlists(text):
-    for ln in text.splitlines():
-        m = re.match(r"^Not a sign-off\. (.+?); runs in ", ln)
-        if m:
-            return m.group(1)
-    raise MisuseError("signoff sim did not say which netlists ran")
-
-
-def run_folder(folder, bench):
-    base = os.path.join(folder, "spec", bench)
-    subs = sorted(os.listdir(base)) if os.path.isdir(base) else []
-    if len(subs) != 1:
-        raise MisuseError(f"{base} holds {len(subs)} runs, not one")
-    return os.path.join(base, subs[0])
-
-
-def read_figures(rundir):
-    """{name: value} printed by the deck (run.log) and its post script (post.log)."""
-    figs = {}
-    logs = [os.path.join(rundir, n) for n in ("run.log", "post.log")]
-    for log in logs:
-        if not os.path.isfile(log):
-            raise MisuseError(f"{log} is missing")
-        with open(log, errors="replace") as fh:
-            for ln in fh:
-                m = FIG_RE.match(ln)
-                if not m:
-                    continue
-                name, text = m.groups()
-                try:
-                    value = float(text)
-                except ValueError as err:
-                    raise MisuseError(f"{log}: {name} = {text} is not a number") from err
-                if not math.isfinite(value):
-                    raise MisuseError(f"{log}: {name} = {text} is not a finite number")
-                if name in figs and figs[name] != value:
-                    raise MisuseError(f"{log}: {name} printed twice ({figs[name]:g}, {value:g})")
-                figs[name] = value
-    if not figs:
-        raise MisuseError(f"{rundir} printed no figure")
-    return figs
-
-
-def deck_conditions(path):
-    cond = {}
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as err:
-        raise MisuseError(f"cannot read {path}: {err}") from err
-    for ln in text.splitlines():
-        m = DECK_LIB_RE.match(ln)
-        if m:
-            key = "process" if m.group(1).lower() == "cornermoslv" else "cap"
-            cond[key] = m.group(2).split("_", 1)[1]
-        elif ln.lower().startswith(".temp "):
-            cond["temp"] = float(ln.split()[1])
-        elif re.match(r"^\.param\s+vdd\s*=", ln, re.I):
-            cond["vdd"] = float(ln.split("=", 1)[1].split()[0])
-    for key in ("process", "cap", "temp", "vdd"):
-        if key not in cond:
-            raise MisuseError(f"{path} sets no {key}")
-    return cond
-
-
-def check_deck(cond, corner):
-    want = {"process": corner["process"], "cap": corner.get("cap", "typ"),
-            "temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
-    for key, value in want.items():
-        got = cond[key]
-        same = math.isclose(got, value) if isinstance(value, float) else got == value
-        if not same:
-            raise MisuseError(f"deck at {key} {got}, not the corner's {value}")
+        found = simruns.bench_line(ln, corner, benches)
+        if found:
+            if found[1]:
+                raise MisuseError(f"bench {found[0]} ran at another point ({found[1]})")
+            seen.add(found[0])
+    simruns.check_seen(seen, benches)
 
 
 NEEDED = {
@@ -246,8 +147,8 @@ def load_corner(runs, name, conf, tree=None):
     figures = {}
     for bench in conf.benches:
         rundir = run_folder(os.path.join(runs, name), bench)
-        check_deck(deck_conditions(os.path.join(rundir, "run.sp")), conf.corners[name])
-        figs = read_figures(rundir)
+        check_deck(deck_conditions(os.path.join(rundir, "run.sp")), conf.corners[name], "corner")
+        figs = read_figures(rundir, post_needed=True)
         check_figures(bench, kinds[bench], figs)
         figures[bench] = figs
     return record, figures

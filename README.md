@@ -100,7 +100,8 @@ list, and is not a sign-off.
   and wide-metal spacing.
 - `benches/`: plain ngspice decks sharing `fixture.inc`; `benches/post/`: the measurement scripts;
   `benches/crossings.toml` and `benches/crossings/`: the crossings' corners, runner and document
-  generator; `benches/misuse.toml` and `benches/misuse/`: the misuse decks, runner and table.
+  generator; `benches/misuse.toml` and `benches/misuse/`: the misuse decks, runner and table;
+  `benches/simruns.py`: what those two runners and tables share (reading a `signoff sim` run).
 - `signoff/hyad.toml`: the configuration (whole filter, extracted core); `signoff/hyad_vdta.toml`:
   the drawn core (kind analog); `signoff/*.limits.toml`: the locked limits, exact copies;
   `signoff/pending`: open items.
