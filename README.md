@@ -69,14 +69,14 @@ plan's review findings and how each is shown are in `docs/design-review.md`; the
   configurations (`signoff run signoff/hyad.toml`, then `signoff run signoff/hyad_vdta.toml`) and
   prints the list of open items (`signoff/pending`).
 - Outside CI, each writing its results into a committed document:
-  - `make crossings` (about 30 minutes): the shortest bench of each block at the corners of
+  - `make crossings` (about 20 minutes): the shortest bench of each block at the corners of
     `benches/crossings.toml`, then `docs/crossings.md` generated from the runs;
-  - `make misuse`: the misuse decks of `benches/misuse.toml` at tt, ss and ff, then
-    `docs/misuse.md`;
+  - `make misuse` (about 7 minutes): the misuse decks of `benches/misuse.toml` at tt, ss and
+    ff, then `docs/misuse.md`;
   - `make model-thd`: the model bench at tt, ss and ff, then BP THD against amplitude from the
     model (`docs/model.md`, `docs/model_thd.png`);
-  - `make model-sweep`: the model bench at every crossing corner with every code and QT fitted
-    (`docs/model.md`, `docs/model_sweep.png`);
+  - `make model-sweep` (about 70 minutes, two corners at once): the model bench at every
+    crossing corner with every code and QT fitted (`docs/model.md`, `docs/model_sweep.png`);
   - `make datasheet` (about 15 minutes; installs matplotlib if it is missing): one whole sign-off
     run of the filter, then the datasheet's curves (`docs/plots/`) and its table of electrical
     characteristics, both naming the run;

@@ -52,7 +52,7 @@ carry the ambient; Cx = Cpd + wiring is the part of C1 that does not return to V
 ## 2. Pins
 
 The top cell's pins, in port order. The misuse column is from the misuse runs (`make misuse` at
-commit 0b466b1, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the three corners.
+commit 976908a, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the three corners.
 
 | pin | type | function | under misuse |
 |---|---|---|---|
@@ -220,7 +220,8 @@ of c16fad8 reads the same figures), worst over the three codes:
 
 The model reads f0 high at hot corners with fast NMOS, most at code 0; the cause is not found
 (design notes, failure 46). Its records over every code and QT at the ten crossings are in
-docs/model.md, on the circuit before the last restacking.
+docs/model.md (`make model-sweep` at commit 976908a): f0 within 1.41% of the extracted filter at
+every crossing, at most 1.4% from the `tune` bench's f0 range there.
 
 ## 8. Application notes
 
@@ -269,6 +270,6 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   5.2 uW against an aim of 5 uW (row: 10 uW), and 10 mV of supply ripple at 32 kHz gives up to
   1.7 nA at BP against an aim below the 0.3 nA noise (row: 2 nA); the ripple enters through Cpd,
   whose return, PDR, does not follow VMID.
-- The model's records at the crossings are of the circuit before its last restacking.
-- The crossings' margins on the mid-rail are thin: its noise reads up to 53.2 nV/rtHz at ss,
-  1.08 V, 70 C against 55 (docs/crossings.md).
+- The crossings' margin on the mid-rail is thin: its noise reads up to 53.2 nV/rtHz at ss,
+  1.08 V, 70 C against 55 (`make crossings` at 976908a, docs/crossings.md, where every row of
+  the five benches is met at all ten crossings).

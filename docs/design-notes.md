@@ -358,8 +358,8 @@ sections (the mid_noise bench's circuit and measures), not kept.
     - Fix: vntol 1 nV in signoff/hyad.toml's [spice] options (reltol 1e-5 did as well; the
       transients keep reltol 1e-4, which they need). The same deck then found the true point;
       `signoff sim benches/crossings.toml tune --corner ss_capbcs_cold --at temp=0 --at vdd=1.08`
-      read q_every_code_max 1.103 and every tune row met. docs/crossings.md still shows the run
-      before the fix.
+      read q_every_code_max 1.103 and every tune row met. The whole crossings run at 976908a
+      (docs/crossings.md) reads the same there, and every row at all ten crossings is met.
 37. **The start-up deck stopped at ff after the top cell was restyled** ('timestep too small' at
     node ibias, 5.1 us into the supply ramp; `signoff run` of 2026-12-25 for the datasheet). The
     restyle changed only the order of the top cell's instances (the mid-rail listed before the
@@ -477,7 +477,7 @@ unless another run is named.
 
 Figures are from the first `make misuse`, at commit d03ef59 (2026-12-25, tt, ss and ff; the VDTA
 core extracted, the other blocks schematic), unless a hand run is named. docs/misuse.md holds the
-second run, at 0b466b1 on the restacked cells (failures 30 to 32): with PDR tied to VSS it reads
+run at 976908a on the restacked cells (failures 30 to 32; a run at 0b466b1 read the same): with PDR tied to VSS it reads
 19.7 / 38.7 / 61.7 uW in all (ff / tt / ss), and every other finding below stands. Hand runs are the misuse decks as signoff built
 them, run by ngspice with one change each, not kept.
 

@@ -25,9 +25,9 @@ model's records) are named where they are used.
 | R5 | f0 figures did not add up; tuning_high without margin | `tune` at both temperature ends of every corner, f0 per code, on the extracted core | f0_min worst 17.03 kHz (ff 0 C, limit 20), f0_max worst 57.88 kHz (ss 70 C, limit 50): both with more than 5% margin (S3) (CI run) |
 | R6 | conveyor input 200 kohm cost HP and Q | `pdr_rin` (hyad_pdr alone, 90 nA trough, 200 kHz), project row pdr_rin (max 140 kohm), at every corner; function_tt on HP | rin_kohm 108 tt, 101 ss, 116 ff (CI run; the conveyor on the restacked master, design notes 31 and 32); function_tt 0.78 dB at tt (CI run) |
 | R7 | the noise row never reached its worst case | `noise` at mid code and the code nearest 50 kHz, both temperature ends of every corner | worst 0.258 nA at ss 70 C (limit 0.3; 0.227 to 0.258 over the six points, CI run, extracted core) |
-| R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (benches/misuse/, docs/misuse.md): PDR open with the anode at VSS, PDR tied to VSS then released, IBIAS open then reconnected, F3 floating, an ambient step to 300 nA and back, at tt, ss, ff; hyad_pdr's own runs (design notes) | misuse run (commit 0b466b1, 2026-12-25, on the restacked cells): PDR open: LP and BP work, HP invalid (-30 to -36 nA DC), power unchanged. PDR tied to VSS: 23 to 105 uA flow from HP's load into the pin, 19.7 to 61.7 uW in all: a failure by the 10 uW rule, listed in pending (misuse-pdr-grounded; mend in design notes, failure 50), and the datasheet's rule is never to tie PDR to VSS; LP and BP back within 1 dB after release. IBIAS open: filter dead, back in 125 to 146 us. F3 floating: f0 unchanged at tt and ff, 37.5 against 46.9 kHz at ss. Ambient 300 nA: LP saturates, BP gain 0.58 to 0.68, back in 104 to 125 us |
+| R8 | a grounded PDR made the conveyor sink microamps | `make misuse` (benches/misuse/, docs/misuse.md): PDR open with the anode at VSS, PDR tied to VSS then released, IBIAS open then reconnected, F3 floating, an ambient step to 300 nA and back, at tt, ss, ff; hyad_pdr's own runs (design notes) | misuse run (commit 976908a, 2026-12-25, on the restacked cells; the run at 0b466b1 read the same): PDR open: LP and BP work, HP invalid (-30 to -36 nA DC), power unchanged. PDR tied to VSS: 23 to 105 uA flow from HP's load into the pin, 19.7 to 61.7 uW in all: a failure by the 10 uW rule, listed in pending (misuse-pdr-grounded; mend in design notes, failure 50), and the datasheet's rule is never to tie PDR to VSS; LP and BP back within 1 dB after release. IBIAS open: filter dead, back in 125 to 146 us. F3 floating: f0 unchanged at tt and ff, 37.5 against 46.9 kHz at ss. Ambient 300 nA: LP saturates, BP gain 0.58 to 0.68, back in 104 to 125 us |
 | R9 | the Q pin moved f0 and was never tuned | QT moves gmS and gmF in opposite senses (hyad_dac QDIR); `tune` fits Q and f0 at every QT; project rows qt00_ratio, qt10_ratio, qt11_ratio | Q ratios 0.913 to 0.930 / 1 / 1.080 to 1.096 / 1.163 to 1.202 over all corners and both temperature ends (planned 0.90 / 1 / 1.11 / 1.22; CI run) |
-| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.53 uA (ss), 1.06 uA (tt), 1.69 uA (ff) (CI run; the stack of design notes, failure 30). Crossings run (`make crossings` at 8341327, 2026-12-25, docs/crossings.md): imid 0.53 to 1.94 uA, inside 0.15 to 2 uA; mid_noise at most 53.2 nV/rtHz (ss 1.08 V 70 C; limit 55): met at all ten. The first crossings run (before the restack) missed it at 58.1 |
+| R10 | a self-biased weak-inversion stack is exponential in supply and temperature | hyad_mid in strong/moderate inversion, long L; `mid_noise` prints imid_ua at each corner | 0.53 uA (ss), 1.06 uA (tt), 1.69 uA (ff) (CI run; the stack of design notes, failure 30). Crossings run (`make crossings` at 976908a, 2026-12-25, docs/crossings.md): imid 0.53 to 1.94 uA, inside 0.15 to 2 uA; mid_noise at most 53.2 nV/rtHz (ss 1.08 V 70 C; limit 55); power at most 7.06 uW; every row of the five benches met at all ten crossings. The first crossings run (before the restack) missed mid_noise at 58.1 |
 
 ## Second review of the plan (cases 1 to 3)
 
@@ -60,5 +60,5 @@ model's records) are named where they are used.
 
 | | item | shown by | result now |
 |---|---|---|---|
-| M1 | the model holds to the transistors | the command bench `model` (benches/model/run.py): block decks fit the parameters at the corner, the model predicts f0, Q and noise at codes 0, 8, 15, and the whole filter (core extracted) is simulated at the same codes; locked row model (f0 within 5%) at every corner; tests/test_model.py (an ideal biquad's f0 and Q, a capacitor doubled, missing or garbled parameters) | f0 within 0.03 / 0.09 / 1.23%, Q within 0.19 / 0.29 / 1.22%, noise within 0.40 / 0.30 / 0.55% (tt / ss / ff; CI run): inside the 2% and 10% aims |
+| M1 | the model holds to the transistors | the command bench `model` (benches/model/run.py): block decks fit the parameters at the corner, the model predicts f0, Q and noise at codes 0, 8, 15, and the whole filter (core extracted) is simulated at the same codes; locked row model (f0 within 5%) at every corner; tests/test_model.py (an ideal biquad's f0 and Q, a capacitor doubled, missing or garbled parameters) | f0 within 0.03 / 0.09 / 1.23%, Q within 0.19 / 0.29 / 1.22%, noise within 0.40 / 0.30 / 0.55% (tt / ss / ff; CI run): inside the 2% and 10% aims. At the ten crossings (`make model-sweep` at 976908a, docs/model.md) f0 within 1.41%, Q within 1.16%, noise within 0.52% |
 | M2 | a slip in a schematic block that moves a figure of the model is caught | planted fault mid_pdiode_narrow (tests/faults/circuit_mid_pdiode_narrow.patch: hyad_mid's PMOS diode units at w = 4 um instead of 40 um), `[[fault]]` in signoff/hyad.toml, fails mid_noise; VMID's impedance and noise are parameters that the model reads | caught in the CI run: mid_noise 64.4 to 70.4 nV/rtHz against 55 with the fault (faults 2 of 2 in signoff/hyad.toml) |
