@@ -3,6 +3,8 @@
 * Hyad_mid alone: VMID level, branch current, output resistance and VMID noise
 * (Hyad architecture, section 3, VMID row; design review R3). No bypass capacitor: the top adds it.
 * Prints vmid_v, imid_ua, rout_kohm, cself_pf, cbyp_pf, vn_1k_nv, vn_10k_nv, vn_max_nv.
+* A VMID shorted to a rail is silent too, so vn_max_nv is printed only with VMID between 0.3 and
+* 0.8 V (0.46 to 0.63 V at tt, ss, ff) and the branch carrying at least 0.1 uA; else the row fails.
 .include ../cells/hyad_mid.spice
 
 vdd vdd 0 {vdd}
@@ -17,8 +19,10 @@ set num_threads=1
 op
 let vm = v(vmid)
 let im = abs(i(vdd))*1e6
-echo "vmid_v = $&vm"
-echo "imid_ua = $&im"
+set vmv = $&vm
+set imv = $&im
+echo "vmid_v = $vmv"
+echo "imid_ua = $imv"
 * output impedance with 1 A AC injected: at 100 Hz, |v| is the output resistance; at 1 kHz the
 * admittance's imaginary part gives the capacitance already on VMID (the 1 pF load and the
 * diodes' own gate capacitance)
@@ -46,6 +50,10 @@ let f10 = frequency[20]
 echo "noise points at $&f1 Hz and $&f10 Hz"
 echo "vn_1k_nv = $&vn1"
 echo "vn_10k_nv = $&vn10"
-echo "vn_max_nv = $&vnmax"
+if $vmv < 0.3 or $vmv > 0.8 or $imv < 0.1
+  echo "mid_noise: VMID $vmv V with $imv uA is not a working mid-rail: no vn_max_nv"
+else
+  echo "vn_max_nv = $&vnmax"
+end
 .endc
 .end

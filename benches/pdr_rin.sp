@@ -3,7 +3,9 @@
 * Hyad_pdr alone: PDR level, input resistance, HP gain and DC error, supply current
 * (Hyad architecture, sections 1 and 3, conveyor row; design review R1, R6).
 * Prints pdr_v, ipdr_ua, rin_kohm, rin_lf_kohm, hp_gain_1k, hp_gain_200k, hp_comp_pct, hp_dc_na,
-* vn_pdr_nv.
+* vn_pdr_nv. A low Rin is also what a PDR shorted to a rail reads, so rin_kohm is printed only
+* while the conveyor passes the photocurrent to HP: hp_gain_1k at least 0.9 (0.993 to 0.998 at tt,
+* ss, ff); else the row fails.
 .include ../cells/hyad_pdr.spice
 
 vdd vdd 0 {vdd}
@@ -44,12 +46,17 @@ echo "ipdr_ua = $&idd"
 ac lin 1 1k 1k
 let rlf = abs(v(pdr)/i(vpdr))/1e3
 let g1 = abs(i(vhp))
+set g1v = $&g1
 echo "rin_lf_kohm = $&rlf"
-echo "hp_gain_1k = $&g1"
+echo "hp_gain_1k = $g1v"
 ac lin 1 200k 200k
 let rhf = abs(v(pdr)/i(vpdr))/1e3
 let g2 = abs(i(vhp))
-echo "rin_kohm = $&rhf"
+if $g1v < 0.9
+  echo "pdr_rin: HP gain at 1 kHz is $g1v, the conveyor does not convey: no rin_kohm"
+else
+  echo "rin_kohm = $&rhf"
+end
 echo "hp_gain_200k = $&g2"
 * --- HP compliance: HP swept from 0.3 V to VDD - 0.28 V at the trough; the largest change of the
 * HP current from its value at 0.55 V, in % of the 90 nA photocurrent

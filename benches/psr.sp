@@ -4,9 +4,15 @@
 * review S2). The ripple rides on vdd (AC 10 mV); the code pins and IBIAS follow the supply, as a
 * register and a bias generator on the same supply would; the photodiode's AC stimulus is off.
 * Prints bp_psr_na (|BP| at 32 kHz, nA) and the response at 1 and 100 kHz beside it.
+* A dead filter passes no ripple either, so BP's signal gain at 32 kHz is taken first (0.69 to
+* 0.78 at tt, ss, ff): under 0.3, no figure is printed and the row fails.
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
+ac lin 1 32k 32k
+let gsig = mag(i(vbp)/(-i(vpd)))
+set gsig32v = $&gsig
+echo "bp_gain_32k = $gsig32v"
 alterparam vddac=10m
 alterparam ipdac=0
 reset
@@ -14,8 +20,12 @@ ac lin 3 1k 100k
 let ibp = mag(i(vbp))*1e9
 ac lin 1 32k 32k
 let ibp32 = mag(i(vbp))*1e9
-echo "bp_psr_na = $&ibp32"
-setplot ac1
+if $gsig32v < 0.3
+  echo "psr: BP gain at 32 kHz is $gsig32v, not a working bandpass: no bp_psr_na"
+else
+  echo "bp_psr_na = $&ibp32"
+end
+setplot ac2
 let i1k = ibp[0]
 let i100k = ibp[2]
 echo "bp_psr_1k_na = $&i1k"

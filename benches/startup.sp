@@ -3,7 +3,9 @@
 * Supply ramp from 0 to vdd in 10 us at code 0, the least current (Hyad architecture,
 * section 4; review R2). Writes startup.dat (vmid, va, vb) for benches/post/startup.py, which prints
 * settle_us: the time after which the mid-rail and both filter nodes stay within 2 mV of their final
-* values.
+* values. A quick settling into the wrong state would pass that, so startup_op.dat holds the same
+* nodes at the operating point at full supply, solved directly, and the post script fails a final
+* value more than 10 mV from it.
 * Convergence aids for the ramp alone: with the defaults it stopped 7 us in with 'timestep too
 * small' at node ibias (a nA node fed through 1 Gohm || 1 pF). abstol 1e-15 is a tighter
 * tolerance; rshunt 1e12 puts 1 Tohm from every node to ground, which loads a 0.5 V node with
@@ -17,8 +19,14 @@
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-alterparam vdd0=0
 alterparam code=0
+reset
+op
+let vmid = v(xdut.vmid)
+let va = v(in)
+let vb = v(xdut.b)
+wrdata startup_op.dat vmid va vb
+alterparam vdd0=0
 reset
 tran 0.2u 600u 0 0.2u
 let vmid = v(xdut.vmid)

@@ -20,7 +20,7 @@ XDF  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VSS VMID TNF TPF CNF CPF NB   hyad_dac nu
 XDS  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD VMID TNS TPS CNS CPS NBS  hyad_dac nu=2  ; gmS: QT raises it, twice the units (R2)
 
 *---- core, conveyor and mid-rail ----------------------------------------------
-* In this order the start-up deck ran before its step was bounded (design notes, failure 37).
+* Order kept: with a 1 us largest step the start-up ramp converged only in it (design notes, 37).
 XV   VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS  hyad_vdta     ; both HP copies sum at the pin
 XP   VDD VSS PDR HP NB                                                hyad_pdr       ; -Ib into HP, unfolded (R1)
 XM   VDD VSS VMID                                                    hyad_mid

@@ -591,13 +591,28 @@ def write_startup(path, taus, finals, t0=2e-6, tend=250e-6, dt=0.05e-6, extra=()
     write_table(path, "time", t, vecs)
 
 
+def write_op(path, finals, offsets=None, names=None, rows=1):
+    """The operating point file that startup.sp writes: one line, scale vdd, columns v0, v1, ...
+    at the finals (plus offsets)."""
+    offsets = offsets or [0.0] * len(finals)
+    names = names or [f"v{i}" for i in range(len(finals))]
+    write_table(path, "vdd", [1.2] * rows,
+                [(n, [v + d] * rows) for n, v, d in zip(names, finals, offsets)])
+
+
+def op_args(name="op.dat", tol=10e-3):
+    return ["--op", name, "--op-tol", tol]
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_startup_exponential_both_orders(tmp_path, order):
     taus, finals = [5e-6, 8e-6, 3e-6], [0.6, 0.55, 0.45]
     if order:
         taus, finals = taus[::-1], finals[::-1]
     write_startup(tmp_path / "s.dat", taus, finals)
-    figs, _ = ok("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3], tmp_path)
+    write_op(tmp_path / "op.dat", finals)
+    figs, _ = ok("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(),
+                 tmp_path)
     assert figs["settle_us"] == pytest.approx(8 * math.log(0.55 / 1e-3), rel=2e-3)   # 50.5 us
 
 
@@ -605,23 +620,67 @@ def test_startup_falling_column(tmp_path):
     t = np.arange(5001) * 0.05e-6
     fall = 0.2 + 1.0 * np.exp(-t / 4e-6)
     write_table(tmp_path / "s.dat", "time", t, [("vx", fall)])
-    figs, _ = ok("startup.py", ["--data", "s.dat", "--t0", 0, "--band", 2e-3], tmp_path)
+    write_op(tmp_path / "op.dat", [0.2], names=["vx"])
+    figs, _ = ok("startup.py", ["--data", "s.dat", "--t0", 0, "--band", 2e-3] + op_args(),
+                 tmp_path)
     assert figs["settle_us"] == pytest.approx(4 * math.log(1.0 / 2e-3), rel=2e-3)
 
 
 def test_startup_rejects(tmp_path):
+    write_op(tmp_path / "op.dat", [0.6, 0.55])
     write_startup(tmp_path / "short.dat", [5e-6, 8e-6], [0.6, 0.55], tend=30e-6)
-    fails("startup.py", ["--data", "short.dat", "--t0", 2e-6, "--band", 1e-3], tmp_path,
-          ["settled"])
+    fails("startup.py", ["--data", "short.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(),
+          tmp_path, ["settled"])
     t = np.arange(100) * 1e-6
     write_table(tmp_path / "none.dat", "time", t, [])
-    fails("startup.py", ["--data", "none.dat", "--t0", 0, "--band", 1e-3], tmp_path,
+    fails("startup.py", ["--data", "none.dat", "--t0", 0, "--band", 1e-3] + op_args(), tmp_path,
           ["no columns"])
     write_table(tmp_path / "flat.dat", "time", t, [("v0", 0.6 + 0 * t)])
-    fails("startup.py", ["--data", "flat.dat", "--t0", 0, "--band", 1e-3], tmp_path)
+    fails("startup.py", ["--data", "flat.dat", "--t0", 0, "--band", 1e-3] + op_args(), tmp_path)
     write_startup(tmp_path / "s.dat", [5e-6], [0.6])
-    fails("startup.py", ["--data", "s.dat", "--t0", 100e-6, "--band", 1e-3], tmp_path)
-    fails("startup.py", ["--data", "s.dat", "--t0", 0, "--band", 0], tmp_path)
+    fails("startup.py", ["--data", "s.dat", "--t0", 100e-6, "--band", 1e-3] + op_args(),
+          tmp_path)
+    fails("startup.py", ["--data", "s.dat", "--t0", 0, "--band", 0] + op_args(), tmp_path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_startup_op_deviation_both_orders(tmp_path, order):
+    # finals 0.6 and 0.55 against operating points 3 mV and 7 mV away: the worst is 7 mV
+    offsets = [3e-3, -7e-3][::-1] if order else [3e-3, -7e-3]
+    write_startup(tmp_path / "s.dat", [5e-6, 8e-6], [0.6, 0.55])
+    write_op(tmp_path / "op.dat", [0.6, 0.55], offsets)
+    figs, _ = ok("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(),
+                 tmp_path)
+    assert figs["op_dev_mv"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_startup_other_state_fails(tmp_path):
+    # the nodes settle quickly, but v1 at 0.55 V where the operating point has 0.25 V: another state
+    write_startup(tmp_path / "s.dat", [5e-6, 8e-6], [0.6, 0.55])
+    write_op(tmp_path / "op.dat", [0.6, 0.25])
+    fails("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(), tmp_path,
+          ["v1", "another state"])
+    # 12 mV off against a 10 mV tolerance fails; 8 mV passes
+    write_op(tmp_path / "op.dat", [0.6, 0.55], [0.0, 12e-3])
+    fails("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(), tmp_path,
+          ["another state"])
+    write_op(tmp_path / "op.dat", [0.6, 0.55], [0.0, 8e-3])
+    ok("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(), tmp_path)
+
+
+def test_startup_op_file_rejects(tmp_path):
+    write_startup(tmp_path / "s.dat", [5e-6, 8e-6], [0.6, 0.55])
+    args = ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3]
+    fails("startup.py", args + op_args("none.dat"), tmp_path, ["no such file"])
+    write_op(tmp_path / "one.dat", [0.6])
+    fails("startup.py", args + op_args("one.dat"), tmp_path, ["no column 'v1'"])
+    write_op(tmp_path / "two.dat", [0.6, 0.55], rows=2)
+    fails("startup.py", args + op_args("two.dat"), tmp_path, ["not one operating point"])
+    write_op(tmp_path / "op.dat", [0.6, 0.55])
+    fails("startup.py", args + op_args(tol=0), tmp_path, ["--op-tol"])
+    with open(tmp_path / "bad.dat", "w") as fh:
+        fh.write(" vdd v0 v1\n 1.2 0.6 x\n")
+    fails("startup.py", args + op_args("bad.dat"), tmp_path, ["unparsed"])
 
 
 # ----------------------------------------------------------------------------------------------
@@ -803,10 +862,11 @@ def case_step(sdir):
 
 def case_startup(sdir):
     write_startup(sdir / "s.dat", [5e-6], [0.6])
+    write_op(sdir / "op.dat", [0.6])
     # startup takes every column after time: its missing column is the scale (no columns at all
     # is in test_startup_rejects)
-    return ("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3], "s.dat", "time",
-            "expected 'time'")
+    return ("startup.py", ["--data", "s.dat", "--t0", 2e-6, "--band", 1e-3] + op_args(), "s.dat",
+            "time", "expected 'time'")
 
 
 def case_noise(sdir):

@@ -10,7 +10,7 @@ Arbel-Goldminz complementary pairs in weak inversion. Low-voltage cascode output
 transconductors deliver lowpass, bandpass and highpass as high-impedance currents that can drive a
 following stage (LP, BP, HP, and a second LP copy, LPX); a common-gate conveyor returns the
 photodiode's anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 over
-about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C), and a
+about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C, in the CI run of c16fad8), and a
 static ratio pin trims Q. The VDTA core is drawn (`layout/hyad_vdta.py`, 74 x 120 um); the DACs,
 conveyor and mid-rail are schematics.
 

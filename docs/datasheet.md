@@ -16,7 +16,7 @@ sums the input current into HP.
 
 - f0 tuned by two 4-bit mirror DACs, about 5 to 1 at constant Q; Q trimmed by a 2-bit ratio pin.
 - BP peak gain 1, LP DC gain 1 (LP carries the ambient), HP gain -(C1 - Cpd)/C1, about -0.65.
-- 30 nA of ambient photocurrent carried at full Q; 5.2 µW at 1.2 V, mid code.
+- 30 nA of ambient photocurrent carried at full Q; 5.2 µW at 1.2 V, mid code (section 4).
 - No logic; every pin is a static level or an analog node.
 
 ```
@@ -58,7 +58,7 @@ commit 976908a, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the thre
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | no misuse run |
 | VSS | supply | ground | no misuse run |
-| IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits near 0.35 V | open: the filter is dead (BP gain under 0.004), supply 0.57 to 1.98 uA; reconnected, back within 1 dB in 125 to 146 us |
+| IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits at 0.36 V at tt, 0.50 V at ss and 0.19 V at ff (operating point of the `resp` deck that the CI run of d0bd3a0 built) | open: the filter is dead (BP gain under 0.004), supply 0.57 to 1.98 uA; reconnected, back within 1 dB in 125 to 146 us |
 | IN | analog | node A, the photodiode's cathode; carries C1 | ambient 300 nA (ten times the specified 30 nA): LP saturates at -248 to -291 nA and loses the tone, BP gain 0.58 to 0.68, power unchanged; back within 1 dB 104 to 125 us after the ambient returns to 30 nA |
 | PDR | analog | the photodiode's anode return, the conveyor's input (about 0.2 V) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -36 nA DC). Never tie PDR to VSS: 23 to 105 uA then flow from HP's load into HP (19.7 to 61.7 uW in all, a failure listed in section 9); LP and BP keep working and recover within 42 us after release |
 | LP | current output | lowpass, DC gain 1, sourced current positive; holds the ambient (-30 nA) | held at 0.55 V in every run; open or shorted not run |
@@ -81,7 +81,7 @@ with the passives at their best case), the rows marked so at 0 and 70 C at each.
 | IBIAS, into the pin | | 100 | | nA | source impedance 1 GOhm or more, 1 pF |
 | photodiode capacitance Cpd | | 2 | | pF | part of C1: f0 scales with sqrt(1/C1) |
 | ambient photocurrent, DC | 0 | 30 | 30 | nA | carried by gmS and LP; larger values: section 2 |
-| signal photocurrent, peak at f0 | | | 20 | % of IB,F | the THD row's condition; about 52 nA at mid code, tt (IB,F 260 nA) |
+| signal photocurrent, peak at f0 | | | 20 | % of IB,F | the THD row's condition; about 52 nA at mid code, tt (IB,F 262 nA in the model bench, docs/model.md section 5) |
 | LP, BP, HP, LPX pin voltage | 0.3 | 0.55 | VDD - 0.28 | V | held by the next stage; the load row sweeps BP 0.3 to 0.8 V |
 | F3..F0, QT1, QT0 | VSS | | VDD | V | static levels; the benches drive them through 10 kOhm |
 
@@ -226,14 +226,16 @@ every crossing, at most 1.4% from the `tune` bench's f0 range there.
 ## 8. Application notes
 
 **Photodiode hookup.** Connect the photodiode's cathode to IN and its anode to PDR. The conveyor
-holds PDR near 0.2 V, so the photodiode sits reverse biased by VMID - PDR (about 0.3 V), and HP
+holds PDR at 0.18 to 0.26 V (`pdr_rin`, CI run of c16fad8), so the photodiode sits reverse biased by VMID - PDR (0.32 V at tt, 0.21 V at ss, 0.45 V at
+ff: operating point of the `resp` deck that the CI run of d0bd3a0 built), and HP
 gets the input current's share. Cpd is part of C1 = Cpd + C1m + wiring: f0 scales as
 1/sqrt(C1), and the design is centred on 2 pF. If the anode must go to VSS, leave PDR open: LP
 and BP work unchanged and HP is invalid. Never tie PDR to VSS (section 2).
 
 **Ambient.** LP carries the ambient as its DC (-30 nA for 30 nA in); HP's and BP's DC stay
 within 10 nA of 0. Up to the specified 30 nA the filter holds its rows; at 300 nA LP saturates
-and BP loses a third of its gain, and it recovers within about 125 us of the ambient's return.
+and BP loses a third of its gain, and it recovers within 104 to 125 us of the ambient's return
+(misuse run, section 2).
 
 **Bias.** IBIAS takes 100 nA from a high-impedance source (1 GOhm or more). gm is IB/(4 n UT) in
 weak inversion, so with a constant IBIAS f0 falls about 18% from 0 to 70 C at a fixed code
@@ -241,12 +243,12 @@ weak inversion, so with a constant IBIAS f0 falls about 18% from 0 to 70 C at a 
 the code for the temperature, or feed IBIAS from a current proportional to absolute temperature.
 
 **Code pins.** F3..F0 set f0 in 16 steps: K = 3 always-on units plus 1, 2, 4, 8 switched ones,
-so the tail current moves 6 to 1 and f0 about 5.4 to 1 over the codes. Drive every code
+so the tail current moves 6 to 1 and f0 about 5.4 to 1 over the codes (section 5). Drive every code
 and trim pin to VSS or VDD (the benches drive them through 10 kOhm): a floating pin sits where
 gate leakage puts it, which at ss reads as neither level.
 
 **Trim pins.** QT1 QT0 move gmS and gmF in opposite directions by one unit in ten, so Q moves by
-about 9% a step at nearly constant f0; 01 is nominal.
+about 9% a step at nearly constant f0 (qtXX_ratio rows, section 4); 01 is nominal.
 
 **Outputs.** Hold each output between 0.3 V and VDD - 0.28 V; over that range the BP gain at f0
 changes by under 1 dB. The outputs source positive current; hold an unused output in the same

@@ -556,6 +556,33 @@ them, run by ngspice with one change each, not kept.
     degenerated or multi-tanh pair (more area and noise per nA), or more tail current at the low
     codes (the supply has room: 5.2 of 10 uW). No attempt is recorded; the row gates nothing.
 
+## Review of the benches: figures that a dead circuit passes
+
+56. **Four rows could pass with the circuit not working** (found by reading the benches for a
+    figure that holds without the circuit; each dead case below was a run on a scratch copy of
+    d0bd3a0 with one change, `signoff sim signoff/hyad.toml BENCH --corner tt`, not kept):
+    - psr: a dead filter passes no ripple; with IBIAS at 0 the deck still gave a BP ripple below
+      the 2 nA row. Fix: BP's signal gain at 32 kHz first (0.747 / 0.781 / 0.691 at tt / ss / ff);
+      under 0.3, bp_psr_na is not printed. With IBIAS at 0 the gain read 0.0063 and the row was
+      not measured.
+    - power: a dead filter draws little (0.63 uA with IBIAS at 0). Fix: the same gain check before
+      power_uw; the dead case was not measured.
+    - mid_noise: a VMID pulled to a rail is quiet (10 kohm from VMID to VSS: VMID 0.062 V,
+      12.9 nV/rtHz, under the 55 limit). Fix: vn_max_nv only with VMID at 0.3 to 0.8 V and at
+      least 0.1 uA in the branch (0.46 to 0.63 V and 0.53 to 1.69 uA at tt, ss, ff; the planted
+      fault mid_pdiode_narrow sits at 0.34 to 0.39 V and 0.15 to 0.49 uA, so it still reaches the
+      row); the dead case was not measured.
+    - pdr_rin: PDR shorted to VSS reads Rin 0. Fix: rin_kohm only while hp_gain_1k is at least 0.9
+      (0.993 to 0.998); the shorted case was not measured.
+    - startup: a start-up into the wrong state settles as fast as a good one; the post script read
+      only the settling time. Fix: startup.sp solves the operating point at full supply first
+      (startup_op.dat) and benches/post/startup.py fails a final value more than 10 mV from it
+      (op_dev_mv 0.0001 / 0.008 / 0.0002 mV at tt / ss / ff; settle_us unchanged, 117.9 / 163.4 /
+      99.4 us), with tests of a known answer, both orders, a state 300 mV off and a bad file.
+    None of the figures of the working circuit moved (the same runs at tt, ss, ff). The limits
+    are unchanged; each guard only withholds a figure that would otherwise come from a dead
+    circuit.
+
 ## Kit facts met
 
 - The kit's MOS models are stated for L up to 10 um; every device now stays inside (failures 26

@@ -41,7 +41,7 @@ model's records) are named where they are used.
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 163 / 99 us (tt / ss / ff; CI run, extracted core; ss slowed from 140 us by the mid-rail's larger gate area, design notes 34). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
+| S1 | start-up missed (317 us at tt) because the filter capacitors returned to VSS | C1m and C2 return to VMID, bottom plate on VMID (cells/hyad.spice); `startup` (10 us supply ramp, code 0) at every corner, locked row startup (200 us) | settle_us 118 / 163 / 99 us (tt / ss / ff; CI run, extracted core; every node's final value within 10 mV of the operating point at full supply, else the post script fails: design notes, 56; ss slowed from 140 us by the mid-rail's larger gate area, design notes 34). The deck runs at every corner without aborting; its convergence options (abstol, rshunt) are commented in it |
 | S2 | supply ripple at 32 kHz reached BP at the level of the signal (18.8 nA for 10 mV) | the same return to VMID; `psr` (10 mV of supply ripple at 32 kHz, mid code, code pins and IBIAS following the supply), project row psr (max 2 nA) at every corner | bp_psr_na 1.64 / 1.75 / 1.53 nA (tt / ss / ff; CI run): met. The architecture's aim, below the 0.3 nA noise, is not reached: the ripple now enters through Cpd, which returns to PDR (design notes, 23) |
 | S3 | with the capacitors on VMID, f0 at the top code fell and tuning_high failed (49.3 kHz at ss 70 C) | DAC range widened (K = 4 always-on units to 3: range 18/3 = 6 against 19/4) and f0 recentred (C1m 4.75 to 3.66 pF, C2 13.7 to 11.5 pF); `tune` at both temperature ends of every corner on the extracted core | f0_min 17.03 kHz at ff 0 C (limit 20, aim 19), f0_max 57.88 kHz at ss 70 C (limit 50, aim 52.5) (CI run): 15% and 16% margin. The model carries Cx = Cpd + wiring to PDR and VMID's impedance (docs/model.md, section 1; a test holds that a finite VMID impedance lowers f0); with them it meets the model row: f0 within 0.03 / 0.09 / 1.23% of the filter at tt / ss / ff (CI run; the same in `make model-thd` at 1d2553c). The model's Cx term: Cpd (2 pF) and the wiring at A that returns to PDR, not VMID (docs/model.md, section 1) |
 | S4 | the tails were balanced by a width trim that held at tt alone (HP DC +3.7 / -20 / +52 nA) | a replica of the input pair (gate on VMID) holds the PMOS tail's reference copy at the NMOS tail's own source voltage; VMID routed to both DACs; the 4% width offset removed; project rows hp_dc (±10 nA) and lp_dc (-30 ±10 nA) on `resp` at every corner; planted fault replica_gate_on_drain (tests/faults/circuit_replica_diode.patch, `[[fault]]` in signoff/hyad.toml, fails hp_dc) | hp_dc_na -1.68 / -0.01 / -6.42 nA, lp_dc_na -31.4 / -29.7 / -36.6 nA (tt / ss / ff; CI run). With the replica's gates on its drain (the planted fault): HP -16.9 nA at ff, so hp_dc fails; signoff's faults check caught it in the CI run (with mid_pdiode_narrow, M2 below: 2 of 2) |
@@ -61,4 +61,4 @@ model's records) are named where they are used.
 | | item | shown by | result now |
 |---|---|---|---|
 | M1 | the model holds to the transistors | the command bench `model` (benches/model/run.py): block decks fit the parameters at the corner, the model predicts f0, Q and noise at codes 0, 8, 15, and the whole filter (core extracted) is simulated at the same codes; locked row model (f0 within 5%) at every corner; tests/test_model.py (an ideal biquad's f0 and Q, a capacitor doubled, missing or garbled parameters) | f0 within 0.03 / 0.09 / 1.23%, Q within 0.19 / 0.29 / 1.22%, noise within 0.40 / 0.30 / 0.55% (tt / ss / ff; CI run): inside the 2% and 10% aims. At the ten crossings (`make model-sweep` at 976908a, docs/model.md) f0 within 1.41%, Q within 1.16%, noise within 0.52% |
-| M2 | a slip in a schematic block that moves a figure of the model is caught | planted fault mid_pdiode_narrow (tests/faults/circuit_mid_pdiode_narrow.patch: hyad_mid's PMOS diode units at w = 4 um instead of 40 um), `[[fault]]` in signoff/hyad.toml, fails mid_noise; VMID's impedance and noise are parameters that the model reads | caught in the CI run: mid_noise 64.4 to 70.4 nV/rtHz against 55 with the fault (faults 2 of 2 in signoff/hyad.toml) |
+| M2 | a slip in a schematic block that moves a figure of the model is caught | planted fault mid_pdiode_narrow (tests/faults/circuit_mid_pdiode_narrow.patch: hyad_mid's PMOS diode units at w = 4 um instead of 40 um), `[[fault]]` in signoff/hyad.toml, fails mid_noise; VMID's impedance and noise are parameters that the model reads | caught in the CI run: mid_noise 64.4 to 70.4 nV/rtHz against 55 with the fault (faults 2 of 2 in signoff/hyad.toml). On a copy of d0bd3a0 with the patch applied (`signoff sim ... mid_noise --corner tt/ss/ff`, `... model --corner tt`): VMID 0.367 / 0.344 / 0.391 V (0.541 / 0.465 / 0.629 without), 0.30 / 0.15 / 0.49 uA, Rout 245 / 341 / 209 kohm (81 / 111 / 69), and the model's f0 at code 8, tt, 46.31 kHz against 48.53 kHz (-4.6%), as the patch's header says |
