@@ -579,7 +579,10 @@ them, run by ngspice with one change each, not kept.
       (startup_op.dat) and benches/post/startup.py fails a final value more than 10 mV from it
       (op_dev_mv 0.0001 / 0.008 / 0.0002 mV at tt / ss / ff; settle_us unchanged, 117.9 / 163.4 /
       99.4 us), with tests of a known answer, both orders, a state 300 mV off and a bad file.
-    None of the figures of the working circuit moved (the same runs at tt, ss, ff). The limits
+    The first cut of the psr check indexed the one-point AC result ('indexing a scalar'): ngspice
+    stopped and the row read not measured at every corner, a failure and not a pass; the gain is
+    now read whole. None of the figures of the working circuit moved (the same runs at tt, ss,
+    ff). The limits
     are unchanged; each guard only withholds a figure that would otherwise come from a dead
     circuit.
 
