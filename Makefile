@@ -21,6 +21,7 @@ $(GDS): layout/hyad_vdta.py cells/hyad_vdta.spice
 
 # The datasheet's picture of the layout (committed).
 layout-png: $(GDS)
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) layout/plot.py $(GDS) docs/hyad_vdta_layout.png
 
 # Crossings (outside CI, about 30 minutes): the shortest bench of each block at the corners of
