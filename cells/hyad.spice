@@ -24,6 +24,7 @@ XDS  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD VMID TNS TPS CNS CPS NBS  hyad_dac nu
 XV   VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS  hyad_vdta     ; both HP copies sum at the pin
 XP   VDD VSS PDR HP NB                                                hyad_pdr       ; -Ib into HP, unfolded (R1)
 XM   VDD VSS VMID                                                    hyad_mid
+XPN  VDD VSS NB F3 F2 F1 F0 QT1 QT0                                  hyad_pins      ; open pins: codes 0, QT = 01 (7.3)
 
 *---- filter capacitors --------------------------------------------------------
 * C1m and C2 return to VMID, bottom plate (MINUS) on VMID: C2 starts at the operating point (S1)

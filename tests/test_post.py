@@ -414,6 +414,84 @@ def test_tune_missing_and_unfittable(tmp_path):
 
 
 # ----------------------------------------------------------------------------------------------
+# pins
+
+PIN_NAMES = ("f3", "f2", "f1", "f0", "qt1", "qt0")
+PIN_REFS = ("00", "07", "11", "13", "14", "15")
+
+
+def pin_f0(code):
+    return 15e3 * (4.0 ** (code / 15))
+
+
+def write_pins(sdir, moved=None, skip=None):
+    """References at their codes' f0 and Q 1; each open pin at its reference's values, except
+    moved = {(pin, base): (f0 factor, Q factor)}."""
+    f = freqs(2e3, 500e3, 20)
+    moved = moved or {}
+
+    def put(name, f0, q):
+        if name != skip:
+            bp = IIN * ideal("bp", f, f0, q)
+            write_table(sdir / name, "frequency", f, [("iin", IIN * np.ones(f.size)), ("bp", bp)])
+
+    for rc in PIN_REFS:
+        put(f"pins_ref_c{rc}.dat", pin_f0(int(rc)), 1.0)
+    bits = {"f3": 8, "f2": 4, "f1": 2, "f0": 1}
+    for base in ("00", "15"):
+        for pin in PIN_NAMES:
+            rc = int(base) & ~bits.get(pin, 0)
+            kf, kq = moved.get((pin, base), (1.0, 1.0))
+            put(f"pins_{pin}_c{base}_open.dat", pin_f0(rc) * kf, kq)
+
+
+def test_pins_unmoved_reads_zero(tmp_path):
+    write_pins(tmp_path)
+    figs, _ = ok("pins.py", [], tmp_path)
+    assert figs["pins_f0_dev_pct"] < 0.01
+    assert figs["pins_q_dev_pct"] < 0.01
+
+
+def test_pins_open_bit_reads_as_set(tmp_path):
+    # F3 open at code 15 read as set: f0 of code 15 against the reference code 7 (x 2.09)
+    k = pin_f0(15) / pin_f0(7)
+    write_pins(tmp_path, moved={("f3", "15"): (k, 1.0)})
+    figs, _ = ok("pins.py", [], tmp_path)
+    assert figs["f0dev_f3_c15_pct"] == pytest.approx(100.0 * (k - 1), rel=0.01)
+    assert figs["pins_f0_dev_pct"] == pytest.approx(100.0 * (k - 1), rel=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pins_worst_both_orders_and_sign(tmp_path, order):
+    # two pins off by -3% and +1.5% in f0 (either way round); the worst is the larger magnitude
+    a, b = (("f1", "00"), ("f0", "15")) if order else (("f0", "15"), ("f1", "00"))
+    write_pins(tmp_path, moved={a: (0.97, 1.0), b: (1.015, 1.0)})
+    figs, _ = ok("pins.py", [], tmp_path)
+    assert figs[f"f0dev_{a[0]}_c{a[1]}_pct"] == pytest.approx(-3.0, abs=0.02)
+    assert figs[f"f0dev_{b[0]}_c{b[1]}_pct"] == pytest.approx(1.5, abs=0.02)
+    assert figs["pins_f0_dev_pct"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_pins_q_row_counts_trim_pins_only(tmp_path):
+    # QT0 open read as 0 (QT = 00): Q x 0.91, review T4; a code pin's Q change is not in the row
+    write_pins(tmp_path, moved={("qt0", "00"): (1.0, 0.91), ("f2", "15"): (1.0, 0.5)})
+    figs, _ = ok("pins.py", [], tmp_path)
+    assert figs["pins_q_dev_pct"] == pytest.approx(9.0, abs=0.05)
+    assert figs["qdev_f2_c15_pct"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_pins_missing_and_garbled(tmp_path):
+    for sub, skip in (("a", "pins_qt1_c15_open.dat"), ("b", "pins_ref_c13.dat")):
+        (tmp_path / sub).mkdir()
+        write_pins(tmp_path / sub, skip=skip)
+        fails("pins.py", [], tmp_path / sub, [skip])
+    (tmp_path / "c").mkdir()
+    write_pins(tmp_path / "c")
+    mutate(tmp_path / "c" / "pins_f2_c00_open.dat", "garble", "bp")
+    fails("pins.py", [], tmp_path / "c", ["pins_f2_c00_open.dat"])
+
+
+# ----------------------------------------------------------------------------------------------
 # thd
 
 def write_sine(path, f1, periods, harmonics, a1=20e-9, dc=30e-9, per_period=256, jitter=0.0,
