@@ -103,6 +103,16 @@ def test_pdr_in_range():
     assert too_long(ROOT / "cells" / "hyad_pdr.spice") == []
 
 
+def test_pins_in_range():
+    assert too_long(ROOT / "cells" / "hyad_pins.spice") == []
+
+
+def test_every_cell_is_tested():
+    # a new cell file must get its own test above
+    tested = {"hyad", "hyad_vdta", "hyad_dac", "hyad_mid", "hyad_pdr", "hyad_pins"}
+    assert {p.stem for p in (ROOT / "cells").glob("*.spice")} == tested
+
+
 def test_top_in_range():
     # the top cell holds no MOS of its own: only capacitors and the blocks
     with pytest.raises(ValueError, match="no MOS"):
