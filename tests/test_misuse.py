@@ -288,11 +288,16 @@ def test_post_lines_follow_the_decks():
     with open(os.path.join(MISUSE, "fixture.inc")) as fh:
         ftone = re.search(r"^\.param ftone=(\d+)k", fh.read(), re.M)
     assert ftone
+    assert sum(b["deck"].endswith("_float.sp") for b in conf["bench"]) == 6
     for b in conf["bench"]:
         args = b["post"].split()
         assert float(args[args.index("--ftone") + 1]) == float(ftone.group(1)) * 1e3, b["name"]
         with open(os.path.join(ROOT, b["deck"])) as fh:
             deck = fh.read()
+        for inc in re.findall(r"^\.include (\S+\.inc)$", deck, re.M):
+            if inc != "fixture.inc":
+                with open(os.path.join(MISUSE, inc)) as fh:
+                    deck += fh.read()
         stop = re.search(r"^tran \$&dt (\S+) ", deck, re.M).group(1)
         stop = float(stop.replace("u", "e-6").replace("m", "e-3"))
         ends = [float(w.split(":")[2]) for w in args[1:] if w.count(":") == 2]
@@ -335,8 +340,11 @@ def figs_for(bench, corner):
                   "after_power_uw": 5.28, "recovered": 1, "rec_us": 125.0, "rec_band_db": 1})
     else:
         f.update(f0_khz=48.2, q=1.06)
-    if bench == "misuse_f3_float":
-        f.update(f3_vfloat_v=0.62, f3_leak_hi_pa=31.2, f3_leak_lo_pa=-9.0, mis_vf3_v=0.62)
+    if bench.endswith("_float"):
+        level = 1.2 if bench == "misuse_qt0_float" else 6e-5
+        f.update(pin_level_v=level, mis_vpin_v=level)
+        if bench == "misuse_f3_float":
+            f.update(f0_khz=13.6, q=0.93)
     return f
 
 
@@ -369,7 +377,7 @@ def make_runs(tmp_path, change=None):
             d = runs / c / "spec" / b / c
             write(str(d / "run.sp"), f"* run at {c}\n.lib /k/cornerMOSlv.lib mos_{p}\n"
                   f".lib /k/cornerCAP.lib cap_{cap}\n.temp {t}\n.param vdd={v}\n")
-            deck = {k: x for k, x in f.items() if k.startswith("f3_")}
+            deck = {k: x for k, x in f.items() if k.startswith("pin_")}
             write(str(d / "run.log"), "".join(f"{k} = {x}\n" for k, x in deck.items()) + "done\n")
             write(str(d / "post.log"), "".join(f"{k} = {x}\n" for k, x in f.items()
                                                if k not in deck))
@@ -400,10 +408,13 @@ def test_document_known(tmp_path, monkeypatch):
     assert ("| ambient 30 to 300 nA, then back | tt | 4.37 / 4.37 | 5.25 / 5.25 | 0.035 / 0.035 | "
             "5.28 / 5.28 | 5.28 | within 10 uW |") in doc
     assert "| IBIAS open, then reconnected | ss | 125 | 1.12 / 1.12 |" in doc
-    assert "| tt | 0.62 | 31.2 | -9 | 0.62 | 48.2 / 48.3 | 1.06 / 1.07 |" in doc
+    assert "| F3 | 0 | tt | 6e-05 | 6e-05 | 13.6 / 48.3 | 0.93 / 1.07 | 5.28 |" in doc
+    assert "| QT0 | 1 | ss | 1.2 | 1.2 | 48.2 / 48.3 | 1.06 / 1.07 | 5.28 |" in doc
     assert "| PDR | open with the photodiode's anode at VSS" in doc
     assert "50.1 uA flow into the HP pin" in doc
-    assert "0.62 / 0.62 / 0.62 V (tt / ss / ff); f0 48.2 / 48.2 / 48.2 kHz (tt / ss / ff) against 48.3" in doc
+    assert ("| F3 | open: reads 0 (pulled down in hyad_pins); at mid code it sits at 6e-05 / 6e-05 / "
+            "6e-05 V (tt / ss / ff), f0 13.6 / 13.6 / 13.6 kHz against 48.3 / 48.3 / 48.3 kHz") in doc
+    assert "| QT0 | open: reads 1 (pulled up in hyad_pins)" in doc
     for pin in ("VDD", "VSS", "IBIAS", "IN", "PDR", "LP", "BP", "HP", "LPX", "F3", "F2", "F1",
                 "F0", "QT1", "QT0"):
         assert f"\n| {pin} | " in doc
@@ -476,7 +487,7 @@ def test_document_stops_on_a_bad_run(tmp_path, monkeypatch, capsys, change, why)
 
 def test_config_needs_the_misuse_benches(tmp_path):
     root, _runs = make_runs(tmp_path)
-    write(str(root / "benches" / "misuse.toml"), MTOML.replace('name = "misuse_f3_float"',
+    write(str(root / "benches" / "misuse.toml"), MTOML.replace('name = "misuse_qt1_float"',
                                                                 'name = "misuse_f2_float"'))
     with pytest.raises(table.MisuseError, match="not misuse_normal"):
         table.Config(str(root), "benches/misuse.toml")

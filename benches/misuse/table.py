@@ -43,9 +43,13 @@ MISUSES = {
     "pdr_open": ("misuse_pdr_open", "PDR open, photodiode anode at VSS", "static"),
     "pdr_gnd": ("misuse_pdr_gnd", "PDR tied to VSS, then released", "dynamic"),
     "ibias_open": ("misuse_ibias_open", "IBIAS open, then reconnected", "dynamic"),
-    "f3_float": ("misuse_f3_float", "F3 floating at mid code", "static"),
     "amb_step": ("misuse_amb_step", "ambient 30 to 300 nA, then back", "dynamic"),
 }
+# code and trim pins left open at mid code (F3 high, the rest low, QT = 01): pin, its default
+FLOATS = (("F3", 0), ("F2", 0), ("F1", 0), ("F0", 0), ("QT1", 0), ("QT0", 1))
+for _pin, _dflt in FLOATS:
+    MISUSES[_pin.lower() + "_float"] = (f"misuse_{_pin.lower()}_float", f"{_pin} open at mid code",
+                                        "static")
 NORMAL = "misuse_normal"
 
 # A run that did not happen, or a record that cannot be read: no document.
@@ -217,7 +221,7 @@ def document(conf, names, loaded, command):
         "through 10 kohm at mid code 8, QT = 01, outputs held at 0.55 V through 0 V senses), "
         "changed only where the misuse is, with a 2 nA tone at the nominal f0 of mid code at tt "
         "(48 kHz) on the photocurrent. Gains are each output's tone over the input's, by a fit "
-        "over whole periods; DC figures are window means. Static misuses (PDR open, F3 floating) "
+        "over whole periods; DC figures are window means. Static misuses (PDR open, a pin open) "
         "hold for the whole 500 us record (window 400 to 500 us). The others are normal to "
         "300 us, misused from 300 to 900 us (window 700 to 900 us), and the cause is removed at "
         "900 us (1 us edges; window 2200 to 2400 us); a bench switch (1 ohm closed, 1 Tohm open) "
@@ -307,23 +311,24 @@ def document(conf, names, loaded, command):
                      f"{g(m['after_hp_dc_na'])} / {g(m['on_hp_dc_na'])} | "
                      f"{g(m['after_power_uw'])} |")
 
-    f3 = mis["f3_float"]
-    L += ["", "## 6. A floating code pin", "",
-          "F3 (the MSB, the only bit set at mid code) carries only the gates of sixteen code "
-          "switches; their gate leakage sets its level. The deck finds the level where the pin's "
-          "leakage is zero, then lets the pin float from there; leakage is the pin's current "
-          "held at VDD and at 0 V (positive into the pin).", "",
-          "| corner | floating level (V) | leakage at VDD (pA) | leakage at 0 V (pA) | F3 at the "
-          "end (V) | f0 floating / normal (kHz) | Q floating / normal |",
-          "|---|---|---|---|---|---|---|"]
-    for c in names:
-        m = f3[c]
-        for n in ("f3_vfloat_v", "f3_leak_hi_pa", "f3_leak_lo_pa", "mis_vf3_v", "f0_khz", "q"):
-            if n not in m:
-                raise MisuseError(f"{c}: misuse_f3_float printed no {n}")
-        L.append(f"| {c} | {g(m['f3_vfloat_v'])} | {g(m['f3_leak_hi_pa'])} | "
-                 f"{g(m['f3_leak_lo_pa'])} | {g(m['mis_vf3_v'])} | {g(m['f0_khz'])} / "
-                 f"{g(nrm[c]['f0_khz'])} | {g(m['q'])} / {g(nrm[c]['q'])} |")
+    L += ["", "## 6. Open code and trim pins", "",
+          "Each code and trim pin left open in turn at mid code (F3 high, F2 to F0 low, QT = 01): "
+          "its 10 kohm drive is opened before the operating point, so the pin's pull (hyad_pins) "
+          "and its gates' leakage alone set its level. An open F3 should read 0, i.e. code 0; "
+          "every other pin's default is its level at mid code. Level: the open pin at the "
+          "operating point and its mean over the window; f0 and Q open / driven (normal).", "",
+          "| pin | default | corner | level (V) | level at the end (V) | f0 open / driven (kHz) "
+          "| Q open / driven | power (uW) |",
+          "|---|---|---|---|---|---|---|---|"]
+    for pin, dflt in FLOATS:
+        for c in names:
+            m = mis[pin.lower() + "_float"][c]
+            for n in ("pin_level_v", "mis_vpin_v", "f0_khz", "q"):
+                if n not in m:
+                    raise MisuseError(f"{c}: misuse_{pin.lower()}_float printed no {n}")
+            L.append(f"| {pin} | {dflt} | {c} | {g(m['pin_level_v'])} | {g(m['mis_vpin_v'])} | "
+                     f"{g(m['f0_khz'])} / {g(nrm[c]['f0_khz'])} | {g(m['q'])} / "
+                     f"{g(nrm[c]['q'])} | {g(m['mis_power_uw'])} |")
 
     L += ["", "## 7. Pins under misuse", "",
           "Each pin of the top cell `hyad` with its behaviour under misuse, from the runs above "
@@ -360,8 +365,7 @@ def pin_rows(names, nrm, mis):
             return f"not back within the band at {bad}"
         return f"back within +-1 dB {span([m['rec_us'] for m in ok])} us after"
 
-    po, pg, ib, f3, am = (mis[k] for k in ("pdr_open", "pdr_gnd", "ibias_open", "f3_float",
-                                             "amb_step"))
+    po, pg, ib, am = (mis[k] for k in ("pdr_open", "pdr_gnd", "ibias_open", "amb_step"))
     hp_ua = [-pg[c]["mis_hp_dc_na"] / 1e3 for c in names]
     return [
         ("VDD", "supply, 1.08 to 1.32 V (the corners); no misuse run."),
@@ -390,17 +394,16 @@ def pin_rows(names, nrm, mis):
         ("HP", f"held at 0.55 V in every run; with PDR tied to VSS it sinks {span(hp_ua)} uA "
                f"from its load (see PDR); open or shorted not run."),
         ("LPX", "held at 0.55 V in every run; open or shorted not run."),
-        ("F3", f"floating (mid code, where it is the only bit set): the gate leakage holds it at "
-               f"{each([f3[c]['f3_vfloat_v'] for c in names], 'V')}; f0 "
-               f"{each([f3[c]['f0_khz'] for c in names], 'kHz')} against "
-               f"{' / '.join(g(nrm[c]['f0_khz']) for c in names)} kHz driven. A level set by leakage, not a "
-               f"logic level: where it sits near the switches' threshold, f0 moves."),
-        ("F2", "floating not run (F3 drives the most switches: 8 units a DAC against 4)."),
-        ("F1", "floating not run (2 units a DAC)."),
-        ("F0", "floating not run (1 unit a DAC)."),
-        ("QT1", "floating not run."),
-        ("QT0", "floating not run."),
-    ]
+    ] + [(pin, float_row(pin, dflt, names, nrm, mis)) for pin, dflt in FLOATS]
+
+
+def float_row(pin, dflt, names, nrm, mis):
+    m = [mis[pin.lower() + "_float"][c] for c in names]
+    levels = " / ".join(g(x["pin_level_v"]) for x in m) + f" V ({' / '.join(names)})"
+    return (f"open: reads {dflt} (pulled {'up' if dflt else 'down'} in hyad_pins); at mid code it "
+            f"sits at {levels}, f0 {' / '.join(g(x['f0_khz']) for x in m)} kHz against "
+            f"{' / '.join(g(nrm[c]['f0_khz']) for c in names)} kHz driven, power "
+            f"{span([x['mis_power_uw'] for x in m])} uW.")
 
 
 def main(argv=None):
