@@ -3,14 +3,6 @@
 *-------------------------------------------------------------------------------
 * Hyad architecture, sections 1 and 2. Pin behaviour under misuse: datasheet, section 2.
 *
-* Ports
-*   VDD VSS        supply, 1.08 to 1.32 V
-*   IBIAS          master bias, 100 nA into the pin (a 50 nA stack in each DAC)
-*   IN             node A: photodiode cathode (photocurrent drawn out of IN)
-*   PDR            photodiode anode return, the conveyor's input (R8: open when the anode is on VSS)
-*   LP BP HP LPX   current outputs, positive sourced; held at 0.3 V to VDD - 0.28 V by the next stage
-*   F3..F0         f0 code, F3 the MSB; static levels
-*   QT1 QT0        Q trim: 00, 01 (nominal), 10, 11 give Q ~ 0.90, 1.00, 1.11, 1.22
 * C1 = Cpd (2 pF, off chip) + C1m + wiring at node A; C2 = 2 C1 at node B, since gmS runs at twice
 * gmF's bias: Q = sqrt(gmS C1 / (gmF C2)) = 1.
 .subckt hyad VDD VSS IBIAS IN PDR LP BP HP LPX F3 F2 F1 F0 QT1 QT0
