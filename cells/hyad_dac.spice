@@ -8,7 +8,8 @@
 *   VDD VSS      supplies
 *   IREF         master bias input: the top of this cell's 50 nA stack (both DACs share the node,
 *                which is the IBIAS pin, at Vgs(master) + Vgs(cascode), about 0.35 V at tt)
-*   NB           gate of the master diode (hyad_pdr mirrors it)
+*   NB           the filtered copy of the master diode's gate, which every copy takes (hyad_pdr
+*                mirrors it too)
 *   F3..F0       f0 code, static levels on NMOS switch gates (high = unit on)
 *   QT1 QT0      Q trim, static levels on switch gates
 *   QDIR         direction of the trim: VDD raises the current with QT, VSS lowers it (R9)
@@ -35,9 +36,32 @@
 * Four unit devices (the ratio units' own size: no narrow-width error, design notes 3 and 8) under
 * a diode-connected replica of the ratio units' cascodes: IREF is then the cascodes' gate, and
 * every ratio unit sits at the master's Vds.
-XMREFA NB    NB    mrefm VSS  sg13_lv_nmos  w=1u    l=8u   m=4     ; 12.5 nA a unit, gm/ID 27: weak inversion; 16 um for matching
-XMREFB mrefm NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=4     ; with A, one 16 um channel
-XMREFC IREF  IREF  NB    VSS  sg13_lv_nmos  w=1u    l=1u   m=4     ; replica of the unit cascodes
+XMREFA NBM   NBM   mrefm VSS  sg13_lv_nmos  w=1u    l=8u   m=4     ; 12.5 nA a unit, gm/ID 27: weak inversion; 16 um for matching
+XMREFB mrefm NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=4     ; with A, one 16 um channel
+XMREFC IREF  IREF  NBM   VSS  sg13_lv_nmos  w=1u    l=1u   m=4     ; replica of the unit cascodes
+
+*---- filter between the master's gate NBM and the copies' line NB (review T1) -
+* The IBIAS pin carries the bias source's own ripple (a source's 1 pF from VDD: 2% of IBIAS for
+* 10 mV at 32 kHz), and every tail, code unit and the conveyor's sink would copy it. NB is NBM
+* through R = five series replicas of one master cascode unit (gate IREF, source at NBM's level,
+* Vds ~ 0: each conducts I_unit/UT, so R = 5 UT/12.5 nA ~ 10 Mohm, tracking the master's own
+* 1/gm over corners), on a 5 pF MIM: RC ~ 52 us, 10x down at 32 kHz. No DC flows but the copies'
+* gate leakage (90 pA at ff 70 C with the conveyor's sink, 0.9 mV: 2.4% less current there).
+XFR1   NBM   IREF  fr1   VSS  sg13_lv_nmos  w=1u    l=1u           ; one master cascode unit
+XFR2   fr1   IREF  fr2   VSS  sg13_lv_nmos  w=1u    l=1u
+XFR3   fr2   IREF  fr3   VSS  sg13_lv_nmos  w=1u    l=1u
+XFR4   fr3   IREF  fr4   VSS  sg13_lv_nmos  w=1u    l=1u
+XFR5   fr4   IREF  NB    VSS  sg13_lv_nmos  w=1u    l=1u
+XFC    NB    VSS   cap_cmim  w=36.5u  l=36.5u                       ; 2 pF MIM: no gate leakage into R
+* Start-up kick: R passes at most one unit's 12.5 nA, so NB alone would take ~100 us to come up.
+* K rides up with the supply ramp on a 1 pF MIM from VDD and holds XFK on, tying NB to NBM, until
+* one master unit has discharged it (~40 us after the master is up): the pin's ramp overshoot is
+* then over and NB is left at NBM's settled level. K ends at VSS. No zero-current state: R always
+* conducts, so a supply that rises too slowly to lift K only starts slower.
+XFK    NB    K     NBM   VSS  sg13_lv_nmos  w=0.3u  l=0.5u         ; the kick switch
+XFKC   K     VDD   cap_cmim  w=25.8u  l=25.8u                       ; 1 pF: the timer's capacitor
+XFKNA  K     NBM   kn    VSS  sg13_lv_nmos  w=1u    l=8u           ; one master unit, 12.5 nA: ~40 us for 0.5 V
+XFKNB  kn    NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u           ; with A, one 16 um channel
 
 *---- ratio stage: NMOS units of one master unit each, cascoded, into PL -------
 * Each unit is its own instance (independent mismatch) with the same series switch as the
