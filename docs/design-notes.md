@@ -595,3 +595,79 @@ them, run by ngspice with one change each, not kept.
 - NMOS output conductance is about 30%/V even at L = 16 um; PMOS about 2%/V.
 - Gate leakage about 1.3 nA/um2 with the gate at VDD at ff, 70 C (thin oxide).
 - Widths do not scale currents linearly (narrow-width effect): ratios are counts of unit devices.
+
+## Supply rejection (architecture 7.1, review T1)
+
+Runs: "scratch" is ngspice on a copy of the deck that `signoff sim signoff/hyad.toml psr` builds
+(the extracted core, the other cells schematic, the fixture unchanged), with one change each as
+named, 2026-12-25, not kept; the unchanged scratch deck reads what signoff read (1.643 nA at tt).
+Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss / ff at 27 C, 1.2 V.
+
+57. **The three ripple paths, measured apart** (scratch at aee627c, before any change here):
+
+    | deck | tt | ss | ff | VMID / PDR / IBIAS ripple (tt) |
+    |---|---|---|---|---|
+    | as built | 1.643 | 1.720 | 1.551 | 5.92 / 1.08 / 1.32 mV |
+    | VMID held by 1 nF to VSS | 0.460 | 0.473 | 0.424 | 0.47 / 1.31 / 1.32 mV |
+    | the fixture's 1 pF to VSS instead of VDD (pin ripple gone) | 1.795 | 1.880 | 1.697 | 5.92 / 0.74 / 0.02 mV |
+    | the conveyor's VB held by 1 nF (hyad_pdr copy) | 1.629 | 1.684 | 1.553 | 5.91 / 0.36 / 1.32 mV |
+    | VMID held, pin ripple gone | 0.113 | 0.128 | 0.083 | |
+    | VMID held, pin ripple gone, VB held | 0.173 | 0.170 | 0.177 | |
+
+    The paths add as phasors, and not in phase: removing the pin's ripple alone raises BP (it
+    partly cancels VMID's path), and so does holding the conveyor's VB once the other two are gone
+    (its share partly cancels what is left). VMID's path is about 0.22 nA per mV of VMID ripple.
+    What is left with all three held (0.17 nA) comes through the core and DACs directly
+    (0.47 mV still on the held VMID, the PMOS tails' and cascodes' gate lines against VDD).
+58. **The IBIAS pin's ripple (path 2): the copies take a filtered master gate.** In hyad_dac the
+    master's own gate is now NBM; every copy (ratio units, the VKC replica, and through the NB port
+    the conveyor's sink) takes NB, which is NBM through five series replicas of one master cascode
+    unit (gate on IREF, Vds ~ 0: ~12 Mohm, tracking 5 UT / 12.5 nA) onto a 2 pF MIM plus the
+    copies' own gates. Scratch at 6e7a27e, VMID held by 1 nF as in 57:
+    - ripple on the copies' line: gmF's DAC 702 -> 56 uV (12.6x down), gmS's DAC 703 -> 94 uV (7.5x:
+      its line has no conveyor gates); with a 5 pF MIM 19x on gmF's (area 3333 um2 a DAC; not
+      taken), with none 8.2x;
+    - BP 0.154 / 0.168 / 0.127 nA (0.460 / 0.473 / 0.424 before), against 0.113 / 0.128 / 0.083
+      with the pin's ripple removed altogether;
+    - the copies' gate leakage through R offsets NB below NBM: 0.38 mV at tt, 0.94 mV at ff 27 C,
+      ~1 mV at ff 70 C (90 pA on gmF's line with the conveyor, 32 pA on gmS's): about 1 to 3% less
+      current in every copy, the same in both DACs and the conveyor, so Q and the ratios hold;
+    - supply 4.340 uA at tt (4.360 before): the offset, less the timer's nothing at rest.
+    A MOS capacitor was not taken for the 2 pF: an NMOS gate at NB's 0.2 V leaks ~1 pA/um2 at ff
+    70 C through R (9 mV of offset for 2 pF), and a PMOS in accumulation (well on VSS) gives only
+    2.7 fF/um2 (hand deck on the kit's ff models at 70 C).
+59. **The first start-up kick let NB catch the supply ramp's overshoot.** The first cut tied NB to
+    NBM through a switch held on by an inverter on VMID. The diode-stack VMID rises with the supply,
+    so the switch opened 5 us into the 10 us ramp, while the pin still carried the 1 pF's ramp
+    current (NBM 0.217 V against 0.188 V settled); NB kept 0.204 V and relaxed through R with
+    ~130 us (the copies' gates add some 5 pF to the 2 pF). `signoff sim signoff/hyad.toml startup
+    --corner tt` read 158.1 us (117.9 before; ss 125.8). Fix: a timer. K rides up with the supply
+    on a 1 pF MIM from VDD and one master unit discharges it, so the switch opens some 40 us after
+    the master is up, with NB at NBM's settled level; K ends at VSS. (A 0.3 pF timer did not
+    follow the ramp in a scratch transient: the unit drew more than the capacitor's ramp current.)
+    Now 122.6 us at tt and 139.3 us at ss (163.4 before): the bias no longer starts on the pin's
+    overshoot. Also found: the timer's capacitor was first named XKC, a name the cell already used
+    for the VKC replica's cascode; renamed XFKC before any figure was kept.
+60. **VMID's path (path 1) is not mended: the planned mid-rail misses VMID's noise by far.** A
+    prototype of the plan (hand deck, kit models, not kept): an NMOS diode stack fed by PMOS copies
+    (w 1 l 10 um, 48 units) of a PMOS diode on 50 nA from four master-unit copies of a filtered NB
+    (10 Mohm, 5 pF), 1.4 uA, VMID 0.41 to 0.49 V, Rout 81 to 108 kohm:
+    - VMID noise 560 to 830 nV/rtHz at 1 kHz over tt 27 C, ss 1.08 V 70 C, ff 1.32 V 0 C and ff
+      1.08 V 70 C (limit 55). The mirror's gain of 24 over the weak-inversion master carries 24
+      times the shot noise of the 1.4 uA into VMID, and NB's filter corner (~3 kHz) is above 1 kHz;
+    - with the reference held ideal (PMOS gate line on 100 uF), still 109 to 141 nV/rtHz at 1 kHz
+      and 73 to 96 at 10 kHz: the feed's own noise current now reaches VMID through 1/gm of the
+      NMOS diode alone, where the PMOS diode of the present cell both adds its gm to VMID's
+      conductance and carries its own noise (white noise power ~ (gmN + gmP)/gmN^2 against
+      1/(gmN + gmP), at least twice at equal current).
+    - Cause, in short: a VMID that does not follow VDD needs a feed whose current ignores VDD, and
+      then VMID's noise is the feed's current noise over the NMOS diode's gm. Keeping 55 nV needs
+      roughly 3 to 4 times the present mid-rail current from a feed of the master (against R10's
+      2 uA and the power aim), and a master-derived feed needs its gate line filtered below
+      ~100 Hz, which a series resistance cannot do under the kit's gate leakage: a PMOS gate at
+      0.7 V leaks ~35 pA/um2 at ff 70 C (hand deck), volts of offset through the tens of Mohm.
+    - Ways on, not tried here: a class-AB follower VMID (an NMOS follower from VDD and a PMOS
+      follower to VSS, gates on quiet references; noise 4kT gamma/(gmN + gmP) as now, VDD only
+      through the NMOS follower's gds, ~2%), whose NMOS gate sits near VMID + Vgs ~ 1.0 V and has
+      no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
+      which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
