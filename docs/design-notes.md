@@ -632,7 +632,8 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
     - the copies' gate leakage through R offsets NB below NBM: 0.38 mV at tt, 0.94 mV at ff 27 C,
       ~1 mV at ff 70 C (90 pA on gmF's line with the conveyor, 32 pA on gmS's): about 1 to 3% less
       current in every copy, the same in both DACs and the conveyor, so Q and the ratios hold;
-    - supply 4.340 uA at tt (4.360 before): the offset, less the timer's nothing at rest.
+    - supply 4.340 uA at tt (4.360 before): the offset lowers every copy a little, and the timer
+      draws nothing at rest.
     A MOS capacitor was not taken for the 2 pF: an NMOS gate at NB's 0.2 V leaks ~1 pA/um2 at ff
     70 C through R (9 mV of offset for 2 pF), and a PMOS in accumulation (well on VSS) gives only
     2.7 fF/um2 (hand deck on the kit's ff models at 70 C).
