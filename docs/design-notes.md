@@ -672,3 +672,33 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
       through the NMOS follower's gds, ~2%), whose NMOS gate sits near VMID + Vgs ~ 1.0 V and has
       no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
       which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
+
+## The core's configuration, the pin defaults and the open-pin misuse runs (architecture 7.3, review T0, T4)
+
+61. **The core's Q row was left open by the cells that are not drawn (review T0).** The core's
+    configuration listed the DAC, conveyor and mid-rail as cells without a layout, and a listed
+    cell with no layout leaves every row whose deck instantiates it open, so its locked Q row
+    stayed pending (hyad_vdta:spec:q) although the core itself was met. Fix: `[library] cells`
+    lists only hyad_vdta; the other blocks come in as schematics through `[spice] include`, and
+    the options are the whole filter's (vntol = 1e-9, as in the filter's configuration). `signoff
+    run signoff/hyad_vdta.toml` at e017c9d ended SIGNOFF PASS, q 1.032 to 1.076 over tt, ss, ff;
+    the pending row was removed.
+62. **Open code pins (architecture 7.3, review T4): hyad_pins.** A floating F3 sat at 0.46 to
+    0.74 V on gate leakage. The new cell hyad_pins pulls F3 to F0 and QT1 down and QT0 up with
+    copies of the master bias: each pull-down is four series w 1 l 8 um NMOS units on NB under a
+    w 1 l 1 um top (about 6 nA), and QT0's pull-up is an NMOS copy into a PMOS diode mirrored to
+    the pin. Runs at 7b73ad6:
+    - `signoff sim signoff/hyad.toml pins --corner C` (each pin opened in turn by `alter` of its
+      10 kohm driver to 1e15 ohm, with the driver at the level opposite the default, at codes 0,
+      7, 11, 13, 14, 15 with QT = 01): f0 within 0.031% and Q within 0.025% of the driven value
+      at tt, ss, ff (rows pins_f0 and pins_q, 2%).
+    - `signoff sim signoff/hyad.toml pins_pull --corner C` at 0 and 70 C, pins held at the rail
+      opposite their default: 5.1 to 8.3 nA at tt, ss, ff (the most QT1 at ff 70 C; row pins_pull,
+      20 nA; the bench withholds its figure if any pull is under 1 nA, a dead pull).
+    - A scratch copy of the top without hyad_pins (not kept): the pins bench read f0 moved by up
+      to 257% at tt, and at ss no bandpass at all (the row not measured): the bench catches a
+      missing pull.
+63. **The misuse runs of open pins were one deck for F3.** benches/misuse/pin_float.inc now holds
+    the common part (the named pin's driver opened, its level at the operating point, the AC
+    response and a transient); six short decks set the pin (F3, F2, F1, F0, QT1, QT0). The misuse
+    table's section 6 reads them. The figures are in the misuse page, from its rerun named there.
