@@ -3,15 +3,9 @@
 *-------------------------------------------------------------------------------
 * The leaf that is drawn (layout/hyad_vdta.py). Hyad architecture, sections 1 and 2.
 *
-* Ports
-*   A                node A (IN): gmF in+, return of both minus legs
-*   B                node B: gmF's B leg, gmS in+
-*   VMID             in- of both stages (signal ground)
-*   BP               gmF + copy          BP = gmF (vA - vMID)
-*   LP LPX           gmS + copies        LP = LPX = gmS (vB - vMID)
-*   HPF HPS          gmF and gmS + copies, summed with -Ib at HP (R1)
-*   TNF TPF CNF CPF  gmF's tail and leg-cascode gates, from its DAC
-*   TNS TPS CNS CPS  the same for gmS
+* Node A is IN; B is the second integrator's node; VMID is both stages' in- (signal ground). BP
+* is gmF's copy, LP and LPX gmS's; HPF and HPS are gmF's and gmS's copies that sum with the
+* conveyor's -Ib at HP (R1). Each stage's tail and leg-cascode gates come from its own DAC.
 .subckt hyad_vdta VDD VSS A B VMID BP LP LPX HPF HPS TNF TPF CNF CPF TNS TPS CNS CPS
 XF  VDD VSS A VMID A B  BP  HPF TNF TPF CNF CPF hyad_ag nu=1   ; gmF: minus leg to A; B, BP, HP
 XS  VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2   ; gmS: twice the units (R2)
