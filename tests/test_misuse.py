@@ -323,8 +323,9 @@ MTOML = 'include = "signoff/x.toml"\n' + "".join(
     f'[[bench]]\nname = "{b}"\ndeck = "benches/misuse/{b}.sp"\n' for b in BENCHES)
 
 
-def figs_for(bench, corner):
-    """Figures as the decks print them; PDR grounded draws 32.8 uW, the rest are normal."""
+def figs_for(bench, corner, change=None):
+    """Figures as the decks print them; PDR grounded draws 32.8 uW (5.9 uW with change
+    "pdr_safe"), the rest are normal."""
     win = {"on_lp_gain": 1.12, "on_bp_gain": 1.05, "on_hp_dc_na": -1.0, "on_lp_dc_na": -31.2,
            "on_idd_ua": 4.37, "on_pvdd_uw": 5.25, "on_ppin_uw": 0.035, "on_power_uw": 5.28,
            "on_vin_v": 0.553, "on_vpdr_v": 0.204}
@@ -333,6 +334,8 @@ def figs_for(bench, corner):
         return dict(win, max_power_uw=5.28, f0_khz=48.3, q=1.07)
     if bench == "misuse_pdr_gnd":
         mis.update(mis_hp_dc_na=-50117.0, mis_ppin_uw=27.6, mis_power_uw=32.8)
+        if change == "pdr_safe":
+            mis.update(mis_hp_dc_na=-12.5, mis_ppin_uw=0.007, mis_power_uw=5.9)
     f = dict(mis, max_power_uw=max(5.28, mis["mis_power_uw"]))
     if table.MISUSES[[k for k, v in table.MISUSES.items() if v[0] == bench][0]][2] == "dynamic":
         f.update(win)
@@ -369,7 +372,7 @@ def make_runs(tmp_path, change=None):
                "exit": 0, "tree": tree, "tree_after": True}
         log = ""
         for b in BENCHES:
-            f = figs_for(b, c)
+            f = figs_for(b, c, change)
             if change == "not_recovered" and b == "misuse_amb_step" and c == "ss":
                 f["recovered"] = 0
                 del f["rec_us"]
@@ -420,6 +423,19 @@ def test_document_known(tmp_path, monkeypatch):
         assert f"\n| {pin} | " in doc
     assert "- PDR tied to VSS, then released, tt: draws 32.8 uW (limit 10)." in doc
     assert doc.count("draws 32.8 uW") == 3 and "not back within" not in doc
+
+
+def test_document_grounded_pdr_within_the_rule(tmp_path, monkeypatch):
+    root, runs = make_runs(tmp_path, "pdr_safe")
+    monkeypatch.setattr(table, "ROOT", str(root))
+    code, doc = make_doc(root, runs, tmp_path)
+    assert code == 0
+    assert "Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes" in doc
+    assert "5.9 uW in all (limit 10); HP -12.5 nA DC and invalid" in doc
+    assert "Tied to VSS: do not" not in doc and "flow into the HP pin" not in doc
+    assert "with PDR tied to VSS its DC is -12.5 nA, positive sourced" in doc
+    assert "| PDR tied to VSS, then released | ff | 4.37 / 4.37 | 5.25 / 5.25 | 0.035 / 0.007 | " in doc
+    assert "draws 5.9" not in doc
 
 
 def test_document_not_recovered_is_a_failure(tmp_path, monkeypatch):

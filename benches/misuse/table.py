@@ -366,7 +366,6 @@ def pin_rows(names, nrm, mis):
         return f"back within +-1 dB {span([m['rec_us'] for m in ok])} us after"
 
     po, pg, ib, am = (mis[k] for k in ("pdr_open", "pdr_gnd", "ibias_open", "amb_step"))
-    hp_ua = [-pg[c]["mis_hp_dc_na"] / 1e3 for c in names]
     return [
         ("VDD", "supply, 1.08 to 1.32 V (the corners); no misuse run."),
         ("VSS", "ground; no misuse run."),
@@ -384,17 +383,27 @@ def pin_rows(names, nrm, mis):
         ("PDR", f"open with the photodiode's anode at VSS (the documented wiring): LP and BP work "
                 f"(gains {rng('pdr_open', 'mis_lp_gain')} and {rng('pdr_open', 'mis_bp_gain')}, "
                 f"f0 {rng('pdr_open', 'f0_khz')} kHz); HP is invalid, {rng('pdr_open', 'mis_hp_dc_na')} "
-                f"nA DC; power {rng('pdr_open', 'mis_power_uw')} uW. Tied to VSS: do not: "
-                f"{span(hp_ua)} uA flow into the HP pin from its load (total "
-                f"{rng('pdr_gnd', 'mis_power_uw')} uW), LP and BP keep working (gains "
-                f"{rng('pdr_gnd', 'mis_lp_gain')}, {rng('pdr_gnd', 'mis_bp_gain')}); released, "
-                f"{rec('pdr_gnd')}."),
+                f"nA DC; power {rng('pdr_open', 'mis_power_uw')} uW. " + pdr_gnd_text(pg, names, rng, rec)),
         ("LP", "held at 0.55 V in every run; open or shorted not run."),
         ("BP", "held at 0.55 V in every run; open or shorted not run."),
-        ("HP", f"held at 0.55 V in every run; with PDR tied to VSS it sinks {span(hp_ua)} uA "
-               f"from its load (see PDR); open or shorted not run."),
+        ("HP", f"held at 0.55 V in every run; with PDR tied to VSS its DC is "
+               f"{rng('pdr_gnd', 'mis_hp_dc_na')} nA, positive sourced (see PDR); open or shorted "
+               f"not run."),
         ("LPX", "held at 0.55 V in every run; open or shorted not run."),
     ] + [(pin, float_row(pin, dflt, names, nrm, mis)) for pin, dflt in FLOATS]
+
+
+def pdr_gnd_text(pg, names, rng, rec):
+    """What a PDR tied to VSS gives: within the misuse rule, or a rule never to do it."""
+    worst = max(max(pg[c]["mis_power_uw"], pg[c]["max_power_uw"]) for c in names)
+    keep = (f"LP and BP keep working (gains {rng('pdr_gnd', 'mis_lp_gain')}, "
+            f"{rng('pdr_gnd', 'mis_bp_gain')}); released, {rec('pdr_gnd')}.")
+    if worst <= POWER_LIMIT_UW:
+        return (f"Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes "
+                f"no more than its own bias, {rng('pdr_gnd', 'mis_power_uw')} uW in all (limit "
+                f"{POWER_LIMIT_UW:g}); HP {rng('pdr_gnd', 'mis_hp_dc_na')} nA DC and invalid; " + keep)
+    return (f"Tied to VSS: do not: {span([-pg[c]['mis_hp_dc_na'] / 1e3 for c in names])} uA flow "
+            f"into the HP pin from its load (total {rng('pdr_gnd', 'mis_power_uw')} uW); " + keep)
 
 
 def float_row(pin, dflt, names, nrm, mis):
