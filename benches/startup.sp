@@ -11,11 +11,13 @@
 * tolerance; rshunt 1e12 puts 1 Tohm from every node to ground, which loads a 0.5 V node with
 * 0.5 pA, below every current this bench judges (abstol alone still stopped at some corners).
 .options abstol=1e-15 rshunt=1e12
-* Largest step 0.2 us: with 1 us the ramp's transient stopped at node ibias at ss or at ff,
-* depending on the order of the top cell's instances alone (design notes, failure 37).
+* Largest step 0.1 us: with 1 us the ramp's transient stopped at node ibias at ss or at ff,
+* depending on the order of the top cell's instances alone (design notes, failure 37), and with
+* 0.2 us at tt once the pins cell and the DAC's filtered gate were both in (design notes, 82).
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -28,7 +30,7 @@ let vb = v(xdut.b)
 wrdata startup_op.dat vmid va vb
 alterparam vdd0=0
 reset
-tran 0.2u 600u 0 0.2u
+tran 0.1u 600u 0 0.1u
 let vmid = v(xdut.vmid)
 let va = v(in)
 let vb = v(xdut.b)

@@ -702,3 +702,15 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
     the common part (the named pin's driver opened, its level at the operating point, the AC
     response and a transient); six short decks set the pin (F3, F2, F1, F0, QT1, QT0). The misuse
     table's section 6 reads them. The figures are in the misuse page, from its rerun named there.
+
+## Merging the receiver-hardening blocks
+
+82. **The start-up deck stopped at tt once the pins cell and the DAC's filtered gate were both in**
+    ('timestep too small' at node ibias, 6.87 us into the 10 us ramp; `signoff sim
+    signoff/hyad.toml startup --corner tt` at de13385). Each change alone ran through (122.6 us
+    with the filtered gate at d512e26, 117.9 us with the pins cell at a689fdb, the same command),
+    so it was failure 37 again: the ramp on the edge of ngspice's step control at the nA node
+    IBIAS. On a scratch copy of the run's deck: gmin 1e-13 stopped too; the pins cell listed first
+    in the top cell, a largest step of 0.25 us, or one of 0.1 us each ran through, all three at
+    122.8 us. Fix: a largest step of 0.1 us (the numerical cause, not an order that happens to
+    work); the same command then read 122.81 us at tt, 72 s a corner.
