@@ -14,7 +14,7 @@ XDS  VDD VSS IBIAS F3 F2 F1 F0 QT1 QT0 VDD VMID TNS TPS CNS CPS NBS  hyad_dac nu
 *---- core, conveyor and mid-rail ----------------------------------------------
 * Order kept: with a 1 us largest step the start-up ramp converged only in it (design notes, 37).
 XV   VDD VSS IN B VMID BP LP LPX HP HP TNF TPF CNF CPF TNS TPS CNS CPS  hyad_vdta     ; both HP copies sum at the pin
-XP   VDD VSS PDR HP NB                                                hyad_pdr       ; -Ib into HP, unfolded (R1)
+XP   VDD VSS PDR HP NB VMID                                           hyad_pdr       ; -Ib into HP, unfolded (R1)
 XM   VDD VSS VMID                                                    hyad_mid
 XPN  VDD VSS NB F3 F2 F1 F0 QT1 QT0                                  hyad_pins      ; open pins: codes 0, QT = 01 (7.3)
 

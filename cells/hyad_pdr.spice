@@ -36,7 +36,7 @@
 * Supply: 11 Iu + reference Iu + VB feeder and its diode (2 x 25 nA) + VC and VBC (2 x 12.5 nA)
 * = about 0.49 uA at tt (review R6's budget 0.4 uA; design notes 57).
 *
-.subckt hyad_pdr VDD VSS PDR HP NB
+.subckt hyad_pdr VDD VSS PDR HP NB VMID
 
 *---- sink: 10 units on NB, three master units each, Ic ~ 345 nA at tt ---------
 * Each unit's bottom is three of the master's unit devices (w 1 um, 8 + 8 um on one gate), so it
@@ -183,7 +183,7 @@ XMRSB  mrsm  z     VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; with A, one
 *---- VB bypass ----------------------------------------------------------------
 * PDR follows VB, and PDR's noise reaches node A through the photodiode's 2 pF (as sCpd v, like
 * VMID's). Unbypassed, the stack left ~210 nV/rtHz on PDR at 40 kHz (tt); with 1.5 pF, ~150 nV.
-XCVB   VB    VSS   cap_cmim w=32u l=32u                             ; 1.5 pF MIM
+XCVB   VB    VMID  cap_cmim w=73u l=73u                             ; 8.0 pF MIM
 
 *---- VBC: the cascode's gate, two diodes over VSS ------------------------------
 * Half the feeder's copy (12 units, 12.5 nA) into two narrow diodes: VBC ~ VB + 0.12 to 0.17 V
