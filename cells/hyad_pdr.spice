@@ -77,8 +77,7 @@ XSB10  PDR   NB    s10   VSS  sg13_lv_nmos  w=12u   l=4u   ng=4
 *---- common gate: Ic - Ipd, 255 nA at the 90 nA trough, 315 nA at the ambient -
 * Deep weak inversion, so its source conductance is close to I/UT: Rin ~ UT/(Ic - Ipd), highest
 * hot (review R6: at most 140 kohm). XCGT holds XCG's drain at VBC - Vgs, off the rippling X.
-XCGT   X     VBC   cgm   VSS  sg13_lv_nmos  w=24u   l=2u   ng=6    ; cascode; W/L 12, ~25 nA a square
-XCG    cgm   VB    PDR   VSS  sg13_lv_nmos  w=24u   l=2u   ng=6    ; the common gate
+XCG    X     VB    PDR   VSS  sg13_lv_nmos  w=24u   l=2u   ng=6    ; the common gate
 
 *---- PMOS source into X: 11 split-length units on GP, one sink unit's current each
 * Bottom w 2 l 8 um (W/L 1/4, weak-moderate inversion) sets the current; top w 2 l 1 um (8x its
@@ -128,8 +127,7 @@ XHSA   hsa   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 XPRA   pra   GP    VDD   VDD  sg13_lv_pmos  w=2u    l=8u           ; one PMOS unit
 XPRT   pr    GP    pra   VDD  sg13_lv_pmos  w=2u    l=1u
 XPRB   GP    VC    pr    VDD  sg13_lv_pmos  w=4u    l=2u
-XNRT   GP    VBC   xrm   VSS  sg13_lv_nmos  w=3u    l=2u
-XNRC   xrm   VB    xr    VSS  sg13_lv_nmos  w=3u    l=2u
+XNRC   GP    VB    xr    VSS  sg13_lv_nmos  w=3u    l=2u
 XNRB   xr    NB    xs    VSS  sg13_lv_nmos  w=12u   l=4u   ng=4    ; one sink unit
 XNRM   xs    NB    xsa   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 XNRA   xsa   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
@@ -163,6 +161,7 @@ XFNA1  G     NB    fn1   VSS  sg13_lv_nmos  w=1u    l=8u           ; two master 
 XFNB1  fn1   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
 XFNA2  G     NB    fn2   VSS  sg13_lv_nmos  w=1u    l=8u
 XFNB2  fn2   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
+XKG    VSS   VB    G     VDD  sg13_lv_pmos  w=0.3u  l=4u           ; start-up kick: on while VB is low
 XCF    G     VDD   cap_cmim w=36u l=36u                             ; 1.9 pF MIM, plate G on top
 XFO1   fo1   G     VDD   VDD  sg13_lv_pmos  w=0.15u l=10u          ; the feeder: XFD's copy
 XFO2   fo2   G     fo1   VDD  sg13_lv_pmos  w=0.15u l=10u
@@ -176,7 +175,7 @@ XFO6   VB    G     fo5   VDD  sg13_lv_pmos  w=0.15u l=10u
 * Vgs and tracks NB. XMRC: W/L = 1/6 at ~25 nA is ~6x the common-gate device's density, so
 * VB - z exceeds the common-gate Vgs by ~n UT ln6: PDR = z + 40..65 mV. (1/4 before the cascode:
 * at the cascode's ~0.15 V of Vds, XCG's Vgs is ~8 mV higher at ff, 70 C.)
-XMRC   VB    VB    z     VSS  sg13_lv_nmos  w=1u    l=6u           ; 6x XCG's density
+XMRC   VB    VB    z     VSS  sg13_lv_nmos  w=1u    l=4u           ; 4x XCG's density
 XMRSA  z     z     mrsm  VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; the sink's density
 XMRSB  mrsm  z     VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; with A, one 16 um channel
 
@@ -189,20 +188,4 @@ XCVB   VB    VMID  cap_cmim w=73u l=73u                             ; 8.0 pF MIM
 * Half the feeder's copy (12 units, 12.5 nA) into two narrow diodes: VBC ~ VB + 0.12 to 0.17 V
 * over the corners, so XCG keeps ~0.17 V of Vds. Only a cascode's gate: its noise and precision
 * barely reach PDR.
-XBP1   bp1   G     VDD   VDD  sg13_lv_pmos  w=0.15u l=10u          ; twelve in series: W/L 1/800
-XBP2   bp2   G     bp1   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP3   bp3   G     bp2   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP4   bp4   G     bp3   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP5   bp5   G     bp4   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP6   bp6   G     bp5   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP7   bp7   G     bp6   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP8   bp8   G     bp7   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP9   bp9   G     bp8   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP10  bp10  G     bp9   VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP11  bp11  G     bp10  VDD  sg13_lv_pmos  w=0.15u l=10u
-XBP12  VBC   G     bp11  VDD  sg13_lv_pmos  w=0.15u l=10u
-XBNA1  bna   VBC   vbm   VSS  sg13_lv_nmos  w=0.3u  l=10u          ; upper diode, W/L 1/67
-XBNA2  VBC   VBC   bna   VSS  sg13_lv_nmos  w=0.3u  l=10u
-XBNB1  bnb   vbm   VSS   VSS  sg13_lv_nmos  w=0.3u  l=10u          ; lower diode, W/L 1/67
-XBNB2  vbm   vbm   bnb   VSS  sg13_lv_nmos  w=0.3u  l=10u
 .ends hyad_pdr
