@@ -3,39 +3,47 @@
 *-------------------------------------------------------------------------------
 * Hyad architecture, sections 1 "HP", 2, 7.1 and 7.2; design review R1, R6, R8.
 *
-* Ports
-*   PDR   the photodiode anode; the photocurrent Ipd flows into PDR
-*   HP    high-impedance current output; it sources +Ipd (the conveyor passes -Ib unfolded, where
-*         Ib = -Ipd is what the photodiode branch delivers into node A)
-*   NB    gate line of the master's unit in gmF's DAC (w = 1 um, 8 + 8 um, 12.5 nA a unit)
-*
-* A biased NMOS sink at PDR draws Ic = 10 Iu to VSS; a common-gate NMOS (source PDR) carries
-* Ic - Ipd out of an internal node X, which a PMOS source feeds with 11 Iu; the Iu + Ipd left over
-* leaves X through a PMOS common gate (a folded cascode) into HP, where a sink of one unit takes
-* the Iu back: HP = 11 Iu - (10 Iu - Ipd) - Iu = +Ipd, with no further mirror in the signal path.
-*   - PDR tied to VSS (design notes 50, 57): the common gate can take no more than the 11 Iu that
-*     feed X; X falls, the folded cascode cuts off and HP sinks its one unit. Before, its drain was
-*     the HP pin and it took 23 to 105 uA from HP's load.
-*   - X sits 0.21 to 0.26 V under VDD (the folded cascode's gate VC follows VDD), so HP keeps its
-*     range up to VDD - 0.35 V; the common gate is cascoded by a device on its own VSS-referred gate
-*     VBC, so X's supply ripple reaches neither PDR nor VB.
+* A biased NMOS sink at PDR draws Ic = 10 Iu to VSS (Iu is one sink unit, three master units); a
+* common-gate NMOS with its source on PDR carries Ic - Ipd out of an internal node X, which a PMOS
+* source feeds with 11 Iu; the Iu + Ipd left over leaves X through a PMOS common gate (a folded
+* cascode) into HP, where a sink of one unit takes the Iu back: HP = 11 Iu - (10 Iu - Ipd) - Iu =
+* +Ipd, the conveyor's -Ib unfolded (R1), with no further mirror in the signal path.
+*   - PDR tied to VSS (architecture 7.2): the common gate can take no more than the 11 Iu that feed
+*     X; X falls, the folded cascode cuts off and HP sinks its one unit. When the common gate's
+*     drain was the HP pin, it took 23 to 105 uA from HP's load (design notes 50 and 70).
+*   - X sits under VDD by the folded cascode's gate VC less its Vsg, and VC follows VDD, so HP keeps
+*     its range up to near VDD - 0.3 V.
 *   - sink, HP sink and reference sink: split-length units of three master units on NB, each
-*     under a wide short shield; the reference replicates one unit of the main branch.
+*     under a wide short shield; the reference branch replicates one unit of the main branch.
 *   - common-gate bias VB: a replica diode stack, a diode at the sink's density (its Vgs tracks
 *     NB) under a diode at ~4x the common-gate device's density, so PDR sits ~n UT ln4 above the
 *     sink's Vgs: the sink stays saturated and the photodiode reverse biased at every corner.
-*   - the stack's feeder (architecture 7.1): a strong-inversion PMOS copy (gm/ID ~4) of two master
-*     units, its gate held at a fixed Vsg from VDD by a strong-inversion diode with 1.9 pF across
-*     it, which low-passes the bias line's noise and ripple (corner ~8 kHz). VB then follows
-*     neither VDD nor IBIAS's ripple in band, and the NB-mirrored feeder's 440 nV/rtHz at PDR
-*     (design notes 18) does not return.
+*   - VB's feeder (architecture 7.1): a strong-inversion PMOS copy of two master units, its gate
+*     on a strong-inversion diode from VDD, so its Vsg and current follow neither VDD nor IBIAS's
+*     ripple (NB is filtered in the DAC). At low gm/ID its own current noise is well below that of
+*     the weak-inversion feeder mirrored from NB that left 440 nV/rtHz on PDR (design notes 18); a
+*     feeder with its gate on VSS followed VDD (design notes 72).
+*   - VB's bypass returns to VMID, not VSS (design notes 73): in band VB follows VMID and PDR
+*     follows VB by ~1/n (body effect), so the photodiode's 2 pF, between IN (which follows VMID
+*     in band) and PDR, carries less of VMID's ripple and noise into node A as sCpd (vMID - vPDR).
 * Start-up: every branch is fed from NB through a mirror to VDD, and no bias is taken from a node
-* that it feeds, so no zero-current state exists (design notes 17).
+* that it feeds, so no zero-current state exists (design notes 17). No bias node is held by a
+* capacitor to VDD through the supply ramp (design notes 71).
 * Channel length (review S5): every device is at most 10 um long; longer channels are series
 * instances on one gate.
-* Supply: 11 Iu + reference Iu + VB feeder and its diode (2 x 25 nA) + VC and VBC (2 x 12.5 nA)
-* = about 0.49 uA at tt (review R6's budget 0.4 uA; design notes 57).
+* Supply: 11 Iu into X, the reference's Iu, VB's feeder and its diode (2 x 25 nA) and VC (12.5 nA):
+* @@SUPPLY@@ (ipdr_ua below) against review R6's 0.4 uA (design notes 74).
+* Misuse (review R8): PDR tied to VSS gives @@GND@@ in all, supply and HP pin together,
+* with HP sinking @@GNDI@@ nA (its unit and the core's HP legs' share of the ambient), tt / ss / ff,
+* `signoff sim signoff/hyad.toml pdr_gnd --corner C` at commit @@COMMIT@@ (design notes 70). PDR
+* open was not rerun on this sizing.
 *
+* Figures from benches/pdr_rin.sp (Ipd = 90 nA DC, 2 pF photodiode, HP held at 0.55 V; .noise
+* estimate), `signoff sim signoff/hyad.toml pdr_rin --corner C` at commit @@COMMIT@@ (the last row
+* with `--corner ss --at temp=70 --at vdd=1.08`):
+* @@TABLE@@
+*   rin at Ipd = 90 nA; hp_dc_na at the 30 nA ambient point; vn_pdr_nv at 43.5 kHz with VMID's
+*   port held (the bench ties it to the photodiode's 0.55 V cathode).
 .subckt hyad_pdr VDD VSS PDR HP NB VMID
 
 *---- sink: 10 units on NB, three master units each, Ic ~ 345 nA at tt ---------
@@ -76,16 +84,18 @@ XSB10  PDR   NB    s10   VSS  sg13_lv_nmos  w=12u   l=4u   ng=4
 
 *---- common gate: Ic - Ipd, 255 nA at the 90 nA trough, 315 nA at the ambient -
 * Deep weak inversion, so its source conductance is close to I/UT: Rin ~ UT/(Ic - Ipd), highest
-* hot (review R6: at most 140 kohm). XCGT holds XCG's drain at VBC - Vgs, off the rippling X.
-XCG    X     VB    PDR   VSS  sg13_lv_nmos  w=24u   l=2u   ng=6    ; the common gate
+* hot (review R6: at most 140 kohm). Its drain is X, not HP: grounded, PDR can draw no more than
+* X's 11 Iu. Not cascoded: a cascode's VSS-referred gate came up late in the supply ramp and left
+* the conveyor floating (design notes 71).
+XCG    X     VB    PDR   VSS  sg13_lv_nmos  w=24u   l=2u   ng=6    ; W/L 12, ~25 nA a square
 
 *---- PMOS source into X: 11 split-length units on GP, one sink unit's current each
 * Bottom w 2 l 8 um (W/L 1/4, weak-moderate inversion) sets the current; top w 2 l 1 um (8x its
-* W/L) shields it. X is a 240 kohm node (the folded cascode's 1/gm), so the units' output
-* conductance steals signal: single w 2 l 8 um units at 0.18 V lost 1.2% of HP at tt. The top's
-* gate-drain capacitance couples X into GP, whose 12 units then move together: w 4 l 2 um tops
-* cost 1.2% more of HP at 200 kHz (design notes 57). 18 um2 of gate a unit: the kit's PMOS gate
-* current flows into GP and starves the reference (design notes 15).
+* W/L) shields it. X is a high-impedance node (the folded cascode's n UT / (Iu + Ipd), ~0.5 Mohm at
+* the ambient), so the units' output conductance takes signal from HP, and the top's gate-drain
+* capacitance couples X into GP, whose 12 units then move together: the short top keeps both
+* small (design notes 75). 18 um2 of gate a unit: the kit's PMOS gate current flows into GP and
+* starves the reference (design notes 15).
 XPA1   pa1   GP    VDD   VDD  sg13_lv_pmos  w=2u    l=8u           ; sets the current
 XPB1   X     GP    pa1   VDD  sg13_lv_pmos  w=2u    l=1u           ; split-length shield
 XPA2   pa2   GP    VDD   VDD  sg13_lv_pmos  w=2u    l=8u
@@ -110,9 +120,9 @@ XPA11  pa11  GP    VDD   VDD  sg13_lv_pmos  w=2u    l=8u
 XPB11  X     GP    pa11  VDD  sg13_lv_pmos  w=2u    l=1u
 
 *---- folded cascode X -> HP, and HP's sink of one unit ------------------------
-* XHC carries Iu + Ipd (35 to 125 nA): at the ambient, twice XPRB's current on twice its width,
-* so X sits at pr's level. The HP sink is a reference column (XHSC at XNRC's density on VB), so
-* its unit sees the main sink's Vds: HP at 0.55 V would move an unshielded unit by 1.6%.
+* XHC carries Iu + Ipd (35 to 125 nA): at the ambient, about twice XPRB's current on twice its
+* width, so X sits at pr's level and the PMOS units see the reference's Vds. The HP sink is a
+* reference column (XHSC at XNRC's density on VB), so its unit sees the main sink's Vds, not HP's.
 XHC    HP    VC    X     VDD  sg13_lv_pmos  w=8u    l=2u           ; deep weak inversion
 XHSC   HP    VB    hc    VSS  sg13_lv_nmos  w=3u    l=2u           ; as XNRC: hc at PDR's level
 XHSB   hc    NB    hs    VSS  sg13_lv_nmos  w=12u   l=4u   ng=4    ; one sink unit
@@ -120,10 +130,9 @@ XHSM   hs    NB    hsa   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 XHSA   hsa   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 
 *---- reference branch: one unit of the main branch ----------------------------
-* A low-voltage cascode mirror: XPRB on VC holds pr at X's level, 0.21 to 0.26 V under VDD. XNRT
-* and XNRC replicate XCGT and XCG at their density at the 30 nA ambient point, 15% wide, which
-* puts xr at PDR's level with GP's gate current (HP's DC -0.2 to -0.7 nA at the block, against
-* -0.3 to -1.3 nA at the exact density).
+* A low-voltage cascode mirror: XPRB on VC holds pr at X's level (@@XUNDER@@ V under VDD at
+* tt / ss / ff). XNRC replicates XCG at its density at the 30 nA ambient point, 15% wide for GP's
+* gate current, so xr sits at PDR's level and the reference sink sees the main sink's Vds.
 XPRA   pra   GP    VDD   VDD  sg13_lv_pmos  w=2u    l=8u           ; one PMOS unit
 XPRT   pr    GP    pra   VDD  sg13_lv_pmos  w=2u    l=1u
 XPRB   GP    VC    pr    VDD  sg13_lv_pmos  w=4u    l=2u
@@ -132,8 +141,9 @@ XNRB   xr    NB    xs    VSS  sg13_lv_nmos  w=12u   l=4u   ng=4    ; one sink un
 XNRM   xs    NB    xsa   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 XNRA   xsa   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=3
 
-*---- VC: the folded cascode's gate, 0.21 to 0.26 V more Vsg than XPRB's ---------
-* A narrow diode far denser than XPRB (W/L 1/180, 12.5 nA: moderate inversion).
+*---- VC: the folded cascode's gate -------------------------------------------
+* A narrow diode far denser than XPRB (W/L 1/180 at 12.5 nA: moderate inversion), so VC sits
+* below pr by more than XPRB's Vsg and XPRT and XPB keep their Vsd (VC @@VCUNDER@@ V under VDD).
 XCD1   cd1   VC    VDD   VDD  sg13_lv_pmos  w=0.5u  l=10u          ; nine in series: W/L 1/180
 XCD2   cd2   VC    cd1   VDD  sg13_lv_pmos  w=0.5u  l=10u
 XCD3   cd3   VC    cd2   VDD  sg13_lv_pmos  w=0.5u  l=10u
@@ -146,11 +156,10 @@ XCD9   VC    VC    cd8   VDD  sg13_lv_pmos  w=0.5u  l=10u
 XCNA   VC    NB    cna   VSS  sg13_lv_nmos  w=1u    l=8u           ; one master unit
 XCNB   cna   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
 
-*---- VB feeder: strong-inversion copy with a low-passed gate --------------------
-* XFD (W/L 1/400, Vsg ~0.78 V at 25 nA, gm/ID ~4) takes two master units; XCF across it holds G at
-* a fixed Vsg from VDD and, with the diode's ~0.1 uS, low-passes the NB units' noise and IBIAS's
-* ripple (~8 kHz). XFO, the same stack, feeds VB: its current noise is ~7x below a weak-inversion
-* copy's in power, and it needs 0.35 V of Vsd (1.08 V, ss, 0 C: VB 0.52 V).
+*---- VB feeder: strong-inversion copy of two master units ---------------------
+* XFD (W/L 1/400: strong inversion at 25 nA, Vsg @@VSG@@ V at tt / ss / ff) takes two master
+* units; XFO, the same stack on the same gate, feeds VB. The NB units' noise and ripple that it
+* copies are filtered at VB by XCVB (below), not at G (design notes 71).
 XFD1   fd1   G     VDD   VDD  sg13_lv_pmos  w=0.15u l=10u          ; six in series: W/L 1/400
 XFD2   fd2   G     fd1   VDD  sg13_lv_pmos  w=0.15u l=10u
 XFD3   fd3   G     fd2   VDD  sg13_lv_pmos  w=0.15u l=10u
@@ -161,8 +170,6 @@ XFNA1  G     NB    fn1   VSS  sg13_lv_nmos  w=1u    l=8u           ; two master 
 XFNB1  fn1   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
 XFNA2  G     NB    fn2   VSS  sg13_lv_nmos  w=1u    l=8u
 XFNB2  fn2   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
-XKG    VSS   VB    G     VDD  sg13_lv_pmos  w=0.3u  l=4u           ; start-up kick: on while VB is low
-XCF    G     VDD   cap_cmim w=36u l=36u                             ; 1.9 pF MIM, plate G on top
 XFO1   fo1   G     VDD   VDD  sg13_lv_pmos  w=0.15u l=10u          ; the feeder: XFD's copy
 XFO2   fo2   G     fo1   VDD  sg13_lv_pmos  w=0.15u l=10u
 XFO3   fo3   G     fo2   VDD  sg13_lv_pmos  w=0.15u l=10u
@@ -172,20 +179,17 @@ XFO6   VB    G     fo5   VDD  sg13_lv_pmos  w=0.15u l=10u
 
 *---- VB replica stack, ~25 nA --------------------------------------------------
 * XMRS: at the sink's density (w = 1 um units at ~12.5 nA, as the master's), so z is the sink's
-* Vgs and tracks NB. XMRC: W/L = 1/6 at ~25 nA is ~6x the common-gate device's density, so
-* VB - z exceeds the common-gate Vgs by ~n UT ln6: PDR = z + 40..65 mV. (1/4 before the cascode:
-* at the cascode's ~0.15 V of Vds, XCG's Vgs is ~8 mV higher at ff, 70 C.)
+* Vgs and tracks NB. XMRC: W/L = 1/4 at ~25 nA is ~4x the common-gate device's density, so
+* VB - z exceeds the common-gate Vgs by ~n UT ln4: PDR = z + @@PDRZ@@ mV (tt / ss / ff).
 XMRC   VB    VB    z     VSS  sg13_lv_nmos  w=1u    l=4u           ; 4x XCG's density
 XMRSA  z     z     mrsm  VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; the sink's density
 XMRSB  mrsm  z     VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; with A, one 16 um channel
 
-*---- VB bypass ----------------------------------------------------------------
-* PDR follows VB, and PDR's noise reaches node A through the photodiode's 2 pF (as sCpd v, like
-* VMID's). Unbypassed, the stack left ~210 nV/rtHz on PDR at 40 kHz (tt); with 1.5 pF, ~150 nV.
-XCVB   VB    VMID  cap_cmim w=73u l=73u                             ; 8.0 pF MIM
+*---- VB bypass, returned to VMID ---------------------------------------------
+* PDR follows VB, and the photodiode's 2 pF carries sCpd (vMID - vPDR) into node A. Returned to
+* VMID, the bypass makes VB follow VMID in band, and the stack's own noise is filtered as it was
+* on VSS. The stack's ~3 Mohm against 8 pF puts the corner near 7 kHz: at 32 kHz VB follows VMID
+* to within ~5%, and what is left is the body effect (design notes 73).
+XCVB   VB    VMID  cap_cmim w=73u l=73u                             ; 8.0 pF MIM, plate VB on top
 
-*---- VBC: the cascode's gate, two diodes over VSS ------------------------------
-* Half the feeder's copy (12 units, 12.5 nA) into two narrow diodes: VBC ~ VB + 0.12 to 0.17 V
-* over the corners, so XCG keeps ~0.17 V of Vds. Only a cascode's gate: its noise and precision
-* barely reach PDR.
 .ends hyad_pdr
