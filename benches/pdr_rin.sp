@@ -28,6 +28,7 @@ vpdr pdrb pdr 0
 * HP held at 0.55 V (the next stage's input level) through a 0 V sense: i(vhp) > 0 is sourced by HP
 vhold hps 0 0.55
 vhp hp hps 0
+* VMID's port (VB's bypass returns to it) on node a, the held 0.55 V: the block sees a quiet VMID
 x1 vdd 0 pdr hp nb a hyad_pdr
 
 .control

@@ -13,6 +13,7 @@ va a 0 0.55
 ipd a pdr dc 30n ac 1
 vhold hps 0 0.55
 vhp hp hps 0
+* VMID's port (VB's bypass returns to it) on node a: VMID as AC ground
 x1 vdd 0 pdr hp nb a hyad_pdr
 .control
 set num_threads=1

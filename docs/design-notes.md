@@ -672,3 +672,94 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
       through the NMOS follower's gds, ~2%), whose NMOS gate sits near VMID + Vgs ~ 1.0 V and has
       no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
       which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
+
+## A grounded PDR and PDR's bias (architecture 7.1 and 7.2; failures and attempts 70 to 75)
+
+Runs: `signoff sim signoff/hyad.toml BENCH --corner C -j 1` at the commit named (the VDTA core
+extracted, the other cells schematic). "Scratch" is ngspice on a copy of the deck that such a run
+built, with one change each as named, 2026-12-25, not kept; "main" is a copy of main at de13385
+run the same way. Figures are tt / ss / ff unless named.
+
+70. **PDR tied to VSS is bounded by the conveyor's own bias.** With the common gate's drain on the
+    HP pin, a grounded PDR drew 19.7 / 38.7 / 61.7 uW in all at ff / tt / ss (failure 50, misuse run
+    of 976908a). The common gate now drains an internal node X that 11 PMOS units feed, and HP takes
+    what is left (Iu + Ipd) through a PMOS folded cascode, less one sink unit: with PDR tied to VSS
+    the common gate takes at most the 11 Iu, X falls, the folded cascode cuts off and HP sinks its
+    unit. The `pdr_gnd` bench (PDR tied by a 0 V source, code 8) at 16c274f reads 5.31 / 4.08 / 7.02
+    uW from the supply and the HP pin together, with HP sinking 65 / 63 / 70 nA (its unit, and the
+    core's HP legs carrying the ambient's -30 nA of LP) and BP's gain at 32 kHz 0.76 / 0.79 / 0.71
+    (0.75 / 0.78 / 0.69 at the normal hookup, psr bench). Row pdr_gnd, at most 10 uW at every
+    corner: met. The figure is withheld while BP's gain is under 0.3 (a dead filter draws little);
+    the deck's measurement has its tests (tests/test_pdr_gnd.py: known answers, HP's sign both ways,
+    a dead filter, a missing sense).
+71. **The first cut did not start and lost its operating point.** The cut (VB feeder on a gate G
+    held by 1.9 pF across its diode, a cascode on the common gate with its own gate VBC fed by 12.5
+    nA into two diodes), with VB's bypass on VMID (287d47b):
+    - startup at ss stopped 9.06 us into the 10 us ramp ('timestep too small', node ibias); main ran
+      through. A scratch transient showed the conveyor still off at 9 us: XCF held G at VDD (VB 0.5
+      mV), VBC charged the cascode gates at 12.5 nA (30 mV), the reference and the PMOS units were
+      off and their inner nodes floated (pa1 64 mV above VDD);
+    - noise at ss 0 C: the operating point at code 13 failed (gmin and source stepping), so f0 was
+      not measured there and the row was not measured.
+    Trials on the ramp at ss (scratch, each one change on the cut at aeb1941 or 287d47b): without
+    XCF, the old feeder with its gate on VSS, the cascode's gate on VDD, the cell's sections in
+    reverse order: each stopped at 9.0 to 9.06 us; without the HP sink, or with one sink unit fewer:
+    ran past 12 us (transients of 12 us), so the stop was a marginal numerical one and not a second
+    state. Fix, in two steps: the cascode removed (XCG's drain on X; the operating point at code 13,
+    ss 0 C, then converged: noise 0.229 nA there, on a copy of 287d47b with that change and the kick
+    below), with a kick on G (a long PMOS from G to VSS, gate on VB; b97bc1b): startup met at ss and
+    tt (145.2 and 123.0 us) but stopped at ff 4.99 us into the ramp (node ibias); then XCF and the
+    kick removed, since VB's 8 pF to VMID (note 73) filters what the feeder copies (16c274f):
+    startup 140.7 us at ss and 99.8 us at ff (main, scratch of the same deck at ss: 139.9 us). At tt
+    the same deck stops 7.15 us into the ramp ('timestep too small', node ibias), and so does main:
+    `signoff sim signoff/hyad.toml startup --corner tt` on the copy of de13385 stops at 6.87 us, and
+    so does that deck with main's hyad_pdr put back into this branch's cells (scratch). The tt stop
+    is not this block's, but the row stays not measured at tt; ss, the slowest corner, and ff are
+    met.
+72. **VB followed VDD; now it follows neither VDD nor IBIAS, but that alone raised psr.** Scratch
+    psr decks printing the ripple (10 mV on the supply at 32 kHz, mid code):
+    - main: VB 1.10 mV (11.0% of VDD's, tt); its feeder's gate was on VSS, so its current moved with
+      VDD. PDR 0.71 mV, BP 1.827 / 1.964 / 1.690 nA;
+    - the cut (aeb1941, bypass on VSS): VB 0.48 / 0.50 / 0.47%, PDR 0.22 / 0.20 / 0.25 mV, but BP
+      1.867 / 1.959 / 1.741 nA: PDR's ripple had been partly in phase with VMID's and cancelled part
+      of the Cpd path (note 57);
+    - 16c274f with hyad_pdr's VMID port held quiet (1 Gohm and 1 F from VMID, so its DC is VMID's):
+      VB 0.50 / 0.53 / 0.50% of VDD's, within architecture 7.1's 3%; PDR 0.26 / 0.27 / 0.27 mV.
+73. **Attempt: VB's bypass returned to VMID, so PDR follows VMID in band. Kept.** The photodiode's 2
+    pF sits between IN, which follows VMID in band, and PDR, so VMID's 5.9 mV drive sCpd (vMID -
+    vPDR) into A. With the bypass from VB to VMID instead of VSS, VB follows VMID above the stack's
+    corner (~3 Mohm), and PDR follows VB by ~1/n. Scratch on the cut, BP at 32 kHz for the bypass's
+    size: 1.5 pF 1.219 nA, 3 pF 0.788, 5 pF 0.544, 8 pF 0.422 (tt; 5 pF 0.543 / 0.552 and 8 pF 0.420
+    / 0.442 at ss / ff). Kept at 8 pF (73 x 73 um, under MIM.g's 5625 um2). At 16c274f: VB follows
+    VMID at 0.96, PDR at 0.87 (5.0 of 5.75 mV at tt; the body effect), vMID - vPDR 1.27 / 1.20 /
+    1.37 mV against 5.7 mV, and psr 0.328 / 0.329 / 0.326 nA (`signoff sim ... psr`; main 1.827 /
+    1.964 / 1.690). With the port held quiet as in note 72, the same circuit reads 1.810 / 1.890 /
+    1.695 nA: the gain is the following alone. Costs:
+    - NB's ripple doubles (48 to 96 uV at tt, 59 to 119 at ff): PDR's ripple reaches NB through the
+      sink shields' gate-drain capacitance; it is inside the figures above;
+    - noise: 0.2574 nA at ss 70 C 1.08 V, the worst corner (main 0.2571); 0.2409 at ff 70 C;
+      noise_1v0 0.2537 at ss 70 C (main 0.2538) (`signoff sim ... noise --corner C` at 16c274f); the
+      pdr_rin deck's vn_pdr_nv at 43.5 kHz, with VMID's port held, is 88 / 82 / 96 nV/rtHz (main's
+      cell table: 129 / 113 / 144, feeder gate on VSS and 1.5 pF on VSS);
+    - hyad_pdr gets a port, VMID: the top cell, benches/pdr_rin.sp and the model's pdr deck tie it
+      (one line each). The model's Norton port at PDR takes VMID as AC ground, so the model does not
+      carry PDR's following of VMID; the model row was not rerun.
+    The row psr (2 nA) is unchanged here; 0.33 nA is above the 0.3 nA aim.
+74. **The conveyor's supply is over review R6's 0.4 uA**: 0.479 / 0.468 / 0.497 uA (pdr_rin's
+    ipdr_ua at 16c274f; 0.477 at ss 1.08 V 70 C), against 0.40 before. 11 Iu into X, the reference's
+    Iu, VB's feeder and its diode (2 x 25 nA) and VC (12.5 nA): the folded cascode costs one PMOS
+    unit more than the 10 of the sink and VC, and the strong-inversion feeder its diode. Not mended:
+    a smaller Iu raises Rin, which is 121 to 127 kohm hot against R6's 140. Supply power at tt, mid
+    code, 5.298 uW (`power`, 16c274f).
+75. **The first cut's sizing trials were not recorded.** The cut's comments gave figures for trials
+    with no run named (single w 2 l 8 um PMOS units losing 1.2% of HP at tt; w 4 l 2 um tops costing
+    1.2% more at 200 kHz; an unshielded HP sink unit moving by 1.6% at 0.55 V; the reference at the
+    exact density giving HP's DC -0.3 to -1.3 nA). They were rerun on the final circuit (16c274f),
+    each one change on a scratch copy of the pdr_rin deck, tt / ff, against hp_gain_200k 0.927 /
+    0.913, hp_comp_pct 0.05 / 0.18 and hp_dc_na -0.54 / -1.05:
+    - the PMOS source as single w 2 l 8 um units into X: HP's DC +58.1 / +56.2 nA (the units no
+      longer sit at the reference's Vds), hp_gain_1k 0.993 / 0.989 against 0.995 / 0.991;
+    - w 4 l 2 um tops: hp_gain_200k 0.916 / 0.901 (1.2 and 1.3% lower), HP's DC +4.8 / +1.6 nA;
+    - the HP sink unit without XHSC: hp_comp_pct 0.44 / 0.64, HP's DC -1.08 / -1.83 nA;
+    - XNRC and XHSC at the exact density (w 2.6 um): HP's DC -0.66 / -1.40 nA.
+    The cell's comments now give these figures.
