@@ -199,7 +199,7 @@ XMRSB  mrsm  z     VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=2     ; with A, one
 * PDR follows VB, and the photodiode's 2 pF carries sCpd (vMID - vPDR) into node A. Returned to
 * VMID, the bypass makes VB follow VMID in band, and the stack's and feeder's noise is filtered
 * as it was on VSS. The stack's ~3 Mohm against 8 pF puts the corner near 7 kHz: at 32 kHz VB
-* follows VMID at 0.96 and PDR at 0.87, the body effect (design notes 73).
+* follows VMID at 0.96 and PDR at 0.87 at tt, the body effect (design notes 73).
 XCVB   VB    VMID  cap_cmim w=73u l=73u                             ; 8.0 pF MIM, plate VB on top
 
 .ends hyad_pdr
