@@ -743,7 +743,17 @@ run the same way. Figures are tt / ss / ff unless named.
       cell table: 129 / 113 / 144, feeder gate on VSS and 1.5 pF on VSS);
     - hyad_pdr gets a port, VMID: the top cell, benches/pdr_rin.sp and the model's pdr deck tie it
       (one line each). The model's Norton port at PDR takes VMID as AC ground, so the model does not
-      carry PDR's following of VMID; the model row was not rerun.
+      carry PDR's following of VMID: the model row at tt reads 1.00% (`signoff sim ... model
+      --corner tt` at b82600b; not run at ss or ff).
+    - tune (`signoff sim ... tune --corner C` at b82600b): tuning_low 13.18 kHz at ss 0 C and
+      16.73 at ff 0 C, tuning_high 58.36 at ss 70 C and 76.56 at ff 70 C, the Q and trim rows met,
+      tuning_low_1v0 and tuning_high_1v0 met at ff (15.80 and 72.49 kHz). At ss 0 C 1.0 V the
+      operating point at QT = 11, code 14 failed (gmin and source stepping); ngspice's transient
+      fallback left a response that tune.py refused ('not a bandpass response'), so the two 1.0 V
+      stretch rows read not measured at ss. Main (de13385) converged there (12.87 and 69.60 kHz).
+      Not mended: the cause was not found (the change from main is this branch's conveyor); the
+      stretch rows gate nothing, but they were met before. At tt every tune row
+      is met (tuning_low 14.87, tuning_high 65.57 kHz; at 1.0 V 14.31 and 62.78).
     The row psr (2 nA) is unchanged here; 0.33 nA is above the 0.3 nA aim.
 74. **The conveyor's supply is over review R6's 0.4 uA**: 0.479 / 0.468 / 0.497 uA (pdr_rin's
     ipdr_ua at 16c274f; 0.477 at ss 1.08 V 70 C), against 0.40 before. 11 Iu into X, the reference's
