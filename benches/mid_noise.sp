@@ -4,7 +4,7 @@
 * (Hyad architecture, section 3, VMID row; design review R3). No bypass capacitor: the top adds it.
 * Prints vmid_v, imid_ua, rout_kohm, cself_pf, cbyp_pf, vn_1k_nv, vn_10k_nv, vn_max_nv.
 * A VMID shorted to a rail is silent too, so vn_max_nv is printed only with VMID between 0.3 and
-* 0.8 V (0.46 to 0.63 V at tt, ss, ff) and the branch carrying at least 0.1 uA; else the row fails.
+* 0.8 V (0.43 to 0.49 V at tt, ss, ff) and the branch carrying at least 0.1 uA; else the row fails.
 .include ../cells/hyad_mid.spice
 
 vdd vdd 0 {vdd}

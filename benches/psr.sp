@@ -9,6 +9,7 @@
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
+set num_threads=1
 ac lin 1 32k 32k
 let gsig = mag(i(vbp)/(-i(vpd)))
 set gsig32v = $&gsig
