@@ -3,9 +3,10 @@
 * BP current for 10 mV of supply ripple at 32 kHz, mid code (Hyad architecture, section 4;
 * review S2). The ripple rides on vdd (AC 10 mV); the code pins and IBIAS follow the supply, as a
 * register and a bias generator on the same supply would; the photodiode's AC stimulus is off.
-* Prints bp_psr_na (|BP| at 32 kHz, nA) and the response at 1 and 100 kHz beside it.
-* A dead filter passes no ripple either, so BP's signal gain at 32 kHz is taken first (0.69 to
-* 0.78 at tt, ss, ff): under 0.3, no figure is printed and the row fails.
+* Prints bp_psr_na (|BP| at 32 kHz, nA), the response at 1 and 100 kHz beside it, and VMID's
+* ripple at 32 kHz in % of the supply's (vmid_ripple_pct).
+* A dead filter passes no ripple either, so BP's signal gain at 32 kHz is taken first (0.72 to
+* 0.79 at tt, ss, ff): under 0.3, no figure is printed and the row fails.
 .include fixture.inc
 .include ../cells/hyad.spice
 .control
@@ -21,6 +22,9 @@ ac lin 3 1k 100k
 let ibp = mag(i(vbp))*1e9
 ac lin 1 32k 32k
 let ibp32 = mag(i(vbp))*1e9
+* VMID's share of the ripple (architecture 7.1), beside the row's figure
+let vmr = mag(v(xdut.vmid))/10e-3*100
+echo "vmid_ripple_pct = $&vmr"
 if $gsig32v < 0.3
   echo "psr: BP gain at 32 kHz is $gsig32v, not a working bandpass: no bp_psr_na"
 else

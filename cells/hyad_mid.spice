@@ -19,23 +19,16 @@
 * the pair left them (tune at ss 70 C 1.0 V and ss 0 C 1.08 V; design notes, 64). The 9000 um2
 * of gate keeps 1/f under the white floor at 1 kHz and puts ~45 pF on VMID.
 * Channel length (review S5): the diode is a series stack of separate l = 10 um instances on one
-* gate, as one drawn device per finger row; the resistor is ten series units.
+* gate, as one drawn device per finger row. The resistor is two units: with ten, the tune deck's
+* operating point at QT = 10, code 1, ss 0 C stopped on a point that is no solution (design notes, 65).
 *
 * Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate):
 * FIGURES
 .subckt hyad_mid VDD VSS VMID
 
-*---- feed: rhigh, 430 squares in 10 units, ~585 kohm at typ ------------------
-XR1   VDD   r1    VSS   rhigh         w=1u   l=43u  ; 43 sq: ~1.2 uA at tt from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
-XR2   r1    r2    VSS   rhigh         w=1u   l=43u
-XR3   r2    r3    VSS   rhigh         w=1u   l=43u
-XR4   r3    r4    VSS   rhigh         w=1u   l=43u
-XR5   r4    r5    VSS   rhigh         w=1u   l=43u
-XR6   r5    r6    VSS   rhigh         w=1u   l=43u
-XR7   r6    r7    VSS   rhigh         w=1u   l=43u
-XR8   r7    r8    VSS   rhigh         w=1u   l=43u
-XR9   r8    r9    VSS   rhigh         w=1u   l=43u
-XR10  r9    VMID  VSS   rhigh         w=1u   l=43u
+*---- feed: rhigh, 430 squares in 2 units, ~585 kohm at typ ------------------
+XR1   VDD   r1    VSS   rhigh         w=1u   l=215u  ; 430 sq: ~1.2 uA at tt from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
+XR2   r1    VMID  VSS   rhigh         w=1u   l=215u
 
 *---- NMOS diode: W/L = 30/300 in 30 units, VMID = Vgs = 0.45 V at tt -----------
 XN1   VMID  VMID  n1    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6  ; W/L 1/10 sets VMID at the feed's current; 9000 um2 against 1/f, ~45 pF to VSS
