@@ -11,54 +11,51 @@
 * ripple about in half). The resistor conducts at any VMID: no start-up circuit.
 *
 * Sizing. The current is (VDD - VMID)/R, so it follows the resistor's corner (+-25%, TC -2300
-* ppm/K) and hardly the thresholds: 0.77 uA at the cold ss corner to 1.91 uA at ff 70 C, where
+* ppm/K) and hardly the thresholds: 0.77 uA at the cold ss corner to 1.92 uA at ff 70 C, where
 * review R10 bounds it to 2 uA (the diode pair's was exponential in the thresholds, 0.54 to 1.94 uA).
 * The white noise on VMID is 4kT (1/R + gamma gmN) / (gmN + 1/R)^2; at ss, 1.08 V, 70 C it
 * now has 0.88 uA where the pair had 0.54. The diode's W/L sets VMID: 0.45 V at tt keeps the PMOS
 * tails' headroom at the 1.0 V stretch and the NMOS tails' at the cold ss corner about where
-* the pair left them (tune at ss 70 C 1.0 V and ss 0 C 1.08 V; design notes, 64). The 9000 um2
-* of gate keeps 1/f under the white floor at 1 kHz and puts ~45 pF on VMID.
+* the pair left them (tune at ss 70 C 1.0 V and ss 0 C 1.08 V; design notes, 64). The 4000 um2
+* of gate keeps 1/f under the white floor at 1 kHz and puts ~20 pF on VMID; 9000 um2 (30 units)
+* rejected ripple better but left the tune deck's operating point at ss 0 C on points that are
+* no solution (design notes, 65).
 * Channel length (review S5): the diode is a series stack of separate l = 10 um instances on one
-* gate, as one drawn device per finger row. The resistor is two units: with ten, the tune deck's
-* operating point at QT = 10, code 1, ss 0 C stopped on a point that is no solution (design notes, 65).
+* gate, as one drawn device per finger row.
 *
-* Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate):
-* FIGURES
+* Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate), at cc26609:
+* signoff sim signoff/hyad.toml mid_noise --corner C, and at the two binding crossings with
+* --at temp=T --at vdd=V. VMID's ripple: benches/psr.sp, the whole filter (vmid_ripple_pct).
+*   corner            vmid_v  imid_ua  rout_kohm  C on VMID  vn_1k  vn_10k  vn_max (nV/rtHz)
+*   tt                0.448   1.183    94.9       45.2 pF    36.3   33.8    36.3
+*   ss                0.431   0.768    115.1      43.1 pF    37.2   34.6    37.2
+*   ff                0.493   1.915    77.4       46.9 pF    36.9   34.1    36.9   (bound 2 uA)
+*   ss 1.08 V 70 C    0.445   0.883    126.5      43.2 pF    44.4   40.9    44.4   (limit 55)
+*   ff 1.32 V 0 C     0.457   1.701    70.2       47.3 pF    30.6   28.4    30.6
 .subckt hyad_mid VDD VSS VMID
 
-*---- feed: rhigh, 430 squares in 2 units, ~585 kohm at typ ------------------
-XR1   VDD   r1    VSS   rhigh         w=1u   l=215u  ; 430 sq: ~1.2 uA at tt from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
-XR2   r1    VMID  VSS   rhigh         w=1u   l=215u
+*---- feed: rhigh, 430 squares, ~585 kohm at typ -----------------------------
+XR1   VDD   VMID  VSS   rhigh         w=1u   l=430u  ; ~1.2 uA at tt from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
 
-*---- NMOS diode: W/L = 30/300 in 30 units, VMID = Vgs = 0.45 V at tt -----------
-XN1   VMID  VMID  n1    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6  ; W/L 1/10 sets VMID at the feed's current; 9000 um2 against 1/f, ~45 pF to VSS
-XN2   n1    VMID  n2    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN3   n2    VMID  n3    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN4   n3    VMID  n4    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN5   n4    VMID  n5    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN6   n5    VMID  n6    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN7   n6    VMID  n7    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN8   n7    VMID  n8    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN9   n8    VMID  n9    VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN10  n9    VMID  n10   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN11  n10   VMID  n11   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN12  n11   VMID  n12   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN13  n12   VMID  n13   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN14  n13   VMID  n14   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN15  n14   VMID  n15   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN16  n15   VMID  n16   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN17  n16   VMID  n17   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN18  n17   VMID  n18   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN19  n18   VMID  n19   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN20  n19   VMID  n20   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN21  n20   VMID  n21   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN22  n21   VMID  n22   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN23  n22   VMID  n23   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN24  n23   VMID  n24   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN25  n24   VMID  n25   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN26  n25   VMID  n26   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN27  n26   VMID  n27   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN28  n27   VMID  n28   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN29  n28   VMID  n29   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
-XN30  n29   VMID  VSS   VSS   sg13_lv_nmos  w=30u  l=10u  ng=6
+*---- NMOS diode: W/L = 20/200 in 20 units, VMID = Vgs = 0.45 V at tt -----------
+XN1   VMID  VMID  n1    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4  ; W/L 1/10 sets VMID at the feed's current; 4000 um2 against 1/f, ~20 pF to VSS
+XN2   n1    VMID  n2    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN3   n2    VMID  n3    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN4   n3    VMID  n4    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN5   n4    VMID  n5    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN6   n5    VMID  n6    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN7   n6    VMID  n7    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN8   n7    VMID  n8    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN9   n8    VMID  n9    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN10  n9    VMID  n10   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN11  n10   VMID  n11   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN12  n11   VMID  n12   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN13  n12   VMID  n13   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN14  n13   VMID  n14   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN15  n14   VMID  n15   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN16  n15   VMID  n16   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN17  n16   VMID  n17   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN18  n17   VMID  n18   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN19  n18   VMID  n19   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
+XN20  n19   VMID  VSS   VSS   sg13_lv_nmos  w=20u  l=10u  ng=4
 .ends hyad_mid
