@@ -672,3 +672,58 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
       through the NMOS follower's gds, ~2%), whose NMOS gate sits near VMID + Vgs ~ 1.0 V and has
       no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
       which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
+
+Notes 64 to 69: VMID's path (path 1), the mid-rail fed by a resistor. Runs: "mid scratch" is
+plain ngspice on hyad_mid alone with the mid_noise bench's circuit and measures, plus a second
+copy on 1 V AC of supply into 10.6 pF (1 pF load and Cb) for VMID's ripple; "full scratch" is a
+copy of the psr deck that `signoff sim signoff/hyad.toml psr` built at 0636b2d (extracted core,
+the rest schematic) with hyad_mid swapped and VMID's ripple and the tails' headroom (NMOS tail
+source SN; VDD minus the PMOS tail drain SP) printed; 2026-12-25, not kept.
+
+64. **Attempt A: an NMOS diode stack fed from VDD by a rhigh resistor** (architecture 7.1). The
+    diode's gate area now returns to VSS, so it bypasses VMID instead of coupling it to VDD; the
+    feed's ripple current is vdd/R, over gmN + 1/R + jwC. Figures: VMID at tt, mid current tt /
+    ff 70 C, mid_noise at ss 1.08 V 70 C (limit 55), VMID's ripple at 32 kHz into 10.6 pF (mid
+    scratch), psr tt / ss / ff (full scratch), headroom SN / VDD - SP at ss 0 C 1.08 V, code 8:
+
+    | cut | NMOS diode | rhigh | VMID | uA | vn | ripple | psr (nA) | headroom (V) |
+    |---|---|---|---|---|---|---|---|---|
+    | diode pair (before) | 9/200, 1800 um2 | | 0.541 | 1.06 / 1.69 | 53.2 | 55 to 60% | 1.83 / 1.96 / 1.69 | 0.249 / 0.264 |
+    | a1 | 20/360, 7200 um2 | 360 sq | 0.543 | 1.23 / 1.95 | 49.3 | 12 to 18% | - / 0.31 / - | 0.285 / 0.222 |
+    | a5 | 24/320, 7680 um2 | 390 sq | 0.497 | 1.22 / 1.95 | 46.7 | 10 to 16% | 0.19 / 0.20 / 0.27 | 0.255 / 0.258 |
+    | a4 | 30/300, 9000 um2 | 410 sq | 0.453 | 1.23 / 1.99 | 43.9 | 9 to 13% | 0.15 / 0.16 / 0.21 | 0.224 / 0.294 |
+
+    The current follows the resistor's corner (wcs with ss, bcs with ff, TC -2300 ppm/K), not the
+    thresholds, so the noise corner gets 0.9 uA where the pair had 0.54 and the noise falls; the
+    largest current moves from ff 0 C to ff 70 C. VMID no longer follows the supply (15 to 18% at
+    DC), so the level is a choice between the NMOS tails (cold ss) and the PMOS tails (1.0 V, hot):
+    `signoff sim signoff/hyad.toml tune --corner ss --at temp=70 --at vdd=1.0` on scratch copies
+    gave tuning_high_1v0 50.36 kHz with a5 and 55.33 with a4 (55.64 with the pair, datasheet), and
+    `tune --corner ss` with a4 57.80 / 71.13 kHz at 70 / 0 C (69.65 at 0 C, 1.0 V). No PMOS diode
+    in series was needed for the headroom. a4's W/L was kept, its resistor lengthened to 430 squares
+    for the 2 uA bound (1.91 uA at ff 70 C).
+65. **With 30 diode units the tune deck's operating point stopped on false points at ss 0 C.** The
+    9000 um2 cut (30 units of w 30 l 10 um, rhigh as ten units) on the working copy:
+    `signoff sim signoff/hyad.toml psr mid_noise resp power startup step sel thd noise tune
+    --corner tt,ss,ff -j 2` at 0d796ea read psr 0.145 / 0.151 / 0.196 nA, but tune at ss 0 C failed
+    at QT = 10, code 1 ("not a bandpass response"): the operating point had VMID at 0.33 V instead
+    of 0.43 V, a point that is no solution (the same trap as the vntol note in signoff/hyad.toml).
+    The resistor as two units moved the failure to QT = 00, code 4 (`tune --corner ss --at temp=0`
+    at cc26609). Cause: the stack's 30 series nodes, each at a few mV, let Newton stop within vntol
+    on a point whose units carry unequal currents. Fix: 20 units of w 20 l 10 um (W/L kept at 1/10,
+    4000 um2), rhigh as one unit of 430 squares; an operating point at each of the 64 settings of
+    tune at ss 0 C (full scratch) found VMID 0.431 V at all 64 (30 units: 62 of 64). Cost: ~20 pF
+    less on VMID, so VMID's ripple rises (12.7 to 16.1% at 32 kHz, mid scratch) and psr with it:
+    0.27 / - / 0.34 nA at tt / ss / ff (full scratch), against 0.3 aimed.
+66. **Two benches cannot read the new cell, outside this work's files.**
+    - noise: benches/post/noise.py stops with "line 2 has 10424 fields, header has 10624": the
+      kit's resistor (r3_cmc) names its noise sources with spaces ("nr1_body 1/f noise"), so
+      wrdata's header splits. The row is not measured. With the header's names joined (scratch
+      copies of the 0d796ea run's data files, the same post script): in_rms_na 0.224 to 0.257 nA
+      over tt, ss, ff at 0 and 70 C (limit 0.3) and 0.221 to 0.253 at 1.0 V. Fix needed in the
+      post's reader or the deck's wrdata (not made here).
+    - startup: at tt and ff the ramp stops with 'timestep too small' at node ibias (6.9 and 4.7 us
+      in; `signoff sim signoff/hyad.toml startup --corner tt,ff` at cc26609); ss settles in 133.6 us
+      (0d796ea run). A scratch copy of the tt deck with a 0.1 us largest step settles in 117.3 us,
+      op_dev 0.00002 mV: a numerical stop, as in failure 37. VMID now rises through R on its own
+      capacitance (~30 us) while the supply ramps in 10 us. Not mended here.
