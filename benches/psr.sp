@@ -6,7 +6,7 @@
 * Prints bp_psr_na (|BP| at 32 kHz, nA), the response at 1 and 100 kHz beside it, and VMID's
 * ripple at 32 kHz in % of the supply's (vmid_ripple_pct).
 * A dead filter passes no ripple either, so BP's signal gain at 32 kHz is taken first (0.72 to
-* 0.79 at tt, ss, ff): under 0.3, no figure is printed and the row fails.
+* 0.80 at tt, ss, ff): under 0.3, no figure is printed and the row fails.
 .include fixture.inc
 .include ../cells/hyad.spice
 .control

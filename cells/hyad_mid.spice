@@ -7,11 +7,11 @@
 * (rhigh). VMID is the signal ground of both transconductors' inputs and of both filter
 * capacitors. The diode's gate area is a bypass from VMID to VSS, not to VDD, so supply ripple
 * reaches VMID only as the resistor's current over the diode's admittance:
-* (1/R) / (gmN + 1/R + jwC), 15% at DC and 8 to 13% at 32 kHz (a diode pair split the
-* ripple about in half). The resistor conducts at any VMID: no start-up circuit.
+* (1/R) / (gmN + 1/R + jwC), 14 to 18% at DC and 11 to 16% at 32 kHz into 10.6 pF (a diode pair
+* split the ripple about in half; design notes, 65). The resistor conducts at any VMID: no start-up circuit.
 *
 * Sizing. The current is (VDD - VMID)/R, so it follows the resistor's corner (+-25%, TC -2300
-* ppm/K) and hardly the thresholds: 0.77 uA at the cold ss corner to 1.92 uA at ff 70 C, where
+* ppm/K) and hardly the thresholds: 0.77 uA at the cold ss corner to 1.91 uA at ff 70 C, where
 * review R10 bounds it to 2 uA (the diode pair's was exponential in the thresholds, 0.54 to 1.94 uA).
 * The white noise on VMID is 4kT (1/R + gamma gmN) / (gmN + 1/R)^2; at ss, 1.08 V, 70 C it
 * now has 0.88 uA where the pair had 0.54. The diode's W/L sets VMID: 0.45 V at tt keeps the PMOS
@@ -23,15 +23,15 @@
 * Channel length (review S5): the diode is a series stack of separate l = 10 um instances on one
 * gate, as one drawn device per finger row.
 *
-* Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate), at cc26609:
+* Figures from benches/mid_noise.sp (1 pF load, no bypass; .noise estimate), at eea1324:
 * signoff sim signoff/hyad.toml mid_noise --corner C, and at the two binding crossings with
-* --at temp=T --at vdd=V. VMID's ripple: benches/psr.sp, the whole filter (vmid_ripple_pct).
+* --at temp=T --at vdd=V.
 *   corner            vmid_v  imid_ua  rout_kohm  C on VMID  vn_1k  vn_10k  vn_max (nV/rtHz)
-*   tt                0.448   1.183    94.9       45.2 pF    36.3   33.8    36.3
-*   ss                0.431   0.768    115.1      43.1 pF    37.2   34.6    37.2
-*   ff                0.493   1.915    77.4       46.9 pF    36.9   34.1    36.9   (bound 2 uA)
-*   ss 1.08 V 70 C    0.445   0.883    126.5      43.2 pF    44.4   40.9    44.4   (limit 55)
-*   ff 1.32 V 0 C     0.457   1.701    70.2       47.3 pF    30.6   28.4    30.6
+*   tt                0.448   1.183    95.1       20.7 pF    36.7   34.8    36.7
+*   ss                0.431   0.768    115.1      19.8 pF    37.5   36.0    37.5
+*   ff                0.496   1.909    78.5       21.5 pF    37.3   34.8    37.3   (bound 2 uA)
+*   ss 1.08 V 70 C    0.445   0.883    126.6      19.8 pF    44.8   42.8    44.8   (limit 55)
+*   ff 1.32 V 0 C     0.458   1.699    70.6       21.6 pF    30.9   28.9    30.9
 .subckt hyad_mid VDD VSS VMID
 
 *---- feed: rhigh, 430 squares, ~585 kohm at typ -----------------------------

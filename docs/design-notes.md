@@ -727,3 +727,20 @@ source SN; VDD minus the PMOS tail drain SP) printed; 2026-12-25, not kept.
       (0d796ea run). A scratch copy of the tt deck with a 0.1 us largest step settles in 117.3 us,
       op_dev 0.00002 mV: a numerical stop, as in failure 37. VMID now rises through R on its own
       capacitance (~30 us) while the supply ramps in 10 us. Not mended here.
+67. **The cell as kept (eea1324): 20 diode units of w 20 l 10 um on one rhigh unit of 430
+    squares.** `signoff sim signoff/hyad.toml psr --corner tt,ss,ff`: psr 0.271 / 0.267 / 0.336 nA
+    (1.83 / 1.96 / 1.69 before), VMID's ripple 13.0 / 11.3 / 16.5% of the supply's at 32 kHz (the
+    architecture's plan said 3%; not reached). mid_noise 36.7 / 37.5 / 37.3 nV/rtHz, 44.8 at ss
+    1.08 V 70 C (53.2 before), 1.91 uA at ff and 1.70 uA at ff 1.32 V 0 C (bound 2). `tune
+    --corner ss`: every tune row met, tuning_high 57.24 kHz (ss 70 C), tuning_high_1v0 55.17 kHz
+    (ss 70 C 1.0 V; 55.64 before). startup 118.0 / 97.6 us at tt / ff; at ss the ramp stops at
+    node ibias 9.0 us in (note 66: the stop moves between corners with the cell). Not rerun on this
+    cut: resp, noise, power, step, sel, thd, tune at tt and ff, the model; on the 30-unit cut at
+    0d796ea (note 65) they read q 1.03 to 1.08, hp_dc -6.7 to -0.5 nA, function_tt 0.87 dB, power
+    5.31 uW, step 17.3 to 18.8%, sel 49.9 to 50.7 dB, thd 2.09 to 2.16%, tune f0 16.2 kHz or
+    lower to 57.8 kHz or higher (tt, ff; ss 70 C), q_1v0 1.03 to 1.08. The psr row stays at 2 nA
+    until the noise and startup rows run on this cell (note 66); 0.5 holds at every corner.
+    Fault mid_pdiode_narrow is replaced by mid_ndiode_narrow (the diode's units at w = 2 um
+    instead of 20 um): on a patched scratch copy, `signoff sim signoff/hyad.toml mid_noise
+    --corner tt,ss,ff` read VMID 0.80 / 0.73 / 0.92 V, 68.8 nV/rtHz at ss and no figure at tt and
+    ff (VMID outside the bench's window): the row fails at every corner.
