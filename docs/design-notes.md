@@ -735,7 +735,8 @@ source SN; VDD minus the PMOS tail drain SP) printed; 2026-12-25, not kept.
     --corner ss`: every tune row met, tuning_high 57.24 kHz (ss 70 C), tuning_high_1v0 55.17 kHz
     (ss 70 C 1.0 V; 55.64 before). startup 118.0 / 97.6 us at tt / ff; at ss the ramp stops at
     node ibias 9.0 us in (note 66: the stop moves between corners with the cell). Not rerun on this
-    cut: resp, noise, power, step, sel, thd, tune at tt and ff, the model; on the 30-unit cut at
+    cut: resp, noise, power, step, sel, thd, tune at tt and ff. The model (`signoff sim
+    signoff/hyad.toml model --corner tt` at d0d8450) is within 0.49% on f0. On the 30-unit cut at
     0d796ea (note 65) they read q 1.03 to 1.08, hp_dc -6.7 to -0.5 nA, function_tt 0.87 dB, power
     5.31 uW, step 17.3 to 18.8%, sel 49.9 to 50.7 dB, thd 2.09 to 2.16%, tune f0 16.2 kHz or
     lower to 57.8 kHz or higher (tt, ff; ss 70 C), q_1v0 1.03 to 1.08. The psr row stays at 2 nA
