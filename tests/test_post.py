@@ -847,6 +847,47 @@ def test_noise_contributors_grouped_by_device(tmp_path):
     assert len([ln for ln in out.splitlines() if ln.startswith("contributor")]) == 1
 
 
+def test_noise_resistor_source_names_with_spaces(tmp_path):
+    # The kit's resistor writes sources such as "onoise_n.xdut.xm.xr1.nr1_body 1/f noise" (seen
+    # in a noise_mid.dat of the noise bench, 2026-12-25): wrdata's header splits them at spaces.
+    psd = np.full(NOISE_F.size, 1e-6)
+    n1 = "n.xdut.xcore.xmn1.nsg13_lv_nmos"
+    r1 = "n.xdut.xm.xr1.nr1"
+    devs = [
+        (n1, flat_dev(psd, 0.7)),
+        (n1 + "_idid", flat_dev(psd, 0.7)),
+        (r1, flat_dev(psd, 0.3)),
+        (r1 + "_body 1/f noise", flat_dev(psd, 0.1)),
+        (r1 + "_body thermal noise", flat_dev(psd, 0.2)),
+        (r1 + "_end 1 parasitic shot noise", 0 * psd),
+    ]
+    write_noise(tmp_path, "mid", psd, devs)
+    figs, out = ok("noise.py", ["--rt", 1e9, "--top", 5, "mid"], tmp_path)
+    lines = [ln for ln in out.splitlines() if ln.startswith("contributor")]
+    assert [ln.split()[3] for ln in lines] == ["xdut.xcore.xmn1", "xdut.xm.xr1.nr1"], out
+    assert "(30.0% of power)" in lines[1]
+    assert "warning" not in out
+    assert figs["in_mid_na"] == pytest.approx(math.sqrt(1e-6 * 199e3), rel=1e-3)
+
+
+def test_noise_header_name_without_prefix_fails(tmp_path):
+    psd = np.full(NOISE_F.size, 1e-6)
+    f = NOISE_F
+    write_table(tmp_path / "noise_mid.dat", "frequency", f,
+                [("spectrum", np.sqrt(psd)), ("onoise_spectrum", np.sqrt(psd))])
+    with open(tmp_path / "run.log", "w") as fh:
+        fh.write("gain_mid = 1\n")
+    fails("noise.py", ["--rt", 1e9, "mid"], tmp_path, ["opens with none of"])
+
+
+def test_noise_split_names_that_leave_fields_over_fail(tmp_path):
+    # a name split at a space whose second part opens like a vector name ("onoise_...") cannot be
+    # joined back: the header then has one name more than each line has fields, a failure
+    psd = np.full(NOISE_F.size, 1e-6)
+    write_noise(tmp_path, "mid", psd, [("n.xa.r1_body onoise_x", flat_dev(psd, 1.0))])
+    fails("noise.py", ["--rt", 1e9, "mid"], tmp_path, ["fields, header has"])
+
+
 def test_noise_contributors_that_miss_the_total_warn(tmp_path):
     psd = np.full(NOISE_F.size, 1e-6)
     devs = [("n.xa.nsg13_lv_nmos", flat_dev(psd, 0.5)),

@@ -126,7 +126,12 @@ class Table:
     occurs as more than one vector is ambiguous and cannot be looked up by name.
     """
 
-    def __init__(self, path, complex_pairs, scale=None):
+    def __init__(self, path, complex_pairs, scale=None, name_starts=None):
+        """name_starts: for a noise file, the prefixes that open every vector's name after the
+        scale (the scale's own name may recur as a vector). The kit's resistors name their noise
+        sources with spaces ("nr1_body 1/f noise"), which wrdata's header splits; a header token
+        that opens with none of the prefixes then continues the name before it, joined by '_'.
+        Without it, header tokens are names."""
         self.path = path
         if not os.path.isfile(path):
             raise PostError(f"{path}: no such file")
@@ -135,6 +140,17 @@ class Table:
         if not lines or not lines[0].strip():
             raise PostError(f"{path}: empty file or empty header line")
         names = lines[0].split()
+        if name_starts and names:
+            joined = names[:1]
+            for tok in names[1:]:
+                if tok.startswith(tuple(name_starts)) or tok == names[0]:
+                    joined.append(tok)
+                elif len(joined) == 1:
+                    raise PostError(f"{path}: header name {tok!r} after the scale opens with none "
+                                    f"of {', '.join(name_starts)}")
+                else:
+                    joined[-1] += "_" + tok
+            names = joined
         if _parse_token(names[0]) is not None:
             raise PostError(f"{path}: line 1 is numbers, not a header of names (set wr_vecnames)")
         if scale is not None and names[0] != scale:
@@ -233,7 +249,8 @@ def read_tran(name):
 
 
 def read_noise(name):
-    return Table(data_path(name), complex_pairs=False, scale="frequency")
+    return Table(data_path(name), complex_pairs=False, scale="frequency",
+                 name_starts=("onoise_", "inoise_"))
 
 
 def ratio(tab, num, den):
