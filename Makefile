@@ -9,7 +9,7 @@ CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 GDS     := build/gds/hyad_vdta.gds
 
-.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc misuse model-thd model-sweep datasheet clean
+.PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc misuse model-thd model-sweep datasheet thd-attempts clean
 
 all: typical
 
@@ -110,6 +110,34 @@ datasheet: $(GDS)
 	@run="signoff run of $$(git describe --always --dirty), $$(date -u +%F)"; \
 	  $(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots --run "$$run" && \
 	  $(PYTHON) datasheet/characteristics.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
+
+# THD attempts (outside CI, about 25 minutes each; architecture 7.4, design notes 57 to 60): each
+# variant of the core in benches/thd_attempts/ on a scratch copy under build/thd-attempts/NAME, with
+# C1m and C2 recentred and resp's C1 to match, on the schematic: thd, resp and power at each corner,
+# tune and noise at 0 and 70 C. NAME base runs the product the same way. Not product changes.
+THD_ATT  ?= base doublet degenerated agdoublet
+THD_CORN ?= tt ss ff
+# NAME:C1m side:C2 side (um):C1 (F), the capacitors that recentre f0 for each variant
+THD_CAPS := base:49.4:87.6:5.76e-12 doublet:34.2:71.6:3.854e-12 \
+            degenerated:31.7:69.3:3.607e-12 agdoublet:35.3:72.7:3.969e-12
+thd-attempts:
+	@for a in $(THD_ATT); do \
+	  caps=$$(echo $(THD_CAPS) | tr ' ' '\n' | grep "^$$a:") || { echo "thd-attempts: no capacitors for $$a"; exit 1; }; \
+	  s1=$$(echo $$caps | cut -d: -f2); s2=$$(echo $$caps | cut -d: -f3); c1=$$(echo $$caps | cut -d: -f4); \
+	  d=build/thd-attempts/$$a; rm -rf $$d; mkdir -p $$d; cp -r cells benches signoff $$d/; \
+	  if [ $$a != base ]; then cp benches/thd_attempts/$$a.spice $$d/cells/hyad_vdta.spice; fi; \
+	  sed -i "s/^XC1  IN   VMID  cap_cmim  w=49.4u  l=49.4u/XC1  IN   VMID  cap_cmim  w=$${s1}u  l=$${s1}u/; \
+	          s/^XC2  B    VMID  cap_cmim  w=87.6u  l=87.6u/XC2  B    VMID  cap_cmim  w=$${s2}u  l=$${s2}u/" $$d/cells/hyad.spice; \
+	  sed -i "s/--c1 5.76e-12/--c1 $$c1/" $$d/signoff/hyad.toml; \
+	  for c in $(THD_CORN); do \
+	    case $$c in tt) v=1.2;; ss) v=1.08;; ff) v=1.32;; esac; \
+	    (cd $$d && signoff sim signoff/hyad.toml thd resp power --corner $$c --at vdd=$$v --schematic -j 2 \
+	      --out run-$$c-a > run-$$c-a.log 2>&1; \
+	     signoff sim signoff/hyad.toml tune noise --corner $$c --at temp=0,70 --at vdd=$$v --schematic -j 2 \
+	      --out run-$$c-b > run-$$c-b.log 2>&1); \
+	    echo "thd-attempts: $$a $$c done (build/thd-attempts/$$a/run-$$c-a, -b)"; \
+	  done; \
+	done
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -1,0 +1,97 @@
+*-------------------------------------------------------------------------------
+* doublet.spice  THD attempt: multi-tanh doublet, split tails
+*-------------------------------------------------------------------------------
+* Not the product: a variant of cells/hyad_vdta.spice for the THD stretch row (architecture
+* 7.4), run by `make thd-attempts` on a scratch copy; figures in docs/design-notes.md.
+*
+* Ports
+*   A                node A (IN): gmF in+, return of both minus legs
+*   B                node B: gmF's B leg, gmS in+
+*   VMID             in- of both stages (signal ground)
+*   BP               gmF + copy          BP = gmF (vA - vMID)
+*   LP LPX           gmS + copies        LP = LPX = gmS (vB - vMID)
+*   HPF HPS          gmF and gmS + copies, summed with -Ib at HP (R1)
+*   TNF TPF CNF CPF  gmF's tail and leg-cascode gates, from its DAC
+*   TNS TPS CNS CPS  the same for gmS
+.subckt hyad_vdta VDD VSS A B VMID BP LP LPX HPF HPS TNF TPF CNF CPF TNS TPS CNS CPS
+XF  VDD VSS A VMID A B  BP  HPF TNF TPF CNF CPF hyad_ag nu=1   ; gmF: minus leg to A; B, BP, HP
+XS  VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2   ; gmS: twice the units (R2)
+.ends hyad_vdta
+
+*-------------------------------------------------------------------------------
+* hyad_ag  one Arbel-Goldminz stage: N and P pairs, folded cascoded legs
+*-------------------------------------------------------------------------------
+* A plus leg sources the copy of the NMOS pair's in+ drain and sinks the copy of the PMOS pair's
+* in+ drain: gm (vINP - vINN), and its quiescent IB/4 cancels while the two tails are equal (S4;
+* the DAC's replica holds them so). nu multiplies every device by m: identical units, so gmS is
+* exactly twice gmF (widths do not scale currents in this kit).
+* Mid code, tt, nu = 1: IB = 260 nA (both tails, thd bench), ~65 nA per pair device and per leg
+* side; gm = 2 pi f0 C1 = 1.75 uS (f0 48.3 kHz, resp bench on the extracted core).
+.subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
+
+*---- NMOS doublet and tails (attempt 1: multi-tanh doublet) ---------------------
+* Two pairs offset by a 4:1 unit count, each on half the tail: the offsets nUT ln 4 flatten gm
+* (cubic term near zero): BP's THD at 40% of the output range ~0.2% for ideal tanh pairs;
+* gm is 0.64 of one pair's. 5 units of w 1.6 um a sub-pair = one w 8 um device: same Vgs at
+* IB/4, so the tails sit at the DAC replica's Vds (S4).
+XMN1A  DP1   INP  SNA   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={4*nu}
+XMN2A  DP2   INN  SNA   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={nu}
+XMN1B  DP1   INP  SNB   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={nu}
+XMN2B  DP2   INN  SNB   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={4*nu}
+* Half tails: four 8 um units in series on TN. Two of them carry 0.986 (NMOS) and 1.004 (PMOS)
+* of the two-unit stack at 130 nA (hand run, every corner): the tails part by 1.8% (HP's DC).
+XMNTA1 SNA   TN   SNA1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTA2 SNA1  TN   SNA2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTA3 SNA2  TN   SNA3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTA4 SNA3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB1 SNB   TN   SNB1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB2 SNB1  TN   SNB2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB3 SNB2  TN   SNB3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB4 SNB3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+
+*---- PMOS doublet and tails (each sub-pair's well on its sources) -------------
+XMP1A  DN1   INP  SPA   SPA  sg13_lv_pmos  w=1.6u  l=2u  m={4*nu}
+XMP2A  DN2   INN  SPA   SPA  sg13_lv_pmos  w=1.6u  l=2u  m={nu}
+XMP1B  DN1   INP  SPB   SPB  sg13_lv_pmos  w=1.6u  l=2u  m={nu}
+XMP2B  DN2   INN  SPB   SPB  sg13_lv_pmos  w=1.6u  l=2u  m={4*nu}
+XMPTA1 SPA1  TP   VDD   VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTA2 SPA2  TP   SPA1  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTA3 SPA3  TP   SPA2  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTA4 SPA   TP   SPA3  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTB1 SPB1  TP   VDD   VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTB2 SPB2  TP   SPB1  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTB3 SPB3  TP   SPB2  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+XMPTB4 SPB   TP   SPB3  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
+
+*---- PMOS cascoded diode loads of the NMOS pair -------------------------------
+XMPL1  XP1   DP1  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}  ; gm/ID 8.4: low current noise (noise attempt 3); 2.4 um2, pole ~1 MHz
+XMPC1  DP1   CP   XP1   VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}  ; weak inversion, Vdsat ~ 0.1 V
+XMPL2  XP2   DP2  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}
+XMPC2  DP2   CP   XP2   VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}
+
+*---- NMOS cascoded diode loads of the PMOS pair -------------------------------
+XMNL1  XN1   DN1  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}  ; gm/ID 14.5; 2.4 um2, pole ~1.2 MHz (excess phase, notes 2)
+XMNC1  DN1   CN   XN1   VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}  ; weak inversion
+XMNL2  XN2   DN2  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}
+XMNC2  DN2   CN   XN2   VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}
+
+*---- minus leg: copies of the in- drains --------------------------------------
+XMPOM  XPOM  DP2  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}
+XMPCM  OM    CP   XPOM  VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}
+XMNOM  XNOM  DN2  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}
+XMNCM  OM    CN   XNOM  VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}
+
+*---- plus legs: copies of the in+ drains, to O1, O2, O3 -----------------------
+XMPO1  XPO1  DP1  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}
+XMPC1O O1    CP   XPO1  VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}
+XMNO1  XNO1  DN1  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}
+XMNC1O O1    CN   XNO1  VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}
+XMPO2  XPO2  DP1  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}
+XMPC2O O2    CP   XPO2  VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}
+XMNO2  XNO2  DN1  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}
+XMNC2O O2    CN   XNO2  VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}
+XMPO3  XPO3  DP1  VDD   VDD  sg13_lv_pmos  w=0.3u  l=8u  m={nu}
+XMPC3O O3    CP   XPO3  VDD  sg13_lv_pmos  w=2u    l=1u  m={nu}
+XMNO3  XNO3  DN1  VSS   VSS  sg13_lv_nmos  w=0.3u  l=8u  m={nu}
+XMNC3O O3    CN   XNO3  VSS  sg13_lv_nmos  w=1u    l=1u  m={nu}
+.ends hyad_ag
