@@ -112,32 +112,26 @@ datasheet: $(GDS)
 	  $(PYTHON) datasheet/plots.py build/signoff/hyad/spec docs/plots --run "$$run" && \
 	  $(PYTHON) datasheet/characteristics.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
 
-# THD attempts (outside CI, about 25 minutes each; architecture 7.4, design notes 57 to 60): each
-# variant of the core in benches/thd_attempts/ on a scratch copy under build/thd-attempts/NAME, with
-# C1m and C2 recentred and resp's C1 to match, on the schematic: thd, resp and power at each corner,
-# tune and noise at 0 and 70 C. NAME base runs the product the same way. Not product changes.
+# THD attempts toward the stretch row thd_1pct (Hyad architecture, section 7.4; review T5); outside
+# CI, about 20 minutes an attempt at -j 2. Each core netlist in benches/thd_attempts/ (NAME.spice)
+# runs on a scratch copy under build/thd-attempts/NAME with C1m and C2 recentred for its gm and
+# resp's C1 to match (benches/thd_attempts/run.sh): thd, resp and power at tt, ss and ff, each at
+# its own supply, and tune and noise there at 0 and 70 C, all on the schematic. NAME base runs
+# the product's own core the same way, so that figures compare like with like. A figure missing
+# from any run fails the target. Not product changes: the results are recorded in the design
+# notes ("THD attempts", notes 76 to 81).
 THD_ATT  ?= base doublet degenerated agdoublet
 THD_CORN ?= tt ss ff
-# NAME:C1m side:C2 side (um):C1 (F), the capacitors that recentre f0 for each variant
-THD_CAPS := base:49.4:87.6:5.76e-12 doublet:34.2:71.6:3.854e-12 \
-            degenerated:31.7:69.3:3.607e-12 agdoublet:35.3:72.7:3.969e-12
+THD_J    ?= 2
+# NAME:C1m side:C2 side (um):C1 (F). Each variant's C1m and C2 bring its f0 at mid code, tt, to
+# the product's 48.5 kHz within 0.2% (two scratch AC runs a variant, fitted 1/f0 against C1m);
+# C1 = 2 pF + C1m + 0.1 pF of wiring, as the product's 5.76 pF.
+THD_CAPS := base:49.4:87.6:5.76e-12 doublet:32.5:70.2:3.684e-12 \
+            degenerated:29.6:67.6:3.414e-12 agdoublet:34.1:71.6:3.844e-12
 thd-attempts:
 	@for a in $(THD_ATT); do \
 	  caps=$$(echo $(THD_CAPS) | tr ' ' '\n' | grep "^$$a:") || { echo "thd-attempts: no capacitors for $$a"; exit 1; }; \
-	  s1=$$(echo $$caps | cut -d: -f2); s2=$$(echo $$caps | cut -d: -f3); c1=$$(echo $$caps | cut -d: -f4); \
-	  d=build/thd-attempts/$$a; rm -rf $$d; mkdir -p $$d; cp -r cells benches signoff $$d/; \
-	  if [ $$a != base ]; then cp benches/thd_attempts/$$a.spice $$d/cells/hyad_vdta.spice; fi; \
-	  sed -i "s/^XC1  IN   VMID  cap_cmim  w=49.4u  l=49.4u/XC1  IN   VMID  cap_cmim  w=$${s1}u  l=$${s1}u/; \
-	          s/^XC2  B    VMID  cap_cmim  w=87.6u  l=87.6u/XC2  B    VMID  cap_cmim  w=$${s2}u  l=$${s2}u/" $$d/cells/hyad.spice; \
-	  sed -i "s/--c1 5.76e-12/--c1 $$c1/" $$d/signoff/hyad.toml; \
-	  for c in $(THD_CORN); do \
-	    case $$c in tt) v=1.2;; ss) v=1.08;; ff) v=1.32;; esac; \
-	    (cd $$d && signoff sim signoff/hyad.toml thd resp power --corner $$c --at vdd=$$v --schematic -j 2 \
-	      --out run-$$c-a > run-$$c-a.log 2>&1; \
-	     signoff sim signoff/hyad.toml tune noise --corner $$c --at temp=0,70 --at vdd=$$v --schematic -j 2 \
-	      --out run-$$c-b > run-$$c-b.log 2>&1); \
-	    echo "thd-attempts: $$a $$c done (build/thd-attempts/$$a/run-$$c-a, -b)"; \
-	  done; \
+	  sh benches/thd_attempts/run.sh $$a $$(echo $$caps | cut -d: -f2-4 | tr ':' ' ') $(THD_J) $(THD_CORN) || exit 1; \
 	done
 
 sizing:

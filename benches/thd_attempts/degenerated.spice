@@ -34,26 +34,27 @@ XS  VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2   ; gmS: twice the 
 * devices, gated by in+ and by in-, of 2/5 the input device's units. In weak inversion their
 * conductance follows the tail current (it tracks every code and corner) and, gated from both
 * inputs, it keeps the stage odd. Shape ~ a multi-tanh doublet of offset nUT ln 4: gm 0.62 of
-* one pair's. Input devices 5 units of w 1.6 um = one w 8 um device: the DAC replica's Vgs (S4).
-XMN1   DP1   INP  SN1   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={5*nu}
-XMN2   DP2   INN  SN2   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={5*nu}
-XMNRA  SN1   INP  SN2   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={2*nu}  ; triode, Vds ~ 0 at rest
-XMNRM  SN1   INN  SN2   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={2*nu}
-* Half tails: four 8 um units in series on TN (the tails part by 1.8%, as in doublet.spice).
+* one pair's. Input devices 5 units of w 3.2 l 4 um, the 8/2 um device's W/L: at IB/4 the DAC
+* replica's Vgs within 5 mV (S4), as in doublet.spice.
+XMN1   DP1   INP  SN1   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={5*nu}
+XMN2   DP2   INN  SN2   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={5*nu}
+XMNRA  SN1   INP  SN2   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={2*nu}  ; triode, Vds ~ 0 at rest
+XMNRM  SN1   INN  SN2   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={2*nu}
+* Half tails: four units in series on TN, the bottom NMOS one 7 um (balance, as in doublet.spice).
 XMNTA1 SN1   TN   SNA1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTA2 SNA1  TN   SNA2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTA3 SNA2  TN   SNA3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
-XMNTA4 SNA3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTA4 SNA3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=7u  m={nu}
 XMNTB1 SN2   TN   SNB1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTB2 SNB1  TN   SNB2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTB3 SNB2  TN   SNB3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
-XMNTB4 SNB3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB4 SNB3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=7u  m={nu}
 
 *---- PMOS degenerated pair and tails (two wells, each on its side's source) ----
-XMP1   DN1   INP  SP1   SP1  sg13_lv_pmos  w=1.6u  l=2u  m={5*nu}
-XMP2   DN2   INN  SP2   SP2  sg13_lv_pmos  w=1.6u  l=2u  m={5*nu}
-XMPRA  SP2   INP  SP1   SP1  sg13_lv_pmos  w=1.6u  l=2u  m={2*nu}  ; in SP1's well
-XMPRM  SP1   INN  SP2   SP2  sg13_lv_pmos  w=1.6u  l=2u  m={2*nu}  ; in SP2's well
+XMP1   DN1   INP  SP1   SP1  sg13_lv_pmos  w=3.2u  l=4u  m={5*nu}
+XMP2   DN2   INN  SP2   SP2  sg13_lv_pmos  w=3.2u  l=4u  m={5*nu}
+XMPRA  SP2   INP  SP1   SP1  sg13_lv_pmos  w=3.2u  l=4u  m={2*nu}  ; in SP1's well
+XMPRM  SP1   INN  SP2   SP2  sg13_lv_pmos  w=3.2u  l=4u  m={2*nu}  ; in SP2's well
 XMPTA1 SPA1  TP   VDD   VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
 XMPTA2 SPA2  TP   SPA1  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
 XMPTA3 SPA3  TP   SPA2  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}

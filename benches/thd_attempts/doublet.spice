@@ -32,28 +32,30 @@ XS  VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2   ; gmS: twice the 
 *---- NMOS doublet and tails (attempt 1: multi-tanh doublet) ---------------------
 * Two pairs offset by a 4:1 unit count, each on half the tail: the offsets nUT ln 4 flatten gm
 * (cubic term near zero): BP's THD at 40% of the output range ~0.2% for ideal tanh pairs;
-* gm is 0.64 of one pair's. 5 units of w 1.6 um a sub-pair = one w 8 um device: same Vgs at
-* IB/4, so the tails sit at the DAC replica's Vds (S4).
-XMN1A  DP1   INP  SNA   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={4*nu}
-XMN2A  DP2   INN  SNA   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={nu}
-XMN1B  DP1   INP  SNB   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={nu}
-XMN2B  DP2   INN  SNB   VSS  sg13_lv_nmos  w=1.6u  l=2u  m={4*nu}
-* Half tails: four 8 um units in series on TN. Two of them carry 0.986 (NMOS) and 1.004 (PMOS)
-* of the two-unit stack at 130 nA (hand run, every corner): the tails part by 1.8% (HP's DC).
+* gm is 0.64 of one pair's. A sub-pair is 5 units of the 8/2 um device's W/L: at IB/4 their Vgs
+* is within 5 mV of the DAC replica's, so the tails sit at its Vds (S4). Units of w 3.2 l 4 um,
+* since 1.6/2 um units sat 21 to 31 mV higher (narrow width; hand run, tt ss ff).
+XMN1A  DP1   INP  SNA   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={4*nu}
+XMN2A  DP2   INN  SNA   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={nu}
+XMN1B  DP1   INP  SNB   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={nu}
+XMN2B  DP2   INN  SNB   VSS  sg13_lv_nmos  w=3.2u  l=4u  m={4*nu}
+* Half tails: four units in series on TN. Four 8 um NMOS units carry only 0.976 to 0.981 of half
+* the DAC's two-unit stack at mid code (tt ss ff), and HP's DC read -11 nA; a 7 um bottom unit
+* gives 0.999 to 1.009 (0.98 at code 0). The PMOS stack of four 8 um units carries 1.003.
 XMNTA1 SNA   TN   SNA1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTA2 SNA1  TN   SNA2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTA3 SNA2  TN   SNA3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
-XMNTA4 SNA3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTA4 SNA3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=7u  m={nu}
 XMNTB1 SNB   TN   SNB1  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTB2 SNB1  TN   SNB2  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
 XMNTB3 SNB2  TN   SNB3  VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
-XMNTB4 SNB3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=8u  m={nu}
+XMNTB4 SNB3  TN   VSS   VSS  sg13_lv_nmos  w=1.2u  l=7u  m={nu}
 
 *---- PMOS doublet and tails (each sub-pair's well on its sources) -------------
-XMP1A  DN1   INP  SPA   SPA  sg13_lv_pmos  w=1.6u  l=2u  m={4*nu}
-XMP2A  DN2   INN  SPA   SPA  sg13_lv_pmos  w=1.6u  l=2u  m={nu}
-XMP1B  DN1   INP  SPB   SPB  sg13_lv_pmos  w=1.6u  l=2u  m={nu}
-XMP2B  DN2   INN  SPB   SPB  sg13_lv_pmos  w=1.6u  l=2u  m={4*nu}
+XMP1A  DN1   INP  SPA   SPA  sg13_lv_pmos  w=3.2u  l=4u  m={4*nu}
+XMP2A  DN2   INN  SPA   SPA  sg13_lv_pmos  w=3.2u  l=4u  m={nu}
+XMP1B  DN1   INP  SPB   SPB  sg13_lv_pmos  w=3.2u  l=4u  m={nu}
+XMP2B  DN2   INN  SPB   SPB  sg13_lv_pmos  w=3.2u  l=4u  m={4*nu}
 XMPTA1 SPA1  TP   VDD   VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
 XMPTA2 SPA2  TP   SPA1  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
 XMPTA3 SPA3  TP   SPA2  VDD  sg13_lv_pmos  w=1.2u  l=8u  m={nu}
