@@ -113,13 +113,13 @@ datasheet: $(GDS)
 	  $(PYTHON) datasheet/characteristics.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
 
 # THD attempts toward the stretch row thd_1pct (Hyad architecture, section 7.4; review T5); outside
-# CI, about 20 minutes an attempt at -j 2. Each core netlist in benches/thd_attempts/ (NAME.spice)
+# CI, 45 minutes an attempt at THD_J=1 (-j 1). Each core netlist in benches/thd_attempts/ (NAME.spice)
 # runs on a scratch copy under build/thd-attempts/NAME with C1m and C2 recentred for its gm and
 # resp's C1 to match (benches/thd_attempts/run.sh): thd, resp and power at tt, ss and ff, each at
-# its own supply, and tune and noise there at 0 and 70 C, all on the schematic. NAME base runs
+# its own supply, then tune and noise there at 0 and 70 C, all on the schematic. NAME base runs
 # the product's own core the same way, so that figures compare like with like. A figure missing
-# from any run fails the target. Not product changes: the results are recorded in the design
-# notes ("THD attempts", notes 76 to 81).
+# from any run fails the target, after the other attempts have run. Not product changes: the
+# results are recorded in the design notes ("THD attempts", notes 76 to 81).
 THD_ATT  ?= base doublet degenerated agdoublet
 THD_CORN ?= tt ss ff
 THD_J    ?= 2
@@ -129,10 +129,11 @@ THD_J    ?= 2
 THD_CAPS := base:49.4:87.6:5.76e-12 doublet:32.5:70.2:3.684e-12 \
             degenerated:29.6:67.6:3.414e-12 agdoublet:34.1:71.6:3.844e-12
 thd-attempts:
-	@for a in $(THD_ATT); do \
+	@st=0; for a in $(THD_ATT); do \
 	  caps=$$(echo $(THD_CAPS) | tr ' ' '\n' | grep "^$$a:") || { echo "thd-attempts: no capacitors for $$a"; exit 1; }; \
-	  sh benches/thd_attempts/run.sh $$a $$(echo $$caps | cut -d: -f2-4 | tr ':' ' ') $(THD_J) $(THD_CORN) || exit 1; \
-	done
+	  sh benches/thd_attempts/run.sh $$a $$(echo $$caps | cut -d: -f2-4 | tr ':' ' ') $(THD_J) $(THD_CORN) || st=1; \
+	done; \
+	[ $$st = 0 ] || { echo "thd-attempts: some runs are incomplete (above)"; exit 1; }
 
 sizing:
 	$(PYTHON) sizing/gmid.py
