@@ -113,7 +113,7 @@ datasheet: $(GDS)
 	  $(PYTHON) datasheet/characteristics.py build/signoff/hyad/spec/values.csv $(CONFIG) --run "$$run" --doc docs/datasheet.md
 
 # THD attempts toward the stretch row thd_1pct (Hyad architecture, section 7.4; review T5); outside
-# CI, 45 minutes an attempt at THD_J=1 (-j 1). Each core netlist in benches/thd_attempts/ (NAME.spice)
+# CI, 45 minutes an attempt at THD_J=1. Each core netlist in benches/thd_attempts/ (NAME.spice)
 # runs on a scratch copy under build/thd-attempts/NAME with C1m and C2 recentred for its gm and
 # resp's C1 to match (benches/thd_attempts/run.sh): thd, resp and power at tt, ss and ff, each at
 # its own supply, then tune and noise there at 0 and 70 C, all on the schematic. NAME base runs
