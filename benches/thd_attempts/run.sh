@@ -4,6 +4,7 @@
 #-------------------------------------------------------------------------------
 # Usage: sh benches/thd_attempts/run.sh NAME C1M_SIDE C2_SIDE C1 JOBS CORNER...
 #        sh benches/thd_attempts/run.sh --check NAME CORNER...   (the figures of runs made)
+#        sh benches/thd_attempts/run.sh --extra NAME JOBS CORNER... (the other core rows)
 # Called by `make thd-attempts` (the Makefile's comment says what it runs). NAME is a core netlist
 # here (NAME.spice), or base for the product's own core. The copy under build/thd-attempts/NAME
 # takes that core, C1m and C2 as square MIMs of the given sides (um) and resp's C1 (F); then, on
@@ -11,15 +12,40 @@
 # noise at 0 and 70 C (run-C-b). Every figure listed below must come out of every run: one missing
 # (a run that stopped, a bench that printed nothing) fails the target; a row that is missed is a
 # result, not a failure. The figures go to build/thd-attempts/NAME/figures.txt.
+# --extra runs, on a copy already made, the other benches whose rows the core moves (load, sel,
+# step, startup, psr) at each corner at its own supply (run-C-x); every row they hold must be
+# measured (a row "not measured" fails). The rows go to build/thd-attempts/NAME/extra.txt.
 set -u
 only=0
-if [ "$1" = --check ]; then only=1; shift; fi
+case $1 in --check) only=1; shift;; --extra) only=2; shift;; esac
 name=$1
 shift
 if [ $only = 0 ]; then s1=$1 s2=$2 c1=$3 j=$4; shift 4; fi
+if [ $only = 2 ]; then j=$1; shift; fi
 d=build/thd-attempts/$name
 bad=0
 fail() { echo "thd-attempts: $name: $*" >&2; exit 1; }
+vdd() { case $1 in tt) echo 1.2;; ss) echo 1.08;; ff) echo 1.32;; *) fail "unknown corner $1";; esac; }
+
+#---- the other core rows, on a copy already made --------------------------------
+if [ $only = 2 ]; then
+  test -f "$d/signoff/hyad.toml" || fail "no scratch copy in $d"
+  : > "$d/extra.txt"
+  for c in "$@"; do
+    v=$(vdd $c) || exit 1
+    (cd "$d" && signoff sim signoff/hyad.toml load sel step startup psr --corner "$c" \
+       --at vdd=$v --schematic -j "$j" --out "run-$c-x" > "run-$c-x.log" 2>&1)
+    echo "thd-attempts: $name $c run x: signoff sim exit $?" >> "$d/extra.txt"
+    grep "^row " "$d/run-$c-x.log" >> "$d/extra.txt"
+    n=$(grep -c "^row \(load\|function\|stability\|startup\|psr\)," "$d/run-$c-x.log")
+    if [ "$n" != 5 ] || grep -q "^row .*not measured" "$d/run-$c-x.log"; then
+      echo "thd-attempts: $name $c: a row of run x was not measured (see $d/run-$c-x.log)" >&2
+      bad=1
+    fi
+  done
+  [ $bad = 0 ] || fail "extra rows missing"
+  exit 0
+fi
 
 #---- scratch copy -------------------------------------------------------------
 if [ $only = 0 ]; then
@@ -70,9 +96,8 @@ check() {
 #---- runs ---------------------------------------------------------------------
 : > "$d/figures.txt"
 for c in "$@"; do
-  case $c in tt|ss|ff) ;; *) fail "unknown corner $c";; esac
+  vdd $c > /dev/null || exit 1
 done
-vdd() { case $1 in tt) echo 1.2;; ss) echo 1.08;; ff) echo 1.32;; esac; }
 # thd, resp and power at every corner first, then tune and noise
 if [ $only = 0 ]; then
   for c in "$@"; do
