@@ -1,8 +1,9 @@
 *-------------------------------------------------------------------------------
 * doublet.spice  THD attempt: multi-tanh doublet, split tails
 *-------------------------------------------------------------------------------
-* Not the product: a variant of cells/hyad_vdta.spice for the THD stretch row (architecture
-* 7.4), run by `make thd-attempts` on a scratch copy; figures in docs/design-notes.md.
+* Not the product: a variant of cells/hyad_vdta.spice for the THD stretch row (Hyad
+* architecture, section 7.4), run by `make thd-attempts` on a scratch copy; its figures are in
+* the Hyad design notes, "THD attempts", note 78.
 *
 * Ports
 *   A                node A (IN): gmF in+, return of both minus legs

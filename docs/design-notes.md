@@ -672,3 +672,93 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
       through the NMOS follower's gds, ~2%), whose NMOS gate sits near VMID + Vgs ~ 1.0 V and has
       no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
       which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
+
+## THD attempts (architecture 7.4, review T5)
+
+Three attempts at the stretch row thd_1pct (BP THD at most 1% at 20% of IB,F; 2.09 to 2.16% in
+note 55), each on the pairs' own linearity and applied to both stages alike. Runs: `make
+thd-attempts` (benches/thd_attempts/run.sh), each variant of the core on a scratch copy
+build/thd-attempts/NAME, on the schematic, every corner at its own supply and temperature for
+thd, resp and power (run folders run-C-a) and at 0 and 70 C for tune and noise (run-C-b). NAME
+base is the product's core run the same way, so every figure below compares like with like
+(the product's own sign-off runs the extracted core). base ran at 4083066, doublet and
+degenerated at fe57a87, agdoublet at 4437c90 (the netlists are those committed there; the
+commits after fe57a87 change only the run script and the Makefile's recipe). Hand runs below
+are scratch decks on the kit's models (the whole top from the bench fixture, or a few devices),
+not kept. Not run for any attempt: spread (30 samples), model, pins, pins_pull and the block
+rows (mid_noise, pdr_rin: their blocks are unchanged); load, sel, step, startup and psr only
+where named.
+
+76. **Why the pairs, and the three shapes chosen.** A stage's output spans plus or minus one
+    tail current IT (IB/2), so BP's 20% of IB,F is 0.4 of gmF's range. Weak-inversion laws
+    (EKV, bulk-referenced; a scratch Python script, not kept), THD of the stage's output at a
+    fundamental of 0.4 IT, and gm at rest against one plain pair's:
+
+    | shape | gm at rest | THD at 0.4 IT | THD at 0.2 IT |
+    |---|---|---|---|
+    | plain pair (tanh), the product | 1 | 1.39% | 0.34% |
+    | doublet: two pairs offset by a 4:1 unit count, each on half the tail | 0.64 | 0.15% | 0.04% |
+    | NMOS pair on split tails, two triode devices of 2/5 the units gated by in+ and in- between the sources | 0.62 | 0.10% | 0.10% |
+    | the same, PMOS, each well on its side's source (n = 1.3) | 0.68 | 0.20% | 0.03% |
+
+    The tanh figure is note 55's 1.3 to 1.5% at mid and top codes. The triode devices' conductance
+    in weak inversion follows the tail current, so the degeneration tracks every code and corner
+    (kit resistors do not: the first choice under "Choices"). Attempt 3 makes the doublet from the
+    stage's own N and P pairs (each 4:1 with the larger device on in+): no split tails, the DAC
+    and its replica unchanged, but even orders cancel only while the N and P pairs' slope factors
+    match. Each costs a third of gm per ampere, paid back by smaller C1m and C2 (note 77), not by
+    current.
+77. **The first cut's netlists failed the short op check; fixed before any run.** The whole top
+    at mid code, tt (hand run):
+    - doublet and degenerated: the NMOS half tails carried 62.2 nA each against 63.8 nA for the
+      PMOS halves, and HP's DC read -11.2 nA, LP's -40.9 nA (project rows hp_dc within 10 nA and
+      lp_dc -40 to -20 nA): both attempts would have lost two binding rows by construction.
+      Causes: four 8 um NMOS units in series carry only 0.976 to 0.981 of half the DAC's two-unit
+      stack at mid code and 0.961 to 0.968 at code 0 (hand run, tt, ss, ff: PSP does not compose
+      series units exactly), and the sub-pairs' 1.6/2 um units sat 21 to 31 mV above the 8/2 um
+      replica's Vgs (narrow width), so the tails' top units lost that much Vds. Fix: the bottom
+      NMOS unit 7 um (1.004 / 0.999 / 1.009 of half at mid code, tt / ss / ff, and 0.977 to 0.993
+      at code 0; the PMOS stack of four 8 um units carries 1.003 as drawn), and pair units of w
+      3.2 l 4 um, the same W/L, 1.6 to 5.7 mV above the replica's Vgs at tt, ss, ff. After: halves 63.97 nA (N) and 63.82 nA
+      (P), HP -0.61 nA, LP -30.3 nA.
+    - agdoublet: tails 127.36 / 127.21 nA (base 127.56 / 127.20), HP -2.0 nA, LP -31.8 nA; the
+      in+ devices carry 100.7 nA and the in- devices 26.7 nA (0.79 / 0.21 of the tail, planned
+      0.8 / 0.2). The in- side's diode-load cascode XMNC2 sits at Vds 16 mV (in triode: its diode
+      at 27 nA has 50 mV less Vgs than CN was set for at 65 nA); left as drawn, see note 80.
+    - Capacitors: with the product's C1m and C2, f0 at mid code, tt, read 32.0 / 30.0 / 33.0 kHz
+      (doublet / degenerated / agdoublet; base 48.58), 0.659 / 0.618 / 0.680 of base. A first
+      scaling gave 47.3 / 46.8 / 47.7 kHz; fitting 1/f0 against C1m + a from the two runs, C1m
+      and C2 of 32.5 and 70.2 um, 29.6 and 67.6 um, 34.1 and 71.6 um give 48.52 / 48.48 / 48.53
+      kHz (hand AC runs). At code 0 the variants read 14.19 / 14.37 / 14.15 kHz against 13.62
+      (4 to 5.5% up: gmS is less compressed by the ambient), at code 15 within 0.7%. All C2 units
+      are under MIM.g's 5625 um2.
+
+    The figures of notes 78 to 80, per corner: THD (thd_pct, the worse of mid code and the low
+    code; the low code is 2 everywhere), f0 and Q at mid code and Q at code 0 (resp), the tuning
+    ends (tune: the higher f0_min and the lower f0_max of 0 and 70 C), Q over the 16 codes, noise
+    (the worse of 0 and 70 C), HP and LP at DC, power. A dash is a figure not measured (note 81).
+    The Q-trim ratios stay 0.913 to 0.931, 1.078 to 1.095 and 1.161 to 1.202 in every run.
+
+    | core | corner | THD % (mid / low) | f0 kHz | Q | Q code 0 | f0_min / f0_max kHz | Q over codes | noise nA | HP / LP DC nA | power uW |
+    |---|---|---|---|---|---|---|---|---|---|---|
+    | base | tt | 2.05 (1.56 / 2.05) | 48.5 | 1.050 | 0.929 | 14.98 / 65.5 | 0.928 to 1.077 | 0.249 | -0.67 / -30.4 | 5.21 |
+    | base | ss | 2.06 (1.55 / 2.06) | 47.2 | 1.027 | 0.904 | - (10.92 / 58.0 at 70 C) | - (0.909 to 1.048 at 70 C) | 0.260 | 1.25 / -28.4 | 3.97 |
+    | base | ff | 1.98 (1.48 / 1.98) | 50.9 | 1.075 | 0.945 | 16.88 / 76.6 | 0.945 to 1.108 | 0.243 | -5.62 / -35.8 | 6.95 |
+    | doublet | tt | 0.90 (0.70 / 0.90) | 48.5 | 1.048 | 0.992 | 15.48 / 65.9 | 0.989 to 1.067 | 0.252 | -0.61 / -30.3 | 5.22 |
+    | doublet | ss | 0.82 (0.64 / 0.82) | 47.8 | 1.016 | 0.962 | 13.95 / 59.3 (11.48 at 70 C) | 0.962 to 1.031 | - (0.264 at 70 C) | 3.23 / -26.5 | 3.99 |
+    | doublet | ff | 1.03 (0.76 / 1.03) | 50.2 | 1.081 | 1.016 | 17.12 / 75.7 | 1.016 to 1.106 | 0.244 | -6.56 / -36.7 | 6.95 |
+78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
+    Each polarity of each stage is two sub-pairs on half tails (four-unit stacks on TN and TP),
+    one with 4 units on in+ and 1 on in-, the other the reverse; C1m 1.58 pF, C2 7.39 pF. Against
+    base, THD falls 2.3 times (2.05 to 0.90% at tt, 2.06 to 0.82 at ss, 1.98 to 1.03 at ff), and
+    Q at code 0 rises from 0.90-0.95 to 0.96-1.02: gmS keeps its gm under the ambient. Noise
+    moves by at most 0.004 nA, power by 0.01 uW, HP and LP's DC by at most 2 nA (HP 3.23 nA at
+    ss, the split tails' 0.4% there), f0_min rises 0.24 to 0.56 kHz (17.12 at ff against the 20
+    kHz row) and f0_max stays within 2.2%.
+    Why it misses: the mid code reads 0.64 to 0.76% where the doublet's shape alone gives 0.15%
+    (note 76), so most of what is left is not the pairs' shape (base's mid code reads 1.48 to
+    1.56% against tanh's 1.39%: the rest of the stage, the loads, mirrors and legs, and the loop
+    add about as much there); the low code adds 0.2 to 0.27% (the ambient on gmS), and ff, the
+    highest tail currents and the least weak inversion, is the worst. Not tried: another unit
+    ratio (the 4:1 offset, nUT ln 4, is the ideal only in weak inversion). Runs:
+    build/thd-attempts/doublet/run-{tt,ss,ff}-{a,b}.
