@@ -683,7 +683,9 @@ thd, resp and power (run folders run-C-a) and at 0 and 70 C for tune and noise (
 base is the product's core run the same way, so every figure below compares like with like
 (the product's own sign-off runs the extracted core). base ran at 4083066, doublet and
 degenerated at fe57a87, agdoublet at 4437c90 (the netlists are those committed there; the
-commits after fe57a87 change only the run script and the Makefile's recipe). Hand runs below
+commits after fe57a87 change only the run script, the Makefile's recipe and comments). For time,
+agdoublet's run-ss-b and run-ff-b were started by hand with the run script's own commands, side
+by side, and then checked with `sh benches/thd_attempts/run.sh --check agdoublet tt ss ff`. Hand runs below
 are scratch decks on the kit's models (the whole top from the bench fixture, or a few devices),
 not kept. Not run for any attempt: spread (30 samples), model, pins, pins_pull and the block
 rows (mid_noise, pdr_rin: their blocks are unchanged); load, sel, step, startup and psr only
@@ -730,7 +732,7 @@ where named.
       scaling gave 47.3 / 46.8 / 47.7 kHz; fitting 1/f0 against C1m + a from the two runs, C1m
       and C2 of 32.5 and 70.2 um, 29.6 and 67.6 um, 34.1 and 71.6 um give 48.52 / 48.48 / 48.53
       kHz (hand AC runs). At code 0 the variants read 14.19 / 14.37 / 14.15 kHz against 13.62
-      (4 to 5.5% up: gmS is less compressed by the ambient), at code 15 within 0.7%. All C2 units
+      (3.9 to 5.5% up: gmS is less compressed by the ambient), at code 15 within 0.7%. All C2 units
       are under MIM.g's 5625 um2.
 
     The figures of notes 78 to 80, per corner: THD (thd_pct, the worse of mid code and the low
@@ -747,7 +749,10 @@ where named.
     | doublet | tt | 0.90 (0.70 / 0.90) | 48.5 | 1.048 | 0.992 | 15.48 / 65.9 | 0.989 to 1.067 | 0.252 | -0.61 / -30.3 | 5.22 |
     | doublet | ss | 0.82 (0.64 / 0.82) | 47.8 | 1.016 | 0.962 | 13.95 / 59.3 (11.48 at 70 C) | 0.962 to 1.031 | - (0.264 at 70 C) | 3.23 / -26.5 | 3.99 |
     | doublet | ff | 1.03 (0.76 / 1.03) | 50.2 | 1.081 | 1.016 | 17.12 / 75.7 | 1.016 to 1.106 | 0.244 | -6.56 / -36.7 | 6.95 |
-78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
+    | degenerated | tt | 0.60 (0.40 / 0.60) | 48.4 | 1.050 | 1.014 | 15.58 / 66.6 | 1.009 to 1.066 | 0.253 | -0.60 / -30.3 | 5.22 |
+    | degenerated | ss | 0.53 (0.36 / 0.53) | 48.3 | 1.016 | 0.980 | 14.23 / 60.9 (11.82 / 60.9 at 70 C) | 0.978 to 1.029 | 0.256 | 3.22 / -26.5 | 3.99 |
+    | degenerated | ff | 0.79 (0.50 / 0.79) | 49.8 | 1.085 | 1.041 | 16.99 / 75.4 | 1.041 to 1.106 | 0.244 | -6.54 / -36.7 | 6.95 |
+AGROWS78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
     Each polarity of each stage is two sub-pairs on half tails (four-unit stacks on TN and TP),
     one with 4 units on in+ and 1 on in-, the other the reverse; C1m 1.58 pF, C2 7.39 pF. Against
     base, THD falls 2.3 times (2.05 to 0.90% at tt, 2.06 to 0.82 at ss, 1.98 to 1.03 at ff), and
@@ -756,9 +761,52 @@ where named.
     ss, the split tails' 0.4% there), f0_min rises 0.24 to 0.56 kHz (17.12 at ff against the 20
     kHz row) and f0_max stays within 2.2%.
     Why it misses: the mid code reads 0.64 to 0.76% where the doublet's shape alone gives 0.15%
-    (note 76), so most of what is left is not the pairs' shape (base's mid code reads 1.48 to
-    1.56% against tanh's 1.39%: the rest of the stage, the loads, mirrors and legs, and the loop
-    add about as much there); the low code adds 0.2 to 0.27% (the ambient on gmS), and ff, the
-    highest tail currents and the least weak inversion, is the worst. Not tried: another unit
+    (note 76), so most of what is left is not the pairs' shape. Taken in quadrature, at tt the
+    rest adds 0.68% here and 0.71% in base (1.56% against tanh's 1.39%): the loads, mirrors,
+    legs and the loop distort about as much in both, and that alone is 0.7% of the 1%. The low
+    code adds 0.2 to 0.27% (the ambient on gmS), and ff, the highest tail currents, is the worst. Not tried: another unit
     ratio (the 4:1 offset, nUT ln 4, is the ideal only in weak inversion). Runs:
     build/thd-attempts/doublet/run-{tt,ss,ff}-{a,b}.
+79. **Attempt 2, the degenerated pairs (benches/thd_attempts/degenerated.spice): 0.53 to 0.79%,
+    the row met at tt, ss and ff.** Each input device (5 units) on its own half tail; between the
+    split sources two triode devices of 2 units, one gated by in+ and one by in-; PMOS alike, each
+    well on its side's source. C1m 1.31 pF, C2 6.86 pF. THD falls 2.5 to 3.9 times against base
+    (0.60 / 0.53 / 0.79% at tt / ss / ff; mid code 0.40 / 0.36 / 0.50%), Q at code 0 rises to
+    0.98 to 1.04. Why it reaches 1%: each polarity is linear by itself (its triode conductance
+    follows its own tail, so the shape holds at every code and corner), where attempt 3 needs the
+    N and P pairs to match; what is left at mid code is mostly outside the pairs, as in note 78,
+    and the ambient adds 0.17 to 0.29% at the low code. It reads about 0.3% under the doublet at
+    every corner, more than the ideal shapes' 0.05% apart (note 76): in quadrature the rest of the
+    stage adds 0.37% at tt here against 0.68% in the doublet. Why the same loads and legs distort
+    less behind these pairs was not analysed. Rows that move: HP's DC 3.22 nA at ss (base 1.25; the split tails' 0.4%);
+    function_tt 0.764 dB at tt against 1 (base 0.652), and 1.14 dB at ss and 0.88 at ff (base 0.62
+    and 0.91; the row is judged at tt alone): the source nodes and the larger input devices add
+    phase. Costs: gate area 179 um2 a polarity at nu = 1 against 32 (14 units of 12.8 um2) plus a
+    second tail stack, so the drawn core is redrawn; C1m and C2 together 8.2 pF against 15.2 (MIM
+    area freed); and HP's gain above f0, -(C1 - Cpd)/C1, falls from 0.65 to 0.41, since Cpd is now
+    0.59 of C1 (the datasheet's HP curve and any design that uses HP would change). Against base,
+    Q stays within 0.011, noise within 0.004 nA and power within 0.01 uW; f0_min rises 0.1 to
+    0.9 kHz (16.99 kHz at ff against the 20 kHz row) and f0_max moves by at most 3 kHz (60.9 kHz
+    at ss 70 C against 50). Runs: build/thd-attempts/degenerated/run-{tt,ss,ff}-{a,b}.
+    The rows load, function (sel), stability (step), startup and psr were not run on it: `sh
+    benches/thd_attempts/run.sh --extra degenerated 1 tt ss ff` was started at 4437c90 and
+    stopped in its first bench to leave the machine to attempt 3's runs.
+N80
+81. **Outcome, and a false operating point met at ss 0 C.** Best: attempt 2, the degenerated
+    pairs, 0.79% at worst (ff), the only one under 1% that loses no row run here; attempt 1 is
+    next (1.03% at ff); attempt 3 reads under 1% (0.99% at ss) but loses function_tt and, at ff,
+    hp_dc and lp_dc. The product's cell is unchanged. Attempt 2 is a candidate only: load, sel,
+    step, startup, psr, spread (30 samples), model, pins and pins_pull were not run on it, its
+    core is not drawn (every product row runs the extracted core), and HP's gain changes (note
+    79).
+    Failure met in the runs, not mended here: on the schematic at ss, 0 C, 1.08 V, the operating
+    point failed at one setting in base (tune, QT = 10, code 1) and in attempt 1 (noise's search,
+    code 7). Newton, gmin stepping and source stepping all failed, ngspice's transient operating
+    point "finished successfully" on a dead state (BP gain 2e-4 in base), tune.py rejected the
+    curve ("not a bandpass response") and noise's f0 measure found nothing, so those rows read
+    not measured rather than a figure, and `make thd-attempts` failed on them as it should.
+    Cause: a failed operating point at one code of a sweep, the kind that the configuration's
+    vntol comment records at another crossing; it depends on the netlist (attempt 2's identical
+    runs converged everywhere). Whether the extracted core meets it at ss 0 C was not run. The
+    benches and options are not changed here; the table under note 77 gives the 70 C figures at
+    ss where 0 C is missing.
