@@ -673,28 +673,27 @@ Figures are BP's current at 32 kHz for 10 mV on the supply (mid code), tt / ss /
       no headroom at 1.08 V unless it runs in weak inversion; or a PDR that follows VMID (note 23),
       which is the conveyor's. The row psr stays at 2 nA; it is not tightened.
 
-## THD attempts (architecture 7.4, review T5)
+## THD attempts (Hyad architecture, section 7.4; review T5)
 
-Three attempts at the stretch row thd_1pct (BP THD at most 1% at 20% of IB,F; 2.09 to 2.16% in
-note 55), each on the pairs' own linearity and applied to both stages alike. Runs: `make
-thd-attempts` (benches/thd_attempts/run.sh), each variant of the core on a scratch copy
-build/thd-attempts/NAME, on the schematic, every corner at its own supply and temperature for
-thd, resp and power (run folders run-C-a) and at 0 and 70 C for tune and noise (run-C-b). NAME
-base is the product's core run the same way, so every figure below compares like with like
-(the product's own sign-off runs the extracted core). base ran at 4083066, doublet and
-degenerated at fe57a87, agdoublet at 4437c90 (the netlists are those committed there; the
-commits after fe57a87 change only the run script, the Makefile's recipe and comments). For time,
-agdoublet's run-ss-b and run-ff-b were started by hand with the run script's own commands, side
-by side, and then checked with `sh benches/thd_attempts/run.sh --check agdoublet tt ss ff`. Hand runs below
-are scratch decks on the kit's models (the whole top from the bench fixture, or a few devices),
-not kept. Not run for any attempt: spread (30 samples), model, pins, pins_pull and the block
-rows (mid_noise, pdr_rin: their blocks are unchanged); load, sel, step, startup and psr only
-where named.
+Three attempts at the stretch row thd_1pct (BP THD at most 1% at 20% of IB,F; 2.09 to 2.16% in note
+55), each on the pairs' own linearity and applied to both stages alike. Runs: `make thd-attempts`
+(benches/thd_attempts/run.sh), each variant of the core on a scratch copy build/thd-attempts/NAME,
+on the schematic, every corner at its own supply and temperature for thd, resp and power (run
+folders run-C-a) and at 0 and 70 C for tune and noise (run-C-b). NAME base is the product's core run
+the same way, so every figure below compares like with like (the product's own sign-off runs the
+extracted core). base ran at 4083066, doublet and degenerated at fe57a87, agdoublet at 4437c90 (the
+netlists are those committed there; the commits after fe57a87 change only the run script, the
+Makefile's recipe and comments). For time, agdoublet's run-ss-b and run-ff-b were started by hand
+with the run script's own commands, side by side, and then checked with `sh
+benches/thd_attempts/run.sh --check agdoublet tt ss ff`. Hand runs below are scratch decks on the
+kit's models (the whole top from the bench fixture, or a few devices), not kept. Not run for any
+attempt: load, sel, step, startup, psr, spread (30 samples), model, pins, pins_pull and the block
+rows (mid_noise, pdr_rin: their blocks are unchanged).
 
-76. **Why the pairs, and the three shapes chosen.** A stage's output spans plus or minus one
-    tail current IT (IB/2), so BP's 20% of IB,F is 0.4 of gmF's range. Weak-inversion laws
-    (EKV, bulk-referenced; a scratch Python script, not kept), THD of the stage's output at a
-    fundamental of 0.4 IT, and gm at rest against one plain pair's:
+76. **Why the pairs, and the three shapes chosen.** A stage's output spans plus or minus one tail
+    current IT (IB/2), so BP's 20% of IB,F is 0.4 of gmF's range. Weak-inversion laws (EKV,
+    bulk-referenced; a scratch Python script, not kept), THD of the stage's output at a fundamental
+    of 0.4 IT, and gm at rest against one plain pair's:
 
     | shape | gm at rest | THD at 0.4 IT | THD at 0.2 IT |
     |---|---|---|---|
@@ -706,40 +705,39 @@ where named.
     The tanh figure is note 55's 1.3 to 1.5% at mid and top codes. The triode devices' conductance
     in weak inversion follows the tail current, so the degeneration tracks every code and corner
     (kit resistors do not: the first choice under "Choices"). Attempt 3 makes the doublet from the
-    stage's own N and P pairs (each 4:1 with the larger device on in+): no split tails, the DAC
-    and its replica unchanged, but even orders cancel only while the N and P pairs' slope factors
-    match. Each costs a third of gm per ampere, paid back by smaller C1m and C2 (note 77), not by
-    current.
-77. **The first cut's netlists failed the short op check; fixed before any run.** The whole top
-    at mid code, tt (hand run):
-    - doublet and degenerated: the NMOS half tails carried 62.2 nA each against 63.8 nA for the
-      PMOS halves, and HP's DC read -11.2 nA, LP's -40.9 nA (project rows hp_dc within 10 nA and
-      lp_dc -40 to -20 nA): both attempts would have lost two binding rows by construction.
-      Causes: four 8 um NMOS units in series carry only 0.976 to 0.981 of half the DAC's two-unit
-      stack at mid code and 0.961 to 0.968 at code 0 (hand run, tt, ss, ff: PSP does not compose
-      series units exactly), and the sub-pairs' 1.6/2 um units sat 21 to 31 mV above the 8/2 um
-      replica's Vgs (narrow width), so the tails' top units lost that much Vds. Fix: the bottom
-      NMOS unit 7 um (1.004 / 0.999 / 1.009 of half at mid code, tt / ss / ff, and 0.977 to 0.993
-      at code 0; the PMOS stack of four 8 um units carries 1.003 as drawn), and pair units of w
-      3.2 l 4 um, the same W/L, 1.6 to 5.7 mV above the replica's Vgs at tt, ss, ff. After: halves 63.97 nA (N) and 63.82 nA
-      (P), HP -0.61 nA, LP -30.3 nA.
-    - agdoublet: tails 127.36 / 127.21 nA (base 127.56 / 127.20), HP -2.0 nA, LP -31.8 nA; the
-      in+ devices carry 100.7 nA and the in- devices 26.7 nA (0.79 / 0.21 of the tail, planned
-      0.8 / 0.2). The in- side's diode-load cascode XMNC2 sits at Vds 16 mV (in triode: its diode
-      at 27 nA has 50 mV less Vgs than CN was set for at 65 nA); left as drawn, see note 80.
+    stage's own N and P pairs (each 4:1 with the larger device on in+): no split tails, the DAC and
+    its replica unchanged, but even orders cancel only while the N and P pairs' slope factors match.
+    Each costs a third of gm per ampere, paid back by smaller C1m and C2 (note 77), not by current.
+77. **The first cut's netlists failed the short op check; fixed before any run.** The whole top at
+    mid code, tt (hand run):
+    - doublet and degenerated: the NMOS half tails carried 62.2 nA each against 63.8 nA for the PMOS
+      halves, and HP's DC read -11.2 nA, LP's -40.9 nA (project rows hp_dc within 10 nA and lp_dc
+      -40 to -20 nA): both attempts would have lost two binding rows by construction. Causes: four 8
+      um NMOS units in series carry only 0.976 to 0.981 of half the DAC's two-unit stack at mid code
+      and 0.961 to 0.968 at code 0 (hand run, tt, ss, ff: PSP does not compose series units
+      exactly), and the sub-pairs' 1.6/2 um units sat 21 to 31 mV above the 8/2 um replica's Vgs
+      (narrow width), so the tails' top units lost that much Vds. Fix: the bottom NMOS unit 7 um
+      (1.004 / 0.999 / 1.009 of half at mid code, tt / ss / ff, and 0.977 to 0.993 at code 0; the
+      PMOS stack of four 8 um units carries 1.003 as drawn), and pair units of w 3.2 l 4 um, the
+      same W/L, 1.6 to 5.7 mV above the replica's Vgs at tt, ss, ff. After: halves 63.97 nA (N) and
+      63.82 nA (P), HP -0.61 nA, LP -30.3 nA.
+    - agdoublet: tails 127.36 / 127.21 nA (base 127.56 / 127.20), HP -2.0 nA, LP -31.8 nA; the in+
+      devices carry 100.7 nA and the in- devices 26.7 nA (0.79 / 0.21 of the tail, planned 0.8 /
+      0.2). The in- side's diode-load cascode XMNC2 sits at Vds 16 mV (in triode: its diode at 27 nA
+      has 50 mV less Vgs than CN was set for at 65 nA); left as drawn, see note 80.
     - Capacitors: with the product's C1m and C2, f0 at mid code, tt, read 32.0 / 30.0 / 33.0 kHz
       (doublet / degenerated / agdoublet; base 48.58), 0.659 / 0.618 / 0.680 of base. A first
-      scaling gave 47.3 / 46.8 / 47.7 kHz; fitting 1/f0 against C1m + a from the two runs, C1m
-      and C2 of 32.5 and 70.2 um, 29.6 and 67.6 um, 34.1 and 71.6 um give 48.52 / 48.48 / 48.53
-      kHz (hand AC runs). At code 0 the variants read 14.19 / 14.37 / 14.15 kHz against 13.62
-      (3.9 to 5.5% up: gmS is less compressed by the ambient), at code 15 within 0.7%. All C2 units
-      are under MIM.g's 5625 um2.
+      scaling gave 47.3 / 46.8 / 47.7 kHz; fitting 1/f0 against C1m + a from the two runs, C1m and
+      C2 of 32.5 and 70.2 um, 29.6 and 67.6 um, 34.1 and 71.6 um give 48.52 / 48.48 / 48.53 kHz
+      (hand AC runs). At code 0 the variants read 14.19 / 14.37 / 14.15 kHz against 13.62 (3.9 to
+      5.5% up: gmS is less compressed by the ambient), at code 15 within 0.7%. All C2 units are
+      under MIM.g's 5625 um2.
 
-    The figures of notes 78 to 80, per corner: THD (thd_pct, the worse of mid code and the low
-    code; the low code is 2 everywhere), f0 and Q at mid code and Q at code 0 (resp), the tuning
-    ends (tune: the higher f0_min and the lower f0_max of 0 and 70 C), Q over the 16 codes, noise
-    (the worse of 0 and 70 C), HP and LP at DC, power. A dash is a figure not measured (note 81).
-    The Q-trim ratios stay 0.913 to 0.931, 1.078 to 1.095 and 1.161 to 1.202 in every run.
+    The figures of notes 78 to 80, per corner: THD (thd_pct, the worse of mid code and the low code;
+    the low code is 2 everywhere), f0 and Q at mid code and Q at code 0 (resp), the tuning ends
+    (tune: the higher f0_min and the lower f0_max of 0 and 70 C), Q over the 16 codes, noise (the
+    worse of 0 and 70 C), HP and LP at DC, power. A dash is a figure not measured (note 81). The
+    Q-trim ratios stay 0.913 to 0.931, 1.078 to 1.095 and 1.161 to 1.202 in every run.
 
     | core | corner | THD % (mid / low) | f0 kHz | Q | Q code 0 | f0_min / f0_max kHz | Q over codes | noise nA | HP / LP DC nA | power uW |
     |---|---|---|---|---|---|---|---|---|---|---|
@@ -752,61 +750,59 @@ where named.
     | degenerated | tt | 0.60 (0.40 / 0.60) | 48.4 | 1.050 | 1.014 | 15.58 / 66.6 | 1.009 to 1.066 | 0.253 | -0.60 / -30.3 | 5.22 |
     | degenerated | ss | 0.53 (0.36 / 0.53) | 48.3 | 1.016 | 0.980 | 14.23 / 60.9 (11.82 / 60.9 at 70 C) | 0.978 to 1.029 | 0.256 | 3.22 / -26.5 | 3.99 |
     | degenerated | ff | 0.79 (0.50 / 0.79) | 49.8 | 1.085 | 1.041 | 16.99 / 75.4 | 1.041 to 1.106 | 0.244 | -6.54 / -36.7 | 6.95 |
-AGROWS78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
-    Each polarity of each stage is two sub-pairs on half tails (four-unit stacks on TN and TP),
-    one with 4 units on in+ and 1 on in-, the other the reverse; C1m 1.58 pF, C2 7.39 pF. Against
-    base, THD falls 2.3 times (2.05 to 0.90% at tt, 2.06 to 0.82 at ss, 1.98 to 1.03 at ff), and
-    Q at code 0 rises from 0.90-0.95 to 0.96-1.02: gmS keeps its gm under the ambient. Noise
-    moves by at most 0.004 nA, power by 0.01 uW, HP and LP's DC by at most 2 nA (HP 3.23 nA at
-    ss, the split tails' 0.4% there), f0_min rises 0.24 to 0.56 kHz (17.12 at ff against the 20
-    kHz row) and f0_max stays within 2.2%.
-    Why it misses: the mid code reads 0.64 to 0.76% where the doublet's shape alone gives 0.15%
-    (note 76), so most of what is left is not the pairs' shape. Taken in quadrature, at tt the
-    rest adds 0.68% here and 0.71% in base (1.56% against tanh's 1.39%): the loads, mirrors,
-    legs and the loop distort about as much in both, and that alone is 0.7% of the 1%. The low
-    code adds 0.2 to 0.27% (the ambient on gmS), and ff, the highest tail currents, is the worst. Not tried: another unit
-    ratio (the 4:1 offset, nUT ln 4, is the ideal only in weak inversion). Runs:
+AGROWS
+78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
+    Each polarity of each stage is two sub-pairs on half tails (four-unit stacks on TN and TP), one
+    with 4 units on in+ and 1 on in-, the other the reverse; C1m 1.58 pF, C2 7.39 pF. Against base,
+    THD falls 2.3 times (2.05 to 0.90% at tt, 2.06 to 0.82 at ss, 1.98 to 1.03 at ff), and Q at code
+    0 rises from 0.90-0.95 to 0.96-1.02: gmS keeps its gm under the ambient. Noise moves by at most
+    0.004 nA, power by 0.01 uW, HP and LP's DC by at most 2 nA (HP 3.23 nA at ss, the split tails'
+    0.4% there), f0_min rises 0.24 to 0.56 kHz (17.12 at ff against the 20 kHz row) and f0_max stays
+    within 2.2%. Why it misses: the mid code reads 0.64 to 0.76% where the doublet's shape alone
+    gives 0.15% (note 76), so most of what is left is not the pairs' shape. Taken in quadrature, at
+    tt the rest adds 0.68% here and 0.71% in base (1.56% against tanh's 1.39%): the loads, mirrors,
+    legs and the loop distort about as much in both, and that alone is 0.7% of the 1%. The low code
+    adds 0.2 to 0.27% (the ambient on gmS), and ff, the highest tail currents, is the worst. Not
+    tried: another unit ratio (the 4:1 offset, nUT ln 4, is the ideal only in weak inversion). Runs:
     build/thd-attempts/doublet/run-{tt,ss,ff}-{a,b}.
-79. **Attempt 2, the degenerated pairs (benches/thd_attempts/degenerated.spice): 0.53 to 0.79%,
-    the row met at tt, ss and ff.** Each input device (5 units) on its own half tail; between the
-    split sources two triode devices of 2 units, one gated by in+ and one by in-; PMOS alike, each
-    well on its side's source. C1m 1.31 pF, C2 6.86 pF. THD falls 2.5 to 3.9 times against base
-    (0.60 / 0.53 / 0.79% at tt / ss / ff; mid code 0.40 / 0.36 / 0.50%), Q at code 0 rises to
-    0.98 to 1.04. Why it reaches 1%: each polarity is linear by itself (its triode conductance
-    follows its own tail, so the shape holds at every code and corner), where attempt 3 needs the
-    N and P pairs to match; what is left at mid code is mostly outside the pairs, as in note 78,
-    and the ambient adds 0.17 to 0.29% at the low code. It reads about 0.3% under the doublet at
-    every corner, more than the ideal shapes' 0.05% apart (note 76): in quadrature the rest of the
-    stage adds 0.37% at tt here against 0.68% in the doublet. Why the same loads and legs distort
-    less behind these pairs was not analysed. Rows that move: HP's DC 3.22 nA at ss (base 1.25; the split tails' 0.4%);
+79. **Attempt 2, the degenerated pairs (benches/thd_attempts/degenerated.spice): 0.53 to 0.79%, the
+    row met at tt, ss and ff.** Each input device (5 units) on its own half tail; between the split
+    sources two triode devices of 2 units, one gated by in+ and one by in-; PMOS alike, each well on
+    its side's source. C1m 1.31 pF, C2 6.86 pF. THD falls 2.5 to 3.9 times against base (0.60 / 0.53
+    / 0.79% at tt / ss / ff; mid code 0.40 / 0.36 / 0.50%), Q at code 0 rises to 0.98 to 1.04. Why
+    it reaches 1%: each polarity is linear by itself (its triode conductance follows its own tail,
+    so the shape holds at every code and corner), where attempt 3 needs the N and P pairs to match;
+    what is left at mid code is mostly outside the pairs, as in note 78, and the ambient adds 0.17
+    to 0.29% at the low code. It reads about 0.3% under the doublet at every corner, more than the
+    ideal shapes' 0.05% apart (note 76): in quadrature the rest of the stage adds 0.37% at tt here
+    against 0.68% in the doublet. Why the same loads and legs distort less behind these pairs was
+    not analysed. Rows that move: HP's DC 3.22 nA at ss (base 1.25; the split tails' 0.4%);
     function_tt 0.764 dB at tt against 1 (base 0.652), and 1.14 dB at ss and 0.88 at ff (base 0.62
     and 0.91; the row is judged at tt alone): the source nodes and the larger input devices add
     phase. Costs: gate area 179 um2 a polarity at nu = 1 against 32 (14 units of 12.8 um2) plus a
     second tail stack, so the drawn core is redrawn; C1m and C2 together 8.2 pF against 15.2 (MIM
     area freed); and HP's gain above f0, -(C1 - Cpd)/C1, falls from 0.65 to 0.41, since Cpd is now
-    0.59 of C1 (the datasheet's HP curve and any design that uses HP would change). Against base,
-    Q stays within 0.011, noise within 0.004 nA and power within 0.01 uW; f0_min rises 0.1 to
-    0.9 kHz (16.99 kHz at ff against the 20 kHz row) and f0_max moves by at most 3 kHz (60.9 kHz
-    at ss 70 C against 50). Runs: build/thd-attempts/degenerated/run-{tt,ss,ff}-{a,b}.
-    The rows load, function (sel), stability (step), startup and psr were not run on it: `sh
-    benches/thd_attempts/run.sh --extra degenerated 1 tt ss ff` was started at 4437c90 and
-    stopped in its first bench to leave the machine to attempt 3's runs.
+    0.59 of C1 (the datasheet's HP curve and any design that uses HP would change). Against base, Q
+    stays within 0.011, noise within 0.004 nA and power within 0.01 uW; f0_min rises 0.1 to 0.9 kHz
+    (16.99 kHz at ff against the 20 kHz row) and f0_max moves by at most 3 kHz (60.9 kHz at ss 70 C
+    against 50). Runs: build/thd-attempts/degenerated/run-{tt,ss,ff}-{a,b}. The rows load, function
+    (sel), stability (step), startup and psr were not run on it: `sh benches/thd_attempts/run.sh
+    --extra degenerated 1 tt ss ff` was started at 4437c90 and stopped in its first bench to leave
+    the machine to attempt 3's runs.
 N80
-81. **Outcome, and a false operating point met at ss 0 C.** Best: attempt 2, the degenerated
-    pairs, 0.79% at worst (ff), the only one under 1% that loses no row run here; attempt 1 is
-    next (1.03% at ff); attempt 3 reads under 1% (0.99% at ss) but loses function_tt and, at ff,
-    hp_dc and lp_dc. The product's cell is unchanged. Attempt 2 is a candidate only: load, sel,
-    step, startup, psr, spread (30 samples), model, pins and pins_pull were not run on it, its
-    core is not drawn (every product row runs the extracted core), and HP's gain changes (note
-    79).
-    Failure met in the runs, not mended here: on the schematic at ss, 0 C, 1.08 V, the operating
-    point failed at one setting in base (tune, QT = 10, code 1) and in attempt 1 (noise's search,
-    code 7). Newton, gmin stepping and source stepping all failed, ngspice's transient operating
-    point "finished successfully" on a dead state (BP gain 2e-4 in base), tune.py rejected the
-    curve ("not a bandpass response") and noise's f0 measure found nothing, so those rows read
-    not measured rather than a figure, and `make thd-attempts` failed on them as it should.
-    Cause: a failed operating point at one code of a sweep, the kind that the configuration's
-    vntol comment records at another crossing; it depends on the netlist (attempt 2's identical
-    runs converged everywhere). Whether the extracted core meets it at ss 0 C was not run. The
-    benches and options are not changed here; the table under note 77 gives the 70 C figures at
-    ss where 0 C is missing.
+81. **Outcome, and a false operating point met at ss 0 C.** Best: attempt 2, the degenerated pairs,
+    0.79% at worst (ff), the only one under 1% that loses no row run here; attempt 1 is next (1.03%
+    at ff); attempt 3 reads under 1% (0.99% at ss) but loses function_tt and, at ff, hp_dc and
+    lp_dc. The product's cell is unchanged. Attempt 2 is a candidate only: load, sel, step, startup,
+    psr, spread (30 samples), model, pins and pins_pull were not run on it, its core is not drawn
+    (every product row runs the extracted core), and HP's gain changes (note 79). Failure met in the
+    runs, not mended here: on the schematic at ss, 0 C, 1.08 V, the operating point failed at one
+    setting in base (tune, QT = 10, code 1) and in attempt 1 (noise's search, code 7). Newton, gmin
+    stepping and source stepping all failed, ngspice's transient operating point "finished
+    successfully" on a dead state (BP gain 2e-4 in base), tune.py rejected the curve ("not a
+    bandpass response") and noise's f0 measure found nothing, so those rows read not measured rather
+    than a figure, and `make thd-attempts` failed on them as it should. Cause: a failed operating
+    point at one code of a sweep, the kind that the configuration's vntol comment records at another
+    crossing; it depends on the netlist (attempt 2's identical runs converged everywhere). Whether
+    the extracted core meets it at ss 0 C was not run. The benches and options are not changed here;
+    the table under note 77 gives the 70 C figures at ss where 0 C is missing.
