@@ -750,7 +750,10 @@ rows (mid_noise, pdr_rin: their blocks are unchanged).
     | degenerated | tt | 0.60 (0.40 / 0.60) | 48.4 | 1.050 | 1.014 | 15.58 / 66.6 | 1.009 to 1.066 | 0.253 | -0.60 / -30.3 | 5.22 |
     | degenerated | ss | 0.53 (0.36 / 0.53) | 48.3 | 1.016 | 0.980 | 14.23 / 60.9 (11.82 / 60.9 at 70 C) | 0.978 to 1.029 | 0.256 | 3.22 / -26.5 | 3.99 |
     | degenerated | ff | 0.79 (0.50 / 0.79) | 49.8 | 1.085 | 1.041 | 16.99 / 75.4 | 1.041 to 1.106 | 0.244 | -6.54 / -36.7 | 6.95 |
-AGROWS
+    | agdoublet | tt | 0.87 (0.86 / 0.87) | 48.5 | 1.034 | 0.977 | 15.40 / 66.4 | 0.970 to 1.055 | 0.252 | -2.04 / -31.8 | 5.47 |
+    | agdoublet | ss | 0.99 (0.93 / 0.99) | 47.6 | 1.003 | 0.943 | 13.75 / 57.1 (11.37 / 57.1 at 70 C) | 0.943 to 1.019 | 0.262 | -0.19 / -29.8 | 4.20 |
+    | agdoublet | ff | 0.90 (0.90 / 0.83) | 50.5 | 1.062 | 0.996 | 17.19 / 76.6 | 0.996 to 1.093 | 0.243 | -10.02 / -40.4 | 7.26 |
+
 78. **Attempt 1, the doublet (benches/thd_attempts/doublet.spice): 0.82 to 1.03%, missed at ff.**
     Each polarity of each stage is two sub-pairs on half tails (four-unit stacks on TN and TP), one
     with 4 units on in+ and 1 on in-, the other the reverse; C1m 1.58 pF, C2 7.39 pF. Against base,
@@ -789,7 +792,28 @@ AGROWS
     (sel), stability (step), startup and psr were not run on it: `sh benches/thd_attempts/run.sh
     --extra degenerated 1 tt ss ff` was started at 4437c90 and stopped in its first bench to leave
     the machine to attempt 3's runs.
-N80
+80. **Attempt 3, the N and P pairs as one doublet (benches/thd_attempts/agdoublet.spice): 0.87 to
+    0.99%, but two binding rows lost.** Each pair's in+ device is 4 units and its in- device 1 (w 4
+    l 2.5 um), so the NMOS pair sits offset by +nUT ln 4 and the PMOS pair by -nUT ln 4 and the legs
+    sum them; tails, DAC and replica as in the product. C1m 1.74 pF, C2 7.69 pF. THD 0.87 / 0.99 /
+    0.90% at tt / ss / ff (mid code 0.86 / 0.93 / 0.90), Q at code 0 0.94 to 1.00. Lost: function_tt
+    at tt, 1.038 dB against 1 (base 0.652; ss 1.58, ff 2.39 against base's 0.62 and 0.91), and at ff
+    hp_dc -10.02 nA and lp_dc -40.43 nA (rows within 10 nA and -40 to -20 nA; base -5.62 and -35.8).
+    Power 5.47 / 4.20 / 7.26 uW (base 5.21 / 3.97 / 6.95): every leg now carries the in+ devices'
+    0.8 of the tail, not half. Tuning, Q over the codes, the Q-trim ratios and noise stay met at
+    every corner (f0_min 17.19 kHz at ff, f0_max 57.1 kHz at ss 70 C, noise 0.262 nA at worst).
+    Cause of both losses: each stage's loads run at 0.8 and 0.2 of the tail instead of 0.5 each. The
+    in- side's cascoded diodes at 27 nA have 2.4 times less gm, so their poles fall from about 1 MHz
+    to about 0.4 MHz (an estimate: gm follows the current in weak inversion), and that excess phase
+    in the minus legs, which close both loops, bends LP, BP and HP away from the biquad; and their
+    cascode XMNC2 falls into triode (note 77, hand run at tt), so the in- diode and its minus-leg
+    copy sit 34 mV apart in Vds (12 mV in base), the likely source of HP's 4.4 nA more at ff. Why
+    THD stays near 1%: the two halves of this doublet are different devices. At the operating point
+    (hand run, tt) the NMOS pair runs at gm/ID 32 and the PMOS pair at 30.2 (slope factors 6%
+    apart), so the two offset tanh are not the same width; in the weak-inversion law of note 76 a 3%
+    mismatch alone gives 0.46% and 6% gives 0.86% (scratch script), which is what the mid code reads
+    (0.86 to 0.93%); it also leaves even orders. Runs:
+    build/thd-attempts/agdoublet/run-{tt,ss,ff}-{a,b}.
 81. **Outcome, and a false operating point met at ss 0 C.** Best: attempt 2, the degenerated pairs,
     0.79% at worst (ff), the only one under 1% that loses no row run here; attempt 1 is next (1.03%
     at ff); attempt 3 reads under 1% (0.99% at ss) but loses function_tt and, at ff, hp_dc and
