@@ -77,7 +77,8 @@ def table(path, kind):
     if not os.path.isfile(path):
         raise hp.PostError(f"{path}: no such file")
     return hp.Table(path, complex_pairs=(kind == "ac"),
-                    scale="time" if kind == "tran" else "frequency")
+                    scale="time" if kind == "tran" else "frequency",
+                    name_starts=("onoise_", "inoise_") if kind == "noise" else None)
 
 
 def tuning(spec):

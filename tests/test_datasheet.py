@@ -197,3 +197,16 @@ def test_table_rewrites_between_markers_only(tmp_path):
     doc.write_text("no markers\n")
     with pytest.raises(table.TableError, match="needs one"):
         table.rewrite(str(doc), "new")
+
+
+def test_noise_table_joins_resistor_source_names(tmp_path):
+    # wrdata splits the kit resistor's source names at their spaces ("nr1_body 1/f noise")
+    path = tmp_path / "noise_mid.dat"
+    path.write_text(" frequency frequency inoise_spectrum onoise_n.x.xr1.nr1_body 1/f noise "
+                    "onoise_spectrum\n 1e3 1e3 1e-9 2e-9 3e-9\n 2e3 2e3 1e-9 2e-9 3e-9\n")
+    tab = plots.table(str(path), "noise")
+    assert [n for n, _ in tab.vectors] == ["frequency", "inoise_spectrum",
+                                           "onoise_n.x.xr1.nr1_body_1/f_noise", "onoise_spectrum"]
+    path.write_text(" frequency onoise_a b onoise_spectrum\n 1e3 1 2 3\n")
+    with pytest.raises(plots.hp.PostError):
+        plots.table(str(path), "noise")

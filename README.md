@@ -1,7 +1,7 @@
 # Hyad
 
 Hyad is a tunable current-mode bandpass filter for optical proximity sensor chips, on IHP SG13G2
-LV devices at 1.2 V (1.08 to 1.32 V, 0 to 70 C), drawing about 5.2 uW (datasheet, section 4). It takes a photodiode's
+LV devices at 1.2 V (1.08 to 1.32 V, 0 to 70 C), drawing about 5.4 uW (datasheet, section 4). It takes a photodiode's
 current at its input node, passes an LED tone modulated near 32 kHz and rejects ambient light and
 100 Hz lamp flicker. The filter is one voltage differencing transconductance amplifier (VDTA,
 after "Single VDTA-based Current-mode Electronically-tunable Multifunction Filter", Satansup and
@@ -10,7 +10,7 @@ Arbel-Goldminz complementary pairs in weak inversion. Low-voltage cascode output
 transconductors deliver lowpass, bandpass and highpass as high-impedance currents that can drive a
 following stage (LP, BP, HP, and a second LP copy, LPX); a common-gate conveyor returns the
 photodiode's anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 over
-about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C, in the CI run of c16fad8), and a
+about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C, in the signoff run of 200af52), and a
 static ratio pin trims Q. The VDTA core is drawn (`layout/hyad_vdta.py`, 74 x 120 um); the DACs,
 conveyor and mid-rail are schematics.
 
@@ -26,7 +26,8 @@ conveyor and mid-rail are schematics.
      +--(-Ib)----+-------------------------------------------> HP (sum at the pin)
   IBIAS o--> hyad_dac (gmF, QT lowers)  hyad_dac x2 (gmS, QT raises): tails, cascode bias,
   F3..F0, QT1 QT0: static levels         each with a replica of the input pair on VMID
-  hyad_mid: VMID (both DACs, both capacitors, both stages' in-), bypassed to VSS (9.6 pF)
+  hyad_mid: VMID (both DACs, both capacitors, both stages' in-), an NMOS diode stack fed by a
+  poly resistor from VDD, bypassed to VSS (9.6 pF); hyad_pins: the code and trim pins' pulls
 ```
 
 Node equations (architecture section 1): sC1 vA = Iin - gmF vA - gmS vB - sCx (vMID - vPDR),
@@ -41,18 +42,20 @@ each does when misused, section 4 every row of the specification and of the proj
 worst figure over the corners, where it comes from (the extracted core, a block's schematic or
 the model) and the run that made it, section 5 the typical curves, section 6 the layout and
 section 9, in plain words, what is not met. In short, at the worst corner of each row, from
-`.ci/run` on a clean clone of commit c16fad8 (2026-12-25): f0 tunes
-from 17.0 kHz or lower to 57.9 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code,
-0.26 nA rms of input noise (limit 0.3), 5.2 uW at mid code (limit 10), start-up in 163 us
-(limit 200), and the model's f0 within 1.23% of the extracted filter (limit 5%). The THD stretch
-row of 1% is missed (2.2%), and a PDR tied to VSS draws up to 62 uW (a misuse failure, listed).
+the signoff run of commit 200af52 (`make datasheet`, 2026-12-25): f0 tunes from 16.2 kHz or lower
+to 58.3 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code, 0.26 nA rms of input noise
+(limit 0.3), 5.4 uW at mid code (limit 10), start-up in 135 us (limit 200), 10 mV of supply
+ripple at 32 kHz giving under 0.09 nA at BP (project row 0.5 nA), a PDR tied to VSS drawing at
+most 7.3 uW in all (project row 10 uW), every open code or trim pin reading its default, and the
+model's f0 within 2.2% of the extracted filter (limit 5%). The THD stretch row of 1% is missed
+(2.1%; three attempts recorded, the best at 0.8% not taken); every 1.0 V stretch row is met.
 
-In that run `signoff run signoff/hyad.toml` ended SIGNOFF PASS: every binding row of the whole
-filter met at every corner (the stretch rows are printed and gate nothing), both planted circuit faults caught. `signoff run signoff/hyad_vdta.toml`, the
-drawn core, ended SIGNOFF OPEN: no DRC marker, LVS match, 8844 um2 (73.9 x 119.7 um), the layout
-slip caught, and its Q row, met on the extracted core at 1.03 to 1.08, left open because the DAC,
-conveyor and mid-rail are not drawn (pending: hyad_vdta:spec:q). Its picture is
-`docs/hyad_vdta_layout.png` (`make layout-png`).
+In that run `signoff run signoff/hyad.toml` ended SIGNOFF PASS: every binding and project row of
+the whole filter met at every corner (the stretch rows are printed and gate nothing), both planted
+circuit faults caught. `signoff run signoff/hyad_vdta.toml`, the drawn core, lists only the drawn
+cell and takes the other blocks as schematics; at e017c9d it ended SIGNOFF PASS: no DRC marker, LVS
+match, 8844 um2 (73.9 x 119.7 um), the layout slip caught, and its Q row 1.03 to 1.08 on the
+extracted core. CI runs both. Its picture is `docs/hyad_vdta_layout.png` (`make layout-png`).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints; the design history,
 each failure's cause and fix and the attempts at missed rows are in `docs/design-notes.md`; the
@@ -75,6 +78,8 @@ plan's review findings and how each is shown are in `docs/design-review.md`; the
     ff, then `docs/misuse.md`;
   - `make model-thd`: the model bench at tt, ss and ff, then BP THD against amplitude from the
     model (`docs/model.md`, `docs/model_thd.png`);
+  - `make thd-attempts` (about 25 minutes an attempt): the THD attempts of
+    `benches/thd_attempts/` on scratch copies, recorded in the design notes;
   - `make model-sweep` (about 70 minutes, two corners at once): the model bench at every
     crossing corner with every code and QT fitted (`docs/model.md`, `docs/model_sweep.png`);
   - `make datasheet` (about 15 minutes; installs matplotlib if it is missing): one whole sign-off
@@ -94,7 +99,8 @@ list, and is not a sign-off.
 ## Files
 
 - `cells/`: one block a file, hand-written SPICE: `hyad` (top), `hyad_vdta` (core: both stages
-  and their legs), `hyad_dac` (used twice), `hyad_pdr` (conveyor), `hyad_mid` (mid-rail).
+  and their legs), `hyad_dac` (used twice), `hyad_pdr` (conveyor), `hyad_mid` (mid-rail),
+  `hyad_pins` (the code and trim pins' pulls).
 - `layout/hyad_vdta.py`: the core's layout script (gdstk and the kit's PCells); `layout/plot.py`:
   its picture. `rules/`: the project's own KLayout scripts for the specification's kit rules LU.b
   and wide-metal spacing.

@@ -16,7 +16,9 @@ sums the input current into HP.
 
 - f0 tuned by two 4-bit mirror DACs, about 5 to 1 at constant Q; Q trimmed by a 2-bit ratio pin.
 - BP peak gain 1, LP DC gain 1 (LP carries the ambient), HP gain -(C1 - Cpd)/C1, about -0.65.
-- 30 nA of ambient photocurrent carried at full Q; 5.2 µW at 1.2 V, mid code (section 4).
+- 30 nA of ambient photocurrent carried at full Q; 5.4 µW at 1.2 V, mid code (section 4).
+- 10 mV of supply ripple at 32 kHz gives under 0.09 nA at BP; an open code or trim pin reads its
+  default (codes 0, QT = 01); PDR may be tied to VSS for an on-chip photodiode (section 2).
 - No logic; every pin is a static level or an analog node.
 
 ```
@@ -31,7 +33,8 @@ sums the input current into HP.
      +--(-Ib)----+-------------------------------------------> HP (sum at the pin)
   IBIAS o--> hyad_dac (gmF, QT lowers)  hyad_dac x2 (gmS, QT raises): tails, cascode bias,
   F3..F0, QT1 QT0: static levels         each with a replica of the input pair on VMID
-  hyad_mid: VMID (both DACs, both capacitors, both stages' in-), bypassed to VSS (9.6 pF)
+  hyad_mid: VMID (both DACs, both capacitors, both stages' in-), an NMOS diode stack fed by a
+  poly resistor from VDD, bypassed to VSS (9.6 pF); hyad_pins: the code and trim pins' pulls
 ```
 
 In voltages from VMID, with Ib the current that the photodiode branch delivers into node A:
@@ -52,21 +55,21 @@ carry the ambient; Cx = Cpd + wiring is the part of C1 that does not return to V
 ## 2. Pins
 
 The top cell's pins, in port order. The misuse column is from the misuse runs (`make misuse` at
-commit 976908a, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the three corners.
+commit 200af52, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the three corners.
 
 | pin | type | function | under misuse |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | no misuse run |
 | VSS | supply | ground | no misuse run |
-| IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits at 0.36 V at tt, 0.50 V at ss and 0.19 V at ff (operating point of the `resp` deck that the CI run of d0bd3a0 built) | open: the filter is dead (BP gain under 0.004), supply 0.57 to 1.98 uA; reconnected, back within 1 dB in 125 to 146 us |
-| IN | analog | node A, the photodiode's cathode; carries C1 | ambient 300 nA (ten times the specified 30 nA): LP saturates at -248 to -291 nA and loses the tone, BP gain 0.58 to 0.68, power unchanged; back within 1 dB 104 to 125 us after the ambient returns to 30 nA |
-| PDR | analog | the photodiode's anode return, the conveyor's input (about 0.2 V) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -36 nA DC). Never tie PDR to VSS: 23 to 105 uA then flow from HP's load into HP (19.7 to 61.7 uW in all, a failure listed in section 9); LP and BP keep working and recover within 42 us after release |
+| IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits at 0.36 V at tt, 0.50 V at ss and 0.19 V at ff (operating point of the `resp` deck that the CI run of d0bd3a0 built) | open: the filter is dead (BP gain under 0.013), supply 1.28 to 2.15 uA; reconnected, back within 1 dB in 125 to 167 us |
+| IN | analog | node A, the photodiode's cathode; carries C1 | ambient 300 nA (ten times the specified 30 nA): LP saturates at -246 to -284 nA and loses the tone, BP gain 0.58 to 0.66, power unchanged; back within 1 dB 104 us after the ambient returns to 30 nA |
+| PDR | analog | the photodiode's anode return, the conveyor's input (0.18 to 0.29 V; it follows VMID in band) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -37 nA DC). Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes no more than its own bias, 4.35 to 7.29 uW in all (limit 10), LP and BP keep working, HP is invalid (-64 to -70 nA DC); released, back within 1 dB in 42 us |
 | LP | current output | lowpass, DC gain 1, sourced current positive; holds the ambient (-30 nA) | held at 0.55 V in every run; open or shorted not run |
 | BP | current output | bandpass, peak gain 1 | as LP |
-| HP | current output | highpass, gain -(C1 - Cpd)/C1 | as LP; with PDR tied to VSS it sinks the conveyor's current (above) |
+| HP | current output | highpass, gain -(C1 - Cpd)/C1 | as LP; with PDR tied to VSS it sinks 64 to 70 nA (the conveyor's HP unit and the core's HP legs) |
 | LPX | current output | a second copy of LP | as LP |
-| F3, F2, F1, F0 | static level | f0 code, F3 the MSB; high = unit on | F3 floating (mid code): gate leakage holds it at 0.46 to 0.74 V; f0 unchanged at tt and ff, 37.5 against 46.9 kHz at ss. F2 to F0 floating not run. Drive every code pin |
-| QT1, QT0 | static level | Q trim: 00, 01 (nominal), 10, 11 give Q about 0.92, 1.00, 1.09, 1.19 of nominal | floating not run; drive both |
+| F3, F2, F1, F0 | static level | f0 code, F3 the MSB; high = unit on; each pulled down by about 6 nA (hyad_pins) | open: reads 0 at every corner (the pin sits under 0.5 mV); F3 open at mid code gives code 0 (f0 12.8 to 14.1 kHz), F2 to F0 open at mid code leave f0 unchanged. Driven to VDD, each pull draws 5 to 8 nA |
+| QT1, QT0 | static level | Q trim: 00, 01 (nominal), 10, 11 give Q about 0.92, 1.00, 1.09, 1.19 of nominal; QT1 pulled down, QT0 pulled up by about 6 nA (hyad_pins) | open: QT1 reads 0 and QT0 reads 1, so an open trim is 01, the nominal Q (f0 and Q unchanged at mid code). Driven to the other rail, each pull draws 5 to 8 nA |
 
 ## 3. Operating conditions
 
@@ -97,42 +100,46 @@ nothing. In the run named below, the whole filter's sign-off ended SIGNOFF PASS:
 row met at every corner.
 
 <!-- characteristics.py begin -->
-From `CI run (.ci/run on a clean clone) of c16fad8, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
+From `signoff run of 200af52, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
 
 | row | what | limit | unit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | Tuning: lowest f0 over the 16 DAC codes | <= 20 | kHz | 17.03 | ff temp=0 | 10.84 to 17.03 | whole filter, core extracted | met |
-| tuning_high | Tuning: highest f0 over the 16 DAC codes | >= 50 | kHz | 57.88 | ss temp=70 | 57.88 to 90.65 | whole filter, core extracted | met |
-| q | Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.076 | ff | 1.032 to 1.076 | whole filter, core extracted | met |
-| load | Change of BP gain at f0 as the BP output sweeps 0.3 to 0.8 V | <= 1 | dB | 0.142 | ff temp=70 | 0.01792 to 0.142 | whole filter, core extracted | met |
-| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.157 | ss | 2.086 to 2.157 | whole filter, core extracted | met |
-| noise | Input-referred BP noise, 1 to 200 kHz (.noise estimate) | <= 0.3 | nA | 0.258 | ss temp=70 | 0.2272 to 0.258 | whole filter, core extracted | met |
-| spread | f0 sigma/mean under mismatch, mid code, 30 fixed-seed samples | <= 0.08 |  | 0.01916 | tt, sigma/mean of 30 samples |  | whole filter, core extracted | met |
-| power | Supply power, mid code | <= 10 | uW | 5.232 | tt |  | whole filter, core extracted | met |
-| function_tt | LP, BP, HP against their transfer functions | <= 1 | dB | 0.7772 | tt |  | whole filter, core extracted | met |
-| function | Selectivity: BP gain at 32 kHz over BP gain at 100 Hz, in a transient | >= 40 | dB | 49.97 | ss | 49.97 to 50.95 | whole filter, core extracted | met |
-| stability | LP overshoot for a small input step, mid code | <= 25 | % | 18.47 | ff | 17.23 to 18.47 | whole filter, core extracted | met |
-| startup | Settling after the supply ramps up | <= 200 | us | 163.4 | ss | 99.37 to 163.4 | whole filter, core extracted | met |
-| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 1.23 | ff | 0.02862 to 1.23 | model against the extracted core | met |
-| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.157 | ss | 2.086 to 2.157 | whole filter, core extracted | missed (stretch) |
-| tuning_low_1v0 | Stretch at 1.0 V: lowest f0 over the 16 DAC codes | <= 20 | kHz | 16.07 | ff temp=0 vdd=1.0 | 10.66 to 16.07 | whole filter, core extracted | met (stretch) |
-| tuning_high_1v0 | Stretch at 1.0 V: highest f0 over the 16 DAC codes | >= 50 | kHz | 55.64 | ss temp=70 vdd=1.0 | 55.64 to 86.51 | whole filter, core extracted | met (stretch) |
-| q_1v0 | Stretch at 1.0 V: Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.067 | ff vdd=1.0 | 1.03 to 1.067 | whole filter, core extracted | met (stretch) |
-| load_1v0 | Stretch at 1.0 V: change of BP gain at f0, BP output 0.3 to 0.8 V | <= 1 | dB | 0.3935 | ss temp=70 vdd=1.0 | 0.1452 to 0.3935 | whole filter, core extracted | met (stretch) |
-| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.165 | ss vdd=1.0 | 2.093 to 2.165 | whole filter, core extracted | met (stretch) |
-| noise_1v0 | Stretch at 1.0 V: input-referred BP noise, 1 to 200 kHz | <= 0.3 | nA | 0.2546 | ss temp=70 vdd=1.0 | 0.2233 to 0.2546 | whole filter, core extracted | met (stretch) |
-| spread_1v0 | Stretch at 1.0 V: f0 sigma/mean under mismatch, 30 samples | <= 0.08 |  | 0.01936 | tt vdd=1.0, sigma/mean of 30 samples |  | whole filter, core extracted | met (stretch) |
-| power_1v0 | Stretch at 1.0 V: supply power, mid code | <= 10 | uW | 3.771 | tt vdd=1.0 |  | whole filter, core extracted | met (stretch) |
-| mid_noise | VMID noise density, worst over 1 to 200 kHz, hyad_mid alone | <= 55 | nV/rtHz | 43.17 | ss | 39.88 to 43.17 | hyad_mid alone, schematic | met |
-| pdr_rin | Conveyor input resistance at 200 kHz, 90 nA photocurrent, hyad_pdr alone | <= 140 | kohm | 116.2 | ff | 100.8 to 116.2 | hyad_pdr alone, schematic | met |
-| q_every_code_min | Lowest Q over the 16 codes, ratio pin nominal | >= 0.8 |  | 0.9051 | ss temp=0 | 0.9051 to 0.952 | whole filter, core extracted | met |
-| q_every_code_max | Highest Q over the 16 codes, ratio pin nominal | <= 1.2 |  | 1.11 | ff temp=0 | 1.054 to 1.11 | whole filter, core extracted | met |
-| qt00_ratio | Q(QT = 00) / Q(QT = 01), planned 0.90 | 0.85 to 0.96 |  | 0.9304 | ff temp=70 | 0.9131 to 0.9304 | whole filter, core extracted | met |
+| tuning_low | Tuning: lowest f0 over the 16 DAC codes | <= 20 | kHz | 16.21 | ff temp=0 | 10.78 to 16.21 | whole filter, core extracted | met |
+| tuning_high | Tuning: highest f0 over the 16 DAC codes | >= 50 | kHz | 58.31 | ss temp=70 | 58.31 to 88.8 | whole filter, core extracted | met |
+| q | Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.078 | ff | 1.03 to 1.078 | whole filter, core extracted | met |
+| load | Change of BP gain at f0 as the BP output sweeps 0.3 to 0.8 V | <= 1 | dB | 0.1429 | ff temp=70 | 0.01785 to 0.1429 | whole filter, core extracted | met |
+| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.113 | tt | 2.034 to 2.113 | whole filter, core extracted | met |
+| noise | Input-referred BP noise, 1 to 200 kHz (.noise estimate) | <= 0.3 | nA | 0.2568 | ss temp=70 | 0.224 to 0.2568 | whole filter, core extracted | met |
+| spread | f0 sigma/mean under mismatch, mid code, 30 fixed-seed samples | <= 0.08 |  | 0.01781 | tt, sigma/mean of 30 samples |  | whole filter, core extracted | met |
+| power | Supply power, mid code | <= 10 | uW | 5.401 | tt |  | whole filter, core extracted | met |
+| function_tt | LP, BP, HP against their transfer functions | <= 1 | dB | 0.8352 | tt |  | whole filter, core extracted | met |
+| function | Selectivity: BP gain at 32 kHz over BP gain at 100 Hz, in a transient | >= 40 | dB | 49.91 | ss | 49.91 to 50.7 | whole filter, core extracted | met |
+| stability | LP overshoot for a small input step, mid code | <= 25 | % | 18.44 | ff | 16.89 to 18.44 | whole filter, core extracted | met |
+| startup | Settling after the supply ramps up | <= 200 | us | 135.4 | ss | 71.2 to 135.4 | whole filter, core extracted | met |
+| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 2.182 | ss | 1.726 to 2.182 | model against the extracted core | met |
+| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.113 | tt | 2.034 to 2.113 | whole filter, core extracted | missed (stretch) |
+| tuning_low_1v0 | Stretch at 1.0 V: lowest f0 over the 16 DAC codes | <= 20 | kHz | 15.68 | ff temp=0 vdd=1.0 | 10.68 to 15.68 | whole filter, core extracted | met (stretch) |
+| tuning_high_1v0 | Stretch at 1.0 V: highest f0 over the 16 DAC codes | >= 50 | kHz | 56.17 | ss temp=70 vdd=1.0 | 56.17 to 85.48 | whole filter, core extracted | met (stretch) |
+| q_1v0 | Stretch at 1.0 V: Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.076 | ff vdd=1.0 | 1.03 to 1.076 | whole filter, core extracted | met (stretch) |
+| load_1v0 | Stretch at 1.0 V: change of BP gain at f0, BP output 0.3 to 0.8 V | <= 1 | dB | 0.3892 | ss temp=70 vdd=1.0 | 0.1322 to 0.3892 | whole filter, core extracted | met (stretch) |
+| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.112 | tt vdd=1.0 | 2.027 to 2.112 | whole filter, core extracted | met (stretch) |
+| noise_1v0 | Stretch at 1.0 V: input-referred BP noise, 1 to 200 kHz | <= 0.3 | nA | 0.2532 | ss temp=70 vdd=1.0 | 0.2212 to 0.2532 | whole filter, core extracted | met (stretch) |
+| spread_1v0 | Stretch at 1.0 V: f0 sigma/mean under mismatch, 30 samples | <= 0.08 |  | 0.01782 | tt vdd=1.0, sigma/mean of 30 samples |  | whole filter, core extracted | met (stretch) |
+| power_1v0 | Stretch at 1.0 V: supply power, mid code | <= 10 | uW | 4.203 | tt vdd=1.0 |  | whole filter, core extracted | met (stretch) |
+| mid_noise | VMID noise density, worst over 1 to 200 kHz, hyad_mid alone | <= 55 | nV/rtHz | 37.53 | ss | 36.69 to 37.53 | hyad_mid alone, schematic | met |
+| pdr_rin | Conveyor input resistance at 200 kHz, 90 nA photocurrent, hyad_pdr alone | <= 140 | kohm | 120.6 | ff | 105.2 to 120.6 | hyad_pdr alone, schematic | met |
+| q_every_code_min | Lowest Q over the 16 codes, ratio pin nominal | >= 0.8 |  | 0.8966 | ss temp=0 | 0.8966 to 0.9484 | whole filter, core extracted | met |
+| q_every_code_max | Highest Q over the 16 codes, ratio pin nominal | <= 1.2 |  | 1.119 | ff temp=0 | 1.058 to 1.119 | whole filter, core extracted | met |
+| qt00_ratio | Q(QT = 00) / Q(QT = 01), planned 0.90 | 0.85 to 0.96 |  | 0.9306 | ff temp=70 | 0.913 to 0.9306 | whole filter, core extracted | met |
 | qt10_ratio | Q(QT = 10) / Q(QT = 01), planned 1.11 | 1.04 to 1.16 |  | 1.08 | ff temp=70 | 1.08 to 1.096 | whole filter, core extracted | met |
-| qt11_ratio | Q(QT = 11) / Q(QT = 01), planned 1.22 | 1.1 to 1.3 |  | 1.163 | ff temp=70 | 1.163 to 1.202 | whole filter, core extracted | met |
-| hp_dc | HP DC current with the 30 nA ambient, mid code | -10 to 10 | nA | -6.415 | ff | -6.415 to -0.01175 | whole filter, core extracted | met |
-| lp_dc | LP DC current with the 30 nA ambient (-30 nA by design), mid code | -40 to -20 | nA | -36.57 | ff | -36.57 to -29.69 | whole filter, core extracted | met |
-| psr | BP current for 10 mV of supply ripple at 32 kHz, mid code | <= 2 | nA | 1.745 | ss | 1.525 to 1.745 | whole filter, core extracted | met |
+| qt11_ratio | Q(QT = 11) / Q(QT = 01), planned 1.22 | 1.1 to 1.3 |  | 1.164 | ff temp=70 | 1.164 to 1.202 | whole filter, core extracted | met |
+| hp_dc | HP DC current with the 30 nA ambient, mid code | -10 to 10 | nA | -7.752 | ff | -7.752 to -0.5939 | whole filter, core extracted | met |
+| lp_dc | LP DC current with the 30 nA ambient (-30 nA by design), mid code | -40 to -20 | nA | -36.61 | ff | -36.61 to -30.16 | whole filter, core extracted | met |
+| psr | BP current for 10 mV of supply ripple at 32 kHz, mid code | <= 0.5 | nA | 0.08171 | ss | 0.04772 to 0.08171 | whole filter, core extracted | met |
+| pdr_gnd | Supply plus HP-pin power with PDR tied to VSS, mid code | <= 10 | uW | 7.252 | ff | 4.322 to 7.252 | whole filter, core extracted | met |
+| pins_f0 | f0 with any code or trim pin open against it driven to its default, codes 0 and 15 | <= 2 | % | 0.03417 | ff | 0.0006176 to 0.03417 | whole filter, core extracted | met |
+| pins_q | Q with QT1 or QT0 open against nominal (QT = 01), codes 0 and 15 | <= 2 | % | 0.02659 | ff | 0.0003004 to 0.02659 | whole filter, core extracted | met |
+| pins_pull | Current from a code or trim pin held against its pull | <= 20 | nA | 8.164 | ff temp=70 | 5.288 to 8.164 | whole filter, core extracted | met |
 <!-- characteristics.py end -->
 
 ## 5. Typical curves
@@ -168,7 +175,8 @@ The five largest contributors at the noise row's worst point, ss at 70 C, code 1
 nearest 50 kHz; 0.258 nA in all), integrated 1 to 200 kHz and referred to the input, from `signoff
 sim signoff/hyad.toml noise --corner ss` at commit d6e4eba, 2026-12-25 (the noise bench's post
 script lists them; the extracted core's devices are numbered, named here from the extracted
-netlist):
+netlist). The signoff run of 200af52 lists the same five, in the same order, within 0.001 nA
+(0.257 nA in all):
 
 | rank | device | what it is | nA rms | share of power |
 |---|---|---|---|---|
@@ -209,28 +217,32 @@ parts (the stages' differential and common parts, each leg's own, VMID, the conv
 parameters come from block decks run at the same corner by the command bench `model`, which
 also simulates the whole filter at codes 0, 8 and 15.
 
-The model against the whole filter (`make model-thd` at commit 1d2553c, 2026-12-25; the CI run
-of c16fad8 reads the same figures), worst over the three codes:
+The model against the whole filter (the command bench `model` in the signoff run of 200af52,
+2026-12-25), worst over the three codes:
 
 | corner | f0 error (row: at most 5%) | Q error | noise error |
 |---|---|---|---|
-| tt | 0.03% | 0.19% | 0.40% |
-| ss | 0.09% | 0.29% | 0.30% |
-| ff | 1.23% | 1.22% | 0.55% |
+| tt | 1.85% | 1.04% | 1.48% |
+| ss | 2.18% | 1.25% | 1.93% |
+| ff | 1.73% | 1.10% | 0.64% |
 
-The model reads f0 high at hot corners with fast NMOS, most at code 0; the cause is not found
-(design notes, failure 46). Its records over every code and QT at the ten crossings are in
+Before the receiver hardening (`make model-thd` at commit 1d2553c) it read 0.03 / 0.09 / 1.23% in
+f0. Its conveyor port holds VMID as AC ground, so it does not carry PDR following VMID (design
+notes 73); the 2% aim on f0 is missed at ss (section 9). Earlier, the model read f0 high at hot corners with fast NMOS, most at code 0 (design notes,
+failure 46). Its records over every code and QT at the ten crossings are in
 docs/model.md (`make model-sweep` at commit 976908a): f0 within 1.41% of the extracted filter at
-every crossing, at most 1.4% from the `tune` bench's f0 range there.
+every crossing on the circuit of that commit, at most 1.4% from the `tune` bench's f0 range
+there; not rerun on this build.
 
 ## 8. Application notes
 
 **Photodiode hookup.** Connect the photodiode's cathode to IN and its anode to PDR. The conveyor
-holds PDR at 0.18 to 0.26 V (`pdr_rin`, CI run of c16fad8), so the photodiode sits reverse biased by VMID - PDR (0.32 V at tt, 0.21 V at ss, 0.45 V at
-ff: operating point of the `resp` deck that the CI run of d0bd3a0 built), and HP
-gets the input current's share. Cpd is part of C1 = Cpd + C1m + wiring: f0 scales as
-1/sqrt(C1), and the design is centred on 2 pF. If the anode must go to VSS, leave PDR open: LP
-and BP work unchanged and HP is invalid. Never tie PDR to VSS (section 2).
+holds PDR at 0.18 to 0.29 V and makes it follow VMID in band (design notes 73), so the photodiode
+sits reverse biased by VMID - PDR, supply ripple and VMID's noise mostly do not drive its
+capacitance, and HP gets the input current's share. Cpd is part of C1 = Cpd + C1m + wiring: f0
+scales as 1/sqrt(C1), and the design is centred on 2 pF. An on-chip photodiode's anode is the
+substrate: then tie PDR to VSS (or leave it open). LP and BP work unchanged, HP is invalid, and the
+conveyor draws no more than its own bias (section 2; pdr_gnd row, section 4).
 
 **Ambient.** LP carries the ambient as its DC (-30 nA for 30 nA in); HP's and BP's DC stay
 within 10 nA of 0. Up to the specified 30 nA the filter holds its rows; at 300 nA LP saturates
@@ -244,8 +256,9 @@ the code for the temperature, or feed IBIAS from a current proportional to absol
 
 **Code pins.** F3..F0 set f0 in 16 steps: K = 3 always-on units plus 1, 2, 4, 8 switched ones,
 so the tail current moves 6 to 1 and f0 about 5.4 to 1 over the codes (section 5). Drive every code
-and trim pin to VSS or VDD (the benches drive them through 10 kOhm): a floating pin sits where
-gate leakage puts it, which at ss reads as neither level.
+and trim pin to VSS or VDD (the benches drive them through 10 kOhm). An open pin is pulled to its
+default by about 6 nA (hyad_pins): F3..F0 and QT1 read 0, QT0 reads 1; driven against its pull a
+pin draws 5 to 8 nA. With IBIAS open the pulls are off and open pins float.
 
 **Trim pins.** QT1 QT0 move gmS and gmF in opposite directions by one unit in ten, so Q moves by
 about 9% a step at nearly constant f0 (qtXX_ratio rows, section 4); 01 is nominal.
@@ -258,20 +271,20 @@ range (an open or shorted output was not run).
 
 Everything not met or not built stands in signoff/pending, which CI prints. In plain words:
 
-- **PDR tied to VSS draws 19.7 to 61.7 uW**, from the load of HP: a misuse failure, not mended.
-  The mend is to take HP from an internal node by a further folded copy, so the conveyor's
-  common-gate device can draw no more than its sink's current.
-- **The core's Q row under its own configuration stays open**: kind analog judges a row only once
-  every block is drawn, and the DAC, the conveyor and the mid-rail are not; Q on the extracted
-  core is met at every corner.
+- **The stretch row of 1% THD** is missed (2.03 to 2.11% at 20% of IB,F, section 4). Three
+  attempts on the pairs' linearity are recorded (design notes 76 to 81); the best, degenerated
+  pairs, reads 0.53 to 0.79% on the schematic but is not taken: its core is not drawn, it lowers
+  HP's gain above f0 from 0.65 to 0.41, and several rows were not run on it. Every 1.0 V stretch
+  row is met.
+- **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the
+  conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C
+  against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.18% against its 2% aim (row
+  5%); VMID's own ripple 10.7 to 15.9% of the supply's against the plan's 3% (the psr row, 0.5 nA,
+  is met at 0.05 to 0.08 nA because PDR follows VMID).
 - **The project's own LU.b and wide-metal scripts run in the tests, not under signoff**, whose
   analog configurations take no own rule decks.
-- **The stretch row of 1% THD** is missed (2.1 to 2.2% at 20% of IB,F, section 4); every 1.0 V
-  stretch row is met.
-- **Two aims of the architecture's budget are missed**, though their rows are met: the supply is
-  5.2 uW against an aim of 5 uW (row: 10 uW), and 10 mV of supply ripple at 32 kHz gives up to
-  1.7 nA at BP against an aim below the 0.3 nA noise (row: 2 nA); the ripple enters through Cpd,
-  whose return, PDR, does not follow VMID.
-- The crossings' margin on the mid-rail is thin: its noise reads up to 53.2 nV/rtHz at ss,
-  1.08 V, 70 C against 55 (`make crossings` at 976908a, docs/crossings.md, where every row of
-  the five benches is met at all ten crossings).
+- **Not built yet**: the fourth-order channel hyad4, and the drawing of the DACs, conveyor,
+  mid-rail, capacitors and top (only the VDTA core is drawn; the wiring between blocks is an
+  estimate).
+- The crossings (`make crossings`) were not rerun on the resistor-fed mid-rail and the new
+  conveyor; docs/crossings.md holds the run of 976908a, on the circuit before them.
