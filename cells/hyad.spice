@@ -21,7 +21,8 @@ XPN  VDD VSS NB F3 F2 F1 F0 QT1 QT0                                  hyad_pins  
 *---- filter capacitors --------------------------------------------------------
 * C1m and C2 return to VMID, bottom plate (MINUS) on VMID: C2 starts at the operating point (S1)
 * and supply ripple on VMID is common to the filter (S2). Their currents in VMID's impedance
-* lower f0 2 to 4% at the top code (S3).
+* lower f0 at the top code (S3; 2 to 4% on the earlier diode-pair mid-rail, design notes 24, not
+* remeasured on the resistor-fed one, whose tuning_high reads 58.3 kHz at ss 70 C).
 XC1  IN   VMID  cap_cmim  w=49.4u  l=49.4u  ; C1m 3.66 pF: C1 = 2 + 3.66 + 0.1 pF centres f0's range (S3)
 XC2  B    VMID  cap_cmim  w=87.6u  l=87.6u  ; C2 11.5 pF = 2 C1
 XCB  VMID VSS   cap_cmim  w=80u    l=80u    ; 9.6 pF: what the area allows; f0/4 would need 356 pF (notes 14)

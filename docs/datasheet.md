@@ -17,8 +17,9 @@ sums the input current into HP.
 - f0 tuned by two 4-bit mirror DACs, about 5 to 1 at constant Q; Q trimmed by a 2-bit ratio pin.
 - BP peak gain 1, LP DC gain 1 (LP carries the ambient), HP gain -(C1 - Cpd)/C1, about -0.65.
 - 30 nA of ambient photocurrent carried at full Q; 5.4 µW at 1.2 V, mid code (section 4).
-- 10 mV of supply ripple at 32 kHz gives under 0.09 nA at BP; an open code or trim pin reads its
-  default (codes 0, QT = 01); PDR may be tied to VSS for an on-chip photodiode (section 2).
+- 10 mV of supply ripple at 32 kHz gives under 0.09 nA at BP (psr row, section 4); an open code or
+  trim pin reads its default (codes 0, QT = 01); PDR may be tied to VSS for an on-chip photodiode
+  (section 2).
 - No logic; every pin is a static level or an analog node.
 
 ```
@@ -63,7 +64,7 @@ commit 200af52, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the thre
 | VSS | supply | ground | no misuse run |
 | IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits at 0.36 V at tt, 0.50 V at ss and 0.19 V at ff (operating point of the `resp` deck that the CI run of d0bd3a0 built) | open: the filter is dead (BP gain under 0.013), supply 1.28 to 2.15 uA; reconnected, back within 1 dB in 125 to 167 us |
 | IN | analog | node A, the photodiode's cathode; carries C1 | ambient 300 nA (ten times the specified 30 nA): LP saturates at -246 to -284 nA and loses the tone, BP gain 0.58 to 0.66, power unchanged; back within 1 dB 104 us after the ambient returns to 30 nA |
-| PDR | analog | the photodiode's anode return, the conveyor's input (0.18 to 0.29 V; it follows VMID in band) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -37 nA DC). Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes no more than its own bias, 4.35 to 7.29 uW in all (limit 10), LP and BP keep working, HP is invalid (-64 to -70 nA DC); released, back within 1 dB in 42 us |
+| PDR | analog | the photodiode's anode return, the conveyor's input (0.19 to 0.30 V, `pdr_rin` at 16c274f, design notes 73; it follows VMID in band) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -37 nA DC). Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes no more than its own bias, 4.35 to 7.29 uW in all (limit 10), LP and BP keep working, HP is invalid (-64 to -70 nA DC); released, back within 1 dB in 42 us |
 | LP | current output | lowpass, DC gain 1, sourced current positive; holds the ambient (-30 nA) | held at 0.55 V in every run; open or shorted not run |
 | BP | current output | bandpass, peak gain 1 | as LP |
 | HP | current output | highpass, gain -(C1 - Cpd)/C1 | as LP; with PDR tied to VSS it sinks 64 to 70 nA (the conveyor's HP unit and the core's HP legs) |
@@ -237,7 +238,8 @@ there; not rerun on this build.
 ## 8. Application notes
 
 **Photodiode hookup.** Connect the photodiode's cathode to IN and its anode to PDR. The conveyor
-holds PDR at 0.18 to 0.29 V and makes it follow VMID in band (design notes 73), so the photodiode
+holds PDR at 0.19 to 0.30 V (`pdr_rin` at tt, ss, ff, commit 16c274f) and makes it follow VMID
+in band (design notes 73), so the photodiode
 sits reverse biased by VMID - PDR, supply ripple and VMID's noise mostly do not drive its
 capacitance, and HP gets the input current's share. Cpd is part of C1 = Cpd + C1m + wiring: f0
 scales as 1/sqrt(C1), and the design is centred on 2 pF. An on-chip photodiode's anode is the
@@ -246,8 +248,8 @@ conveyor draws no more than its own bias (section 2; pdr_gnd row, section 4).
 
 **Ambient.** LP carries the ambient as its DC (-30 nA for 30 nA in); HP's and BP's DC stay
 within 10 nA of 0. Up to the specified 30 nA the filter holds its rows; at 300 nA LP saturates
-and BP loses a third of its gain, and it recovers within 104 to 125 us of the ambient's return
-(misuse run, section 2).
+and BP's gain falls to 0.58 to 0.66, and it recovers within 104 us of the ambient's return
+(misuse run at 200af52, section 2).
 
 **Bias.** IBIAS takes 100 nA from a high-impedance source (1 GOhm or more). gm is IB/(4 n UT) in
 weak inversion, so with a constant IBIAS f0 falls about 18% from 0 to 70 C at a fixed code
@@ -258,7 +260,7 @@ the code for the temperature, or feed IBIAS from a current proportional to absol
 so the tail current moves 6 to 1 and f0 about 5.4 to 1 over the codes (section 5). Drive every code
 and trim pin to VSS or VDD (the benches drive them through 10 kOhm). An open pin is pulled to its
 default by about 6 nA (hyad_pins): F3..F0 and QT1 read 0, QT0 reads 1; driven against its pull a
-pin draws 5 to 8 nA. With IBIAS open the pulls are off and open pins float.
+pin draws 5.3 to 8.2 nA (pins_pull row, section 4). With IBIAS open the pulls are off and open pins float.
 
 **Trim pins.** QT1 QT0 move gmS and gmF in opposite directions by one unit in ten, so Q moves by
 about 9% a step at nearly constant f0 (qtXX_ratio rows, section 4); 01 is nominal.

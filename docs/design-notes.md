@@ -1046,3 +1046,16 @@ rows (mid_noise, pdr_rin: their blocks are unchanged).
     in the top cell, a largest step of 0.25 us, or one of 0.1 us each ran through, all three at
     122.8 us. Fix: a largest step of 0.1 us (the numerical cause, not an order that happens to
     work); the same command then read 122.81 us at tt, 72 s a corner.
+83. **The noise row and the datasheet's noise curve could not read the resistor-fed mid-rail's
+    runs** (note 66): the kit's rhigh names its noise sources with spaces ("nr1_body 1/f noise"),
+    wrdata's header splits them, and benches/post/noise.py, then datasheet/plots.py (`make
+    datasheet` at 200af52 stopped there after its sign-off had passed), read more names than
+    fields. Fix: the noise files' reader (benches/post/hyadpost.py, used by both) joins a header
+    token that opens no vector name (onoise_, inoise_ or the scale) to the name before it; tests
+    of a resistor's split sources, a name with no prefix and a split that leaves a field over, and
+    of the plots' table. `signoff sim signoff/hyad.toml noise --corner tt` on the deck's saved data
+    then read the row (0.257 nA worst at ss 70 C 1.08 V in the signoff run of 200af52).
+84. **psr rose to 1.96 nA at ss when the pins cell and the filtered DAC gate were merged**
+    (0636b2d, against the 2 nA row then; 1.72 before; design notes 64's table), a near miss not
+    analysed at the time. It was not pursued: the resistor-fed mid-rail and the VMID-following
+    PDR took psr to 0.048 to 0.082 nA (signoff run of 200af52), and the row is now 0.5 nA.
