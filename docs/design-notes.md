@@ -1053,8 +1053,9 @@ rows (mid_noise, pdr_rin: their blocks are unchanged).
     fields. Fix: the noise files' reader (benches/post/hyadpost.py, used by both) joins a header
     token that opens no vector name (onoise_, inoise_ or the scale) to the name before it; tests
     of a resistor's split sources, a name with no prefix and a split that leaves a field over, and
-    of the plots' table. `signoff sim signoff/hyad.toml noise --corner tt` on the deck's saved data
-    then read the row (0.257 nA worst at ss 70 C 1.08 V in the signoff run of 200af52).
+    of the plots' table. The post script on the saved data of `signoff sim signoff/hyad.toml
+    noise --corner tt` then printed its figures, and the signoff run of 200af52 read the row
+    (0.257 nA worst at ss 70 C 1.08 V).
 84. **psr rose to 1.96 nA at ss when the pins cell and the filtered DAC gate were merged**
     (0636b2d, against the 2 nA row then; 1.72 before; design notes 64's table), a near miss not
     analysed at the time. It was not pursued: the resistor-fed mid-rail and the VMID-following
