@@ -1,5 +1,5 @@
-# Hyad: build targets. `make` draws the core and characterises the filter at typical (every bench
-# at tt) and prints the table; `make test` draws the core, runs the measurement tests, prints the open
+# Hyad: build targets. `make` draws the macro and characterises the filter at typical (every bench
+# at tt) and prints the table; `make test` draws the macro, runs the measurement tests, prints the open
 # items and runs the whole sign-off of both configurations.
 CONFIG  := signoff/hyad.toml
 CORE    := signoff/hyad_vdta.toml
@@ -7,24 +7,47 @@ BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise 
 # each block's shortest bench, for the crossings (review R10): mid-rail, conveyor, filter, DACs
 CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
-GDS     := build/gds/hyad_vdta.gds
+# The drawn macro: each block's GDS from its own script, then the top, which places them (its LEF
+# abstract comes with it). Never committed.
+BLOCKS  := hyad_vdta hyad_dac hyad_dac2 hyad_pdr hyad_mid hyad_pins
+GDS     := build/gds/hyad.gds
 
 .PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc misuse model-thd model-sweep datasheet thd-attempts clean
 
 all: typical
 
-# The VDTA core's layout (gdstk, with the kit's PCells through KLayout); never committed.
+# The macro's layout (gdstk, with the kit's PCells through KLayout).
 layout: $(GDS)
 
-$(GDS): layout/hyad_vdta.py cells/hyad_vdta.spice
-	$(PYTHON) layout/hyad_vdta.py $(GDS)
+build/gds/hyad_vdta.gds: layout/hyad_vdta.py layout/hyadlay.py cells/hyad_vdta.spice
+	$(PYTHON) layout/hyad_vdta.py $@
 
-# The datasheet's picture of the layout (committed).
+# one script draws both DACs: nu = 1 (hyad_dac) and nu = 2 (hyad_dac2)
+build/gds/hyad_dac.gds: layout/hyad_dac.py layout/hyadlay.py cells/hyad_dac.spice
+	$(PYTHON) layout/hyad_dac.py 1 $@
+
+build/gds/hyad_dac2.gds: layout/hyad_dac.py layout/hyadlay.py cells/hyad_dac.spice cells/hyad_dac2.spice
+	$(PYTHON) layout/hyad_dac.py 2 $@
+
+build/gds/hyad_pdr.gds: layout/hyad_pdr.py layout/hyadlay.py cells/hyad_pdr.spice
+	$(PYTHON) layout/hyad_pdr.py $@
+
+build/gds/hyad_mid.gds: layout/hyad_mid.py layout/hyadlay.py cells/hyad_mid.spice
+	$(PYTHON) layout/hyad_mid.py $@
+
+build/gds/hyad_pins.gds: layout/hyad_pins.py layout/hyadlay.py cells/hyad_pins.spice
+	$(PYTHON) layout/hyad_pins.py $@
+
+$(GDS): layout/hyad.py layout/hyadlay.py cells/hyad.spice $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) layout/hyad.py $@
+
+# The datasheet's pictures of the layout (committed): the macro and the core.
 layout-png: $(GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) layout/plot.py $(GDS) docs/hyad_vdta_layout.png
+	$(PYTHON) layout/plot.py $(GDS) docs/hyad_layout.png 800
+	$(PYTHON) layout/plot.py build/gds/hyad_vdta.gds docs/hyad_vdta_layout.png
 
-# Crossings (outside CI, about 30 minutes): the shortest bench of each block at the corners of
+# Crossings (outside CI, about 60 minutes on the whole macro): the shortest bench of each block at the corners of
 # benches/crossings.toml; docs/crossings.md is generated from the runs.
 crossings: $(GDS)
 	$(PYTHON) benches/crossings/run.py $(CROSS)
@@ -85,7 +108,7 @@ typical: $(GDS)
 	@rm -f build/signoff/typical/spec/table.md
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/signoff/typical || status=$$?; \
 	  test -s build/signoff/typical/spec/table.md || { echo "typical: signoff sim made no table (exit $$status)"; exit 1; }; \
-	  echo; echo "== typical characterisation (tt; the core extracted, the other blocks schematic) =="; cat build/signoff/typical/spec/table.md; \
+	  echo; echo "== typical characterisation (tt; the whole macro extracted) =="; cat build/signoff/typical/spec/table.md; \
 	  if [ $$status -ne 0 ]; then echo; echo "typical: signoff sim exited $$status: rows missed at tt are listed above as missed (signoff/pending says why)"; fi
 
 test: pytest pending signoff
@@ -93,15 +116,20 @@ test: pytest pending signoff
 pytest: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, even when the first fails; either failing fails the target.
+# Both configurations run, even when the first fails; either failing fails the target. The drawn
+# cells' configuration (minutes) runs beside the filter's (the longest part), its report printed
+# after it, so that it fills the cores that the filter's last long runs leave idle.
 signoff: $(GDS)
-	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE) || status=1; exit $$status
+	@mkdir -p build; status=0; \
+	  signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) || status=1; \
+	  wait $$core || status=1; cat build/signoff-core.log; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-# The datasheet's curves and its table of electrical characteristics (outside CI, about 15
+# The datasheet's curves and its table of electrical characteristics (outside CI, about 40
 # minutes): one whole signoff run of the filter, then datasheet/plots.py on its spec folder (into
 # docs/plots/) and datasheet/characteristics.py on its values.csv (into docs/datasheet.md, between its
 # markers). Each plot and the table name the run.

@@ -25,9 +25,16 @@
 * Four unit devices (the ratio units' own size: no narrow-width error, design notes 3 and 8) under
 * a diode-connected replica of the ratio units' cascodes: IREF is then the cascodes' gate, and
 * every ratio unit sits at the master's Vds.
-XMREFA NBM   NBM   mrefm VSS  sg13_lv_nmos  w=1u    l=8u   m=4     ; 12.5 nA a unit, gm/ID 27: weak inversion; 16 um for matching
-XMREFB mrefm NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u   m=4
-XMREFC IREF  IREF  NBM   VSS  sg13_lv_nmos  w=1u    l=1u   m=4     ; replica of the unit cascodes
+* (drawn as four separate stacks, each with its own midpoint: LVS multiplies only by m)
+XMREF1A NBM   NBM   mref1m VSS  sg13_lv_nmos  w=1u    l=8u           ; 12.5 nA a unit, gm/ID 27: weak inversion; 16 um for matching
+XMREF1B mref1m NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF2A NBM   NBM   mref2m VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF2B mref2m NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF3A NBM   NBM   mref3m VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF3B mref3m NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF4A NBM   NBM   mref4m VSS  sg13_lv_nmos  w=1u    l=8u
+XMREF4B mref4m NBM   VSS   VSS  sg13_lv_nmos  w=1u    l=8u
+XMREFC  IREF  IREF  NBM    VSS  sg13_lv_nmos  w=1u    l=1u   m=4     ; replica of the unit cascodes
 
 *---- filter between the master's gate NBM and the copies' line NB (review T1) -
 * The IBIAS pin carries the bias source's own ripple (a source's 1 pF from VDD: 2% of IBIAS for
@@ -130,8 +137,30 @@ XSL2A  l1    QT1   ul2   VDD  sg13_lv_pmos  w=0.3u  l=1u           ; QT1 low
 XSL1B  PL    QDIR  l1    VDD  sg13_lv_pmos  w=0.3u  l=1u           ; and QDIR low (two units)
 
 *---- PL: PMOS diode summing the ratio stage, 126 nA at nominal (tt) -----------
-XPLA   PL    PL    plm   VDD  sg13_lv_pmos  w=1u    l=8u   m=11    ; eleven code-unit devices: each code unit copies I(PL)/11
-XPLB   plm   PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u   m=11
+* eleven code-unit devices, each code unit copies I(PL)/11; drawn as eleven separate stacks,
+* each with its own midpoint (LVS multiplies only by m)
+XPL1A  PL    PL    pl1m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL1B  pl1m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL2A  PL    PL    pl2m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL2B  pl2m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL3A  PL    PL    pl3m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL3B  pl3m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL4A  PL    PL    pl4m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL4B  pl4m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL5A  PL    PL    pl5m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL5B  pl5m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL6A  PL    PL    pl6m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL6B  pl6m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL7A  PL    PL    pl7m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL7B  pl7m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL8A  PL    PL    pl8m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL8B  pl8m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL9A  PL    PL    pl9m  VDD  sg13_lv_pmos  w=1u    l=8u
+XPL9B  pl9m  PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL10A PL    PL    pl10m VDD  sg13_lv_pmos  w=1u    l=8u
+XPL10B pl10m PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
+XPL11A PL    PL    pl11m VDD  sg13_lv_pmos  w=1u    l=8u
+XPL11B pl11m PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u
 * (a single w = 12 um diode gave units 22% high: narrow-width effect, design notes 4)
 
 *---- code units: PMOS copies of PL/11, nu x 11.5 nA each at nominal, tt -------
@@ -149,7 +178,8 @@ XKSB   ksm   NB    VSS   VSS  sg13_lv_nmos  w=1u    l=8u
 * so a high gate (VDD) leaves 0.7 V or more of drive even at 1.08 V. Off, the unit side rises to
 * VDD and Vgs = -0.3 V; the gate area is small (w 0.5, l 0.13 um) against gate leakage at ff.
 * each unit: A and B the 16 um copy of PL/11, C its cascode on VKC (the unit at PL's Vsd), then
-* its switch into TN
+* its switch into TN (at nu = 2, hyad_dac2's layout joins a unit's two stacks at both midpoints,
+* as m = 2 has it)
 * K: three always-on units, their switches on VDD (the switched units' drop)
 XK0A   k0    PL    k0m   VDD  sg13_lv_pmos  w=1u    l=8u   m={nu}
 XK0B   k0m   PL    VDD   VDD  sg13_lv_pmos  w=1u    l=8u   m={nu}

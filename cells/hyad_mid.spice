@@ -34,8 +34,8 @@
 *   ff 1.32 V 0 C     0.458   1.699    70.6       21.6 pF    30.9   28.9    30.9
 .subckt hyad_mid VDD VSS VMID
 
-*---- feed: rhigh, 430 squares, ~585 kohm at typ -----------------------------
-XR1   VDD   VMID  VSS   rhigh         w=1u   l=430u  ; ~1.2 uA at tt from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
+*---- feed: rhigh, 430 squares, ~636 kohm at tt (mid_noise bench: 0.752 V over 1.183 uA)
+XR1   VDD   VMID  VSS   rhigh         w=1u   l=430u  ; ~636 kohm at tt: 1.18 uA from VDD - VMID ~ 0.75 V; w 1 um for 1/f and matching
 
 *---- NMOS diode: W/L = 20/200 in 20 units, VMID = Vgs = 0.45 V at tt -----------
 XN1   VMID  VMID  n1    VSS   sg13_lv_nmos  w=20u  l=10u  ng=4  ; W/L 1/10 sets VMID at the feed's current; 4000 um2 against 1/f, ~20 pF to VSS

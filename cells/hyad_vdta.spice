@@ -18,8 +18,9 @@ XS  VDD VSS B VMID A LP HPS LPX TNS TPS CNS CPS hyad_ag nu=2   ; gmS: twice the 
 * in+ drain: gm (vINP - vINN), and its quiescent IB/4 cancels while the two tails are equal (S4;
 * the DAC's replica holds them so). nu multiplies every device by m: identical units, so gmS is
 * exactly twice gmF (widths do not scale currents in this kit).
-* Mid code, tt, nu = 1: IB = 260 nA (both tails, thd bench), ~65 nA per pair device and per leg
-* side; gm = 2 pi f0 C1 = 1.75 uS (f0 48.3 kHz, resp bench on the extracted core).
+* Mid code, tt, nu = 1: IB = 252 nA (both tails, the thd bench's replica on the whole macro, CI
+* run of 833ecf2; 260 nA read in the DAC with the core alone extracted), ~63 nA per pair device
+* and per leg side; gm = 2 pi f0 C1 = 1.73 uS (f0 47.8 kHz, resp bench, same run).
 .subckt hyad_ag VDD VSS INP INN OM O1 O2 O3 TN TP CN CP params: nu=1
 
 *---- NMOS pair and tail -------------------------------------------------------

@@ -25,13 +25,15 @@ import tomllib
 BEGIN = "<!-- characteristics.py begin -->"
 END = "<!-- characteristics.py end -->"
 
-# where each row's figure comes from; every other row simulates the whole filter
+# where each row's figure comes from; every other row simulates the whole macro's extraction
 SOURCE = {
-    "mid_noise": "hyad_mid alone, schematic",
-    "pdr_rin": "hyad_pdr alone, schematic",
-    "model": "model against the extracted core",
+    "mid_noise": "hyad_mid alone, extracted",
+    "pdr_rin": "hyad_pdr alone, extracted",
+    "dac_range": "hyad_dac alone, extracted",
+    "dac_step": "hyad_dac alone, extracted",
+    "model": "model against the whole macro, extracted",
 }
-WHOLE = "whole filter, core extracted"
+WHOLE = "whole macro, extracted"
 
 
 class TableError(Exception):
@@ -60,6 +62,22 @@ def rows_of(config, seen=None):
             raise TableError(f"{config}: a [[spec]] without a name or a limit")
         out.append(spec)
     return out
+
+
+def netlists_of(path):
+    """{row: set of the netlist column's words} from values.csv ("schematic" under --schematic)."""
+    with open(path, newline="") as fh:
+        out = {}
+        for r in csv.DictReader(fh):
+            out.setdefault(r["row"], set()).add((r.get("netlist") or "").strip())
+    return out
+
+
+def source(name, netlists):
+    """Where the row's figure comes from: its block or the whole macro, extracted, unless a value
+    of the run was simulated on the schematic."""
+    s = SOURCE.get(name, WHOLE)
+    return s.replace("extracted", "schematic") if "schematic" in netlists.get(name, ()) else s
 
 
 def values_of(path):
@@ -105,6 +123,7 @@ def limit_text(spec):
 def table(config, values, run):
     specs = rows_of(config)
     vals = values_of(values)
+    nets = netlists_of(values)
     names = {s["name"] for s in specs}
     stray = sorted(set(vals) - names)
     if stray:
@@ -118,7 +137,7 @@ def table(config, values, run):
         kind = " (stretch)" if s.get("stretch") else ""
         if n not in vals:
             lines.append(f"| {n} | {s.get('about', '')} | {limit_text(s)} | {s.get('unit', '')}"
-                         f" | none | | | {SOURCE.get(n, WHOLE)} | not measured{kind} |")
+                         f" | none | | | {source(n, nets)} | not measured{kind} |")
             continue
         where, v = worst(s, vals[n])
         lo = min(x for _, x in vals[n])
@@ -126,7 +145,7 @@ def table(config, values, run):
         status = ("met" if margin(s, v) >= 0 else "missed") + kind
         span = f"{lo:.4g} to {hi:.4g}" if len(vals[n]) > 1 else ""
         lines.append(f"| {n} | {s.get('about', '')} | {limit_text(s)} | {s.get('unit', '')}"
-                     f" | {v:.4g} | {where} | {span} | {SOURCE.get(n, WHOLE)} | {status} |")
+                     f" | {v:.4g} | {where} | {span} | {source(n, nets)} | {status} |")
     return "\n".join(lines)
 
 

@@ -22,76 +22,21 @@ import sys
 
 import gdstk
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
-WORK = os.path.join(ROOT, 'build', 'layout_work')
-
-# ---- layers (IHP SG13G2 GDS numbers) -------------------------------------------
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-M3PIN, M3TXT = (30, 2), (30, 25)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from hyadlay import (ACTIV, CONT, GATPOLY, M1, M2, M3, M3PIN, M3TXT, NWELL, PSD, RING,  # noqa: E402
+                     ROOT, WORK, pcells, q, rect, ring, via1, via2)
 
 # ---- drawing rules used (kit values, with margin where noted) ------------------
-GRID = 0.005
 TRACK = 0.6      # Metal2 track pitch: 0.29 via pads, 0.21 space
 EDGE = 0.45      # row extent (pad, poly) to the first track, and last track to the ring
 SLOT = 0.8       # Metal3 column pitch
-RING = 0.3       # tie ring Activ width (Cont 0.16 + 2 x 0.07)
 MARGIN = 0.6     # content to ring, left and right
-NW_OVER = 0.24   # NWell over an n-well tie (NW.e)
 GAP = 2.4        # ring to ring: wells (0.24 over each ring) on different nets need 1.8 (NW.b1)
-
-
-def q(v):
-    return round(v / GRID) * GRID
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((q(min(x0, x1)), q(min(y0, y1))), (q(max(x0, x1)), q(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, a):
-    rect(cell, layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
-
-
-def via1(cell, x, y):
-    square(cell, V1, x, y, 0.19)
-    square(cell, M1, x, y, 0.29)   # 0.05 all round (V1.c1)
-    square(cell, M2, x, y, 0.29)   # 0.05 all round (M2.c1)
-
-
-def via2(cell, x, y):
-    square(cell, V2, x, y, 0.19)
-    square(cell, M2, x, y, 0.29)
-    square(cell, M3, x, y, 0.29)
 
 
 # ---- devices ------------------------------------------------------------------
 def variant(kind, w, l):
     return 'hyad_vdta_%s_w%s_l%s' % (kind, ('%g' % w).replace('.', 'p'), ('%g' % l).replace('.', 'p'))
-
-
-def make_pcells(variants, path):
-    """The kit's PCells, one variant at a time, copied into plain cells and written to path."""
-    k = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'python')
-    sys.path[:0] = [k, os.path.join(k, 'pycell4klayout-api', 'source', 'python')]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    keep = []
-    for kind, w, l in sorted(variants):
-        pc = ly.create_cell(kind, 'SG13_dev', {'w': '%gu' % w, 'l': '%gu' % l, 'ng': 1})
-        if pc is None:
-            raise SystemExit('hyad_vdta.py: the kit gave no %s PCell' % kind)
-        c = ly.create_cell(variant(kind, w, l))
-        c.copy_tree(pc)
-        keep.append(c.cell_index())
-    opt = pya.SaveLayoutOptions()
-    opt.clear_cells()
-    for ci in keep:
-        opt.add_cell(ci)
-    ly.write(path, opt)
 
 
 class Dev:
@@ -296,29 +241,6 @@ def stage_bands(nu):
 
 
 # ---- drawing ------------------------------------------------------------------
-def draw_ring(top, box, tie):
-    # Activ 0.3 wide, contacts every 0.5 um on its centre line, Metal1 0.26 over them; a
-    # substrate tie under pSD (0.03 over, pSD.c1), an n-well tie with the NWell 0.24 beyond
-    x0, y0, x1, y1 = box
-    ox0, oy0, ox1, oy1 = x0 - RING, y0 - RING, x1 + RING, y1 + RING
-    for a, b, c, d in ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)):
-        rect(top, ACTIV, a, b, c, d)
-    cx0, cy0, cx1, cy1 = x0 - RING / 2, y0 - RING / 2, x1 + RING / 2, y1 + RING / 2
-    for a, b, c, d in ((cx0, cy0, cx1, cy0), (cx0, cy1, cx1, cy1), (cx0, cy0, cx0, cy1), (cx1, cy0, cx1, cy1)):
-        rect(top, M1, a - 0.13, b - 0.13, c + 0.13, d + 0.13)
-        n = max(1, int((abs(c - a) + abs(d - b)) / 0.5))
-        for k in range(n + 1):
-            square(top, CONT, a + (c - a) * k / n, b + (d - b) * k / n, 0.16)
-    if tie == 'ptap':
-        rect(top, PSD, ox0 - 0.03, oy0 - 0.03, ox1 + 0.03, y0 + 0.03)
-        rect(top, PSD, ox0 - 0.03, y1 - 0.03, ox1 + 0.03, oy1 + 0.03)
-        rect(top, PSD, ox0 - 0.03, oy0 - 0.03, x0 + 0.03, oy1 + 0.03)
-        rect(top, PSD, x1 - 0.03, oy0 - 0.03, ox1 + 0.03, oy1 + 0.03)
-    else:
-        rect(top, NWELL, ox0 - NW_OVER, oy0 - NW_OVER, ox1 + NW_OVER, oy1 + NW_OVER)
-    return (cx0, cx1)
-
-
 def draw_pin(top, d, term, ytrack):
     # a gate gets a poly head 0.38 past the Activ (its contact 0.15 clear, Cnt.e); each pin a
     # Metal1 stub to its track and a Via1 there (no stub for a direct link: ytrack None)
@@ -373,11 +295,10 @@ def build(out):
                 variants.add((d.kind, d.w, d.l))
     os.makedirs(WORK, exist_ok=True)
     pcell_gds = os.path.join(WORK, 'hyad_vdta_pcells.gds')
-    make_pcells(variants, pcell_gds)
+    cells = pcells({variant(k, w, l): (k, {'w': '%gu' % w, 'l': '%gu' % l, 'ng': 1})
+                    for k, w, l in variants}, pcell_gds)
     lib = gdstk.Library('hyad_vdta', unit=1e-6, precision=1e-9)
-    cells = {}
-    for c in gdstk.read_gds(pcell_gds).cells:
-        cells[c.name] = c
+    for c in cells.values():
         lib.add(c)
     top = lib.new_cell('hyad_vdta')
 
@@ -387,7 +308,7 @@ def build(out):
     for g, gnet in geos:
         band = g['band']
         tr = {(n, y): [] for n, y in g['tracks']}
-        ring_x = draw_ring(top, g['box'], band.tie)
+        ring_x, _ = ring(top, g['box'], band.tie)
         if band.tie == 'ntap':          # one pSD over the band: no pSD notches between devices
             x0, y0, x1, y1 = g['box']
             rect(top, PSD, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)

@@ -171,6 +171,14 @@ def test_table_says_missed_and_not_measured(tmp_path):
     assert row_of(text, "gain")[-1].startswith("not measured")
 
 
+def test_table_source_says_schematic_only_when_simulated_so(tmp_path):
+    v, c = project(tmp_path, "noise,tt,0.2,nA,configured\nq,tt,1.0,,configured\n"
+                             "q,ss,1.1,,schematic\n")
+    text = table.table(c, v, "r")
+    assert row_of(text, "noise")[7] == "whole macro, extracted"
+    assert row_of(text, "q")[7] == "whole macro, schematic"
+
+
 def test_table_garbled_value_fails(tmp_path):
     v, c = project(tmp_path, "noise,tt,abc,nA,s\n")
     with pytest.raises(table.TableError, match="unparsed"):

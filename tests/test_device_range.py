@@ -107,9 +107,16 @@ def test_pins_in_range():
     assert too_long(ROOT / "cells" / "hyad_pins.spice") == []
 
 
+def test_dac2_in_range():
+    # the gmS DAC is one hyad_dac at nu = 2 (tested above), with no device of its own
+    with pytest.raises(ValueError, match="no MOS device"):
+        devices(ROOT / "cells" / "hyad_dac2.spice")
+    assert "hyad_dac nu=2" in (ROOT / "cells" / "hyad_dac2.spice").read_text()
+
+
 def test_every_cell_is_tested():
     # a new cell file must get its own test above
-    tested = {"hyad", "hyad_vdta", "hyad_dac", "hyad_mid", "hyad_pdr", "hyad_pins"}
+    tested = {"hyad", "hyad_vdta", "hyad_dac", "hyad_dac2", "hyad_mid", "hyad_pdr", "hyad_pins"}
     assert {p.stem for p in (ROOT / "cells").glob("*.spice")} == tested
 
 

@@ -227,3 +227,65 @@ def test_bench_report_fails_on_missing_figure(tmp_path):
     assert res.returncode != 0
     assert "f0_err_pct" in res.stderr
     assert "Generated" not in doc.read_text()
+
+
+# ---- the macro's own wiring, read from the extraction (benches/model/run.py) ------------------
+
+def bench_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_run", os.path.join(ROOT, "benches", "model", "run.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+WIRED = """* extracted
+.subckt hyad VDD VSS IN B
+C0 IN VSS 10f
+C1 b VSS 20f
+C2 IN b 5f
+C3 vmid VSS 30e-15
+X0 IN b vmid VSS sg13_lv_nmos w=1u l=1u
+.ends
+.subckt hyad_vdta A B VMID
+C0 A VSS 3f
+C1 B VSS 4f
+C2 VMID VSS 2f
+.ends
+.subckt hyad_dac VMID
+C0 VMID VSS 1f
+.ends
+.subckt hyad_dac2 VMID
+C0 VMID VSS 1f
+.ends
+.subckt hyad_pdr VMID
+C0 VMID VSS 2f
+.ends
+.subckt hyad_mid VMID
+C0 VMID VSS 10f
+.ends
+"""
+
+
+def test_top_wiring_known_answer():
+    w = bench_module().top_wiring(WIRED)
+    # IN: 10 + 5 (coupling to B counts at IN too) - the core's 3; B: 20 + 5 - 4; VMID: 30 - 16
+    assert w["cwa"] == pytest.approx(12e-15)
+    assert w["cwb"] == pytest.approx(21e-15)
+    assert w["cwm"] == pytest.approx(14e-15)
+
+
+def test_top_wiring_none_on_a_schematic():
+    text = ".subckt hyad VDD VSS IN\nX0 IN VSS VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+    assert bench_module().top_wiring(text) is None
+
+
+@pytest.mark.parametrize("bad", [
+    WIRED.replace("C2 IN b 5f", "C2 IN b five"),                     # garbled value
+    WIRED.replace(".subckt hyad_mid VMID\nC0 VMID VSS 10f\n.ends\n", ""),   # a block missing
+    WIRED.replace("C0 VMID VSS 10f", "C0 VMID VSS 100f"),            # blocks over the macro
+])
+def test_top_wiring_bad_netlist_fails(bad):
+    mod = bench_module()
+    with pytest.raises(mod.BenchError):
+        mod.top_wiring(bad)

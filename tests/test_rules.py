@@ -2,8 +2,8 @@
 # test_rules.py  the project's own KLayout rules on cases with known answers
 # ------------------------------------------------------------------------------
 # rules/latchup.drc (LU.b) and rules/widemetal.drc (M1.e/f, Mn.e/f) run in KLayout on the small
-# layouts of tests/cases/rules/draw.py, clean and violating, and on the core as drawn by
-# layout/hyad_vdta.py. KLayout missing is a failure, not a skip.
+# layouts of tests/cases/rules/draw.py, clean and violating, on every block as drawn by its
+# script in layout/, and on the macro (layout/hyad.py). KLayout missing is a failure, not a skip.
 import importlib.util
 import os
 import shutil
@@ -77,10 +77,28 @@ def test_wrong_top_cell_fails(cases, tmp_path):
         run_rule('latchup', cases['latchup_far'], 'no_such_cell', tmp_path)
 
 
-def test_core_is_clean(tmp_path):
-    # The core as drawn, under both rules (signoff's kind analog takes no own decks).
-    gds = os.path.join(str(tmp_path), 'hyad_vdta.gds')
-    subprocess.run([sys.executable, os.path.join(ROOT, 'layout', 'hyad_vdta.py'), gds],
-                   check=True, capture_output=True, timeout=300)
+# Every drawn block by its own script (the two DACs come from one), then the macro, which places
+# the blocks as `make layout` drew them in build/gds.
+DRAWN = [('hyad_vdta', [], 'hyad_vdta'), ('hyad_dac', ['1'], 'hyad_dac'),
+         ('hyad_dac', ['2'], 'hyad_dac2'), ('hyad_pdr', [], 'hyad_pdr'), ('hyad_mid', [], 'hyad_mid'),
+         ('hyad_pins', [], 'hyad_pins')]
+
+
+@pytest.mark.parametrize('script,args,cell', DRAWN)
+def test_block_is_clean(script, args, cell, tmp_path):
+    # signoff's kind analog takes no own decks, so both rules run here on every drawn cell
+    gds = os.path.join(str(tmp_path), cell + '.gds')
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'layout', script + '.py')] + args + [gds],
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stderr[-800:]
+    for script_ in ('latchup', 'widemetal'):
+        assert run_rule(script_, gds, cell, tmp_path) == {}, (cell, script_)
+
+
+def test_macro_is_clean(tmp_path):
+    gds = os.path.join(str(tmp_path), 'hyad.gds')
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'layout', 'hyad.py'), gds],
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stderr[-800:]
     for script in ('latchup', 'widemetal'):
-        assert run_rule(script, gds, 'hyad_vdta', tmp_path) == {}, script
+        assert run_rule(script, gds, 'hyad', tmp_path) == {}, script

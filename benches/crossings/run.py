@@ -12,7 +12,7 @@ locked corners that it includes). Each one is a single call of the sign-off comm
     signoff sim CONFIG BENCH... --corner NAME --at temp=T --at vdd=V --out OUT/NAME -j 1
 
 run in a snapshot of the project's cells/, benches/, signoff/ and layout/ taken at the start
-(OUT/src), with the core's GDS drawn there from the snapshot's layout script, so that every
+(OUT/src), with the macro's GDS drawn there by the snapshot's layout scripts, so that every
 crossing runs on one circuit and one layout while the working tree moves. Its output goes to
 OUT/NAME.log, and its date, commit, command and the snapshot's hashes to OUT/NAME.json for the
 docs generator (benches/crossings/table.py). T and V are the corner's own: --at replaces the
@@ -45,7 +45,14 @@ import table  # noqa: E402
 
 MAX_JOBS = 3
 SNAPSHOT = ("cells", "benches", "signoff", "layout")  # what a crossing's figures depend on
-LAYOUT = ("layout/hyad_vdta.py", "build/gds/hyad_vdta.gds")  # the drawn core, built in the snapshot
+# the drawn macro, built in the snapshot: every block by its script, then the top (Makefile's layout)
+LAYOUT = (("layout/hyad_vdta.py", "build/gds/hyad_vdta.gds"),
+          ("layout/hyad_dac.py", "1", "build/gds/hyad_dac.gds"),
+          ("layout/hyad_dac.py", "2", "build/gds/hyad_dac2.gds"),
+          ("layout/hyad_pdr.py", "build/gds/hyad_pdr.gds"),
+          ("layout/hyad_mid.py", "build/gds/hyad_mid.gds"),
+          ("layout/hyad_pins.py", "build/gds/hyad_pins.gds"),
+          ("layout/hyad.py", "build/gds/hyad.gds"))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -148,11 +155,12 @@ def main(argv=None):
             }
             with open(stamp, "w") as fh:
                 json.dump(tree, fh, indent=1, sort_keys=True)
-        if not os.path.exists(os.path.join(src, LAYOUT[1])):
-            res = subprocess.run([sys.executable, *LAYOUT], cwd=src, capture_output=True, text=True)
-            if res.returncode != 0:
-                raise table.CrossingError(f"the core's layout could not be drawn in {src}: "
-                                          f"{res.stderr.strip()[-400:]}")
+        if not os.path.exists(os.path.join(src, LAYOUT[-1][-1])):
+            for step in LAYOUT:
+                res = subprocess.run([sys.executable, *step], cwd=src, capture_output=True, text=True)
+                if res.returncode != 0:
+                    raise table.CrossingError(f"the layout ({step[0]}) could not be drawn in {src}: "
+                                              f"{res.stderr.strip()[-400:]}")
         conf = table.Config(src, args.config)
         conf.check_benches(args.benches)
         crossings = conf.crossings

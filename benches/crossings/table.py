@@ -242,7 +242,7 @@ def document(conf, crossings, loaded, command):
         "once at the crossings that its ranges allow, before the corners count as closed.",
         "",
         f"Run: {first} to {last} (UTC), on a snapshot of cells/, benches/, signoff/ and layout/ "
-        f"(the core drawn from it) taken "
+        f"(the whole macro drawn from it) taken "
         f"{snap['taken']} at commit {snap['commit'][:7]}"
         + (f" with uncommitted changes in {', '.join(snap['uncommitted'])}" if snap["uncommitted"]
            else " (clean tree)")

@@ -14,8 +14,8 @@ vf1 f1 0 {b1*vdd}
 vf0 f0 0 {b0*vdd}
 vq1 qt1 0 {q1*vdd}
 vq0 qt0 0 {q0*vdd}
-xdf vdd 0 ibias f3 f2 f1 f0 qt1 qt0 0 vmid tnf tpf cnf cpf nb hyad_dac nu=1
-xds vdd 0 ibias f3 f2 f1 f0 qt1 qt0 vdd vmid tns tps cns cps nbs hyad_dac nu=2
+xdf vdd 0 ibias f3 f2 f1 f0 qt1 qt0 0 vmid tnf tpf cnf cpf nb hyad_dac
+xds vdd 0 ibias f3 f2 f1 f0 qt1 qt0 vdd vmid tns tps cns cps nbs hyad_dac2
 xv vdd 0 a b vmid bp lp lpx hpf hps tnf tpf cnf cpf tns tps cns cps hyad_vdta
 vm vmid 0 {vm}
 va a 0 {vm}

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """signoff's command bench `model`, once a corner (SIGNOFF_CORNER, _VDD, _TEMP, _DIR, _HEADER,
 _NETLIST set). Every deck is written in $SIGNOFF_DIR and includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (the core as extracted, the other cells schematic).
+$SIGNOFF_NETLIST (every listed cell as extracted; the top hyad flat).
 
   1. mid.sp, pdr.sp, caps.sp      hyad_mid and hyad_pdr as Norton ports; each MIM of hyad
   2. core_dc.sp                    the core on its DACs: DC sweeps of each stage's input
@@ -115,7 +115,8 @@ def si(tok):
 
 
 def top_caps():
-    """MIM instances and wire loads of hyad, by the nodes they join."""
+    """MIM instances (a role's parallel units together) and wire loads of hyad, by the nodes
+    they join."""
     lines, inside = [], False
     for ln in open(os.path.join(ROOT, "cells", "hyad.spice")):
         t = ln.split(";")[0].split()
@@ -131,9 +132,9 @@ def top_caps():
         kw = dict(x.lower().split("=") for x in t[4:] if "=" in x)
         if t[3] == "cap_cmim":
             r = role.get((t[1], t[2]))
-            if r is None or r in mims:
+            if r is None:
                 raise BenchError(f"cells/hyad.spice: MIM {t[0]} on {t[1]}, {t[2]} has no role")
-            mims[r] = (si(kw["w"]), si(kw["l"]))
+            mims.setdefault(r, []).append((si(kw["w"]), si(kw["l"])))   # parallel units (MIM.g)
         elif t[3] == "cparasitic" and t[2] == "VSS":
             r = {"IN": "cwa", "B": "cwb", "VMID": "cwm"}.get(t[1])
             if r:
@@ -147,11 +148,62 @@ def top_caps():
     return mims, {**{k: wires.get(k, 0.0) for k in ("cwa", "cwb", "cwm")}, "cpd": si(m.group(1))}
 
 
+# ---- the macro's own wiring at IN, B and VMID, from the extraction -----------------
+
+BLOCK_VMID = ("hyad_vdta", "hyad_dac", "hyad_dac2", "hyad_pdr", "hyad_mid")
+
+
+def c_by_net(text):
+    """{subckt (lower case): {net (lower case): sum of the C elements on it}} of a netlist; a
+    capacitor counts at both of its nets (coupling to another net loads this one too)."""
+    out, cur = {}, None
+    for num, ln in enumerate(text.splitlines(), start=1):
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt" and len(t) > 1:
+            cur = out.setdefault(t[1].lower(), {})
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur is not None and t[0][0] in "cC" and len(t) >= 4:
+            try:
+                v = si(t[3])
+            except BenchError:
+                raise BenchError(f"netlist line {num}: unreadable capacitor {ln.strip()!r}") from None
+            for n in (t[1].lower(), t[2].lower()):
+                cur[n] = cur.get(n, 0.0) + v
+    return out
+
+
+def top_wiring(text):
+    """cwa, cwb, cwm: what the macro's own wiring adds at IN, B and VMID, read from the flat
+    extraction of hyad less the blocks' own extractions (the core's decks already carry the
+    core's and the DACs' wiring, mid.sp and pdr.sp their blocks'). None when the netlist holds no
+    extracted hyad (a schematic run): the caller then keeps the wire loads of cells/hyad.spice."""
+    c = c_by_net(text)
+    top = c.get("hyad", {})
+    if not top:
+        return None
+    missing = [b for b in BLOCK_VMID if b not in c]
+    if missing:
+        raise BenchError(f"netlist: hyad is extracted but not {', '.join(missing)}")
+    core = c["hyad_vdta"]
+    out = {"cwa": top.get("in", 0.0) - core.get("a", 0.0),
+           "cwb": top.get("b", 0.0) - core.get("b", 0.0),
+           "cwm": top.get("vmid", 0.0) - sum(c[b].get("vmid", 0.0) for b in BLOCK_VMID)}
+    for k, v in out.items():
+        if v < -5e-15:
+            raise BenchError(f"netlist: the macro's {k} is {v * 1e15:.1f} fF, under its blocks' own")
+        out[k] = max(v, 0.0)
+    return out
+
+
 def caps_deck(mims):
     body = ["* model caps: each MIM of hyad at the corner, 10 kHz",
             ".include @HEADER@", ".include @NETLIST@"]
-    for r, (w, l) in mims.items():
-        body += [f"v{r} p{r} 0 dc 0 ac 1", f"x{r} p{r} 0 cap_cmim w={w:.6g} l={l:.6g}"]
+    for r, units in mims.items():
+        body += [f"v{r} p{r} 0 dc 0 ac 1"]
+        body += [f"x{r}{k} p{r} 0 cap_cmim w={w:.6g} l={l:.6g}" for k, (w, l) in enumerate(units)]
     body += [".control", "set num_threads=1", "ac lin 1 10k 10k"]
     for r in mims:
         body += [f"let c{r} = abs(imag(i(v{r})))/(2*pi*1e4)", f'echo "c_{r} = $&c{r}"']
@@ -219,8 +271,10 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
 
 # DAC nodes given to core_ac as starting guesses, from core_dc's sweep at the DC point: from
 # zero, the operating point of the held core finds a state with its DACs nearly off
+# gmS's DAC is the cell hyad_dac2, one hyad_dac (X1) at nu = 2: in its extraction X1's nets are
+# x1_NET (signoff help drawn), so its guesses are read as xds.x1_NET
 GUESS = ["ibias", "tnf", "tpf", "cnf", "cpf", "nb", "tns", "tps", "cns", "cps", "nbs"] + \
-    [f"{d}.{n}" for d in ("xdf", "xds")
+    [f"{d}{n}" for d in ("xdf.", "xds.x1_")
      for n in ("pl", "kr", "vkc", "tpx", "cna", "tnm", "tnpm", "tpa", "cn1", "cp1")]
 
 
@@ -330,7 +384,13 @@ def main():
     for name in ("mid.sp", "pdr.sp"):
         deck(name)
     mims, fixed = top_caps()
+    with open(env("SIGNOFF_NETLIST")) as fh:
+        wiring = top_wiring(fh.read())
+    if wiring is not None:              # the macro is extracted: its own wiring, not estimates
+        fixed.update(wiring)
     caps = {**caps_deck(mims), **fixed}
+    for k in ("cwa", "cwb", "cwm"):
+        print(f"{k}_ff = {caps[k] * 1e15:.4g}")
     mid_log, mid = port("mid")
     pdr_log, pdr = port("pdr")
     pdr["hp_dc"] = echoed(pdr_log, "pdr_hp_na", "pdr.sp") * 1e-9

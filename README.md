@@ -11,8 +11,10 @@ transconductors deliver lowpass, bandpass and highpass as high-impedance current
 following stage (LP, BP, HP, and a second LP copy, LPX); a common-gate conveyor returns the
 photodiode's anode so that HP needs no further active stage. Two 4-bit mirror DACs step f0 over
 about 5.4 to 1 at constant Q (12 to 65 kHz at tt and 70 C, 15 to 80 kHz at tt and 0 C, in the signoff run of 200af52), and a
-static ratio pin trims Q. The VDTA core is drawn (`layout/hyad_vdta.py`, 74 x 120 um); the DACs,
-conveyor and mid-rail are schematics.
+static ratio pin trims Q. The whole macro is drawn: each block by its own short script in
+`layout/`, the top by `layout/hyad.py` with its LEF abstract, 504 x 149 um (0.075 mm2, `make layout` at
+a3250a5); every row
+simulates the whole macro's extraction.
 
 ```
           photodiode (30 nA ambient + signal, 2 pF)
@@ -39,23 +41,26 @@ return to VMID. BP = (w0/Q) s / D peaks at 1, LP = w0^2/D has DC gain 1, HP = -(
 
 The datasheet (`docs/datasheet.md`) holds the figures: its section 2 gives every pin and what
 each does when misused, section 4 every row of the specification and of the project with its
-worst figure over the corners, where it comes from (the extracted core, a block's schematic or
-the model) and the run that made it, section 5 the typical curves, section 6 the layout and
-section 9, in plain words, what is not met. In short, at the worst corner of each row, from
-the signoff run of commit 200af52 (`make datasheet`, 2026-12-25): f0 tunes from 16.2 kHz or lower
-to 58.3 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code, 0.26 nA rms of input noise
-(limit 0.3), 5.4 uW at mid code (limit 10), start-up in 135 us (limit 200), 10 mV of supply
-ripple at 32 kHz giving under 0.09 nA at BP (project row 0.5 nA), a PDR tied to VSS drawing at
+worst figure over the corners, where it comes from (the whole macro's extraction, a block's own
+extraction or the model) and the run that made it, section 5 the typical curves, section 6 the
+layout (size, area by block, pins) and section 9, in plain words, what is not met. In short, at
+the worst corner of each row, on the whole macro's extraction, from the CI run of commit 833ecf2
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-25): f0 tunes from 16.1 kHz or lower to
+58.1 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code, 0.257 nA rms of input noise
+(limit 0.3), 5.4 uW at mid code (limit 10), start-up in 131 us (limit 200), 10 mV of supply
+ripple at 32 kHz giving under 0.11 nA at BP (project row 0.5 nA), a PDR tied to VSS drawing at
 most 7.3 uW in all (project row 10 uW), every open code or trim pin reading its default, and the
-model's f0 within 2.2% of the extracted filter (limit 5%). The THD stretch row of 1% is missed
-(2.1%; three attempts recorded, the best at 0.8% not taken); every 1.0 V stretch row is met.
+model's f0 within 2.3% of the macro (limit 5%). The THD stretch row of 1% is missed (2.2%; three
+attempts recorded, the best at 0.8% not taken); every 1.0 V stretch row is met.
 
-In that run `signoff run signoff/hyad.toml` ended SIGNOFF PASS: every binding and project row of
-the whole filter met at every corner (the stretch rows are printed and gate nothing), both planted
-circuit faults caught. `signoff run signoff/hyad_vdta.toml`, the drawn core, lists only the drawn
-cell and takes the other blocks as schematics; at e017c9d it ended SIGNOFF PASS: no DRC marker, LVS
-match, 8844 um2 (73.9 x 119.7 um), the layout slip caught, and its Q row 1.03 to 1.08 on the
-extracted core. CI runs both. Its picture is `docs/hyad_vdta_layout.png` (`make layout-png`).
+In that run `signoff run signoff/hyad.toml` ended SIGNOFF PASS: every binding and project row met
+at every corner on the whole macro, both planted faults caught. `signoff run
+signoff/hyad_vdta.toml`, the drawn cells and the macro, ended SIGNOFF OPEN: DRC, LVS, extraction
+and the LEF check pass on all seven cells, the block rows pass and the layout slips are caught,
+but signoff refuses the core's locked Q row once the flat macro is listed (a 'tool:' row in
+pending; the same figure is met in the filter's run). CI runs both; it took 40.7 minutes, and 41.1 on a clean clone of 2f40334 (the same circuit), over
+the 30 aimed (pending ci-30min). The macro's picture is `docs/hyad_layout.png` (`make
+layout-png`).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints; the design history,
 each failure's cause and fix and the attempts at missed rows are in `docs/design-notes.md`; the
@@ -64,15 +69,16 @@ plan's review findings and how each is shown are in `docs/design-review.md`; the
 
 ## Commands
 
-- `make` is the main job: it draws the core (`make layout`, into `build/gds/`), characterises the
-  filter at typical, every bench at tt on the extracted core (spread over its 30 fixed seeds), and
-  prints the table (`build/signoff/typical/spec/table.md`).
-- `make test` passes the tests: it draws the core, runs the tests (`python3 -m pytest -q tests`:
-  the measurement scripts, the device-range test, the own layout rules), the whole sign-off of both
-  configurations (`signoff run signoff/hyad.toml`, then `signoff run signoff/hyad_vdta.toml`) and
-  prints the list of open items (`signoff/pending`).
+- `make` is the main job: it draws the macro (`make layout`: every block, then the top and its
+  LEF, into `build/gds/` and `build/lef/`), characterises the filter at typical, every bench at tt
+  on the whole macro's extraction (spread over its 30 fixed seeds), and prints the table
+  (`build/signoff/typical/spec/table.md`).
+- `make test` passes the tests (about 40 minutes): it draws the macro, runs the tests (`python3 -m pytest -q tests`:
+  the measurement scripts, the device-range test, the own layout rules on every drawn cell and the
+  macro), the whole sign-off of both configurations (`signoff run signoff/hyad.toml`, then
+  `signoff run signoff/hyad_vdta.toml`) and prints the list of open items (`signoff/pending`).
 - Outside CI, each writing its results into a committed document:
-  - `make crossings` (about 20 minutes): the shortest bench of each block at the corners of
+  - `make crossings` (about 60 minutes): the shortest bench of each block at the corners of
     `benches/crossings.toml`, then `docs/crossings.md` generated from the runs;
   - `make misuse` (about 7 minutes): the misuse decks of `benches/misuse.toml` at tt, ss and
     ff, then `docs/misuse.md`;
@@ -82,10 +88,10 @@ plan's review findings and how each is shown are in `docs/design-review.md`; the
     `benches/thd_attempts/` on scratch copies, recorded in the design notes;
   - `make model-sweep` (about 70 minutes, two corners at once): the model bench at every
     crossing corner with every code and QT fitted (`docs/model.md`, `docs/model_sweep.png`);
-  - `make datasheet` (about 15 minutes; installs matplotlib if it is missing): one whole sign-off
+  - `make datasheet` (about 40 minutes; installs matplotlib if it is missing): one whole sign-off
     run of the filter, then the datasheet's curves (`docs/plots/`) and its table of electrical
     characteristics, both naming the run;
-  - `make layout-png` (the layout picture), `make sizing` (the kit's devices swept into gm/ID
+  - `make layout-png` (the pictures of the macro and of the core), `make sizing` (the kit's devices swept into gm/ID
     tables, `sizing/gmid.py`, tables under `build/sizing/`).
 
 `.ci/run` installs what the project uses (make, and the Python packages numpy, pytest, gdstk and
@@ -99,17 +105,21 @@ list, and is not a sign-off.
 ## Files
 
 - `cells/`: one block a file, hand-written SPICE: `hyad` (top), `hyad_vdta` (core: both stages
-  and their legs), `hyad_dac` (used twice), `hyad_pdr` (conveyor), `hyad_mid` (mid-rail),
-  `hyad_pins` (the code and trim pins' pulls).
-- `layout/hyad_vdta.py`: the core's layout script (gdstk and the kit's PCells); `layout/plot.py`:
-  its picture. `rules/`: the project's own KLayout scripts for the specification's kit rules LU.b
-  and wide-metal spacing.
+  and their legs), `hyad_dac` (gmF's DAC) and `hyad_dac2` (gmS's: hyad_dac at twice the units, a
+  cell of its own for the layout), `hyad_pdr` (conveyor), `hyad_mid` (mid-rail), `hyad_pins` (the
+  code and trim pins' pulls).
+- `layout/`: one short gdstk script a block (`hyad_vdta.py`, `hyad_dac.py` for both DACs,
+  `hyad_pdr.py`, `hyad_mid.py`, `hyad_pins.py`), the top `hyad.py` (placement, capacitors, the
+  nets between blocks, the LEF), the shared primitives `hyadlay.py` and the pictures' `plot.py`.
+  `rules/`: the project's own KLayout scripts for the specification's kit rules LU.b and
+  wide-metal spacing.
 - `benches/`: plain ngspice decks sharing `fixture.inc`; `benches/post/`: the measurement scripts;
   `benches/crossings.toml` and `benches/crossings/`: the crossings' corners, runner and document
   generator; `benches/misuse.toml` and `benches/misuse/`: the misuse decks, runner and table;
   `benches/simruns.py`: what those two runners and tables share (reading a `signoff sim` run).
-- `signoff/hyad.toml`: the configuration (whole filter, extracted core); `signoff/hyad_vdta.toml`:
-  the drawn core (kind analog); `signoff/*.limits.toml`: the locked limits, exact copies;
+- `signoff/hyad.toml`: the configuration (every row on the whole macro's extraction);
+  `signoff/hyad_vdta.toml`: the drawn cells and the macro (kind analog: DRC, LVS, extraction, the
+  LEF check, the Q row on the macro and a row on each block); `signoff/*.limits.toml`: the locked limits, exact copies;
   `signoff/pending`: open items.
 - `model/`: the Python model (node equations on the blocks' fitted parameters; `python3 -m
   model.report`), run by the bench `model`.

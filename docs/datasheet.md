@@ -93,55 +93,61 @@ with the passives at their best case), the rows marked so at 0 and 70 C at each.
 
 This table is generated from the values.csv of one `signoff run signoff/hyad.toml` (the run it
 names) by datasheet/characteristics.py: every row of the configuration with its worst value over
-the corners (least margin), at the corners and temperatures that the row names. "Whole filter,
-core extracted" is the filter with the drawn core's extraction (capacitance) and the DAC,
-conveyor and mid-rail on their schematics; noise figures are .noise estimates. The model row
-holds the Python model (section 7) against that filter. Stretch rows are printed and gate
-nothing. In the run named below, the whole filter's sign-off ended SIGNOFF PASS: every binding
-row met at every corner.
+the corners (least margin), at the corners and temperatures that the row names. "Whole macro,
+extracted" is the drawn macro's extraction (capacitance), flat: every block, the filter capacitors
+and the wiring between them as drawn (section 6); a block row ("hyad_mid alone, extracted") runs
+on its block's own extraction; noise figures are .noise estimates. The model row holds the Python
+model (section 7) against that macro. Stretch rows are printed and gate nothing. In the run named below (`.ci/run` on a clean clone of 833ecf2 with an empty HOME, 40.7 minutes), the filter's sign-off ended SIGNOFF PASS: every binding and project row met at every corner on the whole macro, both planted faults caught.
 
 <!-- characteristics.py begin -->
-From `signoff run of 200af52, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
+From `CI run of 833ecf2, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
 
 | row | what | limit | unit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | Tuning: lowest f0 over the 16 DAC codes | <= 20 | kHz | 16.21 | ff temp=0 | 10.78 to 16.21 | whole filter, core extracted | met |
-| tuning_high | Tuning: highest f0 over the 16 DAC codes | >= 50 | kHz | 58.31 | ss temp=70 | 58.31 to 88.8 | whole filter, core extracted | met |
-| q | Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.078 | ff | 1.03 to 1.078 | whole filter, core extracted | met |
-| load | Change of BP gain at f0 as the BP output sweeps 0.3 to 0.8 V | <= 1 | dB | 0.1429 | ff temp=70 | 0.01785 to 0.1429 | whole filter, core extracted | met |
-| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.113 | tt | 2.034 to 2.113 | whole filter, core extracted | met |
-| noise | Input-referred BP noise, 1 to 200 kHz (.noise estimate) | <= 0.3 | nA | 0.2568 | ss temp=70 | 0.224 to 0.2568 | whole filter, core extracted | met |
-| spread | f0 sigma/mean under mismatch, mid code, 30 fixed-seed samples | <= 0.08 |  | 0.01781 | tt, sigma/mean of 30 samples |  | whole filter, core extracted | met |
-| power | Supply power, mid code | <= 10 | uW | 5.401 | tt |  | whole filter, core extracted | met |
-| function_tt | LP, BP, HP against their transfer functions | <= 1 | dB | 0.8352 | tt |  | whole filter, core extracted | met |
-| function | Selectivity: BP gain at 32 kHz over BP gain at 100 Hz, in a transient | >= 40 | dB | 49.91 | ss | 49.91 to 50.7 | whole filter, core extracted | met |
-| stability | LP overshoot for a small input step, mid code | <= 25 | % | 18.44 | ff | 16.89 to 18.44 | whole filter, core extracted | met |
-| startup | Settling after the supply ramps up | <= 200 | us | 135.4 | ss | 71.2 to 135.4 | whole filter, core extracted | met |
-| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 2.182 | ss | 1.726 to 2.182 | model against the extracted core | met |
-| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.113 | tt | 2.034 to 2.113 | whole filter, core extracted | missed (stretch) |
-| tuning_low_1v0 | Stretch at 1.0 V: lowest f0 over the 16 DAC codes | <= 20 | kHz | 15.68 | ff temp=0 vdd=1.0 | 10.68 to 15.68 | whole filter, core extracted | met (stretch) |
-| tuning_high_1v0 | Stretch at 1.0 V: highest f0 over the 16 DAC codes | >= 50 | kHz | 56.17 | ss temp=70 vdd=1.0 | 56.17 to 85.48 | whole filter, core extracted | met (stretch) |
-| q_1v0 | Stretch at 1.0 V: Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.076 | ff vdd=1.0 | 1.03 to 1.076 | whole filter, core extracted | met (stretch) |
-| load_1v0 | Stretch at 1.0 V: change of BP gain at f0, BP output 0.3 to 0.8 V | <= 1 | dB | 0.3892 | ss temp=70 vdd=1.0 | 0.1322 to 0.3892 | whole filter, core extracted | met (stretch) |
-| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.112 | tt vdd=1.0 | 2.027 to 2.112 | whole filter, core extracted | met (stretch) |
-| noise_1v0 | Stretch at 1.0 V: input-referred BP noise, 1 to 200 kHz | <= 0.3 | nA | 0.2532 | ss temp=70 vdd=1.0 | 0.2212 to 0.2532 | whole filter, core extracted | met (stretch) |
-| spread_1v0 | Stretch at 1.0 V: f0 sigma/mean under mismatch, 30 samples | <= 0.08 |  | 0.01782 | tt vdd=1.0, sigma/mean of 30 samples |  | whole filter, core extracted | met (stretch) |
-| power_1v0 | Stretch at 1.0 V: supply power, mid code | <= 10 | uW | 4.203 | tt vdd=1.0 |  | whole filter, core extracted | met (stretch) |
-| mid_noise | VMID noise density, worst over 1 to 200 kHz, hyad_mid alone | <= 55 | nV/rtHz | 37.53 | ss | 36.69 to 37.53 | hyad_mid alone, schematic | met |
-| pdr_rin | Conveyor input resistance at 200 kHz, 90 nA photocurrent, hyad_pdr alone | <= 140 | kohm | 120.6 | ff | 105.2 to 120.6 | hyad_pdr alone, schematic | met |
-| q_every_code_min | Lowest Q over the 16 codes, ratio pin nominal | >= 0.8 |  | 0.8966 | ss temp=0 | 0.8966 to 0.9484 | whole filter, core extracted | met |
-| q_every_code_max | Highest Q over the 16 codes, ratio pin nominal | <= 1.2 |  | 1.119 | ff temp=0 | 1.058 to 1.119 | whole filter, core extracted | met |
-| qt00_ratio | Q(QT = 00) / Q(QT = 01), planned 0.90 | 0.85 to 0.96 |  | 0.9306 | ff temp=70 | 0.913 to 0.9306 | whole filter, core extracted | met |
-| qt10_ratio | Q(QT = 10) / Q(QT = 01), planned 1.11 | 1.04 to 1.16 |  | 1.08 | ff temp=70 | 1.08 to 1.096 | whole filter, core extracted | met |
-| qt11_ratio | Q(QT = 11) / Q(QT = 01), planned 1.22 | 1.1 to 1.3 |  | 1.164 | ff temp=70 | 1.164 to 1.202 | whole filter, core extracted | met |
-| hp_dc | HP DC current with the 30 nA ambient, mid code | -10 to 10 | nA | -7.752 | ff | -7.752 to -0.5939 | whole filter, core extracted | met |
-| lp_dc | LP DC current with the 30 nA ambient (-30 nA by design), mid code | -40 to -20 | nA | -36.61 | ff | -36.61 to -30.16 | whole filter, core extracted | met |
-| psr | BP current for 10 mV of supply ripple at 32 kHz, mid code | <= 0.5 | nA | 0.08171 | ss | 0.04772 to 0.08171 | whole filter, core extracted | met |
-| pdr_gnd | Supply plus HP-pin power with PDR tied to VSS, mid code | <= 10 | uW | 7.252 | ff | 4.322 to 7.252 | whole filter, core extracted | met |
-| pins_f0 | f0 with any code or trim pin open against it driven to its default, codes 0 and 15 | <= 2 | % | 0.03417 | ff | 0.0006176 to 0.03417 | whole filter, core extracted | met |
-| pins_q | Q with QT1 or QT0 open against nominal (QT = 01), codes 0 and 15 | <= 2 | % | 0.02659 | ff | 0.0003004 to 0.02659 | whole filter, core extracted | met |
-| pins_pull | Current from a code or trim pin held against its pull | <= 20 | nA | 8.164 | ff temp=70 | 5.288 to 8.164 | whole filter, core extracted | met |
+| tuning_low | Tuning: lowest f0 over the 16 DAC codes | <= 20 | kHz | 16.12 | ff temp=0 | 10.75 to 16.12 | whole macro, extracted | met |
+| tuning_high | Tuning: highest f0 over the 16 DAC codes | >= 50 | kHz | 58.14 | ss temp=70 | 58.14 to 88.29 | whole macro, extracted | met |
+| q | Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.077 | ff | 1.029 to 1.077 | whole macro, extracted | met |
+| load | Change of BP gain at f0 as the BP output sweeps 0.3 to 0.8 V | <= 1 | dB | 0.1429 | ff temp=70 | 0.01775 to 0.1429 | whole macro, extracted | met |
+| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.199 | tt | 2.142 to 2.199 | whole macro, extracted | met |
+| noise | Input-referred BP noise, 1 to 200 kHz (.noise estimate) | <= 0.3 | nA | 0.2567 | ss temp=70 | 0.2239 to 0.2567 | whole macro, extracted | met |
+| spread | f0 sigma/mean under mismatch, mid code, 30 fixed-seed samples | <= 0.08 |  | 0.01962 | tt, sigma/mean of 30 samples |  | whole macro, extracted | met |
+| power | Supply power, mid code | <= 10 | uW | 5.399 | tt |  | whole macro, extracted | met |
+| function_tt | LP, BP, HP against their transfer functions | <= 1 | dB | 0.837 | tt |  | whole macro, extracted | met |
+| function | Selectivity: BP gain at 32 kHz over BP gain at 100 Hz, in a transient | >= 40 | dB | 49.87 | ss | 49.87 to 50.66 | whole macro, extracted | met |
+| stability | LP overshoot for a small input step, mid code | <= 25 | % | 18.43 | ff | 16.84 to 18.43 | whole macro, extracted | met |
+| startup | Settling after the supply ramps up | <= 200 | us | 131.2 | ss | 69.3 to 131.2 | whole macro, extracted | met |
+| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 2.257 | ss | 1.834 to 2.257 | model against the whole macro, extracted | met |
+| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.199 | tt | 2.142 to 2.199 | whole macro, extracted | missed (stretch) |
+| tuning_low_1v0 | Stretch at 1.0 V: lowest f0 over the 16 DAC codes | <= 20 | kHz | 15.59 | ff temp=0 vdd=1.0 | 10.64 to 15.59 | whole macro, extracted | met (stretch) |
+| tuning_high_1v0 | Stretch at 1.0 V: highest f0 over the 16 DAC codes | >= 50 | kHz | 56.01 | ss temp=70 vdd=1.0 | 56.01 to 85.02 | whole macro, extracted | met (stretch) |
+| q_1v0 | Stretch at 1.0 V: Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.075 | ff vdd=1.0 | 1.028 to 1.075 | whole macro, extracted | met (stretch) |
+| load_1v0 | Stretch at 1.0 V: change of BP gain at f0, BP output 0.3 to 0.8 V | <= 1 | dB | 0.3895 | ss temp=70 vdd=1.0 | 0.1325 to 0.3895 | whole macro, extracted | met (stretch) |
+| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.203 | tt vdd=1.0 | 2.144 to 2.203 | whole macro, extracted | met (stretch) |
+| noise_1v0 | Stretch at 1.0 V: input-referred BP noise, 1 to 200 kHz | <= 0.3 | nA | 0.2532 | ss temp=70 vdd=1.0 | 0.2211 to 0.2532 | whole macro, extracted | met (stretch) |
+| spread_1v0 | Stretch at 1.0 V: f0 sigma/mean under mismatch, 30 samples | <= 0.08 |  | 0.01962 | tt vdd=1.0, sigma/mean of 30 samples |  | whole macro, extracted | met (stretch) |
+| power_1v0 | Stretch at 1.0 V: supply power, mid code | <= 10 | uW | 4.202 | tt vdd=1.0 |  | whole macro, extracted | met (stretch) |
+| mid_noise | VMID noise density, worst over 1 to 200 kHz, hyad_mid alone | <= 55 | nV/rtHz | 37.54 | ss | 36.7 to 37.54 | hyad_mid alone, extracted | met |
+| pdr_rin | Conveyor input resistance at 200 kHz, 90 nA photocurrent, hyad_pdr alone | <= 140 | kohm | 120.5 | ff | 105.1 to 120.5 | hyad_pdr alone, extracted | met |
+| dac_range | DAC code range, tail current at code 15 over code 0, hyad_dac alone | 5 to 6.5 |  | 5.209 | ss temp=70 | 5.209 to 5.651 | hyad_dac alone, extracted | met |
+| dac_step | DAC worst step against the mean step, codes 0 to 15, hyad_dac alone | <= 25 | % | 13.58 | ss temp=70 | 5.034 to 13.58 | hyad_dac alone, extracted | met |
+| q_every_code_min | Lowest Q over the 16 codes, ratio pin nominal | >= 0.8 |  | 0.895 | ss temp=0 | 0.895 to 0.947 | whole macro, extracted | met |
+| q_every_code_max | Highest Q over the 16 codes, ratio pin nominal | <= 1.2 |  | 1.118 | ff temp=0 | 1.056 to 1.118 | whole macro, extracted | met |
+| qt00_ratio | Q(QT = 00) / Q(QT = 01), planned 0.90 | 0.85 to 0.96 |  | 0.9306 | ff temp=70 | 0.913 to 0.9306 | whole macro, extracted | met |
+| qt10_ratio | Q(QT = 10) / Q(QT = 01), planned 1.11 | 1.04 to 1.16 |  | 1.08 | ff temp=70 | 1.08 to 1.096 | whole macro, extracted | met |
+| qt11_ratio | Q(QT = 11) / Q(QT = 01), planned 1.22 | 1.1 to 1.3 |  | 1.164 | ff temp=70 | 1.164 to 1.202 | whole macro, extracted | met |
+| hp_dc | HP DC current with the 30 nA ambient, mid code | -10 to 10 | nA | -7.595 | ff | -7.595 to -0.5744 | whole macro, extracted | met |
+| lp_dc | LP DC current with the 30 nA ambient (-30 nA by design), mid code | -40 to -20 | nA | -36.61 | ff | -36.61 to -30.16 | whole macro, extracted | met |
+| psr | BP current for 10 mV of supply ripple at 32 kHz, mid code | <= 0.5 | nA | 0.1051 | ss | 0.05273 to 0.1051 | whole macro, extracted | met |
+| pdr_gnd | Supply plus HP-pin power with PDR tied to VSS, mid code | <= 10 | uW | 7.246 | ff | 4.321 to 7.246 | whole macro, extracted | met |
+| pins_f0 | f0 with any code or trim pin open against it driven to its default, codes 0 and 15 | <= 2 | % | 0.03196 | ff | 0.000253 to 0.03196 | whole macro, extracted | met |
+| pins_q | Q with QT1 or QT0 open against nominal (QT = 01), codes 0 and 15 | <= 2 | % | 0.02482 | ff | 0.000113 to 0.02482 | whole macro, extracted | met |
+| pins_pull | Current from a code or trim pin held against its pull | <= 20 | nA | 8.14 | ff temp=70 | 5.288 to 8.14 | whole macro, extracted | met |
 <!-- characteristics.py end -->
+
+The dac_range and dac_step figures above come from the DAC bench as it was in that run, with the
+tail copies' drains held at a fixed level; loaded since by copies of the core's tails under its
+input pairs, it reads 5.66 to 5.84 and at most 2.5% on the extracted DAC (design notes 112;
+`signoff sim signoff/hyad.toml dac` at tt, ss and ff, both temperature ends).
 
 ## 5. Typical curves
 
@@ -193,18 +199,66 @@ VMID and the two filter nodes after a 10 us supply ramp at code 0, the least cur
 
 ## 6. Layout
 
-The VDTA core, `hyad_vdta`, is drawn by layout/hyad_vdta.py (gdstk, with the kit's device
-PCells); the DAC, the conveyor and the mid-rail are not drawn. Each stage is four bands in their
-own tie rings: the PMOS mirrors over their cascodes, the PMOS pair ABBA with a dummy at each end
-on its own well (tied to its sources), the two tails side by side, and the NMOS pair (ABBA,
-dummies) with the NMOS cascodes over their mirrors. gmS is gmF drawn at twice the units.
+The whole macro is drawn: `make layout` runs each block's own gdstk script (the kit's device and
+MIM PCells through KLayout; layout/hyadlay.py holds the shared layers, vias, tie ring and port
+label), then layout/hyad.py, which places the blocks in one row on a routing channel, lays the
+filter capacitors over them, wires the nets between blocks and writes the GDS and the LEF abstract
+(build/gds/hyad.gds, build/lef/hyad.lef; neither is committed). Every row of section 4 simulates
+this macro's extraction (capacitance only), flat; the block rows (mid_noise, pdr_rin, dac_range,
+dac_step) simulate their block's own extraction.
 
-| item | figure | run |
-|---|---|---|
-| area | 73.9 x 119.7 um = 8844 um2 (aim 0.01 mm2) | `make layout` |
-| devices | 116 drawn, 64 after LVS merges parallel units; 18 ports | `signoff run signoff/hyad_vdta.toml`, CI run of c16fad8 |
-| DRC | no marker; the kit rules LU.b and wide-metal spacing also by the project's own scripts | same, and tests/test_rules.py |
-| extraction | capacitance only, 463 fF of wiring; every row of section 4 runs on it | same |
+Floor plan, bottom up: the macro's pins on Metal3 at its bottom edge; a channel of one Metal4 track
+a net that joins blocks, each block port dropping onto its track on Metal3 from the block's bottom
+edge; the blocks in one row (left to right: pin defaults, gmF's DAC, the VDTA core, gmS's DAC, the
+mid-rail, the conveyor), each in its own tie rings and wired inside on Metal1 to Metal3; the MIM
+capacitors over the blocks (Metal5 bottom plate, TopMetal1 top plate), each plate reaching its
+net's track by a Metal5 strap straight down into the channel. C2 and Cb are two units each (one
+MIM device is at most 5625 um2, MIM.g), C1m one; the DACs' and the conveyor's own MIMs lie over
+their blocks.
+
+Matching, by block: the core as before (each stage four bands: PMOS mirrors over their cascodes,
+the PMOS pair ABBA with end dummies on its own well, the tails side by side, the NMOS pair ABBA
+with dummies and the NMOS cascodes over their mirrors; gmS is gmF at twice the units); each DAC
+with its master's units and the ratio units in one NMOS array, the code units and PL's in one PMOS
+array, interleaved by weight about the array's centre, dummy rows at both ends (design notes 85
+to 89, 100 to 102); the conveyor's twelve sink units as six pairs of facing rows with the
+reference and HP units in the middle and its twelve source units in three rows about the
+reference, dummies at the ends (notes 90 to 94); the mid-rail's twenty diode units as one finger
+row each in two columns and its feed resistor as eight straight rhigh segments (notes 95 to 97);
+the five pull-down stacks and the pull-up's sink in one row between dummy stacks (note 98).
+
+| block | cell | size (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| macro | hyad | 503.6 x 148.8 | 74939 (aim 50000: missed, section 9) | 5264 |
+| pin defaults | hyad_pins | 27.0 x 40.5 | 1096 | 65 |
+| gmF's DAC | hyad_dac | 82.5 x 96.7 | 7978 | 856 |
+| VDTA core | hyad_vdta | 73.9 x 119.7 | 8844 | 463 |
+| gmS's DAC | hyad_dac2 | 124.5 x 101.2 | 12599 | 1425 |
+| mid-rail | hyad_mid | 106.5 x 70.8 | 7541 | 679 |
+| conveyor | hyad_pdr | 74.2 x 129.1 | 9576 | 895 |
+
+Sizes from `make layout`, areas and wiring from `signoff run signoff/hyad_vdta.toml` (drc, lvs,
+pex), both at commit a3250a5; the macro's wiring includes its blocks'. Every cell passes the kit's
+DRC and LVS there, and the project's LU.b and wide-metal scripts give no marker on any of them
+(tests/test_rules.py).
+
+Pins (LEF abstract: each a Metal3 rectangle 0.3 x 1.0 um at the bottom edge, y = 0 to 1 um; x of
+its centre from the macro's lower left corner; obstructions over the rest of every metal layer):
+
+| pin | x (um) | use | pin | x (um) | use |
+|---|---|---|---|---|---|
+| QT0 | 10.2 | trim, input | IN | 286.2 | input current, node A |
+| QT1 | 43.8 | trim, input | LPX | 321.0 | output current |
+| F0 | 79.2 | code, input | IBIAS | 355.2 | bias current, input |
+| F1 | 113.4 | code, input | VSS | 390.0 | ground |
+| F2 | 148.2 | code, input | VDD | 425.4 | supply |
+| F3 | 183.0 | code, input | HP | 459.0 | output current |
+| LP | 217.2 | output current | PDR | 493.8 | photodiode return |
+| BP | 252.0 | output current | | | |
+
+![hyad layout](hyad_layout.png)
+
+The VDTA core alone (`make layout-png` draws both pictures):
 
 ![hyad_vdta layout](hyad_vdta_layout.png)
 
@@ -218,15 +272,17 @@ parts (the stages' differential and common parts, each leg's own, VMID, the conv
 parameters come from block decks run at the same corner by the command bench `model`, which
 also simulates the whole filter at codes 0, 8 and 15.
 
-The model against the whole filter (the command bench `model` in the signoff run of 200af52,
-2026-12-25), worst over the three codes:
+The model against the whole macro (the command bench `model` in the CI run of 833ecf2,
+2026-12-25), worst over the three codes; the macro's own wiring at IN, B and VMID (76, 122 and
+301 fF) is read from its extraction, less its blocks' own:
 
 | corner | f0 error (row: at most 5%) | Q error | noise error |
 |---|---|---|---|
-| tt | 1.85% | 1.04% | 1.48% |
-| ss | 2.18% | 1.25% | 1.93% |
-| ff | 1.73% | 1.10% | 0.64% |
+| tt | 1.84% | 1.08% | 1.41% |
+| ss | 2.26% | 1.36% | 1.89% |
+| ff | 1.83% | 1.13% | 0.56% |
 
+With the core alone extracted (the signoff run of 200af52) it read 1.85 / 2.18 / 1.73%.
 Before the receiver hardening (`make model-thd` at commit 1d2553c) it read 0.03 / 0.09 / 1.23% in
 f0. Its conveyor port holds VMID as AC ground, so it does not carry PDR following VMID (design
 notes 73); the 2% aim on f0 is missed at ss (section 9). Earlier, the model read f0 high at hot corners with fast NMOS, most at code 0 (design notes,
@@ -273,20 +329,21 @@ range (an open or shorted output was not run).
 
 Everything not met or not built stands in signoff/pending, which CI prints. In plain words:
 
-- **The stretch row of 1% THD** is missed (2.03 to 2.11% at 20% of IB,F, section 4). Three
+- **The stretch row of 1% THD** is missed (2.14 to 2.20% at 20% of IB,F, section 4). Three
   attempts on the pairs' linearity are recorded (design notes 76 to 81); the best, degenerated
   pairs, reads 0.53 to 0.79% on the schematic but is not taken: its core is not drawn, it lowers
   HP's gain above f0 from 0.65 to 0.41, and several rows were not run on it. Every 1.0 V stretch
   row is met.
-- **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the
-  conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C
-  against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.18% against its 2% aim (row
-  5%); VMID's own ripple 10.7 to 15.9% of the supply's against the plan's 3% (the psr row, 0.5 nA,
-  is met at 0.05 to 0.08 nA because PDR follows VMID).
+- **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.26% against its 2% aim (row 5%); VMID's own ripple 10.6 to 15.8% of the supply's against the plan's 3% (the psr row, 0.5 nA, is met at 0.05 to 0.11 nA because PDR follows VMID); VMID's own ripple against the plan's 3% of the
+  supply's (the psr row, 0.5 nA, is met because PDR follows VMID); the macro's area, 0.075 mm2
+  against 0.05 mm2 (section 6); CI's time, 40.7 minutes for `.ci/run` on a clean clone of 833ecf2 (the filter's sign-off 39 of them, with the crossings running beside it for its first 21), 41.1 on one of 2f40334 with nothing beside it against 30 minutes.
+- **The core's locked Q row under the drawn cells' configuration** is refused by signoff once the
+  flat macro is listed ("the row is about hyad_vdta, and bench resp holds only hyad"): a 'tool:'
+  row in pending. The same figure on the whole macro is the locked row q of the filter's
+  configuration, met at every corner (section 4); that configuration therefore ends SIGNOFF OPEN,
+  not PASS.
 - **The project's own LU.b and wide-metal scripts run in the tests, not under signoff**, whose
-  analog configurations take no own rule decks.
-- **Not built yet**: the fourth-order channel hyad4, and the drawing of the DACs, conveyor,
-  mid-rail, capacitors and top (only the VDTA core is drawn; the wiring between blocks is an
-  estimate).
-- The crossings (`make crossings`) were not rerun on the resistor-fed mid-rail and the new
-  conveyor; docs/crossings.md holds the run of 976908a, on the circuit before them.
+  analog configurations take no own rule decks; they give no marker on any drawn cell or the
+  macro.
+- **Not built yet**: the fourth-order channel hyad4.
+- **At the crossings** (`make crossings` on the drawn macro, docs/crossings.md) every row of the blocks' shortest benches holds, and function_tt, a row that the specification judges at tt alone, reads 1.022 dB at ff with the MIM at wcs, 1.32 V and 70 C (pending cross-function-tt).

@@ -1060,3 +1060,403 @@ rows (mid_noise, pdr_rin: their blocks are unchanged).
     (0636b2d, against the 2 nA row then; 1.72 before; design notes 64's table), a near miss not
     analysed at the time. It was not pursued: the resistor-fed mid-rail and the VMID-following
     PDR took psr to 0.048 to 0.082 nA (signoff run of 200af52), and the row is now 0.5 nA.
+
+## The DACs drawn (Hyad architecture, 7.5)
+
+85. **The DAC drawn as two cells** (layout/hyad_dac.py at 914f960): hyad_dac (nu = 1) is
+    40.28 x 170.44 um (6865 um2, 224 devices), hyad_dac2 (nu = 2) 40.28 x 233.94 um (9423 um2, 295
+    devices). Every unit is one strip of its 16 um copy and its 1 um cascode on one diffusion, all
+    w = 1 um. The NMOS array holds the master's four units in its two middle rows and the fifteen
+    ratio units with XKS in mirror pairs about the centre; the PMOS array holds PL's eleven
+    units, the code units and the VKC replica in mirror pairs, each weight's pairs spread through
+    the array (F1, F2, F3 and PL centred; K, F0 and the replica pair off next to the centre);
+    a dummy row at each end of both arrays; channel heights paired about the centre. In hyad_dac2
+    a code unit's two copies share a row, joined at both midpoints and at the output. The MIMs
+    XFC and XFKC lie over the PMOS array and the switches. `signoff run
+    build/scratch/hyad_dacs.toml --only drc,lvs` (a scratch copy of signoff/hyad_vdta.toml with
+    cells hyad_dac and hyad_dac2 and the other cells' schematics included): PASS for drc and lvs
+    on both; rules/latchup.drc and rules/widemetal.drc: no marker on either (tests/test_rules.py).
+86. **The first DRC runs failed on two small shapes.** hyad_dac: three M1.d markers (Metal1 area
+    under 0.09 um2) on the inner contacts of the 0.15 and 0.3 um wide strips that carry no pin,
+    where the kit's dog-bone contact has 0.16 x 0.26 um of Metal1; fix: a 0.32 um Metal1 square
+    on each such contact. hyad_dac2: twelve CntB.a1 markers (contacts 0.165 um long) on the tie
+    rings: the shared ring spaces its contacts evenly at 0.5 um or a little more, and on a side
+    that is no whole number of 0.5 um long some centres fall off the 5 nm grid; fix: every band's
+    width and height chosen so that each ring side is a whole number of 0.5 um (hyad_dac passed
+    by chance before). The ring in the shared module could round its pitch itself.
+87. **hyad_dac2's LVS against its wrapper** (cells/hyad_dac2.spice: one hyad_dac at nu = 2).
+    With hyad_dac2 the only listed cell and cells/hyad_dac.spice among the included schematics,
+    lvs stopped: "the schematic of hyad_dac2 has no .subckt hyad_dac". It matches (214 devices
+    after parallel merging, nu = 2 passed through) in two forms: with `.include hyad_dac.spice`
+    in the wrapper, or as the plain wrapper when hyad_dac is a listed cell too, as in
+    signoff/hyad.toml. The plain wrapper is kept: an include in it would define hyad_dac twice in
+    every deck that already brings the DAC in.
+88. **Schematic changes for the layout** (cells/hyad_dac.spice). The master's XMREFA/B (m = 4)
+    are four stacks XMREF1A/B to XMREF4A/B, and PL's XPLA/B (m = 11) eleven stacks XPL1A/B to
+    XPL11A/B, each stack with its own midpoint, since LVS multiplies only by m; XMREFC (m = 4,
+    parallel) stays. The code units', tails' and bias stacks' m = {nu} stay: hyad_dac2's layout
+    joins their midpoints instead, so the m = 2 devices merge. The dac bench at tt on the
+    schematic read the same with and without the change (itail0_na 31.883 both, itail15_na
+    173.43 against 173.44 on a scratch copy of 82a9a62). The planted fault's patch
+    (tests/faults/circuit_replica_diode.patch) follows the new line numbers; on a patched scratch
+    copy `signoff sim signoff/hyad.toml resp --corner ff --schematic` still missed hp_dc
+    (-24.76 nA).
+89. **The dac bench's DC sweep stopped on a false point** (benches/dac.sp, first form: one
+    `dc` of the code source, each code continued from the one before). At tt 70 C code 11 read
+    132.1 nA, one unit short of its own operating point (142.1 nA, as the same deck swept
+    downward gave), so the worst step read 107% and monotonic 0; every other run was smooth.
+    Fix: each code from its own `op`. Figures at d81ea17, the same at 914f960 (`signoff sim
+    build/scratch/hyad_dac.toml dac --corner C [--at temp=T] [--schematic] -j 2`; the bench is
+    in no project configuration yet, so the schematic runs use the scratch configuration with
+    --schematic):
+
+    | run                   | itail0_na | itail15_na | dac_range | dac_step_err_pct | monotonic |
+    |-----------------------|-----------|------------|-----------|------------------|-----------|
+    | schematic tt 27 C     | 31.88     | 173.43     | 5.440     | 9.30             | 1         |
+    | schematic tt 0 C      | 31.52     | 171.64     | 5.445     | 9.31             | 1         |
+    | schematic tt 70 C     | 32.78     | 178.21     | 5.437     | 9.10             | 1         |
+    | schematic ss 0 C      | 30.55     | 162.66     | 5.324     | 11.67            | 1         |
+    | schematic ss 70 C     | 30.96     | 161.34     | 5.211     | 13.54            | 1         |
+    | schematic ff 0 C      | 32.82     | 185.52     | 5.653     | 5.74             | 1         |
+    | schematic ff 70 C     | 36.36     | 205.01     | 5.638     | 5.00             | 1         |
+    | extracted tt 27 C     | 31.88     | 173.44     | 5.440     | 9.30             | 1         |
+    | extracted ss 0 C      | 30.55     | 162.66     | 5.324     | 11.67            | 1         |
+    | extracted ff 70 C     | 36.36     | 204.98     | 5.638     | 5.00             | 1         |
+
+    The extraction moves no figure by more than 0.02% (a DC bench: the wiring's capacitance does
+    not enter). The range stays under the planned 6 (18/3) because the bench holds the load's drain
+    at a fixed VMID - 0.35 V while TN's diode voltage rises with the code: the copy falls behind
+    at the high codes (steps from 10.3 down to 8.6 nA at tt), and that bow is the step error.
+    The PMOS tail copy reads 5.65 to 5.82 (itp15_na over itp0_na). hyad_dac2 on a scratch copy of
+    the deck (QDIR on VDD, loads at m = 2) read 63.69 / 346.6 nA at tt, range 5.44, on both its
+    schematic and its extraction.
+    The bench's own checks, on scratch copies of the deck at tt (schematic): IREF at 0 instead
+    of 50 nA printed no figure (code 0 at 0.21 nA); F0 and F1 swapped read a worst step of 208%
+    and monotonic 0 (range unchanged); the code pins inverted read range 0.18, monotonic 0 and,
+    since the mean step was then negative, would have read a worst step of 0%: the deck now
+    divides by the mean step's size and prints no worst step when code 15 gives no more than
+    code 0.
+
+100. **The DACs reshaped to the macro's row height** (layout/hyad_dac.py at 23ab181). The
+    macro puts every block in one row about 120 um tall (the core 119.7 um); the first cut's bands
+    stood in one column, 170.4 um (hyad_dac) and 233.9 um (hyad_dac2) tall. The bands now stand in
+    stacks side by side, each band in its own tie ring as before, and a channel of Metal2 tracks
+    under the stacks joins a net's Metal3 columns in different stacks; a port runs down to its pin
+    from one of its columns. hyad_dac: PA over NS | NA over NO over PS, 82.48 x 96.73 um (7978
+    um2, 224 devices). hyad_dac2: the PMOS array folded into two halves of 12 rows (PAL over PS |
+    PAR over NS | NA over NO), 124.47 x 101.23 um (12599 um2, 307 devices: each half has its own
+    two dummy rows, 12 devices more than the first cut). A row's mirror partner of the first cut
+    stands in the other half at the mirror place (PAL row r with PAR row 11 - r), a point
+    reflection about the centre of the two halves, and both halves take the same channel
+    heights. Centroids of the strips' centres on the script's placement, against the array's
+    centre: hyad_dac2's F0 to F3 and K within 0.02 um in x and y (first cut, 4ee1f74: F0 2.44 um
+    and K 0.80 um off in y), PL 0.98 and 0.70 um off (first cut 0.93 and 1.06), the replica KR
+    11.4 and 7.6 um (first cut 9.7 and 11.5). hyad_dac's PMOS array and both NMOS arrays are the
+    first cut's rows, unchanged (the master within 0.03 um). The MIMs lie over the NA and NO stack (Metal5 plates:
+    XFC 42.40, -37.16 to 80.10, 0.54 and XFKC 42.40, -64.76 to 69.40, -37.76 in hyad_dac; 84.60,
+    -37.16 to 122.30, 0.54 and 84.60, -64.76 to 111.60, -37.76 in hyad_dac2). `signoff run
+    build/scratch/hyad_dacs.toml --only drc,lvs` (a scratch copy of signoff/hyad_vdta.toml with
+    cells hyad_dac and hyad_dac2, the other cells' schematics included): PASS for drc and lvs
+    (214 devices each after merging, matched uniquely); rules/latchup.drc and rules/widemetal.drc:
+    no item on either GDS. The dac bench on the extraction (`signoff sim
+    build/scratch/hyad_dacs.toml dac --corner C -j 2`) against the schematic (the same with
+    --schematic; the bench is in no project configuration); hyad_dac2 on a scratch copy of the
+    deck (QDIR on VDD, tail copies at m = 2), as in note 89:
+
+    | run                    | itail0_na | itail15_na | dac_range | dac_step_err_pct | monotonic |
+    |------------------------|-----------|------------|-----------|------------------|-----------|
+    | hyad_dac schematic tt  | 31.883    | 173.43     | 5.4397    | 9.2972           | 1         |
+    | hyad_dac extracted tt  | 31.884    | 173.44     | 5.4397    | 9.2984           | 1         |
+    | hyad_dac schematic ss  | 30.550    | 162.66     | 5.3243    | 11.674           | 1         |
+    | hyad_dac extracted ss  | 30.550    | 162.66     | 5.3243    | 11.675           | 1         |
+    | hyad_dac schematic ff  | 36.362    | 205.01     | 5.6380    | 5.0008           | 1         |
+    | hyad_dac extracted ff  | 36.356    | 204.98     | 5.6381    | 4.9999           | 1         |
+    | hyad_dac2 schematic tt | 63.685    | 346.59     | 5.4423    | 9.2498           | 1         |
+    | hyad_dac2 extracted tt | 63.691    | 346.62     | 5.4422    | 9.2531           | 1         |
+    | hyad_dac2 schematic ss | 61.075    | 325.24     | 5.3254    | 11.655           | 1         |
+    | hyad_dac2 extracted ss | 61.076    | 325.25     | 5.3253    | 11.656           | 1         |
+    | hyad_dac2 schematic ff | 71.412    | 403.99     | 5.6571    | 4.8460           | 1         |
+    | hyad_dac2 extracted ff | 71.415    | 403.99     | 5.6570    | 4.8413           | 1         |
+
+    No figure moves by more than 0.1% (a DC bench). Only the corners' own temperatures were run
+    (tt 27 C, ss 0 C, ff 70 C), not the other temperature ends. tests/test_rules.py's
+    test_macro_is_clean and the pdr, mid and pins cases of test_block_is_clean fail on this branch
+    because their layout scripts are not on it; the macro was not drawn with the new DACs.
+101. **Attempt: hyad_dac's first stacking** (layout/hyad_dac.py at e1a61c8): PA over NS over PS
+    | NA over NO gave 82.27 x 105.43 um (8673 um2): the PA stack (92.6 um of bands) stood 19 um
+    over the NMOS stack, and the channel under them took 22 Metal2 tracks (about 13 um), since
+    most of the switches' and units' nets cross between the stacks (20 tracks now). PS moved under NO evens the
+    stacks (78.4 and 83.1 um of bands): 82.48 x 96.73 um (7978 um2), clean in DRC, LVS and both
+    rule scripts.
+102. **Failure: the first fold of hyad_dac2 put the odd units off centre** (layout/hyad_dac.py
+    at e1a61c8). The first cut paired the two odd units (K's third and F0, each a whole row of
+    two copies) in the two rows next to the centre, one row pitch (about 2.2 um) off in y. Folded
+    into two halves, that central pair of rows went to different halves, so F0's centroid stood
+    21.1 um off the array's centre in x (2.4 um in y) and K's 7.0 um (0.8 um in y), on the
+    script's placement. Cause: the fold maps a row's mirror partner to the other half, and an odd
+    unit has no partner of its own. Fix: the two central rows hold one copy of each of the two
+    units, crosswise (K | F0 and F0 | K), so each unit's two copies stand at mirror places
+    about the centre; their midpoints and sources join through the channel under the stacks (27
+    tracks instead of 23, 3.9 um more height). Both now within 0.02 um of the centre (note 100).
+
+## The mid-rail and pin defaults drawn (Hyad architecture, 7.5)
+
+95. **hyad_mid drawn** (`layout/hyad_mid.py`, gdstk with the kit's PCells): the twenty diode units
+    (w 20, l 10, ng 4) a finger row each, in two columns of ten inside one substrate ring, XN1 to
+    XN10 down the left column and XN11 to XN20 up the right one, so that each series node is one
+    Metal1 track between two rows; each row's fingers joined by a poly bar, contacted between the
+    columns onto one Metal2 VMID column. A row's middle is 21 um from the ring's sides, so a
+    substrate tie crosses the ring under row level 5 (LU.b). XR1 is the kit's rhigh PCell in eight
+    straight serial segments of 53.75 um, in its own substrate ring. 106.5 x 70.8 um = 7541 um2
+    (4000 um2 of it gate). `signoff run build/scratch/hyad_mid.toml --only drc,lvs` (scratch copy
+    of the core's configuration listing only hyad_mid, the other cells as schematics; 2026-12-25,
+    at 7470abd): DRC and LVS PASS; rules/latchup.drc and rules/widemetal.drc: no marker.
+96. **The first LVS of hyad_mid counted 22 devices against 20, and DRC found three Metal1
+    notches.** XN20's source stubs stopped at 0.15 um inside the ring's inner edge, but the ring's
+    Metal1 centre line lies 0.15 um outside it: the stubs ended 0.17 um short of the ring (M1.b
+    at each), XN20's source floated, and netgen could not merge that unit's fingers into the
+    stack. Fix: the stubs run to the ring's Metal1 centre line; DRC and LVS then passed.
+97. **The feed resistor's length and the extracted mid-rail.** `signoff extract
+    build/scratch/hyad_mid.toml hyad_mid` reads the eight segments as eight rhigh of w 1, l 53.75,
+    b 0: 430 um in all, the schematic's l, so neither the schematic nor the segment count had to
+    change (a bent body would have read w or more longer a bend). The segments' fourteen extra
+    heads add 80 ohm each in the kit's model: a scratch ngspice deck (res_typ, 27 C, 1 V across,
+    not kept) read 635.8 kohm for one 430 um body and 636.9 kohm for eight segments, +0.18%.
+    mid_noise on the extraction
+    (`signoff sim build/scratch/hyad_mid.toml mid_noise --corner C -j 2`, with that config's
+    bench only) against the schematic (`signoff sim signoff/hyad.toml mid_noise --corner C
+    --schematic`), both at 7470abd:
+
+    | corner           | vmid_v ext / sch | imid_ua       | rout_kohm     | cself_pf      | vn_max_nv     |
+    |------------------|------------------|---------------|---------------|---------------|---------------|
+    | tt               | 0.4476 / 0.4478  | 1.181 / 1.183 | 95.22 / 95.12 | 21.14 / 20.67 | 36.70 / 36.69 |
+    | ss               | 0.4308 / 0.4310  | 0.767 / 0.768 | 115.1 / 115.1 | 20.24 / 19.77 | 37.54 / 37.53 |
+    | ff               | 0.4957 / 0.4960  | 1.906 / 1.909 | 78.64 / 78.53 | 22.00 / 21.53 | 37.27 / 37.26 |
+    | ss 1.08 V 70 C   | 0.4447 / 0.4449  | 0.882 / 0.883 | 126.7 / 126.6 | 20.29 / 19.82 | 44.80 / 44.79 |
+
+    The row (55 nV/rtHz) holds at every one. Only cself moved by more than 2% (+2.2 to +2.4%):
+    the extraction puts 0.467 pF of wiring between VMID and VSS (Cw3: the gate bars, the Metal2
+    column and link, the Metal3 pin), which the schematic has not. It is more bypass to VSS, on
+    the side that the mid-rail wants; VMID, its current, Rout and noise move by under 0.3%.
+98. **hyad_pins drawn** (`layout/hyad_pins.py`): each stack (l 1 then four l 8, w 1) is one
+    Activ strip of shared diffusions, drawn upright (PCells turned 90 degrees) so that the five
+    pull-downs and the pull-up's sink stand in one row at one pitch, between two dummy stacks with
+    every terminal on VSS, in one substrate ring; gates joined by a poly bar on each strip's left,
+    contacted below its foot onto the NB track. The PMOS diode and its copy are one strip, GU |
+    diode | VDD | copy | QT0, in an n-well ring on VDD. 27.0 x 40.5 um = 1096 um2. The first DRC
+    found two Metal1 notches (M1.b): under the PMOS diode, where the drain's 0.16 um line met its
+    Via1 pad (0.29 um) 0.16 um below the gate's pad, and at the VDD Via1 pad 0.155 um from the
+    ring's inner corner. Fix: that line as wide as the pads, and the VDD column 0.3 um clear of the
+    corner. `signoff run build/scratch/hyad_pins.toml --only drc,lvs` (2026-12-25, at 1aba9b4):
+    DRC and LVS PASS (the dummies' ten devices dropped as shorted); both rule scripts: no marker.
+99. **pins_pull on the extracted pin defaults.** `signoff sim build/scratch/hyad_pins.toml
+    pins_pull --corner C --at temp=T -j 2` against `signoff sim signoff/hyad.toml pins_pull
+    --corner C --at temp=T --schematic`, at 1aba9b4's layout; pull_max_na (the row: at most 20
+    nA; pull_min_na at least 5.11 nA everywhere, over the 1 nA floor):
+
+    | corner | 0 C ext / sch   | 70 C ext / sch  |
+    |--------|-----------------|-----------------|
+    | tt     | 5.782 / 5.784   | 6.190 / 6.193   |
+    | ss     | 5.288 / 5.289   | 5.654 / 5.654   |
+    | ff     | 7.000 / 7.009   | 8.145 / 8.164   |
+
+    Every figure moved by under 0.3%. The pins rows (each pin open, codes 0 and 15; limits 2%)
+    on the same extraction, `signoff sim build/scratch/hyad_pins.toml pins --corner C -j 2`,
+    against `signoff sim signoff/hyad.toml pins --corner C --schematic`: pins_f0_dev_pct 0.0011 /
+    0.0004 (tt), 0.0006 / 0.0006 (ss), 0.0336 / 0.0341 (ff); pins_q_dev_pct 0.0005 / 0.0005,
+    0.0010 / 0.0003, 0.0261 / 0.0261. Not run on the extraction: pins at 0 and 70 C beyond the
+    corners' own temperatures, and every whole-filter row.
+
+## The conveyor drawn (Hyad architecture, 7.5)
+
+Runs: DRC and LVS by `signoff run build/scratch/hyad_pdr.toml --only drc,lvs`, the extraction by
+`signoff extract build/scratch/hyad_pdr.toml hyad_pdr` and the block's bench by `signoff sim
+build/scratch/hyad_pdr.toml pdr_rin --corner C -j 2`, on a scratch copy of the core's configuration
+that lists hyad_pdr alone (its layout extracted, capacitance only) and brings the other cells in as
+schematics; schematic figures by `signoff sim signoff/hyad.toml pdr_rin --corner C --schematic` at
+82a9a62 (cells/hyad_pdr.spice is unchanged since). "Hand" runs are ngspice on a copy of the deck
+and the extracted netlist that the tt run built, one change each, 2026-12-25, not kept. Figures
+are tt / ss / ff.
+
+90. **The conveyor as drawn (layout/hyad_pdr.py at 60daa3b): 74.2 x 129.1 um = 9576 um2**, as wide
+    as the MIM's bottom plate; 87 PCells, 215 fingers as extracted, 102 devices after LVS merges
+    parallel fingers; DRC and LVS pass, and rules/latchup.drc and rules/widemetal.drc give no
+    marker. The schematic is unchanged: a sink unit's two m = 3 halves are three fingers each
+    with one midpoint, as the schematic has them, and XHC (w 8) and XPRB (w 4) are 2 um fingers;
+    LVS merges both into the schematic's sizes. The twelve sink units are six pairs of facing
+    rows, each unit's bottom three cells of one XSA and one XSM finger interleaved with its
+    pair's (a a b b | a a over b b a a | b b), the reference paired with sink unit 5 and HP with
+    sink unit 6 in the middle pairs, a dummy strip at each end, in three substrate rings (LU.b);
+    the twelve source units are three rows of 4, 3 + reference and 4, with a dummy unit at each
+    row's ends; XFD and XFO each have three devices in each of two rows. The MIM lies over the
+    sink array; its top plate goes down through a TopMetal1 tab at its top edge onto a Metal5
+    island and one Metal4 pad 0.3 to 1.0 um beyond the bottom plate's edge (the bottom plate
+    covers the whole capacitor, so the top plate has no way down inside it).
+91. **The first extraction read HP's gain at 200 kHz 1.2% under the schematic** (7f08ba0, the source
+    units then in two rows of eight): hp_gain_200k 0.9159 / 0.9225 / 0.9014 against 0.9272 /
+    0.9336 / 0.9131. A hand run with the wiring capacitances removed read 0.9309 at tt. X and GP
+    were coupled by 4.83 fF of wiring: their Metal3 columns on neighbouring slots for 20 um and
+    their tracks side by side above XCG and XNRC, so GP's twelve units moved with X (the mechanism
+    of design notes 75). Fix: X's column over XCG, GP's beyond XNRC and XPRB, and the script
+    stops if X and GP share neighbouring tracks or columns. X to GP then 2.28 fF (mostly the units'
+    own drain contacts beside their gates), hp_gain_200k 0.9193 / 0.9258 / 0.9049 (same rows, not
+    committed); 0.9212 / 0.9277 / 0.9068 at 60daa3b (2.73 fF), within 0.7% of the schematic.
+92. **Extracted against schematic, pdr_rin at 60daa3b.** The row pdr_rin (at most 140 kohm) holds:
+    112.0 / 105.1 / 120.5 kohm.
+
+    | figure | tt sch / ext | ss sch / ext | ff sch / ext |
+    |---|---|---|---|
+    | pdr_v | 0.2485 / 0.2484 | 0.2966 / 0.2966 | 0.1901 / 0.1900 |
+    | ipdr_ua | 0.4789 / 0.4789 | 0.4677 / 0.4678 | 0.4972 / 0.4974 |
+    | rin_kohm (200 kHz) | 112.13 / 112.02 | 105.21 / 105.08 | 120.58 / 120.52 |
+    | rin_lf_kohm (1 kHz) | 113.02 / 113.00 | 105.97 / 105.96 | 121.93 / 121.89 |
+    | hp_gain_1k | 0.9952 / 0.9954 | 0.9956 / 0.9957 | 0.9910 / 0.9914 |
+    | hp_gain_200k | 0.9272 / 0.9212 | 0.9336 / 0.9277 | 0.9131 / 0.9068 |
+    | hp_comp_pct | 0.0527 / 0.0515 | 0.0372 / 0.0367 | 0.1776 / 0.1757 |
+    | hp_dc_na | -0.544 / -0.489 | -0.353 / -0.332 | -1.051 / -0.892 |
+    | vn_pdr_nv | 88.03 / 86.69 | 81.66 / 80.52 | 96.00 / 94.38 |
+
+    Moves over 2%: hp_dc_na (10 / 6 / 15%, 0.02 to 0.16 nA, towards zero) and hp_comp_pct at tt
+    (2.3%). Hand runs at tt: the extracted devices are simulated with the kit's pre_layout=0 (the
+    model's gate overlap lov 9 nm shorter, dlq 20 to 30 nm shorter); set to 1, hp_dc_na reads
+    -0.533 and hp_comp_pct 0.0535; with that, XHC and XPRB as single devices, no wiring
+    capacitance and no diffusion areas, -0.545 and 0.0526, the schematic's figures. The wiring
+    capacitance alone does not move them (-0.489 without it). vn_pdr_nv (1.4 to 1.7% lower)
+    reads 88.17 without the wiring capacitance: PDR's 37 fF of wiring filters its noise a
+    little. No figure moves towards a limit. The grounded-PDR bench on the same scratch
+    configuration (pdr_gnd added as a bench, at 95a3b2d) reads 5.422 / 4.326 / 7.255 uW against
+    the schematic's 5.422 / 4.326 / 7.255 uW (`signoff sim signoff/hyad.toml pdr_gnd --corner C
+    --schematic`, same commit): row pdr_gnd (at most 10 uW) met on the extracted conveyor.
+93. **The first GDS failed DRC on M1.d (15 markers): Metal1 under 0.09 um2 on the narrow diffusions
+    that have no pin** (XFD, XFO, XCD: the PCell's 0.16 x 0.26 and 0.16 x 0.5 um contact strips on
+    the stacks' inner diffusions). Fix: the script grows such a strip's Metal1 to 0.16 x 0.6 um.
+94. **Area.** The source units in two rows of eight slots made the block 81.8 x 119.5 um = 9770
+    um2 (79.5 um rows, wider than the MIM), with the reference half a row off the units'
+    centroid; three rows of six slots (4, 3 + reference, 4) put it at the centroid in y and made
+    the block 74.2 x 124.3 um = 9220 um2 (0eab71c). There the sink units were twelve rows, one
+    unit each, ordered around the reference and HP (each half a row, 2.75 um, off the sink's
+    centroid), not interleaved; interleaving them in pairs of facing rows (60daa3b) costs 356 um2
+    (a pair's channel carries five tracks), 74.2 x 129.1 um = 9576 um2. pdr_rin at 0eab71c read
+    rin_kohm and hp_gain_200k within 0.2% of 60daa3b's figures at every corner, vn_pdr_nv within
+    0.5% and hp_comp_pct within 1.5%.
+
+## The macro assembled (Hyad architecture, 7.5)
+
+103. **The top and its first LVS: VMID shorted to VSS.** layout/hyad.py places the blocks in one
+    row on a channel of Metal4 tracks and lays C1m, C2 (two units) and Cb (two units) over the
+    blocks, each plate strapped on Metal5 straight down to its track. The first assembly (with
+    the DACs' first, tall cut) shorted VMID to VSS and left one Cb top plate open: Cb's first unit
+    over the mid-rail, narrower than the C2 unit under it, brought its bottom-plate strap down
+    through C2's bottom plate (VMID), and the second Cb unit, placed over the channel, took its
+    top-plate strap down through its own Metal5 plate. Fix: a capacitor whose straps pass beside
+    a lower one is placed so that its right edge clears the lower one's by a strap and a space,
+    and no capacitor lies over the channel's straps; `signoff run build/scratch/macro.toml --only
+    drc,lvs` then passed (2026-12-25). The tracks' first pitch (0.8 um) and the 0.6 um rails 0.2
+    um apart (M4.b) were reset to 0.6 um with room for the rails' wide-metal spacing.
+104. **The floor plan and its area.** The DACs' first cut (40 x 170 and 40 x 234 um) would have
+    made the row twice the core's height (0.098 mm2 with them); reshaped to the row's height
+    (notes 100 to 102) the macro is 503.6 x 148.8 um = 0.075 mm2 (`make layout` at a3250a5),
+    against the architecture's aim of 0.05 mm2. The blocks alone sum to 47 636 um2 (0.048 mm2)
+    before the channel (26 tracks, 21 um) and the row's unequal heights (the mid-rail and the
+    pins cell are 71 and 41 um tall in a 129 um row); the MIM (C1m, C2, Cb: 16 500 um2) lies over
+    the core, the mid-rail and the pins cell and costs no area. The aim stays open (pending
+    aim-area); a second row over the channel, or the mid-rail and the pins cell stacked, were
+    not tried.
+105. **Simulation on the whole macro: 2.6 times the devices, and operating points that stalled.**
+    The flat extraction holds 985 MOS devices (every finger and dummy its own instance; 102 are
+    shorted dummies) against the 378 instance lines of the schematics, 3504 equations and 4135
+    wiring capacitors. The first whole signoff run of hyad.toml on it (`make datasheet` at
+    a3250a5) ran 58 minutes and failed: the tune deck's every operating point took 1235
+    iterations (the plain Newton run from zero never converged, then dynamic gmin stepping), 11.3
+    s each, 15 to 18 minutes a corner; sel at tt passed its 30 minutes; the dac deck at ss 0 C
+    found no operating point at code 13; thd and the model failed on names (below). With
+    `noopiter` in [spice] options (straight to gmin stepping) the same operating point is reached
+    within 1 uV in 6.4 s, and the dac deck at ss 0 C runs in 6 s with the schematic's figures
+    (dac_range 5.322, dac_step 11.71%); source stepping alone (gminsteps=0) was faster on the
+    tune deck (6.1 s) but hung the dac deck, and rshunt=1e12 moved the bias points by up to 2 mV
+    (the DAC's and conveyor's high-impedance nodes). sel keeps its 0.5 us largest step: a trial
+    with 1 us at ss was stopped unfinished after 14 minutes (the 0.5 us run had taken 18 there,
+    under the same load), so it was not pursued; sel may run 60 minutes. Its real cause is in
+    note 108.
+106. **The thd deck's bias reading and the model's names on the extraction.** thd read the gmF
+    bias as the currents of two DAC devices (@n.xdut.xdf.xtnpa...[ids]); extracted devices are
+    renumbered and take no probe. It now reads it on a replica beside the filter: a second gmF
+    DAC on the same code and trim pins, fed 50 nA of its own, driving copies of the core's tail
+    stacks under copies of the input pairs with their gates on the filter's VMID. At tt it reads
+    251.6 nA at mid code and thd_pct 2.20% (`signoff sim signoff/hyad.toml thd --corner tt` on the tree
+    committed as 3eef09b, the whole macro; 2.11% with the core alone extracted, signoff run of 200af52).
+    The model's decks instantiated hyad_dac with nu = 1 and 2, which an extracted cell does not
+    take; they now take hyad_dac and hyad_dac2, whose X1's nets read as xds.x1_NET.
+107. **The planted faults on the extraction.** With every cell drawn, a patch to a schematic no
+    longer reaches the simulated netlist: in the first whole run neither replica_gate_on_drain
+    nor mid_ndiode_narrow moved its row (the faulted copy re-extracted an unchanged layout, and
+    resp stopped on a nodeset to a net that the mismatched extraction no longer named). Each now
+    patches the schematic and the layout alike, so that LVS still matches and only the row can
+    catch the slip, and the faulted copy draws its layout again (`make -s layout`): the mid-rail's
+    units at w = 2 um in cells/hyad_mid.spice and in layout/hyad_mid.py's unit PCell; one device
+    of the DAC's replica pair (XRPA, nu of the layout strip's 2 nu) with its gate on TP. Both
+    devices on TP, as the schematic-only fault had it, could not be drawn: VMID then reaches
+    nothing in the DAC and layout/hyad_dac.py stops ("port VMID has no column"). The
+    replica slip with only XRPA on TP still moves HP's DC to -23.7 nA at ff (schematic trial,
+    limit +-10 nA); its patched layout passes DRC and LVS (scratch copy). The new layout fault,
+    mid_stub_short (the slip of note 96: the mid-rail's last unit's source stubs stop short of the
+    ring), is caught by LVS (`signoff run signoff/hyad_vdta.toml --only faults` at fcbbc3a: both
+    layout faults caught).
+108. **The transients' voltage tolerance.** In the whole run of 3eef09b (63 minutes; every row
+    met, the planted faults below aside) sel at tt alone ran 35 minutes, against 18 at ss and 14
+    at ff. A 0.3 ms cut of its deck took 13 Newton iterations a time point at tt (8463 for 655
+    points) against 4 at ss: the configuration's vntol of 1 nV, set for operating points that
+    stopped on false solutions, holds near-zero nodes to 1 nV in every transient step. With 1 uV
+    (the SPICE default) the same cut took 2 a point at tt (1220, 15 s against 51 s), and in full
+    (`signoff sim` of scratch copies of the decks with `.options vntol=1e-6`, tt, on the tree
+    committed as 6a1eb6b) sel read 50.25 dB in 7 minutes, and thd 2.1989% against 2.1978% with 1
+    nV. sel, thd and step now set vntol to 1 uV for their transients (step's figure was not
+    compared); the operating-point benches keep 1 nV.
+109. **Two layouts drawn at once broke the kit's PCell library.** The faults' copies draw their
+    layouts (`make -s layout`), and two drawn together failed: the kit's PCell library writes and
+    removes a fixed file in the temporary folder as it loads (via_stack_code_pre.py), and the
+    second loader found it gone (FileNotFoundError; mid_ndiode_narrow counted as not caught in
+    the run of 3eef09b). layout/hyadlay.py now takes a lock in the temporary folder around loading
+    and drawing the PCells; three copies of the mid-rail's script drawn at once then all passed.
+110. **The crossings on the drawn macro** (`python3 benches/crossings/run.py --jobs 2 mid_noise
+    pdr_rin resp power tune`, the ten corners of benches/crossings.toml, on a snapshot of 6a1eb6b
+    with the whole macro drawn in it, 2026-12-25, 58 minutes; docs/crossings.md). Every row of
+    the five benches holds at every crossing but one figure: function_tt, the transfer-function
+    match that the specification judges at tt alone, reads 1.022 dB at ff with the MIM at wcs,
+    1.32 V and 70 C (limit 1 dB at tt; 0.75 to 0.91 dB at the other nine). It is no row there,
+    and nothing was mended for it; it is listed in pending (cross-function-tt). The mid-rail
+    draws 0.88 to 1.46 uA at the hot crossings (bound 2 uA), mid_noise reads at most 44.8 nV/rtHz
+    (ss_hot) and pdr_rin at most 127 kohm (ss_hot). The runner now draws the whole macro in its
+    snapshot (every block, then the top), not the core alone.
+111. **Figures on the whole macro against the core alone extracted.** The CI run of 833ecf2
+    (`.ci/run` on a clean clone, 2026-12-25: every row on the whole macro's extraction) against
+    the signoff run of 200af52 (the core extracted, the other blocks schematic, wire loads
+    estimated), worst corner of each row (datasheet, section 4). Within 2%: tuning (16.12 /
+    58.14 kHz against 16.21 / 58.31), q, load, noise (0.2567 against 0.2568 nA), power (5.399
+    against 5.401 uW), function_tt, function, stability, the Q rows, lp_dc, pdr_gnd, mid_noise,
+    pdr_rin, pins_pull and the 1.0 V stretch rows. Moved more: psr 0.105 against 0.082 nA at ss
+    (+29%; limit 0.5): the flat macro couples 13.3 fF from VDD to IN and 27 fF to VMID (the
+    extraction's capacitors at IN, read from the psr deck's netlist), and 13 fF carries 27 pA of
+    10 mV at 32 kHz into node A, about the rise; not mended, the row holds with margin. thd 2.20
+    against 2.11% (+4%): the gmF bias is now read on a replica beside the filter (note 106), 251.6
+    nA at tt where the DAC's own devices read about 260, and the extraction; the amplitude is 3%
+    lower, so the extraction itself adds more. startup 131.2 against 135.4 us (-3%). model 2.26
+    against 2.18% at ss, with the macro's wiring now read from the extraction (76, 122 and 301 fF
+    at IN, B and VMID against the 60, 60 and 40 fF estimated before). spread 0.0196 against
+    0.0178 (+10%): a sigma from 30 samples carries about 13% of its own uncertainty, and each
+    finger and unit of the extraction now draws its own mismatch (m copies shared one draw in the
+    schematics); not analysed further. hp_dc -7.60 against -7.75 nA (2%).
+112. **The dac bench loaded by its next stage** (review of this build). The bench held each tail
+    copy's drain at a fixed VMID - 0.35 V and fed IREF from an ideal 50 nA, so its worst step (5.0
+    to 13.6%) was mostly the bench's own bow (TN's diode voltage rises with the code while the
+    drain stayed put), and the range read 5.21 to 5.65. It now loads TN and TP with copies of the
+    core's tail stacks under two copies of each input pair, gates on VMID, as the core has them,
+    and feeds IREF through 2 Gohm from VDD beside the 50 nA (half the fixture's IBIAS shunt). On
+    the extracted DAC (`signoff sim signoff/hyad.toml dac --corner C`, tt, ss, ff at 0 and 70 C,
+    the tree after ee87470): range 5.66 to 5.84, worst step 1.2 to 2.5%, monotonic, and the PMOS
+    tail within 1% of the NMOS one at every point (the replica balance, S4). The rows' limits (5 to
+    6.5, 25%) are unchanged. The thd deck's replica takes the same 2 Gohm, and stops with no
+    figure when its bias reads under a tenth of its design value (a dead replica would set a
+    near-zero input and a THD of noise). With the shunt the replica reads 253.6 nA at mid code, tt
+    (251.6 before), and thd_pct 2.224% (2.199%) (`signoff sim signoff/hyad.toml thd --corner tt`,
+    same tree).

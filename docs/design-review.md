@@ -17,7 +17,10 @@ model's records) are named where they are used. The receiver-hardening build (ar
 to VSS whose PDR follows VMID, pin defaults) was run as "the signoff run of 200af52" (`make
 datasheet`: `signoff run signoff/hyad.toml` at commit 200af52, 2026-12-25, SIGNOFF PASS) and the
 misuse runs at 200af52; rows that name it give its figures. Rows that still say "CI run" give the
-figures of c16fad8, from the circuit before that build, and were not rerun row by row.
+figures of c16fad8, from the circuit before that build, and were not rerun row by row. The whole
+macro is drawn since (section W): its rows name "the CI run of 833ecf2", every row on the whole
+macro's extraction; the rows above that name older runs were not rerun row by row on it, and the
+datasheet's section 4 holds every row's figure from that run.
 
 ## Findings R1 to R10
 
@@ -61,6 +64,18 @@ figures of c16fad8, from the circuit before that build, and were not rerun row b
 | L3 | a layout slip is caught | planted fault pair_well_on_vdd (tests/faults/layout_pair_well_vdd.patch: the PMOS pairs' well ring on VDD instead of on their sources SP), `[[fault]]` in signoff/hyad_vdta.toml, fails lvs | caught in the CI run (faults 1 of 1) |
 | L4 | the specification's kit rules LU.b and wide-metal spacing, by the project's own scripts | rules/latchup.drc, rules/widemetal.drc, run by tests/test_rules.py on the drawn core and on small cases with known answers (kind analog takes no `[decks] own`: pending decks-own, a 'tool:' row) | no marker on the core; each planted case caught (pytest in the CI run) |
 
+## The whole macro drawn (architecture section 7.5)
+
+| | item | shown by | result now |
+|---|---|---|---|
+| W1 | every block drawn with its matching, clean | one gdstk script a block in layout/ (the DACs common-centroid by weight with end dummies, the conveyor's sink and source units in interleaved arrays about their references, the mid-rail's stacks, the pins' stacks in one row), each in its own tie rings; `signoff run signoff/hyad_vdta.toml`: drc, lvs, pex on every cell | `signoff run signoff/hyad_vdta.toml` on the tree of f176a09 (2026-12-25): DRC (no marker) and LVS (match) on all six block cells; areas 1096 to 12599 um2, wiring 65 to 1425 fF (datasheet, section 6); each block's own bench on its extraction within 0.2% of its schematic (design notes 85 to 102, the conveyor's hp_dc_na aside, notes 92) |
+| W2 | the macro assembled, with its LEF | layout/hyad.py: blocks in a row on a Metal4 channel, C1m, C2 and Cb as kit MIM units over the blocks, pins at the bottom edge, build/lef/hyad.lef; the lef check | 503.6 x 148.8 um = 0.075 mm2 against the 0.05 mm2 aim (pending aim-area); DRC and LVS on the macro pass and the lef check passes (3 of 3), same run |
+| W3 | every row on the whole macro's extraction | signoff/hyad.toml lists the top hyad and every block with its layout (the wire-load estimates gone); the analog configuration judges the locked Q row on the macro and mid_noise, pdr_rin, dac_range on their blocks' extractions | `.ci/run` on a clean clone of 833ecf2 (2026-12-25, 40.7 minutes): `signoff run signoff/hyad.toml` SIGNOFF PASS, 29 of 29 rows met at every corner on the whole macro, both planted faults caught; `signoff run signoff/hyad_vdta.toml` SIGNOFF OPEN: DRC, LVS, pex and lef pass on all seven cells, the block rows mid_noise, pdr_rin and dac_range met on their blocks' extractions (in the filter's run, the same benches: 36.7 to 37.5 nV/rtHz, at most 120.5 kohm, 5.21 to 5.65), and the locked Q row refused by signoff once the flat macro is listed (pending hyad_vdta:spec:q, a 'tool:' row; the same figure, q 1.029 to 1.077, is met in the filter's run). Figures that moved more than 2% from the core-alone run of 200af52: design notes 111 |
+| W4 | a layout slip in a new block is caught | planted fault mid_stub_short (tests/faults/layout_mid_stub_short.patch: the mid-rail's last diode unit's source stubs stop short of the tie ring, design notes 96), `[[fault]]` in signoff/hyad_vdta.toml, fails lvs | caught (faults 2 of 2 with pair_well_on_vdd, same run) |
+| W5 | the specification's kit rules LU.b and wide-metal spacing on every drawn cell | rules/latchup.drc and rules/widemetal.drc on the six block cells and the macro, tests/test_rules.py | no marker on any of the seven (tests/test_rules.py; `.ci/run` on a clean clone of 833ecf2: 307 tests passed); each planted case caught |
+| W6 | the circuit faults still reach a row once every cell is drawn | replica_gate_on_drain and mid_ndiode_narrow patch the schematic and the layout alike (design notes 107) | both caught on the whole macro's extraction: replica_gate_on_drain moves hp_dc to -24.4 nA at ff, mid_ndiode_narrow leaves VMID outside the mid_noise bench's window (no figure) (`signoff run signoff/hyad.toml --only faults`, tree of f176a09, 2026-12-25); LVS still matches each patched copy (scratch runs) |
+| W7 | the blocks at the crossing corners, drawn | `make crossings` on the drawn macro, outside CI | every row of mid_noise, pdr_rin, resp, power and tune met at all ten crossings but function_tt, a tt-only row, at 1.022 dB at ff_capwcs_hot (design notes 110, docs/crossings.md; pending cross-function-tt) |
+
 ## The model and its planted fault (architecture section 1)
 
 | | item | shown by | result now |
@@ -72,7 +87,7 @@ figures of c16fad8, from the circuit before that build, and were not rerun row b
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| T0 | the core's Q row stayed open only because the core's configuration listed the undrawn blocks | signoff/hyad_vdta.toml lists only hyad_vdta; the DAC, conveyor, mid-rail and pins cell come in through `[spice] include` (design notes 61) | `signoff run signoff/hyad_vdta.toml` at e017c9d ended SIGNOFF PASS, q 1.032 to 1.076 over tt, ss, ff; pending row hyad_vdta:spec:q removed. CI runs both configurations |
+| T0 | the core's Q row stayed open only because the core's configuration listed the undrawn blocks | signoff/hyad_vdta.toml lists only hyad_vdta; the DAC, conveyor, mid-rail and pins cell come in through `[spice] include` (design notes 61) | `signoff run signoff/hyad_vdta.toml` at e017c9d ended SIGNOFF PASS, q 1.032 to 1.076 over tt, ss, ff. Since the whole macro is drawn (W3) the configuration lists the flat macro too, and signoff refuses the row again for another reason: the bench holds only hyad, not the core (pending hyad_vdta:spec:q, a 'tool:' row); the same figure on the whole macro is hyad.toml's locked row q |
 | T1 | the IBIAS pin's own ripple is a third supply path, and VMID's and PDR's ripple the others | the DACs' copies take a filtered master gate (design notes 58, 59); VMID from a resistor-fed NMOS stack (notes 64 to 67); VB's bypass on VMID so that PDR follows VMID (note 73); `psr` at every corner with the fixture's 1 pF from VDD to IBIAS, project row psr tightened from 2 to 0.5 nA | psr 0.053 / 0.082 / 0.048 nA (tt / ss / ff, signoff run of 200af52; 1.64 / 1.75 / 1.53 before), under the 0.3 nA aim; at 1 kHz and 100 kHz the bench prints 0.001 to 0.003 and 0.21 to 0.23 nA. VMID's own ripple is 10.7 to 15.9% of the supply's against the plan's 3% (pending plan-vmid-ripple). Start-up 135.4 us at ss (same run; limit 200) |
 | T2 | in the fourth-order channel a stage-2 conveyor on a stand-in capacitor gives no highpass | the channel hyad4 with no stage-2 conveyor or HP pin (architecture 7.6) | not built yet (pending hyad4) |
 | T3 | two whole filters in cascade exceed the power row | the channel's shared DACs and VMID, its power and noise rows (architecture 7.6) | not built yet (pending hyad4) |
