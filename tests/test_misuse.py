@@ -260,13 +260,18 @@ def test_post_exits_2_on_error(tmp_path):
 # the decks, the fixture and the configuration agree
 
 def element_lines(path, stop=None):
+    """The element and control lines of a deck file, each .include of a file beside it replaced
+    by that file's lines (benches/fixture.inc takes its sources from stimulus.inc)."""
     out = []
     with open(path) as fh:
         for ln in fh:
             if stop and stop in ln:
                 break
             s = ln.strip()
-            if s and not s.startswith("*"):
+            inc = re.match(r"^\.include (\S+\.inc)$", s)
+            if inc:
+                out += element_lines(os.path.join(os.path.dirname(path), inc.group(1)))
+            elif s and not s.startswith("*"):
                 out.append(s)
     return out
 
