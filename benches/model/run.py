@@ -141,10 +141,10 @@ def top_caps():
                 wires[r] = wires.get(r, 0.0) + si(kw["c"])
     if set(mims) != {"c1m", "c2", "cb"}:
         raise BenchError(f"cells/hyad.spice: MIMs found {sorted(mims)}, need c1m, c2, cb")
-    fix = open(os.path.join(ROOT, "benches", "fixture.inc")).read()
+    fix = open(os.path.join(ROOT, "benches", "stimulus.inc")).read()
     m = re.search(r"^cpd\s+in\s+pdr\s+(\S+)", fix, re.M | re.I)
     if not m:
-        raise BenchError("benches/fixture.inc: no photodiode capacitance cpd")
+        raise BenchError("benches/stimulus.inc: no photodiode capacitance cpd")
     return mims, {**{k: wires.get(k, 0.0) for k in ("cwa", "cwb", "cwm")}, "cpd": si(m.group(1))}
 
 
