@@ -1098,3 +1098,105 @@ def test_reader_rejects_decreasing_scale(tmp_path):
         fh.write(" time ilp\n 0 1\n 2e-6 1\n 1e-6 1\n")
     with pytest.raises(hp.PostError, match="decreases"):
         hp.Table(str(tmp_path / "d.dat"), complex_pairs=False)
+
+
+# ----------------------------------------------------------------------------------------------
+# chan: the channel hyad4 (two bandpass stages in cascade)
+
+def bp_ideal(f, f0, q):
+    w0 = 2 * math.pi * f0
+    s = 2j * math.pi * np.asarray(f)
+    return (w0 / q) * s / (s ** 2 + (w0 / q) * s + w0 ** 2)
+
+
+def write_chan(path, f1, f2, q1=1.0, q2=1.0, k=1.0, f=None, drop=()):
+    """Stage 1 at f1, stage 2 at f2: bp1 = iin H1, bp = iin k H1 H2."""
+    f = freqs(50.0, 1e6, 40) if f is None else f
+    h1 = bp_ideal(f, f1, q1)
+    vecs = [("iin", IIN * np.ones(f.size, dtype=complex)), ("bp", IIN * k * h1 * bp_ideal(f, f2, q2)),
+            ("bp1", IIN * h1)]
+    write_table(path, "frequency", f, [v for v in vecs if v[0] not in drop])
+
+
+CHAN_ARGS = ["--low", "c0.dat", "--mid", "c8.dat", "--high", "c15.dat", "--sel", "c4.dat",
+             "--f1", "32000", "--f2", "100", "--min-gain", "0.5"]
+
+
+def chan_case(tmp_path, low=(14e3, 14e3), mid=(48e3, 48e3), high=(75e3, 75e3), sel=(32e3, 32e3),
+              supply="supply_uw = 7.25", **kw):
+    for name, (fa, fb) in (("c0", low), ("c8", mid), ("c15", high), ("c4", sel)):
+        write_chan(tmp_path / f"{name}.dat", fa, fb, **kw)
+    (tmp_path / "run.log").write_text(f"Circuit: x\n{supply}\n" if supply is not None else "x\n")
+
+
+def test_chan_identical_stages(tmp_path):
+    chan_case(tmp_path)
+    figs, _ = ok("chan.py", CHAN_ARGS, tmp_path)
+    assert figs["ch_gain"] == pytest.approx(1.0, abs=2e-3)
+    assert figs["ch_f0_khz"] == pytest.approx(48.0, rel=2e-3)
+    assert figs["ch_f0_min_khz"] == pytest.approx(14.0, rel=2e-3)
+    assert figs["ch_f0_max_khz"] == pytest.approx(75.0, rel=2e-3)
+    assert figs["st1_f0_mid_khz"] == pytest.approx(48.0, rel=1e-4)
+    assert figs["ch_f0_dev_pct"] < 0.2
+    # two Q = 1 bandpasses at 32 kHz: |H(100 Hz)| = (100/32000)^2 nearly, 0 dB at 32 kHz
+    assert figs["ch_sel_db"] == pytest.approx(-40 * math.log10(100 / 32000), abs=0.05)
+    assert figs["ch_power_uw"] == 7.25
+
+
+def test_chan_stage_two_high_and_low(tmp_path):
+    # stage 2 at twice stage 1's f0 (a factor of 2 shows), then at half (the sign follows)
+    chan_case(tmp_path, mid=(40e3, 80e3))
+    figs, _ = ok("chan.py", CHAN_ARGS, tmp_path)
+    assert figs["st1_f0_mid_khz"] == pytest.approx(40.0, rel=1e-4)
+    assert figs["ch_f0_khz"] == pytest.approx(40 * math.sqrt(2), rel=5e-3)
+    assert figs["ch_dev_mid_pct"] == pytest.approx(100 * (math.sqrt(2) - 1), abs=0.5)
+    assert figs["ch_gain"] < 0.8
+    chan_case(tmp_path, mid=(80e3, 40e3))
+    figs, _ = ok("chan.py", CHAN_ARGS, tmp_path)
+    assert figs["ch_dev_mid_pct"] == pytest.approx(100 * (1 / math.sqrt(2) - 1), abs=0.5)
+    assert figs["ch_f0_dev_pct"] == pytest.approx(-figs["ch_dev_mid_pct"])
+
+
+@pytest.mark.parametrize("order", ["low_worse", "high_worse"])
+def test_chan_worst_of_both_orders(tmp_path, order):
+    lo, hi = ((14e3, 14e3 * 1.08), (75e3, 75e3 * 0.97)) if order == "low_worse" else \
+        ((14e3, 14e3 * 0.97), (75e3, 75e3 * 1.08))
+    chan_case(tmp_path, low=lo, high=hi)
+    figs, _ = ok("chan.py", CHAN_ARGS, tmp_path)
+    worse = "low" if order == "low_worse" else "high"
+    assert figs["ch_f0_dev_pct"] == pytest.approx(abs(figs[f"ch_dev_{worse}_pct"]))
+    assert figs["ch_f0_dev_pct"] == pytest.approx(100 * (math.sqrt(1.08) - 1), abs=0.3)
+
+
+def test_chan_dead_channel_withheld(tmp_path):
+    chan_case(tmp_path, k=0.01)
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("not a working channel",))
+
+
+def test_chan_peak_at_sweep_end(tmp_path):
+    chan_case(tmp_path, f=freqs(50.0, 30e3, 40))
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("end of the sweep",))
+
+
+def test_chan_f2_outside_sweep(tmp_path):
+    chan_case(tmp_path, f=freqs(200.0, 1e6, 40))
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("outside the swept",))
+
+
+@pytest.mark.parametrize("supply, words", [(None, "0 lines of supply_uw"),
+                                           ("supply_uw = 7.2.5", "not a number"),
+                                           ("supply_uw = -3", "not a positive power")])
+def test_chan_supply_line(tmp_path, supply, words):
+    chan_case(tmp_path, supply=supply)
+    fails("chan.py", CHAN_ARGS, tmp_path, words=(words,))
+
+
+def test_chan_missing_and_garbled(tmp_path):
+    chan_case(tmp_path)
+    os.remove(tmp_path / "c15.dat")
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("no such file",))
+    chan_case(tmp_path)
+    mutate(tmp_path / "c8.dat", "garble", "bp")
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("unparsed",))
+    chan_case(tmp_path, drop=("bp1",))
+    fails("chan.py", CHAN_ARGS, tmp_path)
