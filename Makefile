@@ -8,16 +8,17 @@ BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise 
 CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3
 # The drawn macro: each block's GDS from its own script, then the top, which places them (its LEF
-# abstract comes with it). Never committed.
+# abstract comes with it), and the channel hyad4, a second top of the same blocks. Never committed.
 BLOCKS  := hyad_vdta hyad_dac hyad_dac2 hyad_pdr hyad_mid hyad_pins
 GDS     := build/gds/hyad.gds
+GDS4    := build/gds/hyad4.gds
 
 .PHONY: all typical test pytest signoff pending sizing layout layout-png crossings crossings-doc misuse model-thd model-sweep datasheet thd-attempts clean
 
 all: typical
 
-# The macro's layout (gdstk, with the kit's PCells through KLayout).
-layout: $(GDS)
+# The macro's and the channel's layouts (gdstk, with the kit's PCells through KLayout).
+layout: $(GDS) $(GDS4)
 
 build/gds/hyad_vdta.gds: layout/hyad_vdta.py layout/hyadlay.py cells/hyad_vdta.spice
 	$(PYTHON) layout/hyad_vdta.py $@
@@ -41,21 +42,26 @@ build/gds/hyad_pins.gds: layout/hyad_pins.py layout/hyadlay.py cells/hyad_pins.s
 $(GDS): layout/hyad.py layout/hyadlay.py cells/hyad.spice $(BLOCKS:%=build/gds/%.gds)
 	$(PYTHON) layout/hyad.py $@
 
-# The datasheet's pictures of the layout (committed): the macro and the core.
-layout-png: $(GDS)
+# the channel: hyad's floor plan and tables (layout/hyad.py) with a second core and its capacitors
+$(GDS4): layout/hyad4.py layout/hyad.py layout/hyadlay.py cells/hyad4.spice $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) layout/hyad4.py $@
+
+# The datasheet's pictures of the layout (committed): the macro, the channel and the core.
+layout-png: $(GDS) $(GDS4)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) layout/plot.py $(GDS) docs/hyad_layout.png 800
+	$(PYTHON) layout/plot.py $(GDS4) docs/hyad4_layout.png 900
 	$(PYTHON) layout/plot.py build/gds/hyad_vdta.gds docs/hyad_vdta_layout.png
 
 # Crossings (outside CI, about 60 minutes on the whole macro): the shortest bench of each block at the corners of
 # benches/crossings.toml; docs/crossings.md is generated from the runs.
-crossings: $(GDS)
+crossings: $(GDS) $(GDS4)
 	$(PYTHON) benches/crossings/run.py $(CROSS)
 	$(PYTHON) benches/crossings/table.py
 
 # Misuse runs (outside CI, review R8): each misuse deck of benches/misuse.toml at tt, ss and ff;
 # docs/misuse.md is generated from the runs.
-misuse: $(GDS)
+misuse: $(GDS) $(GDS4)
 	$(PYTHON) benches/misuse/run.py
 	$(PYTHON) benches/misuse/table.py
 
@@ -68,7 +74,7 @@ MODEL_OUT   := build/model
 MODEL_CROSS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml | grep -v crossings)
 MODEL_DATE  := $(shell date -u +%Y-%m-%d)
 
-model-thd: $(GDS)
+model-thd: $(GDS) $(GDS4)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p $(MODEL_OUT)
 	@for c in tt ss ff; do \
@@ -84,7 +90,7 @@ model-thd: $(GDS)
 	  $(MODEL_OUT)/thd-tt/spec/model/tt/command.log $(MODEL_OUT)/thd-ss/spec/model/ss/command.log \
 	  $(MODEL_OUT)/thd-ff/spec/model/ff/command.log
 
-model-sweep: $(GDS)
+model-sweep: $(GDS) $(GDS4)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p $(MODEL_OUT)
 	@echo $(MODEL_CROSS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
@@ -104,7 +110,7 @@ model-sweep: $(GDS)
 # signoff sim exits non-zero when a row is missed at tt; the table is still the characterisation,
 # so it is printed with that status said plainly. No table (a crash, a bench that could not run)
 # fails the target. The gate is `make test`.
-typical: $(GDS)
+typical: $(GDS) $(GDS4)
 	@rm -f build/signoff/typical/spec/table.md
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner tt --out build/signoff/typical || status=$$?; \
 	  test -s build/signoff/typical/spec/table.md || { echo "typical: signoff sim made no table (exit $$status)"; exit 1; }; \
@@ -113,13 +119,13 @@ typical: $(GDS)
 
 test: pytest pending signoff
 
-pytest: $(GDS)
+pytest: $(GDS) $(GDS4)
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run, even when the first fails; either failing fails the target. The drawn
 # cells' configuration (minutes) runs beside the filter's (the longest part), its report printed
 # after it, so that it fills the cores that the filter's last long runs leave idle.
-signoff: $(GDS)
+signoff: $(GDS) $(GDS4)
 	@mkdir -p build; status=0; \
 	  signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) || status=1; \
@@ -133,7 +139,7 @@ pending:
 # minutes): one whole signoff run of the filter, then datasheet/plots.py on its spec folder (into
 # docs/plots/) and datasheet/characteristics.py on its values.csv (into docs/datasheet.md, between its
 # markers). Each plot and the table name the run.
-datasheet: $(GDS)
+datasheet: $(GDS) $(GDS4)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff run $(CONFIG)
 	@run="signoff run of $$(git describe --always --dirty), $$(date -u +%F)"; \

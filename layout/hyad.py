@@ -5,11 +5,12 @@
 # Draws cells/hyad.spice and writes build/gds/hyad.gds (or the path given) and its LEF abstract
 # build/lef/hyad.lef. The blocks are the GDS of their own scripts (`make layout` draws them
 # first); here they are placed, the three filter capacitors drawn as the kit's cap_cmim, and the
-# nets between them wired. Hyad architecture, section 7.5.
+# nets between them wired. Hyad architecture, section 7.5. build() takes the tables below as its
+# arguments, so that the channel hyad4 (layout/hyad4.py) draws its own top from its own tables.
 #
 # Floor plan, bottom up:
 #   pins     every port of the macro on Metal3 at its bottom edge
-#   channel  one Metal4 track a net that joins blocks (BLOCK_NETS below); each block port drops
+#   channel  one Metal4 track a net that joins blocks (TRACKS below); each block port drops
 #            onto its track on Metal3 from the block's bottom edge, where every block has its
 #            ports; each macro pin runs down from its track on Metal3
 #   blocks   in one row on the channel, each in its own tie rings, wired inside on Metal1 to 3
@@ -29,7 +30,7 @@ from hyadlay import (M3, M4, M5, TM1, TOPV1, ROOT, WORK, label, pcells, q, rect,
                      via3, via4)
 
 GDS_DIR = os.path.join(ROOT, 'build', 'gds')
-LEF = os.path.join(ROOT, 'build', 'lef', 'hyad.lef')
+LEF_DIR = os.path.join(ROOT, 'build', 'lef')
 
 # ---- the blocks, left to right: instance, cell, and each port's net in the macro ----------
 # (cells/hyad.spice); a port missing from the map is left unconnected (the gmS DAC's NB).
@@ -77,16 +78,16 @@ TRACKS = ['TNF', 'TPF', 'CNF', 'CPF', 'TNS', 'TPS', 'CNS', 'CPS', 'NB', 'B', 'VM
           'BP', 'LP', 'LPX', 'PDR', 'IBIAS', 'F3', 'F2', 'F1', 'F0', 'QT1', 'QT0', 'VDD', 'VSS']
 
 
-def read_block(cell):
+def read_block(cell, top_name):
     """The block's GDS: its cells, its top cell, and its ports {net: (x, y) of the pin's centre,
     bottom edge y, pin box} from the Metal3 pin shapes and texts of the top cell."""
     path = os.path.join(GDS_DIR, cell + '.gds')
     if not os.path.exists(path):
-        raise SystemExit('hyad.py: %s is missing: `make layout` draws the blocks first' % path)
+        raise SystemExit('%s: %s is missing: `make layout` draws the blocks first' % (top_name, path))
     lib = gdstk.read_gds(path)
     tops = [c for c in lib.top_level() if c.name == cell]
     if not tops:
-        raise SystemExit('hyad.py: %s has no top cell %s' % (path, cell))
+        raise SystemExit('%s: %s has no top cell %s' % (top_name, path, cell))
     top = tops[0]
     pins = [p for p in top.polygons if (p.layer, p.datatype) == (30, 2)]
     ports = {}
@@ -98,7 +99,7 @@ def read_block(cell):
                if p.bounding_box()[0][0] - 1e-3 <= x <= p.bounding_box()[1][0] + 1e-3
                and p.bounding_box()[0][1] - 1e-3 <= y <= p.bounding_box()[1][1] + 1e-3]
         if not box:
-            raise SystemExit('hyad.py: %s: label %s on no Metal3 pin' % (cell, lab.text))
+            raise SystemExit('%s: %s: label %s on no Metal3 pin' % (top_name, cell, lab.text))
         ports[lab.text] = box[0]
     return lib.cells, top, ports
 
@@ -107,44 +108,48 @@ def cap_variant(side):
     return 'hyad_cmim_%s' % ('%g' % side).replace('.', 'p')
 
 
-def build(out):
-    lib = gdstk.Library('hyad', unit=1e-6, precision=1e-9)
+def build(out, blocks, pins, caps, tracks, name, lef):
+    """Draws the top cell name into out and its LEF abstract into lef: blocks, pins, caps and
+    tracks are tables as BLOCKS, PINS, CAPS and TRACKS above."""
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
     names = set()
     placed = {}                       # inst -> (top cell, origin, ports)
     x = 0.0
     ych = None
-    blocks = []
-    for inst, cell, conn in BLOCKS:
-        cells, top, ports = read_block(cell)
+    drawn = []
+    for inst, cell, conn in blocks:
+        cells, top, ports = read_block(cell, name)
         for c in cells:
             if c.name not in names:   # PCell variants shared by the two DACs come once
                 names.add(c.name)
                 lib.add(c)
-        blocks.append((inst, cell, conn, top, ports))
+        drawn.append((inst, cell, conn, top, ports))
     # channel height from the number of tracks
     ytrack, y = {}, 0.0
-    for k, n in enumerate(TRACKS):          # top down from 0, then shifted over the pins' row
+    for k, n in enumerate(tracks):         # top down from 0, then shifted over the pins' row
         if k:
-            w0, w1 = (W_RAIL if m in ('VDD', 'VSS') else W_TRACK for m in (TRACKS[k - 1], n))
+            w0, w1 = (W_RAIL if m in ('VDD', 'VSS') else W_TRACK for m in (tracks[k - 1], n))
             y -= max(TRACK, (w0 + w1) / 2 + 0.3)
         ytrack[n] = y
     ych = q(PIN_H + CH_EDGE + W_RAIL / 2 - y + CH_EDGE)
     ytrack = {n: q(ych - CH_EDGE + v) for n, v in ytrack.items()}
-    top = lib.new_cell('hyad')
-    ends = {n: [] for n in TRACKS}    # x of everything that lands on a track
+    top = lib.new_cell(name)
+    ends = {n: [] for n in tracks}    # x of everything that lands on a track
     stubs = []                        # Metal3 stub x (for the macro pins' choice)
-    for inst, cell, conn, bt, ports in blocks:
+    for inst, cell, conn, bt, ports in drawn:
         (bx0, by0), (bx1, by1) = bt.bounding_box()
         ox, oy = q(x - bx0), q(ych - by0)
         top.add(gdstk.Reference(bt, (ox, oy)))
         placed[inst] = (bt, (ox, oy), (bx1 - bx0, by1 - by0))
         missing = [p for p in conn if p not in ports]
         if missing:
-            raise SystemExit('hyad.py: %s (%s) has no pin for %s' % (inst, cell, missing))
+            raise SystemExit('%s: %s (%s) has no pin for %s' % (name, inst, cell, missing))
         for port, ((px0, py0), (px1, py1)) in ports.items():
             net = conn.get(port)
             if net is None:
                 continue
+            if net not in ytrack:
+                raise SystemExit('%s: %s.%s is on %s, which has no track' % (name, inst, port, net))
             cx = q(ox + (px0 + px1) / 2)
             y = ytrack[net]
             rect(top, M3, cx - STUB / 2, y - 0.145, cx + STUB / 2, oy + py1)
@@ -155,14 +160,14 @@ def build(out):
     width = q(x - BLOCK_GAP)
 
     # ---- capacitors: PCell, straps to the channel ----
-    sides = sorted({c[1] for c in CAPS})
-    cpath = os.path.join(WORK, 'hyad_caps.gds')
+    sides = sorted({c[1] for c in caps})
+    cpath = os.path.join(WORK, '%s_caps.gds' % name)
     cc = pcells({cap_variant(s): ('cmim', {'w': '%gu' % s, 'l': '%gu' % s}) for s in sides}, cpath)
     for c in cc.values():
         if c.name not in names:
             names.add(c.name)
             lib.add(c)
-    for inst, side, plus, minus, over, (dx, dy), exit_ in CAPS:
+    for inst, side, plus, minus, over, (dx, dy), exit_ in caps:
         bt, (ox, oy), _ = placed[over]
         (bx0, by0), _ = bt.bounding_box()
         mx, my = q(ox + bx0 + dx + MIM_M5), q(oy + by0 + dy + MIM_M5)   # MIM's lower left
@@ -194,14 +199,14 @@ def build(out):
     # spread evenly along the edge, in the order of their nets' mean x, so that the chip's
     # router (and the picture's labels) find them apart
     taken = list(stubs)
-    order = sorted(PINS, key=lambda n: sum(ends[n]) / len(ends[n]))
+    order = sorted(pins, key=lambda n: sum(ends[n]) / len(ends[n]))
     pitch = (width - 2 * PIN_EDGE) / (len(order) - 1)
     for k, net in enumerate(order):
         want = PIN_EDGE + k * pitch
         cand = [q(0.6 + k * TRACK) for k in range(int((width - 1.2) / TRACK) + 1)]
         cand = [c for c in cand if all(abs(c - t) >= TRACK for t in taken)]
         if not cand:
-            raise SystemExit('hyad.py: no room for pin %s' % net)
+            raise SystemExit('%s: no room for pin %s' % (name, net))
         cx = min(cand, key=lambda c: abs(c - want))
         taken.append(cx)
         rect(top, M3, cx - STUB / 2, 0.0, cx + STUB / 2, ytrack[net] + 0.145)
@@ -212,7 +217,7 @@ def build(out):
     # ---- tracks ----
     for net, xs in ends.items():
         if len(xs) < 2:
-            raise SystemExit('hyad.py: net %s has %d ends' % (net, len(xs)))
+            raise SystemExit('%s: net %s has %d ends' % (name, net, len(xs)))
         w = W_RAIL if net in ('VDD', 'VSS') else W_TRACK
         y = ytrack[net]
         rect(top, M4, min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
@@ -220,8 +225,8 @@ def build(out):
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     lib.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
-    write_lef(top, LEF, (x0, y0, x1, y1))
-    print('hyad: %.1f x %.1f um = %.0f um2 -> %s, %s' % (x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0), out, LEF))
+    write_lef(top, lef, (x0, y0, x1, y1))
+    print('%s: %.1f x %.1f um = %.0f um2 -> %s, %s' % (name, x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0), out, lef))
     for inst, (bt, (ox, oy), (w, h)) in placed.items():
         print('  %-4s %-10s at (%.1f, %.1f)  %.1f x %.1f um = %.0f um2' % (inst, bt.name, ox, oy, w, h, w * h))
 
@@ -231,6 +236,7 @@ def build(out):
 PIN_USE = dict(VDD=('POWER', 'INOUT'), VSS=('GROUND', 'INOUT'), IBIAS=('ANALOG', 'INPUT'),
                IN=('ANALOG', 'INPUT'), PDR=('ANALOG', 'INOUT'), LP=('ANALOG', 'OUTPUT'),
                BP=('ANALOG', 'OUTPUT'), HP=('ANALOG', 'OUTPUT'), LPX=('ANALOG', 'OUTPUT'),
+               BP1=('ANALOG', 'OUTPUT'),
                **{p: ('SIGNAL', 'INPUT') for p in ('F3', 'F2', 'F1', 'F0', 'QT1', 'QT0')})
 LEF_METALS = [('Metal1', 8), ('Metal2', 10), ('Metal3', 30), ('Metal4', 50), ('Metal5', 67), ('TopMetal1', 126)]
 
@@ -250,8 +256,8 @@ def write_lef(top, path, box):
             if k[0] - 1e-3 <= lx <= k[2] + 1e-3 and k[1] - 1e-3 <= ly <= k[3] + 1e-3:
                 pins[k] = lab.text
     lines = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', '',
-             'MACRO hyad', '  CLASS BLOCK ;', '  ORIGIN %.3f %.3f ;' % (-x0, -y0),
-             '  FOREIGN hyad %.3f %.3f ;' % (x0, y0), '  SIZE %.3f BY %.3f ;' % (x1 - x0, y1 - y0),
+             'MACRO %s' % top.name, '  CLASS BLOCK ;', '  ORIGIN %.3f %.3f ;' % (-x0, -y0),
+             '  FOREIGN %s %.3f %.3f ;' % (top.name, x0, y0), '  SIZE %.3f BY %.3f ;' % (x1 - x0, y1 - y0),
              '  SYMMETRY X Y ;']
     for (a, b, c, d), net in sorted(pins.items(), key=lambda kv: (kv[1], kv[0])):
         use, direction = PIN_USE[net]
@@ -265,11 +271,12 @@ def write_lef(top, path, box):
             lines += ['      RECT %.3f %.3f %.3f %.3f ;' % (x0, y0 + PIN_H, x1, y1)]
         else:
             lines += ['      RECT %.3f %.3f %.3f %.3f ;' % (x0, y0, x1, y1)]
-    lines += ['  END', 'END hyad', '', 'END LIBRARY', '']
+    lines += ['  END', 'END %s' % top.name, '', 'END LIBRARY', '']
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, 'w') as f:
         f.write('\n'.join(lines))
 
 
 if __name__ == '__main__':
-    build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(GDS_DIR, 'hyad.gds'))
+    build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(GDS_DIR, 'hyad.gds'),
+          BLOCKS, PINS, CAPS, TRACKS, 'hyad', os.path.join(LEF_DIR, 'hyad.lef'))

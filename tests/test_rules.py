@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 # rules/latchup.drc (LU.b) and rules/widemetal.drc (M1.e/f, Mn.e/f) run in KLayout on the small
 # layouts of tests/cases/rules/draw.py, clean and violating, on every block as drawn by its
-# script in layout/, and on the macro (layout/hyad.py). KLayout missing is a failure, not a skip.
+# script in layout/, and on the macro (layout/hyad.py) and the channel (layout/hyad4.py). KLayout
+# missing is a failure, not a skip.
 import importlib.util
 import os
 import shutil
@@ -77,8 +78,8 @@ def test_wrong_top_cell_fails(cases, tmp_path):
         run_rule('latchup', cases['latchup_far'], 'no_such_cell', tmp_path)
 
 
-# Every drawn block by its own script (the two DACs come from one), then the macro, which places
-# the blocks as `make layout` drew them in build/gds.
+# Every drawn block by its own script (the two DACs come from one), then the macro and the
+# channel, which place the blocks as `make layout` drew them in build/gds.
 DRAWN = [('hyad_vdta', [], 'hyad_vdta'), ('hyad_dac', ['1'], 'hyad_dac'),
          ('hyad_dac', ['2'], 'hyad_dac2'), ('hyad_pdr', [], 'hyad_pdr'), ('hyad_mid', [], 'hyad_mid'),
          ('hyad_pins', [], 'hyad_pins')]
@@ -95,10 +96,11 @@ def test_block_is_clean(script, args, cell, tmp_path):
         assert run_rule(script_, gds, cell, tmp_path) == {}, (cell, script_)
 
 
-def test_macro_is_clean(tmp_path):
-    gds = os.path.join(str(tmp_path), 'hyad.gds')
-    r = subprocess.run([sys.executable, os.path.join(ROOT, 'layout', 'hyad.py'), gds],
+@pytest.mark.parametrize('top', ['hyad', 'hyad4'])
+def test_macro_is_clean(top, tmp_path):
+    gds = os.path.join(str(tmp_path), top + '.gds')
+    r = subprocess.run([sys.executable, os.path.join(ROOT, 'layout', top + '.py'), gds],
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stderr[-800:]
     for script in ('latchup', 'widemetal'):
-        assert run_rule(script, gds, 'hyad', tmp_path) == {}, script
+        assert run_rule(script, gds, top, tmp_path) == {}, (top, script)
