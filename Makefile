@@ -60,7 +60,8 @@ misuse: $(GDS)
 	$(PYTHON) benches/misuse/table.py
 
 # The model's long records (outside CI), written into docs/model.md. model-thd: the model bench at
-# tt, ss and ff, then BP THD against amplitude from each stage's gm(Iout). model-sweep: the model
+# tt, ss and ff, then BP THD against amplitude from each stage's gm(Iout), the bench's figures and
+# the channel's. model-sweep: the model
 # bench at every crossing corner of benches/crossings.toml with every code and QT fitted
 # (HYAD_MODEL_SWEEP=1), two corners at once; a corner whose run fails is listed as failed.
 # signoff sim exits 1 when the model row is missed, so a run counts by the file that it leaves.
@@ -80,6 +81,10 @@ model-thd: $(GDS)
 	  $(MODEL_OUT)/thd-tt/spec/model/tt/params.json $(MODEL_OUT)/thd-ss/spec/model/ss/params.json \
 	  $(MODEL_OUT)/thd-ff/spec/model/ff/params.json
 	$(PYTHON) -m model.report bench --section model-bench \
+	  --run "signoff sim $(CONFIG) model --corner tt|ss|ff, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" \
+	  $(MODEL_OUT)/thd-tt/spec/model/tt/command.log $(MODEL_OUT)/thd-ss/spec/model/ss/command.log \
+	  $(MODEL_OUT)/thd-ff/spec/model/ff/command.log
+	$(PYTHON) -m model.report channel \
 	  --run "signoff sim $(CONFIG) model --corner tt|ss|ff, $(MODEL_DATE), commit $$(git rev-parse --short HEAD)" \
 	  $(MODEL_OUT)/thd-tt/spec/model/tt/command.log $(MODEL_OUT)/thd-ss/spec/model/ss/command.log \
 	  $(MODEL_OUT)/thd-ff/spec/model/ff/command.log

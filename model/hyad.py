@@ -6,14 +6,18 @@
     A:    Is + Y_AA vA + Y_AB vB + Y_AM vM - sCpd (vA - vP) - sC1m (vA - vM) - sCwA vA = 0
     B:         Y_BA vA + Y_BB vB + Y_BM vM - sC2 (vB - vM) - sCwB vB                = 0
     VMID:      Y_MM vM - Ymid vM + sC1m (vA - vM) + sC2 (vB - vM) - s(Cb + CwM) vM   = 0
-    PDR: -Is + sCpd (vA - vP) - Ypdr vP                                              = 0
+    PDR: -Is + sCpd (vA - vP) - Ypdr (vP - T vM)                                     = 0
     BP  = Y_BP,A vA + Y_BP,M vM
 
 Y_nk is the core's measured admittance (current delivered into n per volt at k, with its DACs):
 Y_BA = gmF (B leg), Y_AB = -gmS (minus leg), Y_AA = -(gmF + goA + sC_A), Y_BB = -(goB + sC_B).
 With the core ideal, VMID and PDR held, this is sC1 vA = Is - gmF vA - gmS vB,
 sC2 vB = gmF vA: BP = (gmF/C1) s / (s^2 + (gmF/C1) s + gmF gmS / (C1 C2)).
-The VMID row carries the capacitor currents into Zmid = 1/(Ymid + sCb) (S3); Cpd returns to PDR.
+The VMID row carries the capacitor currents into Zmid = 1/(Ymid + sCb) (S3); Cpd returns to PDR,
+which follows VMID by T (the conveyor's VB bypass returns to VMID).
+
+The channel hyad4 (`channel_network`) adds stage 2's nodes A2 and B2: the same core at its own
+DC point, fed by stage 1's BP leg, on the same VMID.
 
 gm(Iout): each Y at a code is scaled by the DC sweep's slope at the filter's DC point over its
 slope at zero input (R2: the 30 nA ambient rides in gmS).
@@ -93,8 +97,11 @@ def network(p, code, f, compress=True):
     g[:, 2, 0] = s * c["c1m"]
     g[:, 2, 1] = s * c["c2"]
     g[:, 2, 2] = y["M.M"] - ymid - s * (c["c1m"] + c["c2"] + c["cb"] + c["cwm"])
-    # PDR: the conveyor's input admittance
+    # PDR: the conveyor's input admittance, on a source T vM: VB's bypass returns to VMID, so PDR
+    # follows VMID in band (design notes 73) and Cpd carries less of vM into A
+    tpdr = interp_c(f, p["pdr"]["f"], p["pdr"]["t"])
     g[:, 3, 0] = s * c["cpd"]
+    g[:, 3, 2] = ypdr * tpdr
     g[:, 3, 3] = -s * c["cpd"] - ypdr
     out = np.zeros((f.size, 4), dtype=complex)
     out[:, 0] = y["BP.A"]
@@ -157,6 +164,98 @@ def grid(flo=1e3, fhi=1e6, per_dec=100):
 def predict_f0_q(p, name):
     f = grid()
     return f0_q(f, bp(p, p["codes"][name], f))
+
+
+# ---- the channel hyad4: two stages in cascade ---------------------------------------
+
+CH_NODES = ("A", "B", "M", "P", "A2", "B2")
+
+
+def stage2_op(code):
+    """Stage 2's DC point: its node A2 takes stage 1's BP leg at stage 1's DC point (the tails'
+    difference, S4; about 0) where stage 1's node A takes the ambient. The same core on the same
+    DAC gates, so the same sweeps; a current drawn out of A is the ambient's sign."""
+    return dc_point(code, -offsets(code)["BP_dc"])
+
+
+def stage2(p, name):
+    """Stage 2's core at a code: stage 1's admittances and sweeps at stage 2's own DC point."""
+    return {**p["codes"][name], "op": p["ch"]["op"][name]}
+
+
+def channel_network(p, name, f, compress=True):
+    """Node matrix G (n x 6 x 6) and the channel's BP row (n x 6), nodes A, B, VMID, PDR, A2, B2.
+    Stage 1 is `network` on the channel's own capacitors and wiring. Stage 2:
+
+    A2:   Y1_BP,A vA + Y1_BP,M vM + Y1_BP,BP vA2 + Y2_AA vA2 + Y2_AB vB2 + Y2_AM vM
+                                               - sC1s (vA2 - vM) - sCwA2 vA2 = 0
+    B2:   Y2_BA vA2 + Y2_BB vB2 + Y2_BM vM - sC2s (vB2 - vM) - sCwB2 vB2     = 0
+    VMID: stage 1's row + Y2_MM vM + sC1s (vA2 - vM) + sC2s (vB2 - vM)
+    BP  = Y2_BP,A vA2 + Y2_BP,M vM
+
+    Stage 1's BP leg (its output admittance Y1_BP,BP too) feeds A2; A2 has no photodiode, so no
+    Cx term. Stage 2's capacitor currents return to the shared VMID and move it on Zmid (S3)."""
+    c = p["ch"]["caps"]
+    g1, _, y1 = network({**p, "caps": c}, p["codes"][name], f, compress)
+    y2 = core(stage2(p, name), f, compress)
+    s = 1j * TWO_PI * f
+    a, m, a2, b2 = 0, 2, 4, 5
+    g = np.zeros((f.size, 6, 6), dtype=complex)
+    g[:, :4, :4] = g1
+    # A2
+    g[:, a2, a] = y1["BP.A"]
+    g[:, a2, m] = y1["BP.M"] + y2["A.M"] + s * c["c1s"]
+    g[:, a2, a2] = y1["BP.BP"] + y2["A.A"] - s * (c["c1s"] + c["cwa2"])
+    g[:, a2, b2] = y2["A.B"]
+    # B2
+    g[:, b2, a2] = y2["B.A"]
+    g[:, b2, b2] = y2["B.B"] - s * (c["c2s"] + c["cwb2"])
+    g[:, b2, m] = y2["B.M"] + s * c["c2s"]
+    # VMID: stage 2's core and capacitor currents
+    g[:, m, m] += y2["M.M"] - s * (c["c1s"] + c["c2s"])
+    g[:, m, a2] = s * c["c1s"]
+    g[:, m, b2] = s * c["c2s"]
+    out = np.zeros((f.size, 6), dtype=complex)
+    out[:, a2] = y2["BP.A"]
+    out[:, m] = y2["BP.M"]
+    return g, out
+
+
+def channel_bp(p, name, f, compress=True):
+    """The channel's BP / Is: Is enters stage 1's A and leaves through PDR."""
+    g, out = channel_network(p, name, f, compress)
+    inj = np.zeros((f.size, 6), dtype=complex)
+    inj[:, 0], inj[:, 3] = 1.0, -1.0
+    return response(g, out, inj)
+
+
+def peak(f, h):
+    """Centre frequency and peak gain of |h|: its largest point, refined by the parabola in log f
+    and log |h| through it and its two neighbours."""
+    f = np.asarray(f, dtype=float)
+    mag = np.abs(np.asarray(h))
+    if f.ndim != 1 or f.size < 3 or mag.shape != f.shape:
+        raise ValueError("a response of at least 3 points, one a frequency, is needed")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(mag))):
+        raise ValueError("a frequency or gain is not finite")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    k = int(np.argmax(mag))
+    if k == 0 or k == f.size - 1:
+        raise ValueError("the peak is at an end of the sweep, not inside it")
+    if np.any(mag[k - 1:k + 2] <= 0):
+        raise ValueError("no gain at the peak")
+    x = np.log(f[k - 1:k + 2]) - math.log(f[k])
+    y = np.log(mag[k - 1:k + 2])
+    c = np.polyfit(x, y, 2)
+    xv = min(max(-c[1] / (2 * c[0]), x[0]), x[2]) if c[0] < 0 else 0.0
+    return math.exp(math.log(f[k]) + xv), math.exp(np.polyval(c, xv))
+
+
+def predict_channel(p, name):
+    """The channel's centre frequency (peak of |BP/Is|) and peak gain at a code."""
+    f = grid()
+    return peak(f, channel_bp(p, name, f))
 
 
 # ---- noise --------------------------------------------------------------------

@@ -6,8 +6,9 @@
     corner, vdd, temp                  where the blocks ran
     caps   {c1m, c2, cb, cpd, cwa, cwb, cwm}          F
     mid    {f, y, in2}                 hyad_mid: admittance at VMID (S), Norton noise (A^2/Hz)
-    pdr    {f, y, in2, hp_dc}          hyad_pdr: admittance at PDR, Norton noise, HP's DC (A),
-                                       at the 30 nA ambient
+    pdr    {f, y, in2, hp_dc, t}       hyad_pdr: admittance at PDR, Norton noise, HP's DC (A),
+                                       at the 30 nA ambient; t: vPDR per volt at its VMID port,
+                                       PDR open (VB's bypass on VMID)
     codes  {"8": code, ...}            the core on its DACs, at each code (QT = 01 unless named):
       f                                AC frequencies (Hz)
       y    {"A.A": z, ...}             Y[out.in]: current delivered into node/pin out per volt at in
@@ -15,6 +16,10 @@
                                        (_F) and vB - vMID (_S): each leg's current (A)
       op   {vdf, vds}                  the filter's DC point (30 nA ambient)
       noise {f, N_A, N_B, N_BP, N_LP, N_BmBP, N_LPmLPX, N_ApB, N_ApLP}   (A^2/Hz)
+    ch     (optional) the channel hyad4:
+      caps {c1m, c2, cb, cpd, cwa, cwb, cwm, c1s, c2s, cwa2, cwb2}   F: stage 1's and VMID's as
+                                       in caps, the channel's own; stage 2's C1m, C2, wiring
+      op   {"8": {vdf, vds}, ...}      stage 2's DC point at each code that it names (in codes)
 A complex z is stored as [re list, im list]. Anything missing or not a finite number raises.
 """
 import json
@@ -31,6 +36,7 @@ CAPS = ("c1m", "c2", "cb", "cpd", "cwa", "cwb", "cwm")
 Y_KEYS = ("A.A", "B.A", "BP.A", "HPF.A", "A.B", "B.B", "LP.B", "LPX.B", "HPS.B",
           "A.M", "B.M", "BP.M", "M.M", "BP.BP", "LP.LP")
 DC_KEYS = ("vd", "iA_F", "iB_F", "iBP_F", "iHPF_F", "iA_S", "iB_S", "iLP_S", "iHPS_S")
+CH_CAPS = CAPS + ("c1s", "c2s", "cwa2", "cwb2")
 NOISE_KEYS = ("N_A", "N_B", "N_BP", "N_LP", "N_BmBP", "N_LPmLPX", "N_ApB", "N_ApLP")
 
 
@@ -88,6 +94,8 @@ def check(raw, where="parameters"):
     p["mid"] = _port(_get(raw, "mid", where), where + ".mid")
     p["pdr"] = _port(_get(raw, "pdr", where), where + ".pdr")
     p["pdr"]["hp_dc"] = _num(_get(raw["pdr"], "hp_dc", where + ".pdr"), where + ".pdr.hp_dc")
+    p["pdr"]["t"] = _cvec(_get(raw["pdr"], "t", where + ".pdr"), where + ".pdr.t",
+                          p["pdr"]["f"].size)
     codes = _get(raw, "codes", where)
     if not isinstance(codes, dict) or not codes:
         raise ParamError(f"{where}.codes: no code")
@@ -112,7 +120,27 @@ def check(raw, where="parameters"):
             for k in NOISE_KEYS:
                 code["noise"][k] = _vec(_get(nz, k, w + ".noise"), f"{w}.noise.{k}", nf.size)
         p["codes"][name] = code
+    if "ch" in raw:
+        p["ch"] = _channel(raw["ch"], p["codes"], where + ".ch")
     return p
+
+
+def _channel(ch, codes, where):
+    caps = _get(ch, "caps", where)
+    out = {"caps": {k: _num(_get(caps, k, where + ".caps"), f"{where}.caps.{k}") for k in CH_CAPS}}
+    if any(v < 0 for v in out["caps"].values()) or min(out["caps"]["c2"], out["caps"]["c2s"],
+                                                        out["caps"]["c1s"]) <= 0:
+        raise ParamError(f"{where}.caps: a negative or zero capacitance")
+    op = _get(ch, "op", where)
+    if not isinstance(op, dict) or not op:
+        raise ParamError(f"{where}.op: no code")
+    out["op"] = {}
+    for name, o in op.items():
+        if name not in codes:
+            raise ParamError(f"{where}.op.{name}: no such code")
+        out["op"][name] = {k: _num(_get(o, k, f"{where}.op.{name}"), f"{where}.op.{name}.{k}")
+                           for k in ("vdf", "vds")}
+    return out
 
 
 def load(path):

@@ -1,4 +1,5 @@
-* model pdr: hyad_pdr alone at the 30 nA ambient, Norton admittance and noise at PDR
+* model pdr: hyad_pdr alone at the 30 nA ambient, Norton admittance and noise at PDR, and PDR's
+* following of VMID
 * (HP held at 0.55 V; NB from a copy of the DAC's master stack, as benches/pdr_rin.sp)
 .include @HEADER@
 .include @NETLIST@
@@ -9,7 +10,7 @@ xdma nb nb nbm 0 sg13_lv_nmos w=1u l=8u m=4
 xdmb nbm nb 0 0 sg13_lv_nmos w=1u l=8u m=4
 cnb nb 0 1p
 * the photodiode's DC: 30 nA into PDR from a node at VMID's level; the AC injection
-va a 0 0.55
+va a 0 dc 0.55 ac 0
 ipd a pdr dc 30n ac 1
 vhold hps 0 0.55
 vhp hp hps 0
@@ -32,5 +33,12 @@ wrdata pdr_ac.dat z
 noise v(pdr) ipd dec 10 100 2meg
 setplot noise1
 wrdata pdr_noise.dat onoise_spectrum
+* VB's bypass returns to VMID (design notes 73): PDR follows VMID in band; vPDR per volt at the
+* VMID port, PDR open (its Thevenin source, as Ypdr is its admittance with VMID held)
+alter ipd acmag=0
+alter va acmag=1
+ac dec 10 100 2meg
+let t = v(pdr)
+wrdata pdr_vm_ac.dat t
 .endc
 .end

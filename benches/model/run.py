@@ -5,14 +5,18 @@
 _NETLIST set). Every deck is written in $SIGNOFF_DIR and includes $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (every listed cell as extracted; the top hyad flat).
 
-  1. mid.sp, pdr.sp, caps.sp      hyad_mid and hyad_pdr as Norton ports; each MIM of hyad
+  1. mid.sp, pdr.sp, caps.sp      hyad_mid and hyad_pdr as Norton ports (PDR's following of
+                                   VMID too); each MIM of hyad and hyad4
   2. core_dc.sp                    the core on its DACs: DC sweeps of each stage's input
   3. core_ac.sp                    the same block held at the filter's DC point: admittances, noise
   4. model/                        parameters (params.json), f0, Q, input noise at codes 0, 8, 15
   5. filter.sp                     hyad through the benches' fixture at the same codes
+  6. ch.sp                         the channel hyad4 through its fixture at the same codes; the
+                                   model's channel: stage 1 and a second core at its own DC point
 Prints f0_err_pct (worst |model - filter| / filter over the codes, the locked row), q_err_pct,
-noise_err_pct and each code's figures. With HYAD_MODEL_SWEEP=1 (make model-sweep) it also fits
-every code and QT setting and writes sweep.json. Any failed simulation or unread figure: exit 1.
+noise_err_pct, the channel's ch_f0_err_pct (centre frequency, the peak of |BP/iin|) and
+ch_gain_err_pct (peak gain), and each code's figures. With HYAD_MODEL_SWEEP=1 (make model-sweep)
+it also fits every code and QT setting and writes sweep.json. Any failed simulation or unread figure: exit 1.
 """
 import json
 import math
@@ -114,38 +118,66 @@ def si(tok):
     return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
 
 
-def top_caps():
-    """MIM instances (a role's parallel units together) and wire loads of hyad, by the nodes
-    they join."""
+# The MIM roles and wire loads of the top cells, by the nodes that they join: the filter hyad, and
+# the channel hyad4 (stage 1 as in hyad; stage 2's C1m at A2 and C2 at B2)
+ROLES = {"hyad": {("IN", "VMID"): "c1m", ("B", "VMID"): "c2", ("VMID", "VSS"): "cb"}}
+ROLES["hyad4"] = {**ROLES["hyad"], ("A2", "VMID"): "c1s", ("B2", "VMID"): "c2s"}
+WIRES = {"hyad": {"IN": "cwa", "B": "cwb", "VMID": "cwm"}}
+WIRES["hyad4"] = {**WIRES["hyad"], "A2": "cwa2", "B2": "cwb2"}
+
+
+def cell_caps(cell, path=None):
+    """MIM instances (a role's parallel units together) and wire loads of a top cell (hyad or
+    hyad4, from cells/CELL.spice), by the nodes they join."""
+    path = path or os.path.join(ROOT, "cells", f"{cell}.spice")
+    where = os.path.relpath(path, ROOT)
     lines, inside = [], False
-    for ln in open(os.path.join(ROOT, "cells", "hyad.spice")):
+    try:
+        text = open(path).read()
+    except OSError as exc:
+        raise BenchError(f"{where}: {exc.strerror}") from None
+    for ln in text.splitlines():
         t = ln.split(";")[0].split()
-        if t[:2] == [".subckt", "hyad"]:
+        if t[:2] == [".subckt", cell]:
             inside = True
         elif t[:1] == [".ends"]:
             inside = False
         elif inside and len(t) >= 4 and t[0][0] in "xX":
             lines.append(t)
     mims, wires = {}, {}
-    role = {("IN", "VMID"): "c1m", ("B", "VMID"): "c2", ("VMID", "VSS"): "cb"}
+    role = ROLES[cell]
     for t in lines:
         kw = dict(x.lower().split("=") for x in t[4:] if "=" in x)
         if t[3] == "cap_cmim":
             r = role.get((t[1], t[2]))
             if r is None:
-                raise BenchError(f"cells/hyad.spice: MIM {t[0]} on {t[1]}, {t[2]} has no role")
-            mims.setdefault(r, []).append((si(kw["w"]), si(kw["l"])))   # parallel units (MIM.g)
+                raise BenchError(f"{where}: MIM {t[0]} on {t[1]}, {t[2]} has no role")
+            try:
+                mims.setdefault(r, []).append((si(kw["w"]), si(kw["l"])))   # parallel units (MIM.g)
+            except KeyError:
+                raise BenchError(f"{where}: MIM {t[0]} has no w or l") from None
         elif t[3] == "cparasitic" and t[2] == "VSS":
-            r = {"IN": "cwa", "B": "cwb", "VMID": "cwm"}.get(t[1])
+            r = WIRES[cell].get(t[1])
             if r:
                 wires[r] = wires.get(r, 0.0) + si(kw["c"])
-    if set(mims) != {"c1m", "c2", "cb"}:
-        raise BenchError(f"cells/hyad.spice: MIMs found {sorted(mims)}, need c1m, c2, cb")
+    if set(mims) != set(role.values()):
+        raise BenchError(f"{where}: MIMs found {sorted(mims)}, "
+                         f"need {', '.join(sorted(role.values()))}")
+    return mims, {k: wires.get(k, 0.0) for k in WIRES[cell].values()}
+
+
+def cpd():
     fix = open(os.path.join(ROOT, "benches", "stimulus.inc")).read()
     m = re.search(r"^cpd\s+in\s+pdr\s+(\S+)", fix, re.M | re.I)
     if not m:
         raise BenchError("benches/stimulus.inc: no photodiode capacitance cpd")
-    return mims, {**{k: wires.get(k, 0.0) for k in ("cwa", "cwb", "cwm")}, "cpd": si(m.group(1))}
+    return si(m.group(1))
+
+
+def top_caps():
+    """hyad's MIMs, and its wire loads with the photodiode's capacitance."""
+    mims, wires = cell_caps("hyad")
+    return mims, {**wires, "cpd": cpd()}
 
 
 # ---- the macro's own wiring at IN, B and VMID, from the extraction -----------------
@@ -175,31 +207,45 @@ def c_by_net(text):
     return out
 
 
-def top_wiring(text):
-    """cwa, cwb, cwm: what the macro's own wiring adds at IN, B and VMID, read from the flat
-    extraction of hyad less the blocks' own extractions (the core's decks already carry the
-    core's and the DACs' wiring, mid.sp and pdr.sp their blocks'). None when the netlist holds no
-    extracted hyad (a schematic run): the caller then keeps the wire loads of cells/hyad.spice."""
+# Each wire load of a top cell: (the top's net, the blocks' nets whose own extraction the block
+# decks already carry). The channel's A2 is stage 1's BP pin and stage 2's A; its VMID holds two
+# cores.
+NETS = {"hyad": {"cwa": ("in", [("hyad_vdta", "a")]),
+                 "cwb": ("b", [("hyad_vdta", "b")]),
+                 "cwm": ("vmid", [(b, "vmid") for b in BLOCK_VMID])}}
+NETS["hyad4"] = {**NETS["hyad"],
+                 "cwm": ("vmid", [(b, "vmid") for b in BLOCK_VMID] + [("hyad_vdta", "vmid")]),
+                 "cwa2": ("a2", [("hyad_vdta", "a"), ("hyad_vdta", "bp")]),
+                 "cwb2": ("b2", [("hyad_vdta", "b")])}
+
+
+def top_wiring(text, cell="hyad"):
+    """What a top cell's own wiring adds at its filter nodes (hyad: cwa, cwb, cwm at IN, B and
+    VMID; hyad4 also cwa2, cwb2 at A2 and B2), read from the top's flat extraction less the blocks'
+    own extractions (the core's decks already carry the core's and the DACs' wiring, mid.sp and
+    pdr.sp their blocks'). None when the netlist holds no extracted top (a schematic run): the
+    caller then keeps the wire loads of cells/CELL.spice."""
     c = c_by_net(text)
-    top = c.get("hyad", {})
+    top = c.get(cell, {})
     if not top:
         return None
     missing = [b for b in BLOCK_VMID if b not in c]
     if missing:
-        raise BenchError(f"netlist: hyad is extracted but not {', '.join(missing)}")
-    core = c["hyad_vdta"]
-    out = {"cwa": top.get("in", 0.0) - core.get("a", 0.0),
-           "cwb": top.get("b", 0.0) - core.get("b", 0.0),
-           "cwm": top.get("vmid", 0.0) - sum(c[b].get("vmid", 0.0) for b in BLOCK_VMID)}
+        raise BenchError(f"netlist: {cell} is extracted but not {', '.join(missing)}")
+    out = {}
+    for k, (net, blocks) in NETS[cell].items():
+        if net not in top:
+            raise BenchError(f"netlist: {cell} is extracted but has no net {net}")
+        out[k] = top[net] - sum(c[b].get(n, 0.0) for b, n in blocks)
     for k, v in out.items():
         if v < -5e-15:
-            raise BenchError(f"netlist: the macro's {k} is {v * 1e15:.1f} fF, under its blocks' own")
+            raise BenchError(f"netlist: {cell}'s {k} is {v * 1e15:.1f} fF, under its blocks' own")
         out[k] = max(v, 0.0)
     return out
 
 
 def caps_deck(mims):
-    body = ["* model caps: each MIM of hyad at the corner, 10 kHz",
+    body = ["* model caps: each MIM of hyad and hyad4 at the corner, 10 kHz",
             ".include @HEADER@", ".include @NETLIST@"]
     for r, units in mims.items():
         body += [f"v{r} p{r} 0 dc 0 ac 1"]
@@ -233,7 +279,7 @@ def code_qt(key):
     return int(c), int(q)
 
 
-def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
+def core_dc(keys, vm, nodes, vd=VD, name="core_dc.sp"):
     lo, hi, st = vd
     runs = [f"alterparam vm={vm:.6f}"]
     for k in keys:
@@ -243,8 +289,8 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
                  "let vd = v(a) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
                  "let ibp = vbp#branch", "let ihp = vhpf#branch",
                  f"wrdata core_dc_f_{k}.dat vd ia ib ibp ihp"] + \
-                [f"let g{i} = v({n})" for i, n in enumerate(GUESS)] + [
-                 f"wrdata core_dcg_{k}.dat vd " + " ".join(f"g{i}" for i in range(len(GUESS))),
+                [f"let g{i} = v({n})" for i, n in enumerate(nodes)] + [
+                 f"wrdata core_dcg_{k}.dat vd " + " ".join(f"g{i}" for i in range(len(nodes))),
                  "destroy all",
                  f"dc vb {vm + lo:.6f} {vm + hi:.6f} {st}",
                  "let vd = v(b) - v(vmid)", "let ia = va#branch", "let ib = vb#branch",
@@ -265,17 +311,34 @@ def core_dc(keys, vm, vd=VD, name="core_dc.sp"):
                   "iHPF_F": tf.real("ihp"),
                   "iHPS_S": np.interp(tf.real("vd"), ts.real("vd"), ts.real("ihp"))}
         tg = hp.Table(hp.data_path(f"core_dcg_{k}.dat"), False)
-        out[k]["guess"] = {n: tg.real(f"g{i}") for i, n in enumerate(GUESS)}
+        out[k]["guess"] = {n: tg.real(f"g{i}") for i, n in enumerate(nodes)}
     return out
 
 
 # DAC nodes given to core_ac as starting guesses, from core_dc's sweep at the DC point: from
 # zero, the operating point of the held core finds a state with its DACs nearly off
-# gmS's DAC is the cell hyad_dac2, one hyad_dac (X1) at nu = 2: in its extraction X1's nets are
-# x1_NET (signoff help drawn), so its guesses are read as xds.x1_NET
-GUESS = ["ibias", "tnf", "tpf", "cnf", "cpf", "nb", "tns", "tps", "cns", "cps", "nbs"] + \
-    [f"{d}{n}" for d in ("xdf.", "xds.x1_")
-     for n in ("pl", "kr", "vkc", "tpx", "cna", "tnm", "tnpm", "tpa", "cn1", "cp1")]
+GUESS_TOP = ["ibias", "tnf", "tpf", "cnf", "cpf", "nb", "tns", "tps", "cns", "cps", "nbs"]
+GUESS_DAC = ["pl", "kr", "vkc", "tpx", "cna", "tnm", "tnpm", "tpa", "cn1", "cp1"]
+
+
+def guess_nodes(text):
+    """The guessed nodes' names in the netlist TEXT. gmS's DAC is the cell hyad_dac2, one hyad_dac
+    (X1) at nu = 2: as a schematic its nets are xds.x1.NET, in its extraction (flat) x1_NET
+    (signoff help drawn), so they are read as xds.x1_NET."""
+    body, inside = [], False
+    for ln in text.splitlines():
+        t = ln.split()
+        if t[:2] and t[0].lower() == ".subckt" and len(t) > 1:
+            inside = t[1].lower() == "hyad_dac2"
+        elif t[:1] and t[0].lower() == ".ends":
+            inside = False
+        elif inside and t:
+            body.append(t)
+    if not body:
+        raise BenchError("netlist: no subcircuit hyad_dac2")
+    nested = any(t[0][0] in "xX" and "hyad_dac" in [x.lower() for x in t[1:]] for t in body)
+    sep = "." if nested else "_"
+    return GUESS_TOP + [f"xdf.{n}" for n in GUESS_DAC] + [f"xds.x1{sep}{n}" for n in GUESS_DAC]
 
 
 EXCITE = {"a": "va", "b": "vb", "m": "vm", "bp": "vhbp", "lp": "vhlp"}
@@ -289,7 +352,8 @@ def core_ac(keys, vm, guess, with_noise, per_dec=10):
         # at zero input: the model carries each stage's gm(Iout) from the DC sweeps
         va = vb = vm
         g = guess[k]
-        sets = ".nodeset " + " ".join(f"v({n})={np.interp(0.0, g['vd'], g[n]):.5f}" for n in GUESS)
+        sets = ".nodeset " + " ".join(f"v({n})={np.interp(0.0, g['vd'], v):.5f}"
+                                      for n, v in g.items() if n != "vd")
         runs = [f"alterparam code={c}", f"alterparam qt={q}", f"alterparam vm={vm:.6f}",
                 f"alterparam va={va:.7f}", f"alterparam vb={vb:.7f}", "reset"]
         for x, src in EXCITE.items():
@@ -358,13 +422,47 @@ def filter_sim():
     return out
 
 
+# ---- the channel hyad4 ---------------------------------------------------------
+
+def channel_peak(name):
+    """Centre frequency and peak gain of |BP/iin| in an AC file of the run folder."""
+    tab = hp.read_ac(name)
+    try:
+        return hyad.peak(tab.scale, hp.ratio(tab, "bp", "iin"))
+    except ValueError as exc:
+        raise BenchError(f"{name}: {exc}") from None
+
+
+def channel_sim():
+    runs = []
+    for c in CODES:
+        runs += [f"alterparam code={c}", f"alterparam qt={QT}", "reset",
+                 "ac dec 100 1k 1meg", "let iin = -i(vpd)", "let bp = i(vbp)",
+                 f"wrdata ch_ac_{c:02d}.dat iin bp", "destroy all"]
+    deck("ch.sp", RUNS="\n".join(runs))
+    ngspice("ch.sp")
+    return {c: channel_peak(f"ch_ac_{c:02d}.dat") for c in CODES}
+
+
+def channel_ops(codes):
+    """Stage 2's DC point at each code (the model's stage2_op)."""
+    out = {}
+    for k, code in codes.items():
+        try:
+            vdf, vds = hyad.stage2_op(code)
+        except (ValueError, np.linalg.LinAlgError) as exc:
+            raise BenchError(f"channel, code {k}: stage 2's {exc}") from None
+        out[k] = {"vdf": vdf, "vds": vds}
+    return out
+
+
 # ---- main ----------------------------------------------------------------------
 
-def fit(keys, vm, noise_keys):
-    dc = core_dc([k for k in keys if k in noise_keys], vm)
+def fit(keys, vm, noise_keys, nodes):
+    dc = core_dc([k for k in keys if k in noise_keys], vm, nodes)
     rest = [k for k in keys if k not in noise_keys]
     if rest:
-        dc.update(core_dc(rest, vm, VD_SWEEP, "core_dc_sweep.sp"))
+        dc.update(core_dc(rest, vm, nodes, VD_SWEEP, "core_dc_sweep.sp"))
     ops = {}
     for k in keys:
         try:
@@ -384,16 +482,27 @@ def main():
     for name in ("mid.sp", "pdr.sp"):
         deck(name)
     mims, fixed = top_caps()
+    mims4, wires4 = cell_caps("hyad4")
     with open(env("SIGNOFF_NETLIST")) as fh:
-        wiring = top_wiring(fh.read())
+        netlist = fh.read()
+    wiring = top_wiring(netlist)
     if wiring is not None:              # the macro is extracted: its own wiring, not estimates
         fixed.update(wiring)
-    caps = {**caps_deck(mims), **fixed}
+    wiring = top_wiring(netlist, "hyad4")
+    if wiring is not None:              # the channel is extracted: its own wiring
+        wires4.update(wiring)
+    measured = caps_deck({**mims, **{f"ch_{r}": u for r, u in mims4.items()}})
+    caps = {**{r: measured[r] for r in mims}, **fixed}
+    chcaps = {**{r: measured[f"ch_{r}"] for r in mims4}, **wires4, "cpd": fixed["cpd"]}
     for k in ("cwa", "cwb", "cwm"):
         print(f"{k}_ff = {caps[k] * 1e15:.4g}")
+    for k in ("cwa", "cwb", "cwm", "cwa2", "cwb2"):
+        print(f"ch_{k}_ff = {chcaps[k] * 1e15:.4g}")
     mid_log, mid = port("mid")
     pdr_log, pdr = port("pdr")
     pdr["hp_dc"] = echoed(pdr_log, "pdr_hp_na", "pdr.sp") * 1e-9
+    tab = hp.read_ac("pdr_vm_ac.dat")
+    pdr["t"] = hyad.interp_c(pdr["f"], tab.scale, tab.cplx("t"))
     vm = echoed(mid_log, "vmid_v", "mid.sp")
     sweep = os.environ.get("HYAD_MODEL_SWEEP") == "1"
     keys = [f"{c}" for c in CODES]
@@ -401,10 +510,12 @@ def main():
         keys += [f"{c}q{q}" for q in range(4) for c in range(16) if not (q == QT and c in CODES)]
     p = {"corner": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
          "temp": float(env("SIGNOFF_TEMP")), "caps": caps, "mid": mid, "pdr": pdr,
-         "codes": fit(keys, vm, [f"{c}" for c in CODES])}
+         "codes": fit(keys, vm, [f"{c}" for c in CODES], guess_nodes(netlist))}
+    p["ch"] = {"caps": chcaps, "op": channel_ops({f"{c}": p["codes"][f"{c}"] for c in CODES})}
     params.save(p, os.path.join(sdir, "params.json"))
     p = params.load(os.path.join(sdir, "params.json"))
     sim = filter_sim()
+    chsim = channel_sim()
 
     out = hp.Out()
     figs = {"f0": ([], []), "q": ([], []), "noise": ([], [])}
@@ -438,6 +549,27 @@ def main():
                  f"{sm['go_B'] * 1e9:.2f} nS")
         top = sorted(share.items(), key=lambda kv: -kv[1])[:4]
         out.note(f"model code {c} noise shares: " + ", ".join(f"{n} {100 * v:.0f}%" for n, v in top))
+    figs.update({"ch_f0": ([], []), "ch_gain": ([], [])})
+    for c in CODES:
+        k = f"{c}"
+        try:
+            fc, gc = hyad.predict_channel(p, k)
+        except ValueError as exc:
+            raise BenchError(f"model of the channel, code {c}: {exc}") from None
+        sfc, sgc = chsim[c]
+        figs["ch_f0"][0].append(fc)
+        figs["ch_f0"][1].append(sfc)
+        figs["ch_gain"][0].append(gc)
+        figs["ch_gain"][1].append(sgc)
+        out.fig(f"ch_f0_model_c{c:02d}_khz", fc / 1e3)
+        out.fig(f"ch_f0_sim_c{c:02d}_khz", sfc / 1e3)
+        out.fig(f"ch_gain_model_c{c:02d}", gc)
+        out.fig(f"ch_gain_sim_c{c:02d}", sgc)
+        op2 = p["ch"]["op"][k]
+        _, ks1 = hyad.compression(p["codes"][k])
+        _, ks2 = hyad.compression(hyad.stage2(p, k))
+        out.note(f"model of the channel, code {c}: stage 2 at vA2 - vMID {op2['vdf'] * 1e3:+.2f} "
+                 f"mV, vB2 - vMID {op2['vds'] * 1e3:+.2f} mV, gmS x{ks2:.3f} (stage 1 x{ks1:.3f})")
     try:
         for name in figs:
             out.fig(f"{name}_err_pct", hyad.worst_error(*figs[name]))

@@ -4,7 +4,9 @@ The Python model of Hyad (`model/`) is the filter's node equations (architecture
 the blocks' own small-signal and large-signal behaviour, as block decks measure it at the same
 corner. It predicts f0, Q, the input-referred noise, the DC point and offsets, and BP distortion;
 the command bench `model` (`benches/model/run.py`) fits it and holds it to the whole filter on
-f0 at codes 0, 8 and 15 (the locked row `model`, at most 5%).
+f0 at codes 0, 8 and 15 (the locked row `model`, at most 5%). The same parameters, with a second
+core at its own DC point, predict the fourth-order channel hyad4's centre frequency and peak gain
+(section 8).
 
 ## 1. Equations
 
@@ -14,7 +16,7 @@ In small-signal voltages from ground, with Is the photodiode current delivered i
     A:     Is + Y_AA vA + Y_AB vB + Y_AM vM - sCpd (vA - vP) - sC1m (vA - vM) - sCwA vA = 0
     B:          Y_BA vA + Y_BB vB + Y_BM vM - sC2 (vB - vM) - sCwB vB                = 0
     VMID:       Y_MM vM - Ymid vM + sC1m (vA - vM) + sC2 (vB - vM) - s(Cb + CwM) vM   = 0
-    PDR:  -Is + sCpd (vA - vP) - Ypdr vP                                              = 0
+    PDR:  -Is + sCpd (vA - vP) - Ypdr (vP - T vM)                                     = 0
     BP  = Y_BP,A vA + Y_BP,M vM
 
 Y_nk is the core's admittance with its two DACs: the current delivered into node (or pin) n per
@@ -24,6 +26,14 @@ this is sC1 vA = Is - gmF vA - gmS vB, sC2 vB = gmF vA. What the model adds to t
 - **Cx and VMID's impedance (S3).** Cpd returns to PDR, whose admittance Ypdr is the conveyor's;
   C1m and C2 return to VMID, whose admittance is hyad_mid's Ymid with Cb and the wire load, so the
   capacitor currents move VMID and feed back through Cpd.
+- **PDR following VMID.** VB's bypass returns to VMID (design notes 73), so PDR follows VMID in
+  band: the conveyor is Ypdr on a source T vM, T being vPDR per volt at its VMID port with PDR
+  open (0.78 at 20 kHz and 0.85 from 60 kHz up at tt, falling toward DC below a few kHz). Cpd
+  then carries sCpd (vA - vP), less of vM than with PDR held. Without T the model's f0 read 1.5
+  and 1.9% low at codes 8 and 15 at tt (schematic runs, section 8); with it 0.5% high at each
+  code. The conveyor's own admittance at its VMID port (about 0.3 uS in band) and its
+  PDR-to-VMID transfer moved f0 by 0.01% in a trial and are left out. The tables of sections 3,
+  5 and 6 were made before T.
 - **gm and its compression gm(Iout) (R2).** The stages' DC transfer curves are swept; the model
   solves the filter's DC point (B's legs cancel, A's legs return the 30 nA ambient) and scales
   each stage's gm by its slope there over its slope at zero input. gmS carries the ambient: at
@@ -55,19 +65,22 @@ flat (before, the core extracted and the DAC, conveyor and mid-rail schematic).
 
 | deck | block | gives |
 |---|---|---|
-| caps.sp | each cap_cmim of `hyad` (read from cells/hyad.spice) | C1m, C2, Cb at the corner |
+| caps.sp | each cap_cmim of `hyad` and `hyad4` (from their cells) | C1m, C2, Cb; the channel's C1m, C2, Cb, C1s, C2s |
 | mid.sp | hyad_mid alone | VMID, Ymid (AC), Norton noise |
-| pdr.sp | hyad_pdr at the 30 nA ambient, NB from a master copy | Ypdr (AC), Norton noise |
+| pdr.sp | hyad_pdr at the 30 nA ambient, NB from a master copy | Ypdr (AC), Norton noise; T (AC, its VMID port excited, PDR open) |
 | core_dc.sp | hyad_vdta on its DACs (hyad_dac, hyad_dac2), VMID, A, B and the outputs held | DC curves of every leg against vA - vMID and vB - vMID, ±0.25 V |
 | core_ac_N.sp | the same block at zero input, code N | Y of A, B, VMID, BP, LP (each excited in turn); legs' short-circuit noise |
 | filter.sp | `hyad` through the benches' fixture, codes 0, 8, 15 | the transistor f0, Q, noise, LP DC |
+| ch.sp | `hyad4` through the channel's fixture (benches/fixture4.inc), codes 0, 8, 15 | the channel's centre frequency and peak gain |
 
-Cpd (2 pF) is read from benches/fixture.inc. The wire loads at IN, B and VMID are the macro's own
+Cpd (2 pF) is read from benches/stimulus.inc. The wire loads at IN, B and VMID are the macro's own
 wiring, read from the flat extraction of hyad less its blocks' own extractions (each capacitor
 counted at both its nets; printed as cwa_ff, cwb_ff, cwm_ff); on a schematic run they are the
-estimates that cells/hyad.spice held before the macro was drawn, now none. The
+estimates that cells/hyad.spice held before the macro was drawn, now none. The channel's are read
+the same way from hyad4's flat extraction (section 8; printed as ch_cwa_ff to ch_cwb2_ff). The
 parameters are written to `params.json` in the run folder (`model/params.py`; anything missing or
-not a finite number fails). A bench run takes 1 min 20 s to 1 min 30 s on one core.
+not a finite number fails). A bench run takes about 1 min 40 s on one core with the channel
+(tt, schematic, section 8); it took 1 min 20 s to 1 min 30 s without it.
 
 ## 3. The model against the filter
 
@@ -178,7 +191,18 @@ finite VMID impedance lowers f0 (S3); tanh compression with 30 nA out of gmS giv
 A is input noise through the BP response; the worst error is found in both orders and with
 either sign; HP's DC sums both copies and the conveyor with their signs; a missing, garbled,
 incomplete or NaN parameter file fails, and so do the report command on it, a run log without a
-figure, and the bench outside signoff.
+figure, and the bench outside signoff. PDR following VMID fully (T = 1) takes back the f0 that a
+finite VMID impedance costs. The channel: two identical ideal stages peak at their f0 with gain
+1; with stage 2's C1 doubled the channel is the product of the two textbook responses, its
+centre and peak those of the product on a fine grid; the ambient compresses stage 1's gmS alone;
+stage 1's BP offset sets stage 2's DC point with its sign; VMID's current is
+Is - sCpd (vA - vP) - LP1 + BP1 - LP2, both stages' capacitor currents; the peak finder's
+known answers, and a NaN, a peak at the sweep's end, a short, reversed or zero response fail;
+the channel's parameters round-trip and a missing, unknown-code, NaN or zero entry fails; the
+bench reads hyad4's MIMs (an unknown or missing one fails), its wiring from a flat extraction
+(a missing net fails), the DAC's guessed nodes on a schematic and an extraction, and a run
+file's peak (a peak at the end, a garbled or missing file fails); the channel's table is
+written, and a log short of a figure fails.
 
 ## 5. THD against amplitude
 
@@ -248,3 +272,71 @@ Generated by `make model-sweep` (model/report.py sweep), HYAD_MODEL_SWEEP=1 sign
 - Not modelled: HP's and LP's frequency responses (the model's output is BP; the HP and LP copies
   are fitted, Y_HPF,A, Y_HPS,B and Y_LP,B, and enter HP's and LP's DC only); VMID's and PDR's
   large-signal behaviour in THD; mismatch.
+
+## 8. The channel hyad4
+
+The channel (architecture, section 7.6) is stage 1, the filter hyad, whose BP leg feeds node A2
+of stage 2, a second hyad_vdta on stage 1's DAC gates and VMID, with no conveyor. The model
+(`model/hyad.py`, `channel_network`) adds A2 and B2 to the filter's node equations:
+
+    A2:   Y1_BP,A vA + Y1_BP,M vM + Y1_BP,BP vA2
+              + Y2_AA vA2 + Y2_AB vB2 + Y2_AM vM - sC1s (vA2 - vM) - sCwA2 vA2   = 0
+    B2:   Y2_BA vA2 + Y2_BB vB2 + Y2_BM vM - sC2s (vB2 - vM) - sCwB2 vB2           = 0
+    VMID: the filter's row + Y2_MM vM + sC1s (vA2 - vM) + sC2s (vB2 - vM)
+    BP  = Y2_BP,A vA2 + Y2_BP,M vM
+
+Stage 1 is the filter's rows as they are (section 1), on the channel's own capacitors and
+wiring. The channel's centre frequency is the peak of |BP/Is|, and its peak gain |BP/Is| there:
+the largest point of a 100-a-decade grid, refined by a parabola in log f and log |BP/Is| (`peak`,
+the same on the transistors' response).
+
+What it carries:
+- **Stage 2's own DC point.** Stage 2 is the same core on the same DAC gates, so its Y and DC
+  sweeps are stage 1's (core_dc.sp, core_ac_N.sp); only its DC point differs. Its A2 takes stage
+  1's BP leg at stage 1's DC point (the tails' difference, S4) instead of the ambient, so its gmS
+  is not compressed: at code 0 stage 1's gmS is x0.818 of its zero-input value at tt and stage
+  2's x1.000 (B2 0.4 mV under VMID at tt, 3.3 mV at ff; the bench's notes).
+- **Stage 1's BP leg as stage 2's source**, with its output admittance Y1_BP,BP (its conductance
+  and drain capacitance) on A2.
+- **Stage 2's capacitors**: C1s, its one MIM at A2 (7.0 pF), and C2s, its two units at B2, each
+  as caps.sp measures it at the corner. A2 has no photodiode, so no Cx term: all of C1s returns
+  to VMID.
+- **Stage 2's capacitor currents in VMID.** Both stages' capacitors and both cores' inputs
+  return to the one VMID. The model adds stage 2's capacitor currents and its core's VMID
+  admittance to VMID's row, so they flow in Zmid = 1/(Ymid + sCb + ...) with stage 1's; VMID then
+  moves both stages through their Y_AM and Y_BM, and stage 1 through Cpd (less T vM, section 1).
+  For ideal cores the current in Zmid is Is - sCpd (vA - vP) - LP1 + BP1 - LP2 (a test): stage
+  2 adds BP1 - LP2, about as much as stage 1's share near f0.
+- **Wiring.** On an extracted hyad4, cwa, cwb, cwm, cwa2 and cwb2 are its flat extraction's
+  capacitance at IN, B, VMID, A2 and B2 less the blocks' own: the core's A and B at IN and B
+  and at B2, the core's A and BP at A2 (stage 1's BP net is in Y1_BP,BP), and at VMID two cores,
+  both DACs, the conveyor and the mid-rail. A hyad4 extraction without one of those nets
+  fails. On a schematic run they are cells/hyad4.spice's wire loads (none).
+
+What it leaves out:
+- Y2_MM counts the DACs' VMID admittance (their replicas' gates) a second time: femtofarads
+  against the 43 pF of filter capacitors on VMID (Cb and both stages' C1m and C2).
+- The DAC gates' load: both cores' tails on one DAC's gates; the gates carry no DC and their
+  AC motion is through VMID, already in Y_AM and Y_BM.
+- The unpinned legs (stage 1's LPX and gmS HP copy, stage 2's LP, LPX and HP copies) end on VSS
+  in hyad4 and are held at 0.55 V in the block decks; they are held nodes in both, so they are
+  not in the network, but their operating points differ.
+- Stage 2's A2 sits at its own DC point, where core_ac holds BP at 0.55 V for Y1_BP,BP.
+- Noise, THD, HP and LP of the channel: the model's channel gives BP's small-signal response only.
+
+The bench simulates hyad4 through benches/fixture4.inc at codes 0, 8 and 15 (ch.sp, AC 1 kHz to
+1 MHz, 100 points a decade), reads the same two figures from |BP/iin| and prints, beside each
+code's, ch_f0_err_pct and ch_gain_err_pct, the worst |model - channel| / channel over the codes.
+Any failed simulation, a peak at the sweep's end or an unread figure fails the bench (exit 1).
+
+<!-- generated: model-channel -->
+<!-- end: model-channel -->
+
+The largest error is at ff, code 0, where stage 1's gmS is most compressed: there the model's
+node B reads 2.3% under the transistors' at 1 to 10 kHz (LP = gmS vB = Is, so the model's
+compressed gmS is about 2.3% high) and A 4.4% under, against 1% at tt. The filter's own f0 error
+is largest there too (section 3: not traced yet); stage 2 carries no ambient, so the channel's
+error at ff, code 0 is smaller than the filter's.
+
+Not run: the channel on hyad4's extraction (its layout is not drawn in this tree), the crossings
+and the sweep over codes and QT; the figures above are from schematic runs.
