@@ -8,13 +8,14 @@
 * 2's node A2.
 * Stage 2 is a second core, hyad_vdta, on stage 1's tail and cascode gates and on the same VMID:
 * no DAC, mid-rail or pin pulls of its own, and no conveyor (T2: on a stand-in capacitor a
-* conveyor gives no highpass, since BP1 enters A2 directly). Node A2 has no photodiode, so its C1m
-* carries more MIM, to VMID; its C2 is stage 1's, two units. With 2 pF more (5.66 pF, C1 equal to
-* stage 1's on paper) the channel's centre sat 5.1 / 2.1 / 3.5% above stage 1's f0 at codes 0 /
-* 8 / 15 at tt, 6.6% at code 0 at ff (schematic, ch_resp): the 30 nA ambient compresses stage 1's
-* gmS (its Q 0.92 and f0 7.5% under stage 2's at code 0, tt), and the real responses put the
-* cascade's peak above both stages' fitted f0. 7.0 pF puts the channel's centre within -2.6 to
-* +3.1% of stage 1's f0 over codes 0, 8, 15 and the three corners (design notes 113).
+* conveyor gives no highpass, since BP1 enters A2 directly). Node A2 has no photodiode, so its
+* C1m carries more MIM, to VMID. With 2 pF more (5.66 pF, C1 equal to stage 1's on paper) and
+* C2 as stage 1's, the channel's centre sat 5.1 / 2.1 / 3.5% above stage 1's f0 at codes 0 / 8 /
+* 15 at tt, 6.6% at code 0 at ff (schematic, ch_resp): the 30 nA ambient compresses stage 1's gmS
+* (its Q 0.92 and f0 7.5% under stage 2's at code 0, tt), and the real responses put the
+* cascade's peak above both stages' fitted f0. Both of stage 2's capacitors are 11% larger than
+* that: f0 falls 11% and Q stays (design notes 113 and 114: with all of it in C1, Q rose to 1.11
+* and the start-up at ss took 201 us; with all of it in C2, Q fell to 0.91 and the noise rose 4%).
 *
 * Pinned outputs: BP, the channel's bandpass (stage 2's BP copy); BP1, stage 1's bandpass (its
 * gmF copy that hyad sums into HP), a second-order output that settles faster and shows stage 1's
@@ -48,9 +49,10 @@ XC2A B    VMID  cap_cmim  w=61.94u l=61.94u ; C2 = 2 C1, two units of 5.75 pF
 XC2B B    VMID  cap_cmim  w=61.94u l=61.94u
 XCBA VMID VSS   cap_cmim  w=56.57u l=56.57u ; Cb 9.6 pF, two units of 4.8 pF
 XCBB VMID VSS   cap_cmim  w=56.57u l=56.57u
-* Stage 2's: C1m and what stands for Cpd in one unit, 1.5 fF/um2 and 40 aF/um of edge: 68.26 um
-* gives 6.99 + 0.01 pF (4659 um2, under MIM.g's 5625); C2 as stage 1's.
-XC1S A2   VMID  cap_cmim  w=68.26u l=68.26u ; 7.0 pF: the channel's centre on stage 1's f0
-XC2C B2   VMID  cap_cmim  w=61.94u l=61.94u ; C2: two units of 5.75 pF
-XC2D B2   VMID  cap_cmim  w=61.94u l=61.94u
+* Stage 2's, 1.5 fF/um2 and 40 aF/um of edge, each unit under MIM.g's 5625 um2: C1m with what
+* stands for Cpd in one unit, 64.6 um for 6.26 + 0.01 pF (4173 um2); C2 = 2 C1 as two units of
+* 65.1 um, 6.36 + 0.01 pF each (4238 um2).
+XC1S A2   VMID  cap_cmim  w=64.6u  l=64.6u  ; 6.27 pF = 1.11 x (3.66 + 2 pF)
+XC2C B2   VMID  cap_cmim  w=65.1u  l=65.1u  ; C2 12.7 pF = 1.11 x stage 1's 11.5 pF
+XC2D B2   VMID  cap_cmim  w=65.1u  l=65.1u
 .ends hyad4

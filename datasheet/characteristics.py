@@ -6,10 +6,13 @@
 
 VALUES is the spec/values.csv that `signoff run` leaves (row, where, value, unit, netlist), CONFIG
 the configuration (signoff/hyad.toml) whose [[spec]] rows, with those of the files it includes,
-give each row's limits, unit and words.  For every row the worst value over the corners is the one
+give each row's limits, unit and words. The channel hyad4's rows (named ch_...) make a table of
+their own.  For every row the worst value over the corners is the one
 with the least margin to its limits (the lowest for a row with a minimum alone, the highest for one
-with a maximum alone).  Prints a markdown table, or with --doc rewrites the lines between
-'<!-- characteristics.py begin -->' and '<!-- characteristics.py end -->' of DOC.
+with a maximum alone).  Prints the markdown tables, or with --doc rewrites the lines between
+'<!-- characteristics.py begin -->' and '<!-- characteristics.py end -->' of DOC (the filter's
+rows) and between '<!-- characteristics.py channel begin -->' and '<!-- characteristics.py
+channel end -->' (the channel's, when the configuration has any).
 
 A row of the configuration with no value is printed as not measured; a value whose row is not in
 the configuration, a missing file, an unparsed value or a missing marker fails with exit 2.
@@ -24,6 +27,9 @@ import tomllib
 
 BEGIN = "<!-- characteristics.py begin -->"
 END = "<!-- characteristics.py end -->"
+CH_BEGIN = "<!-- characteristics.py channel begin -->"
+CH_END = "<!-- characteristics.py channel end -->"
+CH = "ch_"            # the channel hyad4's rows
 
 # where each row's figure comes from; every other row simulates the whole macro's extraction
 SOURCE = {
@@ -34,6 +40,7 @@ SOURCE = {
     "model": "model against the whole macro, extracted",
 }
 WHOLE = "whole macro, extracted"
+CHANNEL = "channel hyad4, extracted"
 
 
 class TableError(Exception):
@@ -76,7 +83,9 @@ def netlists_of(path):
 def source(name, netlists):
     """Where the row's figure comes from: its block or the whole macro, extracted, unless a value
     of the run was simulated on the schematic."""
-    s = SOURCE.get(name, WHOLE)
+    s = SOURCE.get(name, CHANNEL if name.startswith(CH) else WHOLE)
+    if name == CH + "model":
+        s = "model against the channel hyad4, extracted"
     return s.replace("extracted", "schematic") if "schematic" in netlists.get(name, ()) else s
 
 
@@ -120,11 +129,12 @@ def limit_text(spec):
     return f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
 
 
-def table(config, values, run):
-    specs = rows_of(config)
+def table(config, values, run, channel=False):
+    """The filter's rows, or with channel the channel's (ch_...)."""
+    specs = [s for s in rows_of(config) if s["name"].startswith(CH) == channel]
     vals = values_of(values)
     nets = netlists_of(values)
-    names = {s["name"] for s in specs}
+    names = {s["name"] for s in rows_of(config)}
     stray = sorted(set(vals) - names)
     if stray:
         raise TableError(f"{values}: rows not in {config}: {', '.join(stray)}")
@@ -149,17 +159,17 @@ def table(config, values, run):
     return "\n".join(lines)
 
 
-def rewrite(doc, text):
+def rewrite(doc, text, begin=BEGIN, end=END):
     if not os.path.isfile(doc):
         raise TableError(f"{doc}: no such file")
     with open(doc) as fh:
         body = fh.read()
-    if body.count(BEGIN) != 1 or body.count(END) != 1 or body.index(BEGIN) > body.index(END):
-        raise TableError(f"{doc}: needs one '{BEGIN}' line before one '{END}' line")
-    head, rest = body.split(BEGIN)
-    _, tail = rest.split(END)
+    if body.count(begin) != 1 or body.count(end) != 1 or body.index(begin) > body.index(end):
+        raise TableError(f"{doc}: needs one '{begin}' line before one '{end}' line")
+    head, rest = body.split(begin)
+    _, tail = rest.split(end)
     with open(doc, "w") as fh:
-        fh.write(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+        fh.write(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv):
@@ -170,10 +180,17 @@ def main(argv):
     ap.add_argument("--doc")
     a = ap.parse_args(argv)
     text = table(a.config, a.values, a.run)
+    has_ch = any(s["name"].startswith(CH) for s in rows_of(a.config))
+    ch_text = table(a.config, a.values, a.run, channel=True) if has_ch else None
     if a.doc:
         rewrite(a.doc, text)
+        if ch_text is not None:
+            rewrite(a.doc, ch_text, CH_BEGIN, CH_END)
     else:
         print(text)
+        if ch_text is not None:
+            print()
+            print(ch_text)
 
 
 if __name__ == "__main__":

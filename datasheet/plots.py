@@ -13,6 +13,7 @@ bench's data files and post.log.  Writes into OUTDIR:
   qtrim.png      Q at mid code against QT, every corner and temperature (tune's post.log)
   noise.png      BP output noise current density, mid and top code, tt and ss at 70 C
   startup.png    VMID, node A and node B after the supply ramp, tt, ss, ff (startup.dat)
+  channel.png    the channel hyad4: |BP/Iin| and stage 1's |BP1/Iin| at codes 0, 8, 15, tt (ch_resp)
   thd.png        BP THD against input amplitude (--thd: the model's CSV, amp_pct, corner columns)
 
 A missing folder, file or figure, or a file that does not parse, fails with exit 2.
@@ -99,6 +100,16 @@ def responses(spec, corner="tt"):
     for tag, name in (("mid", "resp.dat"), ("code 0", "resp_c00.dat")):
         tab = table(os.path.join(run_dir(spec, "resp", corner), name), "ac")
         out[tag] = (tab.scale, {n: np.abs(hp.ratio(tab, n, "iin")) for n in ("lp", "bp", "hp")})
+    return out
+
+
+def channel(spec, corner="tt"):
+    """{code: (f, |bp/iin|, |bp1/iin|)}: the channel's and stage 1's bandpass, codes 0, 8, 15."""
+    out = {}
+    for code in (0, 8, 15):
+        tab = table(os.path.join(run_dir(spec, "ch_resp", corner), f"ch_c{code:02d}.dat"), "ac")
+        out[code] = (tab.scale, np.abs(hp.ratio(tab, "bp", "iin")),
+                     np.abs(hp.ratio(tab, "bp1", "iin")))
     return out
 
 
@@ -209,6 +220,17 @@ def plot_all(spec, outdir, run, thd=None):
     ax.set_ylabel("V")
     ax.legend(fontsize=5, ncol=3)
     made.append(_save(plt, fig, outdir, "startup.png", f"code 0; {run}"))
+
+    plt, fig, ax = _fig()
+    for (code, (f, h, h1)), col in zip(channel(spec).items(), ("C0", "C1", "C2")):
+        ax.semilogx(f, 20 * np.log10(h), "-", color=col, lw=1, label=f"BP, code {code}")
+        ax.semilogx(f, 20 * np.log10(h1), ":", color=col, lw=0.9, label=f"BP1, code {code}")
+    ax.set_ylim(-60, 5)
+    ax.set_xlim(1e3, 1e6)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|I_out / I_in| (dB)")
+    ax.legend(fontsize=6, ncol=2)
+    made.append(_save(plt, fig, outdir, "channel.png", f"hyad4, tt, QT 01; {run}"))
 
     if thd:
         amp, cols = thd_csv(thd)

@@ -8,14 +8,14 @@
 #
 # Floor plan: the macro hyad's row and channel, with the second core XV2 (the same GDS as XV)
 # placed right of XV, and stage 2's capacitors over block area that hyad leaves free:
-#   XC1S    over XV2 (69.5 um of Metal5 on a 73.9 um wide core), the place hyad's XC2A has on XV
+#   XC1S    over XV2 (65.8 um of Metal5 on a 73.9 um wide core), the place hyad's XC2A has on XV
 #   XC2C,   stacked over the DAC XDS's left 85 um, which carries neither its own MIM (that lies
 #   XC2D    over its right 40 um) nor any Metal4 or Metal5; the upper unit reaches above the DAC
-#           to the conveyor's height, its straps passing 1 um right of the lower one
+#           and 4.9 um above the conveyor, its straps passing 1 um right of the lower one
 # Stage 1's five capacitors keep hyad's places, and every capacitor's bottom plate is VMID or
-# VSS, so only quiet nets face the blocks' wiring. The row's height stays the conveyor's, so the
-# channel costs the core's width and gap (76.9 um) and one more track (A2, B2 and BP1 come, HP
-# and LPX go): 580.5 x 149.4 um against hyad's 503.6 x 148.8. A capacitor field of its own for
+# VSS, so only quiet nets face the blocks' wiring. The channel costs the core's width and gap
+# (76.9 um), one more track (A2, B2 and BP1 come, HP and LPX go) and the upper C2 unit's 4.9 um
+# above the row: 580.5 x 154.3 um against hyad's 503.6 x 148.8 (make layout). A capacitor field of its own for
 # the two C2 units would cost another 66 um of width for area that XDS leaves free. The two
 # cores lie side by side, so that the gate tracks that both use and A2, from XV's BP port to
 # XV2's A port and XC1S, stay short. A narrower row would need a block over another (the pin
@@ -47,9 +47,9 @@ PINS4 = ['VDD', 'VSS', 'IBIAS', 'IN', 'PDR', 'LP', 'BP', 'BP1', 'F3', 'F2', 'F1'
 
 # ---- the filter capacitors: stage 1's as in hyad, then stage 2's (as hyad.py's CAPS) -----
 CAPS4 = CAPS + [
-    ('XC1S', 68.26, 'A2', 'VMID', 'XV2', (0.5, 0.5), 'left'),     # 7.0 pF
-    ('XC2C', 61.94, 'B2', 'VMID', 'XDS', (0.5, 0.5), 'left'),
-    ('XC2D', 61.94, 'B2', 'VMID', 'XDS', (3.5, 64.5), 'right'),   # straps 1 um right of XC2C
+    ('XC1S', 64.6, 'A2', 'VMID', 'XV2', (0.5, 0.5), 'left'),      # 6.27 pF
+    ('XC2C', 65.1, 'B2', 'VMID', 'XDS', (0.5, 0.5), 'left'),
+    ('XC2D', 65.1, 'B2', 'VMID', 'XDS', (3.5, 67.66), 'right'),   # straps 1 um right of XC2C
 ]
 
 # ---- channel: the blocks' own nets first, those with macro pins under them -------------

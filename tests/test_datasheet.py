@@ -64,6 +64,21 @@ def test_responses_are_magnitudes_over_the_input(tmp_path):
     assert np.allclose(h["lp"], 2) and np.allclose(h["bp"], 0.5) and np.allclose(h["hp"], 0.25)
 
 
+def test_channel_curves_are_magnitudes_over_the_input(tmp_path):
+    d = tmp_path / "ch_resp" / "tt"
+    d.mkdir(parents=True)
+    head = " frequency iin iin lp lp bp bp bp1 bp1\n"
+    row = " {f} -1 0 -1 0 0 -0.25 3 0\n"        # bp = 0.25, bp1 = 3: unequal, not swapped
+    for code in (0, 8, 15):
+        (d / f"ch_c{code:02d}.dat").write_text(head + row.format(f=1e3) + row.format(f=2e3))
+    r = plots.channel(str(tmp_path))
+    f, h, h1 = r[8]
+    assert np.allclose(h, 0.25) and np.allclose(h1, 3) and sorted(r) == [0, 8, 15]
+    os.remove(d / "ch_c15.dat")
+    with pytest.raises(plots.hp.PostError, match="no such file"):
+        plots.channel(str(tmp_path))
+
+
 def test_thd_csv_columns_by_corner(tmp_path):
     p = tmp_path / "thd.csv"
     p.write_text("amp_pct,tt,ss\n5,0.5,0.7\n50,6.0,4.0\n")
@@ -205,6 +220,24 @@ def test_table_rewrites_between_markers_only(tmp_path):
     doc.write_text("no markers\n")
     with pytest.raises(table.TableError, match="needs one"):
         table.rewrite(str(doc), "new")
+
+
+def test_channel_rows_make_their_own_table(tmp_path):
+    v, c = project(tmp_path, "noise,tt,0.2,nA,configured\nch_gain,tt,1.1,,configured\n")
+    with open(c, "a") as fh:
+        fh.write('[[spec]]\nname = "ch_gain"\nfigure = "c.g"\nmin = 0.8\nmax = 1.2\n')
+    main_text = table.table(c, v, "r")
+    ch_text = table.table(c, v, "r", channel=True)
+    assert "| ch_gain |" not in main_text and "| noise |" in main_text
+    assert "| noise |" not in ch_text and row_of(ch_text, "ch_gain")[7] == "channel hyad4, extracted"
+    doc = tmp_path / "ds.md"
+    doc.write_text(f"a\n{table.BEGIN}\n{table.END}\nb\n{table.CH_BEGIN}\n{table.CH_END}\n")
+    table.main([v, c, "--run", "r", "--doc", str(doc)])
+    text = doc.read_text()
+    assert text.index("| noise |") < text.index(table.CH_BEGIN) < text.index("| ch_gain |")
+    doc.write_text(f"a\n{table.BEGIN}\n{table.END}\n")      # no place for the channel's rows
+    with pytest.raises(table.TableError, match="channel begin"):
+        table.main([v, c, "--run", "r", "--doc", str(doc)])
 
 
 def test_noise_table_joins_resistor_source_names(tmp_path):

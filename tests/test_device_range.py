@@ -116,8 +116,15 @@ def test_dac2_in_range():
 
 def test_every_cell_is_tested():
     # a new cell file must get its own test above
-    tested = {"hyad", "hyad_vdta", "hyad_dac", "hyad_dac2", "hyad_mid", "hyad_pdr", "hyad_pins"}
+    tested = {"hyad", "hyad4", "hyad_vdta", "hyad_dac", "hyad_dac2", "hyad_mid", "hyad_pdr",
+              "hyad_pins"}
     assert {p.stem for p in (ROOT / "cells").glob("*.spice")} == tested
+
+
+def test_channel_in_range():
+    # the channel hyad4 holds no MOS of its own either: the blocks (tested above) and capacitors
+    with pytest.raises(ValueError, match="no MOS"):
+        devices(ROOT / "cells" / "hyad4.spice")
 
 
 def test_top_in_range():

@@ -347,3 +347,61 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   macro.
 - **Not built yet**: the fourth-order channel hyad4.
 - **At the crossings** (`make crossings` on the drawn macro, docs/crossings.md) every row of the blocks' shortest benches holds, and function_tt, a row that the specification judges at tt alone, reads 1.022 dB at ff with the MIM at wcs, 1.32 V and 70 C (pending cross-function-tt).
+
+## 10. The fourth-order channel hyad4
+
+`hyad4` (cells/hyad4.spice) is Hyad's filter with a second stage on the same code bus: stage 1's
+bandpass feeds a second VDTA core, which takes its tails and cascode gates from stage 1's DACs
+and its signal ground from the same VMID (architecture 7.6). The channel's bandpass is fourth
+order: 40 dB a decade on each side of its centre, against 20 for hyad's BP. Stage 2 has no
+conveyor and no HP output (review T2); its node A2 carries a MIM of its own to VMID in place of
+the photodiode, sized so that the channel's centre sits on stage 1's f0 (design notes 113, 114).
+
+```
+  PDR, IN o-- stage 1 = hyad (DACs, core, conveyor, mid-rail, pin pulls) --+-- LP  (stage 1's LP)
+  F3..F0, QT1 QT0                                                         +-- BP1 (stage 1's BP)
+                       stage 1's BP --> A2: stage 2 core, C1m2 6.27 pF, C2 12.7 pF -- BP (channel)
+                       stage 2's tails and cascodes on stage 1's DAC gates; VMID shared
+```
+
+### 10.1 Pins
+
+| pin | type | function |
+|---|---|---|
+| VDD, VSS, IBIAS, IN, PDR | as hyad's (section 2) | one photodiode, one bias, one supply for both stages |
+| LP | current output | stage 1's lowpass, DC gain 1: it carries the ambient photocurrent (-Iamb at DC), for an ambient-light reading beside the LED channel |
+| BP | current output | the channel's bandpass, fourth order, peak gain about 1.1 |
+| BP1 | current output | stage 1's bandpass (its second gmF copy, which hyad sums into HP): a second-order output that settles faster, and stage 1's own f0 |
+| F3..F0, QT1, QT0 | static level | as hyad's, for both stages: the code moves both stages' f0 together; QT trims both stages' Q |
+
+Why these outputs: the channel's BP is the sensor's signal; LP keeps hyad's ambient reading, which a
+proximity sensor uses to judge the ambient light beside the LED tone; BP1 gives stage 1 alone.
+Stage 1's HP is not pinned (the channel needs none) and stage 2 has no conveyor, so it has no HP
+(T2). The copies with no pin (stage 1's gmS HP copy and LPX, stage 2's LP, LPX and both HP copies)
+end on VSS inside the cell: each leg's PMOS side sources its quiescent current into VSS, as a held
+output would draw it, and no signal current enters VMID. Hold LP, BP and BP1 between 0.3 V and
+VDD - 0.28 V, as hyad's outputs (an open or shorted output was not run on the channel).
+
+### 10.2 Characteristics
+
+Every row on hyad4's extraction (its layout, `make layout`), at every corner, from the channel's
+benches (`ch_resp`, `ch_noise`, `ch_sel`, `ch_startup`) and the model bench. The centre frequency
+is the peak of |BP/Iin|; stage 1's f0 is the bandpass fit of BP1, as hyad's f0.
+
+<!-- characteristics.py channel begin -->
+<!-- characteristics.py channel end -->
+
+### 10.3 Response
+
+![channel response](plots/channel.png)
+
+The channel's BP (solid) and stage 1's BP1 (dotted) over the input current, at codes 0, 8 and
+15, tt.
+
+### 10.4 Layout
+
+![hyad4 layout](hyad4_layout.png)
+
+hyad's floor plan with the second core XV2 right of stage 1's core, its C1m over it and its two
+C2 units over the gmS DAC's free part (layout/hyad4.py): 580.5 x 154.3 um = 0.0896 mm2 (`make
+layout`), every pin on Metal3 at the bottom edge, LEF in build/lef/hyad4.lef.
