@@ -443,8 +443,9 @@ def test_channel_params_bad_fail(bad):
 
 def test_channel_caps_read_from_hyad4():
     mims, wires = bench_module().cell_caps("hyad4")
-    assert mims["c1s"] == [(pytest.approx(68.26e-6), pytest.approx(68.26e-6))]
-    assert len(mims["c2s"]) == 2 and len(mims["c2"]) == 2 and len(mims["cb"]) == 2
+    assert mims["c1s"] == [(pytest.approx(64.6e-6), pytest.approx(64.6e-6))]
+    assert mims["c2s"] == [(pytest.approx(65.1e-6), pytest.approx(65.1e-6))] * 2
+    assert len(mims["c2"]) == 2 and len(mims["cb"]) == 2
     assert set(wires) == {"cwa", "cwb", "cwm", "cwa2", "cwb2"}
 
 
