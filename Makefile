@@ -3,7 +3,8 @@
 # items and runs the whole sign-off of both configurations.
 CONFIG  := signoff/hyad.toml
 CORE    := signoff/hyad_vdta.toml
-BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise pdr_rin pdr_gnd pins pins_pull model
+BENCHES := resp tune load thd noise spread power sel step startup psr mid_noise pdr_rin dac pdr_gnd pins pins_pull model \
+           ch_resp ch_noise ch_sel ch_startup
 # each block's shortest bench, for the crossings (review R10): mid-rail, conveyor, filter, DACs
 CROSS   := mid_noise pdr_rin resp power tune
 PYTHON  ?= python3

@@ -97,10 +97,16 @@ the corners (least margin), at the corners and temperatures that the row names. 
 extracted" is the drawn macro's extraction (capacitance), flat: every block, the filter capacitors
 and the wiring between them as drawn (section 6); a block row ("hyad_mid alone, extracted") runs
 on its block's own extraction; noise figures are .noise estimates. The model row holds the Python
-model (section 7) against that macro. Stretch rows are printed and gate nothing. In the run named below (`.ci/run` on a clean clone of 833ecf2 with an empty HOME, 40.7 minutes), the filter's sign-off ended SIGNOFF PASS: every binding and project row met at every corner on the whole macro, both planted faults caught.
+model (section 7) against that macro. Stretch rows are printed and gate nothing. The channel
+hyad4's rows (ch_...) are in their own table, section 10.2. In the run named below (`make
+datasheet`, 35 minutes) every row of the filter was met at every corner on the whole macro and
+both planted faults were caught; the run ended SIGNOFF OPEN, not PASS, for the channel's noise
+row alone (section 10.2, pending hyad:spec:ch_noise). The filter's figures are those of the CI
+run of 833ecf2 (SIGNOFF PASS) within 0.1%, but for thd (2.224 against 2.199%, the replica's 2
+Gohm shunt, design notes 112), the model (note 118) and the DAC rows (note 112).
 
 <!-- characteristics.py begin -->
-From `CI run of 833ecf2, 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
+From `signoff run of d11b3f4 (make datasheet; the working tree differed from d11b3f4 in docs, README and pending text alone), 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
 
 | row | what | limit | unit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -108,7 +114,7 @@ From `CI run of 833ecf2, 2026-12-25`; values.csv of that run, worst corner of ea
 | tuning_high | Tuning: highest f0 over the 16 DAC codes | >= 50 | kHz | 58.14 | ss temp=70 | 58.14 to 88.29 | whole macro, extracted | met |
 | q | Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.077 | ff | 1.029 to 1.077 | whole macro, extracted | met |
 | load | Change of BP gain at f0 as the BP output sweeps 0.3 to 0.8 V | <= 1 | dB | 0.1429 | ff temp=70 | 0.01775 to 0.1429 | whole macro, extracted | met |
-| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.199 | tt | 2.142 to 2.199 | whole macro, extracted | met |
+| thd | BP THD at f0, input peak 20% of the gmF bias current | <= 3 | % | 2.224 | tt | 2.173 to 2.224 | whole macro, extracted | met |
 | noise | Input-referred BP noise, 1 to 200 kHz (.noise estimate) | <= 0.3 | nA | 0.2567 | ss temp=70 | 0.2239 to 0.2567 | whole macro, extracted | met |
 | spread | f0 sigma/mean under mismatch, mid code, 30 fixed-seed samples | <= 0.08 |  | 0.01962 | tt, sigma/mean of 30 samples |  | whole macro, extracted | met |
 | power | Supply power, mid code | <= 10 | uW | 5.399 | tt |  | whole macro, extracted | met |
@@ -116,20 +122,20 @@ From `CI run of 833ecf2, 2026-12-25`; values.csv of that run, worst corner of ea
 | function | Selectivity: BP gain at 32 kHz over BP gain at 100 Hz, in a transient | >= 40 | dB | 49.87 | ss | 49.87 to 50.66 | whole macro, extracted | met |
 | stability | LP overshoot for a small input step, mid code | <= 25 | % | 18.43 | ff | 16.84 to 18.43 | whole macro, extracted | met |
 | startup | Settling after the supply ramps up | <= 200 | us | 131.2 | ss | 69.3 to 131.2 | whole macro, extracted | met |
-| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 2.257 | ss | 1.834 to 2.257 | model against the whole macro, extracted | met |
-| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.199 | tt | 2.142 to 2.199 | whole macro, extracted | missed (stretch) |
+| model | Model f0 against the extracted transistors, worst code | <= 5 | % | 2.297 | ff | 0.196 to 2.297 | model against the whole macro, extracted | met |
+| thd_1pct | Stretch: BP THD at most 1% | <= 1 | % | 2.224 | tt | 2.173 to 2.224 | whole macro, extracted | missed (stretch) |
 | tuning_low_1v0 | Stretch at 1.0 V: lowest f0 over the 16 DAC codes | <= 20 | kHz | 15.59 | ff temp=0 vdd=1.0 | 10.64 to 15.59 | whole macro, extracted | met (stretch) |
 | tuning_high_1v0 | Stretch at 1.0 V: highest f0 over the 16 DAC codes | >= 50 | kHz | 56.01 | ss temp=70 vdd=1.0 | 56.01 to 85.02 | whole macro, extracted | met (stretch) |
 | q_1v0 | Stretch at 1.0 V: Q at mid code, ratio pin nominal | 0.8 to 1.2 |  | 1.075 | ff vdd=1.0 | 1.028 to 1.075 | whole macro, extracted | met (stretch) |
 | load_1v0 | Stretch at 1.0 V: change of BP gain at f0, BP output 0.3 to 0.8 V | <= 1 | dB | 0.3895 | ss temp=70 vdd=1.0 | 0.1325 to 0.3895 | whole macro, extracted | met (stretch) |
-| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.203 | tt vdd=1.0 | 2.144 to 2.203 | whole macro, extracted | met (stretch) |
+| thd_1v0 | Stretch at 1.0 V: BP THD at f0, input peak 20% of the gmF bias | <= 3 | % | 2.223 | tt vdd=1.0 | 2.167 to 2.223 | whole macro, extracted | met (stretch) |
 | noise_1v0 | Stretch at 1.0 V: input-referred BP noise, 1 to 200 kHz | <= 0.3 | nA | 0.2532 | ss temp=70 vdd=1.0 | 0.2211 to 0.2532 | whole macro, extracted | met (stretch) |
 | spread_1v0 | Stretch at 1.0 V: f0 sigma/mean under mismatch, 30 samples | <= 0.08 |  | 0.01962 | tt vdd=1.0, sigma/mean of 30 samples |  | whole macro, extracted | met (stretch) |
 | power_1v0 | Stretch at 1.0 V: supply power, mid code | <= 10 | uW | 4.202 | tt vdd=1.0 |  | whole macro, extracted | met (stretch) |
 | mid_noise | VMID noise density, worst over 1 to 200 kHz, hyad_mid alone | <= 55 | nV/rtHz | 37.54 | ss | 36.7 to 37.54 | hyad_mid alone, extracted | met |
 | pdr_rin | Conveyor input resistance at 200 kHz, 90 nA photocurrent, hyad_pdr alone | <= 140 | kohm | 120.5 | ff | 105.1 to 120.5 | hyad_pdr alone, extracted | met |
-| dac_range | DAC code range, tail current at code 15 over code 0, hyad_dac alone | 5 to 6.5 |  | 5.209 | ss temp=70 | 5.209 to 5.651 | hyad_dac alone, extracted | met |
-| dac_step | DAC worst step against the mean step, codes 0 to 15, hyad_dac alone | <= 25 | % | 13.58 | ss temp=70 | 5.034 to 13.58 | hyad_dac alone, extracted | met |
+| dac_range | DAC code range, tail current at code 15 over code 0, hyad_dac alone | 5 to 6.5 |  | 5.836 | ss temp=0 | 5.664 to 5.836 | hyad_dac alone, extracted | met |
+| dac_step | DAC worst step against the mean step, codes 0 to 15, hyad_dac alone | <= 25 | % | 2.509 | ff temp=70 | 1.213 to 2.509 | hyad_dac alone, extracted | met |
 | q_every_code_min | Lowest Q over the 16 codes, ratio pin nominal | >= 0.8 |  | 0.895 | ss temp=0 | 0.895 to 0.947 | whole macro, extracted | met |
 | q_every_code_max | Highest Q over the 16 codes, ratio pin nominal | <= 1.2 |  | 1.118 | ff temp=0 | 1.056 to 1.118 | whole macro, extracted | met |
 | qt00_ratio | Q(QT = 00) / Q(QT = 01), planned 0.90 | 0.85 to 0.96 |  | 0.9306 | ff temp=70 | 0.913 to 0.9306 | whole macro, extracted | met |
@@ -143,11 +149,6 @@ From `CI run of 833ecf2, 2026-12-25`; values.csv of that run, worst corner of ea
 | pins_q | Q with QT1 or QT0 open against nominal (QT = 01), codes 0 and 15 | <= 2 | % | 0.02482 | ff | 0.000113 to 0.02482 | whole macro, extracted | met |
 | pins_pull | Current from a code or trim pin held against its pull | <= 20 | nA | 8.14 | ff temp=70 | 5.288 to 8.14 | whole macro, extracted | met |
 <!-- characteristics.py end -->
-
-The dac_range and dac_step figures above come from the DAC bench as it was in that run, with the
-tail copies' drains held at a fixed level; loaded since by copies of the core's tails under its
-input pairs, it reads 5.66 to 5.84 and at most 2.5% on the extracted DAC (design notes 112;
-`signoff sim signoff/hyad.toml dac` at tt, ss and ff, both temperature ends).
 
 ## 5. Typical curves
 
@@ -272,20 +273,22 @@ parts (the stages' differential and common parts, each leg's own, VMID, the conv
 parameters come from block decks run at the same corner by the command bench `model`, which
 also simulates the whole filter at codes 0, 8 and 15.
 
-The model against the whole macro (the command bench `model` in the CI run of 833ecf2,
+The model against the whole macro (the command bench `model` in the signoff run of d11b3f4,
 2026-12-25), worst over the three codes; the macro's own wiring at IN, B and VMID (76, 122 and
 301 fF) is read from its extraction, less its blocks' own:
 
 | corner | f0 error (row: at most 5%) | Q error | noise error |
 |---|---|---|---|
-| tt | 1.84% | 1.08% | 1.41% |
-| ss | 2.26% | 1.36% | 1.89% |
-| ff | 1.83% | 1.13% | 0.56% |
+| tt | 0.54% | 0.72% | 0.62% |
+| ss | 0.20% | 0.42% | 0.59% |
+| ff | 2.30% | 0.64% | 1.12% |
 
-With the core alone extracted (the signoff run of 200af52) it read 1.85 / 2.18 / 1.73%.
-Before the receiver hardening (`make model-thd` at commit 1d2553c) it read 0.03 / 0.09 / 1.23% in
-f0. Its conveyor port holds VMID as AC ground, so it does not carry PDR following VMID (design
-notes 73); the 2% aim on f0 is missed at ss (section 9). Earlier, the model read f0 high at hot corners with fast NMOS, most at code 0 (design notes,
+In the CI run of 833ecf2 it read 1.84 / 2.26 / 1.83% in f0, when the model's conveyor port held
+VMID as AC ground; it now carries PDR following VMID (0.85 V/V in band at tt, design notes 118).
+The ff figure, at code 0, is not traced; the 2% aim on f0 is missed there (section 9). The
+channel's model (docs/model.md, section 8) reads the channel's centre within 0.57 / 0.23 /
+1.76% and its peak gain within 0.27 / 0.30 / 0.38% (tt / ss / ff, same run; row ch_model).
+Earlier, the model read f0 high at hot corners with fast NMOS, most at code 0 (design notes,
 failure 46). Its records over every code and QT at the ten crossings are in
 docs/model.md (`make model-sweep` at commit 976908a): f0 within 1.41% of the extracted filter at
 every crossing on the circuit of that commit, at most 1.4% from the `tune` bench's f0 range
@@ -334,9 +337,10 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   pairs, reads 0.53 to 0.79% on the schematic but is not taken: its core is not drawn, it lowers
   HP's gain above f0 from 0.65 to 0.41, and several rows were not run on it. Every 1.0 V stretch
   row is met.
-- **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.26% against its 2% aim (row 5%); VMID's own ripple 10.6 to 15.8% of the supply's against the plan's 3% (the psr row, 0.5 nA, is met at 0.05 to 0.11 nA because PDR follows VMID); VMID's own ripple against the plan's 3% of the
-  supply's (the psr row, 0.5 nA, is met because PDR follows VMID); the macro's area, 0.075 mm2
-  against 0.05 mm2 (section 6); CI's time, 40.7 minutes for `.ci/run` on a clean clone of 833ecf2 (the filter's sign-off 39 of them, with the crossings running beside it for its first 21), 41.1 on one of 2f40334 with nothing beside it against 30 minutes.
+- **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.30% at ff against its 2% aim (row 5%; 0.20 to 0.54% at tt and ss); VMID's own ripple 10.6 to 15.8% of the supply's against the plan's 3% (the psr row, 0.5 nA, is met at 0.05 to 0.11 nA because PDR follows VMID); the macro's area, 0.075 mm2
+  against 0.05 mm2 (section 6; the channel hyad4 0.0896 mm2); CI's time against 30 minutes:
+  40.7 minutes for `.ci/run` on a clean clone of 833ecf2, 39 on one of 2cfc200 (before the
+  channel), the final tree's in the README (pending ci-30min).
 - **The core's locked Q row under the drawn cells' configuration** is refused by signoff once the
   flat macro is listed ("the row is about hyad_vdta, and bench resp holds only hyad"): a 'tool:'
   row in pending. The same figure on the whole macro is the locked row q of the filter's
@@ -345,7 +349,10 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
 - **The project's own LU.b and wide-metal scripts run in the tests, not under signoff**, whose
   analog configurations take no own rule decks; they give no marker on any drawn cell or the
   macro.
-- **Not built yet**: the fourth-order channel hyad4.
+- **The channel hyad4's noise row** is missed: 0.321 nA at ss 70 C at the code nearest 50 kHz
+  against 0.3 nA (0.270 to 0.321 over the corners and temperatures; section 10.2). Four attempts
+  are recorded (design notes 115); stage 2 at half its current meets it on the schematic (0.26
+  nA) but starts in 239 us at ss against the start-up row's 200, so it is not taken.
 - **At the crossings** (`make crossings` on the drawn macro, docs/crossings.md) every row of the blocks' shortest benches holds, and function_tt, a row that the specification judges at tt alone, reads 1.022 dB at ff with the MIM at wcs, 1.32 V and 70 C (pending cross-function-tt).
 
 ## 10. The fourth-order channel hyad4
@@ -389,7 +396,33 @@ benches (`ch_resp`, `ch_noise`, `ch_sel`, `ch_startup`) and the model bench. The
 is the peak of |BP/Iin|; stage 1's f0 is the bandpass fit of BP1, as hyad's f0.
 
 <!-- characteristics.py channel begin -->
+From `signoff run of d11b3f4 (make datasheet; the working tree differed from d11b3f4 in docs, README and pending text alone), 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
+
+| row | what | limit | unit | worst | where | range over corners | source | status |
+|---|---|---|---|---|---|---|---|---|
+| ch_gain | Channel: BP peak gain, mid code | 0.8 to 1.2 |  | 1.131 | ff | 1.11 to 1.131 | channel hyad4, extracted | met |
+| ch_f0_match | Channel: centre frequency against stage 1's f0, worst of codes 0, 8, 15 | <= 5 | % | 3.801 | ff | 1.759 to 3.801 | channel hyad4, extracted | met |
+| ch_tuning_low | Channel: centre frequency at code 0 | <= 20 | kHz | 16.4 | ff temp=0 | 10.69 to 16.4 | channel hyad4, extracted | met |
+| ch_tuning_high | Channel: centre frequency at code 15 | >= 50 | kHz | 58.3 | ss temp=70 | 58.3 to 91.03 | channel hyad4, extracted | met |
+| ch_sel | Channel: BP gain at 32 kHz over BP gain at 100 Hz, AC, code 4 | >= 80 | dB | 98.96 | ss | 98.96 to 101.7 | channel hyad4, extracted | met |
+| ch_bp_dc | Channel: BP DC current with the 30 nA ambient, mid code | -10 to 10 | nA | -0.08418 | ff | -0.08418 to -0.06855 | channel hyad4, extracted | met |
+| ch_power | Channel: supply power, mid code | <= 10 | uW | 7.208 | tt |  | channel hyad4, extracted | met |
+| ch_function | Channel: BP gain at 32 kHz over BP gain at 100 Hz, in a transient, code 4 | >= 60 | dB | 98.71 | ss | 98.71 to 102.1 | channel hyad4, extracted | met |
+| ch_noise | Channel: input-referred BP noise, 1 to 200 kHz, over the peak gain (.noise estimate) | <= 0.3 | nA | 0.3209 | ss temp=70 | 0.2698 to 0.3209 | channel hyad4, extracted | missed |
+| ch_startup | Channel: settling after the supply ramps up, code 0 | <= 200 | us | 170.8 | ss | 122.3 to 170.8 | channel hyad4, extracted | met |
+| ch_model | Channel: model centre frequency against the extracted channel, worst of codes 0, 8, 15 | <= 5 | % | 1.755 | ff | 0.2277 to 1.755 | model against the channel hyad4, extracted | met |
 <!-- characteristics.py channel end -->
+
+In that run every channel row but the noise row was met at every corner. The noise row is missed
+at 70 C at the code nearest 50 kHz: 0.321 nA at ss and 0.309 at tt against 0.3 (0.25 to 0.29 at
+mid code). Stage 2's gmF gives about 37% of the noise power: its BP copy's own devices reach the
+output over the whole band, with no filter after them, and the DACs' tail gate lines, which
+both stages share, about 23% (design notes 115, with the four attempts; pending
+hyad:spec:ch_noise). At tt the channel draws 7.21 uW at mid code, against 5.40 uW for hyad and
+10.5 uW for two whole filters (review T3). Stage 2's tails balance as stage 1's: BP's DC is -0.07
+to -0.08 nA (ch_bp_dc). The ambient compresses stage 1's gmS and not stage 2's, so at code 0 stage
+1's Q is about 0.9 and stage 2's about 1.0, and the channel's centre sits 1.3 to 3.8% above stage
+1's f0 at code 0 (design notes 113).
 
 ### 10.3 Response
 

@@ -1460,3 +1460,92 @@ are tt / ss / ff.
     near-zero input and a THD of noise). With the shunt the replica reads 253.6 nA at mid code, tt
     (251.6 before), and thd_pct 2.224% (2.199%) (`signoff sim signoff/hyad.toml thd --corner tt`,
     same tree).
+
+## The fourth-order channel hyad4 (Hyad architecture, 7.6; review T2, T3)
+
+113. **Stage 2's C1 and the channel's centre.** With stage 2's node A2 given 2 pF more of MIM than
+    C1m (5.66 pF, so that its C1 equals stage 1's on paper) and C2 as stage 1's, the channel's
+    centre (the peak of |BP/iin|) sat above stage 1's f0 (the bandpass fit of BP1) by 5.1 / 2.1 /
+    3.5% at codes 0 / 8 / 15 at tt and 6.6% at code 0 at ff (`signoff sim signoff/hyad.toml
+    ch_resp --corner C --schematic`, hand fits of the written data). Cause: stage 2 ran 4 to 12%
+    faster than stage 1. Most of the code-0 gap is the 30 nA ambient, which stage 1's gmS carries
+    and stage 2's does not: with the ambient at 0 the code-0 gap fell from 13.8 to 3.8% (stage 1's
+    Q reads 0.92 at code 0 with it); the rest, 4 to 5% at every code, stayed with VMID held by 1
+    uF, so it is not VMID's pull. The real responses also put the cascade's peak about 2% above
+    both stages' fitted f0 when the two are equal. Fix: stage 2's capacitors 11% larger than that
+    (note 114), which puts the centre within 0.9 to 3.3% of stage 1's f0 over codes 0, 8, 15 at
+    tt, ss and ff on the schematic. A first reading of stage 1's f0 from LP's -90 degree crossing
+    read 1.5% under its BP's, since LP's path has more excess phase; stage 1's second gmF copy,
+    which hyad sums into HP, is pinned as BP1 instead, so stage 1's f0 is fitted as hyad's is.
+114. **The channel's start-up and the split of stage 2's capacitors.** With all of the 24% of
+    note 113 in C1 (C1 7.0 pF, C2 11.5), stage 2's Q rose to 1.11 to 1.14 and its nodes rang
+    after the supply ramp: ch_startup read 175.7 us at tt and 201.0 us at ss on hyad4's extraction
+    (`signoff sim signoff/hyad.toml ch_startup --corner C` at d11b3f4's parent, limit 200), A2
+    settling last (200.9 us at ss, B2 178.2). Schematic trials at ss of the same 24% split three
+    ways: all in C1 208.1 us; both capacitors 11% larger (C1 6.27 pF, C2 12.7 pF, Q unchanged at
+    about 1.0) 177.2 us, centre within 1.9%; all in C2 (C1 5.66, C2 14.2, Q 0.91) 178.1 us, 1.5%.
+    Taken: both 11% larger, which costs the least noise of the two that start in time (note 115).
+    On hyad4's extraction at ss it reads 170.8 us (`signoff sim signoff/hyad.toml ch_startup
+    --corner ss` at d11b3f4).
+115. **The channel's noise row, missed; attempts.** The row (at most 0.3 nA, 1 to 200 kHz over
+    the peak gain, mid code and the code nearest 50 kHz, both temperature ends) reads 0.302 nA at
+    tt 70 C and 0.314 at ss 70 C on hyad4's extraction with stage 2's capacitors as in note 113
+    (`signoff sim signoff/hyad.toml ch_noise --corner C --at temp=70` at 5eb24ec), at the code
+    nearest 50 kHz; mid code reads 0.25. Where it comes from (schematic, ss 70 C, code 12, the
+    bench's noise_hi.dat grouped by block): stage 2's gmF 37.3% of the power, gmF's DAC 17.1%,
+    stage 1's gmF 15.3%, stage 2's gmS 14.6%, stage 1's gmS 9.8%, gmS's DAC 5.8%. Stage 2's BP
+    copy's own devices reach the output over the whole band, shaped by no filter, and each leg
+    carries its tails' noise, which the DACs' gate lines give all tails alike. Attempts, all at
+    ss 70 C on the schematic, where the row's first design reads 0.3114:
+    1. stage 2's gmS at gmF's bias (nu = 1, C2 = C1: stage 2 carries no ambient, so it needs no
+       room for one): 0.3141, no better; its centre also moved 5.8% under stage 1's.
+    2. the split of stage 2's capacitors (note 114): all in C1 0.3114, both 11% larger 0.3180,
+       all in C2 0.3249 (a lower Q2 widens stage 2's noise band). Both 11% larger is taken for
+       the start-up row.
+    3. the four tail gate lines (TNF, TPF, TNS, TPS) held by ideal 1 nF capacitors, a bound on
+       what filtering the DACs' gates gives: 0.2687. A real filter is not built: the gate lines'
+       own impedance is the DAC diodes' 1/gm, 0.3 to 1.6 Mohm over the codes, so a corner of a
+       few kHz needs about 50 to 200 pF a line; a series resistor of about 10 Mohm with 5 pF
+       would add its own 400 nV/rtHz below the corner and slow the gates' start.
+    4. stage 2's tails at half the current (each tail a stack of four 8 um units, not two) with
+       both of its capacitors halved, so f0 and Q stay: 0.2595, and the centre within 1.1 to
+       3.8% of stage 1's at tt, ss and ff, 6.3 uW at tt. Not taken: the channel's start-up at ss
+       took 238.6 us (limit 200; `signoff sim` of ch_startup on a scratch copy's schematic, with
+       the largest step 0.05 us, since at 0.1 us the ramp stopped at node ibias): stage 1's
+       BP current into A2 during its own start is unchanged while A2 holds half the charge and
+       stage 2's legs half the current, so A2 swung to 0.64 V against 0.49 and recovered late.
+    The row stays missed with the product's figure: 0.321 nA at ss 70 C and 0.309 at tt 70 C
+    on hyad4's extraction, 0.253 to 0.286 at mid code (signoff run of d11b3f4, `make datasheet`;
+    pending hyad:spec:ch_noise; datasheet, section 10). The way that these runs point to is attempt 4 with a faster start, or a
+    quieter gate line in the shared DACs; neither was tried further here.
+116. **The channel's outputs with no pin.** Stage 1's gmS HP copy and LPX, and stage 2's LP,
+    LPX and both HP copies end on VSS inside hyad4. On VMID their signal currents would move
+    the signal ground of both stages (VMID's impedance, tens of kohm at 32 kHz, against node
+    A's swing of a few mV); on VSS each leg's PMOS side sources its quiescent current into VSS and
+    its NMOS side, with no Vds, carries none, so the supply draws what a held leg draws (7.2186
+    uW at tt on the schematic with BP1 held, the same as with it on VSS). The conveyor's output
+    shares stage 1's HP node: its PMOS common gate stays saturated with its drain at VSS, so PDR
+    is held as in hyad (lp_dc -31.8 nA on the extraction at tt, as hyad's -31.9).
+117. **One fixture for both tops.** The sources of every bench (supply, bias, photodiode, code
+    drive, the LP and BP holds) moved from benches/fixture.inc into benches/stimulus.inc, which
+    fixture.inc (hyad) and fixture4.inc (hyad4) include; signoff inlines the nested include, and
+    ngspice resolves it beside the including file (a two-file trial). The misuse fixture's test
+    and the model bench, which read fixture.inc's lines, follow the include.
+118. **The model's PDR followed VMID only in the circuit.** The model held PDR fixed, where the
+    conveyor's VB bypass returns to VMID (note 73), so PDR follows VMID in band: on the
+    schematic the filter's model read 1.5 and 1.9% low at codes 8 and 15, the channel's 3.7%.
+    benches/model/pdr.sp now also measures PDR's voltage per volt at the conveyor's VMID port
+    (0.85 in band at tt), and the model carries it: the filter's f0 error 0.53% and the
+    channel's 0.57% at tt on the extraction (`signoff sim signoff/hyad.toml model --corner tt`
+    at d11b3f4). The model bench's schematic runs had also stopped on a start-point node of the
+    gmS DAC named as the extraction names it (`v(xds.x1_pl)`); it is now named for either.
+119. **hyad4 drawn.** layout/hyad4.py gives hyad.py's build() its own tables: the second core
+    XV2 right of XV (the gate tracks and A2 short), XC1S over XV2, the two C2 units stacked over
+    the gmS DAC's left 85 um, which carries no MIM or Metal4/5 of its own; the upper unit stands
+    4.9 um above the row. 580.5 x 154.3 um (0.0896 mm2; hyad 0.0749). hyad.gds was compared
+    before and after build() took its tables: a KLayout XOR of the flat top on all 30 layers was
+    empty and every cell's polygons, references and labels equal (one-off scripts, not kept).
+    DRC, LVS (685 devices, 14 ports), extraction and the LEF check pass (`signoff run
+    signoff/hyad_vdta.toml --only drc,lvs,pex,lef` at d11b3f4). On the extraction at tt the
+    channel's centre reads 1.5 to 2% under the schematic's and its peak gain about 4% higher
+    (A2 and B2 about 115 fF of wiring each).
