@@ -59,7 +59,7 @@ stage 1's DACs and mid-rail behind hyad's BP, for a fourth-order bandpass: on it
 the same run, peak gain 1.10 to 1.13, centre within 3.8% of stage 1's f0 at codes 0, 8 and 15,
 10.7 to 16.4 kHz at code 0 and 58.3 kHz or higher at code 15, at least 98.7 dB between 32 kHz
 and 100 Hz in AC and in a transient, start-up in 171 us, 7.2 uW at tt, and its model's centre within 1.8%.
-Its noise row is missed: 0.321 nA at ss 70 C against 0.3 (four attempts recorded, design notes
+Its noise row is missed: 0.321 nA at ss 70 C against 0.3 (five attempts recorded, design notes
 115; pending hyad:spec:ch_noise).
 
 In that run `signoff run signoff/hyad.toml` met every binding and project row of the filter at

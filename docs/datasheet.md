@@ -350,9 +350,10 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   analog configurations take no own rule decks; they give no marker on any drawn cell or the
   macro.
 - **The channel hyad4's noise row** is missed: 0.321 nA at ss 70 C at the code nearest 50 kHz
-  against 0.3 nA (0.270 to 0.321 over the corners and temperatures; section 10.2). Four attempts
+  against 0.3 nA (0.270 to 0.321 over the corners and temperatures; section 10.2). Five attempts
   are recorded (design notes 115); stage 2 at half its current meets it on the schematic (0.26
-  nA) but starts in 239 us at ss against the start-up row's 200, so it is not taken.
+  nA; 0.28 with its gmF alone halved) but starts in 237 to 239 us at ss against the start-up
+  row's 200, so neither is taken.
 - **At the crossings** (`make crossings` on the drawn macro, docs/crossings.md) every row of the blocks' shortest benches holds, and function_tt, a row that the specification judges at tt alone, reads 1.022 dB at ff with the MIM at wcs, 1.32 V and 70 C (pending cross-function-tt).
 
 ## 10. The fourth-order channel hyad4
@@ -388,6 +389,9 @@ Stage 1's HP is not pinned (the channel needs none) and stage 2 has no conveyor,
 end on VSS inside the cell: each leg's PMOS side sources its quiescent current into VSS, as a held
 output would draw it, and no signal current enters VMID. Hold LP, BP and BP1 between 0.3 V and
 VDD - 0.28 V, as hyad's outputs (an open or shorted output was not run on the channel).
+Misuse: the channel's supply, bias, input, code and trim pins reach the same blocks as hyad's
+(the DACs, the conveyor, the pin pulls), so section 2's results are expected to hold; the misuse
+runs (`make misuse`) were made on hyad, not on hyad4.
 
 ### 10.2 Characteristics
 
@@ -417,7 +421,7 @@ In that run every channel row but the noise row was met at every corner. The noi
 at 70 C at the code nearest 50 kHz: 0.321 nA at ss and 0.309 at tt against 0.3 (0.25 to 0.29 at
 mid code). Stage 2's gmF gives about 37% of the noise power: its BP copy's own devices reach the
 output over the whole band, with no filter after them, and the DACs' tail gate lines, which
-both stages share, about 23% (design notes 115, with the four attempts; pending
+both stages share, about 23% (design notes 115, with the five attempts; pending
 hyad:spec:ch_noise). At tt the channel draws 7.21 uW at mid code, against 5.40 uW for hyad and
 10.5 uW for two whole filters (review T3). Stage 2's tails balance as stage 1's: BP's DC is -0.07
 to -0.08 nA (ch_bp_dc). The ambient compresses stage 1's gmS and not stage 2's, so at code 0 stage

@@ -1514,6 +1514,9 @@ are tt / ss / ff.
        the largest step 0.05 us, since at 0.1 us the ramp stopped at node ibias): stage 1's
        BP current into A2 during its own start is unchanged while A2 holds half the charge and
        stage 2's legs half the current, so A2 swung to 0.64 V against 0.49 and recovered late.
+    5. stage 2's gmF alone at half current (its tails four-unit stacks), C1 halved and C2 kept, so
+       f0 and Q stay: 0.2786, centre within 0.4 to 3.1% at ss and ff, but the start-up at ss
+       took 237.2 us (same scratch way, 0.05 us step): A2 again holds half the charge.
     The row stays missed with the product's figure: 0.321 nA at ss 70 C and 0.309 at tt 70 C
     on hyad4's extraction, 0.253 to 0.286 at mid code (signoff run of d11b3f4, `make datasheet`;
     pending hyad:spec:ch_noise; datasheet, section 10). The way that these runs point to is attempt 4 with a faster start, or a

@@ -90,6 +90,6 @@ datasheet's section 4 holds every row's figure from that run.
 | T0 | the core's Q row stayed open only because the core's configuration listed the undrawn blocks | signoff/hyad_vdta.toml lists only hyad_vdta; the DAC, conveyor, mid-rail and pins cell come in through `[spice] include` (design notes 61) | `signoff run signoff/hyad_vdta.toml` at e017c9d ended SIGNOFF PASS, q 1.032 to 1.076 over tt, ss, ff. Since the whole macro is drawn (W3) the configuration lists the flat macro too, and signoff refuses the row again for another reason: the bench holds only hyad, not the core (pending hyad_vdta:spec:q, a 'tool:' row); the same figure on the whole macro is hyad.toml's locked row q |
 | T1 | the IBIAS pin's own ripple is a third supply path, and VMID's and PDR's ripple the others | the DACs' copies take a filtered master gate (design notes 58, 59); VMID from a resistor-fed NMOS stack (notes 64 to 67); VB's bypass on VMID so that PDR follows VMID (note 73); `psr` at every corner with the fixture's 1 pF from VDD to IBIAS, project row psr tightened from 2 to 0.5 nA | psr 0.053 / 0.082 / 0.048 nA (tt / ss / ff, signoff run of 200af52; 1.64 / 1.75 / 1.53 before), under the 0.3 nA aim; at 1 kHz and 100 kHz the bench prints 0.001 to 0.003 and 0.21 to 0.23 nA. VMID's own ripple is 10.7 to 15.9% of the supply's against the plan's 3% (pending plan-vmid-ripple). Start-up 135.4 us at ss (same run; limit 200) |
 | T2 | in the fourth-order channel a stage-2 conveyor on a stand-in capacitor gives no highpass | the channel hyad4 (cells/hyad4.spice, drawn by layout/hyad4.py, clean in DRC and LVS): stage 2 a second core on stage 1's DAC gates and VMID, no conveyor and no HP pin; stage 1's BP into A2; its node A2's MIM to VMID in place of the photodiode (design notes 113, 114); the channel's rows on hyad4's extraction at every corner (ch_resp, ch_sel, ch_startup, the model); the datasheet's pin table for hyad4 (section 10.1). Review S4 again for stage 2's tails: row ch_bp_dc. Review S3 again: ch_resp with VMID held by 1 uF (a scratch copy, schematic, tt, ss, ff, not kept) | peak gain 1.110 to 1.131, centre within 1.76 to 3.80% of stage 1's f0 at codes 0, 8, 15, centre 10.7 to 16.4 kHz at code 0 and 58.3 to 91.0 kHz at code 15 at both temperature ends, AC selectivity 99.0 to 101.7 dB, in a transient 98.7 to 102.1 dB, start-up 122.3 to 170.8 us, the model's centre within 0.23 to 1.76% (signoff run of d11b3f4 (`make datasheet`, 2026-12-25)). Stage 2's tails balance: BP's DC -0.069 to -0.084 nA (ch_bp_dc, limit +-10). VMID's pull: held by 1 uF, stage 1's f0 rises by 0.62 to 0.80% and the channel's centre by 0.58 to 0.85% over codes 0, 8, 15 and the three corners, both stages alike, so the match moves by under 0.1% |
-| T3 | two whole filters in cascade exceed the power row | the channel's shared DACs and VMID, its power and noise rows (ch_power at tt, ch_noise at both temperature ends of every corner, on hyad4's extraction); four recorded attempts at the noise row (design notes 115) | ch_power 7.208 uW at tt, mid code (limit 10; two whole filters 10.5) (signoff run of d11b3f4 (`make datasheet`, 2026-12-25)). ch_noise missed: 0.270 to 0.321 nA, 0.321 at ss 70 C at the code nearest 50 kHz (limit 0.3; pending hyad:spec:ch_noise). The attempts' best that keeps every other row is the product (0.318 on the schematic); stage 2 at half current reads 0.2595 but starts in 238.6 us at ss (limit 200) |
+| T3 | two whole filters in cascade exceed the power row | the channel's shared DACs and VMID, its power and noise rows (ch_power at tt, ch_noise at both temperature ends of every corner, on hyad4's extraction); five recorded attempts at the noise row (design notes 115) | ch_power 7.208 uW at tt, mid code (limit 10; two whole filters 10.5) (signoff run of d11b3f4 (`make datasheet`, 2026-12-25)). ch_noise missed: 0.270 to 0.321 nA, 0.321 at ss 70 C at the code nearest 50 kHz (limit 0.3; pending hyad:spec:ch_noise). The attempts' best that keeps every other row is the product (0.318 on the schematic); stage 2 at half current reads 0.2595 (its gmF alone halved 0.2786) but starts in 238.6 (237.2) us at ss (limit 200) |
 | T4 | pull-downs on the trim pins would make an open trim select Q x 0.91 | hyad_pins: pull-downs on F3 to F0 and QT1, a pull-up on QT0 (design notes 62); `pins` (each pin open in turn at codes 0 and 15) with rows pins_f0 and pins_q, `pins_pull` with row pins_pull, at every corner; the misuse runs of each open pin | pins_f0 within 0.034%, pins_q within 0.027%, pins_pull 5.3 to 8.2 nA (limit 20) (signoff run of 200af52); misuse at 200af52: every open pin reads its default, an open trim reads QT = 01 |
 | T5 | more gmS tail at the low codes breaks tuning and cannot reach 1% THD | three recorded attempts on the pairs' own linearity in both stages (`make thd-attempts`, design notes 76 to 81), each with thd, tune, resp, noise and power at tt, ss, ff on the schematic | product 2.03 to 2.11% (signoff run of 200af52); attempts: doublet 0.82 to 1.03%, degenerated pairs 0.53 to 0.79% with no row lost of those run, N and P pairs as one doublet 0.87 to 0.99% losing function_tt and, at ff, hp_dc and lp_dc. None is taken: the best needs the drawn core redrawn, lowers HP's gain above f0 from 0.65 to 0.41, and was not run through load, sel, step, startup, psr, spread, model and pins (pending thd-1pct) |
