@@ -1473,17 +1473,18 @@ are tt / ss / ff.
     Q reads 0.92 at code 0 with it); the rest, 4 to 5% at every code, stayed with VMID held by 1
     uF, so it is not VMID's pull. The real responses also put the cascade's peak about 2% above
     both stages' fitted f0 when the two are equal. Fix: stage 2's capacitors 11% larger than that
-    (note 114), which puts the centre within 0.9 to 3.3% of stage 1's f0 over codes 0, 8, 15 at
-    tt, ss and ff on the schematic. A first reading of stage 1's f0 from LP's -90 degree crossing
+    (note 114), which puts the centre within 3.3% of stage 1's f0 (0.6 to 3.3%) over codes 0,
+    8, 15 at tt, ss and ff on the schematic. A first reading of stage 1's f0 from LP's -90 degree crossing
     read 1.5% under its BP's, since LP's path has more excess phase; stage 1's second gmF copy,
     which hyad sums into HP, is pinned as BP1 instead, so stage 1's f0 is fitted as hyad's is.
 114. **The channel's start-up and the split of stage 2's capacitors.** With all of the 24% of
     note 113 in C1 (C1 7.0 pF, C2 11.5), stage 2's Q rose to 1.11 to 1.14 and its nodes rang
     after the supply ramp: ch_startup read 175.7 us at tt and 201.0 us at ss on hyad4's extraction
-    (`signoff sim signoff/hyad.toml ch_startup --corner C` at d11b3f4's parent, limit 200), A2
+    (`signoff sim signoff/hyad.toml ch_startup --corner C` on the tree of 5eb24ec, limit 200), A2
     settling last (200.9 us at ss, B2 178.2). Schematic trials at ss of the same 24% split three
     ways: all in C1 208.1 us; both capacitors 11% larger (C1 6.27 pF, C2 12.7 pF, Q unchanged at
-    about 1.0) 177.2 us, centre within 1.9%; all in C2 (C1 5.66, C2 14.2, Q 0.91) 178.1 us, 1.5%.
+    about 1.0) 177.2 us, centre within 1.9% at ss; all in C2 (C1 5.66, C2 14.2, Q 0.91) 178.1
+    us, 1.5%.
     Taken: both 11% larger, which costs the least noise of the two that start in time (note 115).
     On hyad4's extraction at ss it reads 170.8 us (`signoff sim signoff/hyad.toml ch_startup
     --corner ss` at d11b3f4).
@@ -1498,7 +1499,7 @@ are tt / ss / ff.
     carries its tails' noise, which the DACs' gate lines give all tails alike. Attempts, all at
     ss 70 C on the schematic, where the row's first design reads 0.3114:
     1. stage 2's gmS at gmF's bias (nu = 1, C2 = C1: stage 2 carries no ambient, so it needs no
-       room for one): 0.3141, no better; its centre also moved 5.8% under stage 1's.
+       room for one): 0.3141, no better; its centre also moved 5.8% under stage 1's (tt).
     2. the split of stage 2's capacitors (note 114): all in C1 0.3114, both 11% larger 0.3180,
        all in C2 0.3249 (a lower Q2 widens stage 2's noise band). Both 11% larger is taken for
        the start-up row.
@@ -1508,19 +1509,20 @@ are tt / ss / ff.
        few kHz needs about 50 to 200 pF a line; a series resistor of about 10 Mohm with 5 pF
        would add its own 400 nV/rtHz below the corner and slow the gates' start.
     4. stage 2's tails at half the current (each tail a stack of four 8 um units, not two) with
-       both of its capacitors halved, so f0 and Q stay: 0.2595, and the centre within 1.1 to
-       3.8% of stage 1's at tt, ss and ff, 6.3 uW at tt. Not taken: the channel's start-up at ss
+       both of its capacitors halved, so f0 and Q stay: 0.2595, and the centre within 3.8% of
+       stage 1's at tt, ss and ff, 6.3 uW at tt. Not taken: the channel's start-up at ss
        took 238.6 us (limit 200; `signoff sim` of ch_startup on a scratch copy's schematic, with
        the largest step 0.05 us, since at 0.1 us the ramp stopped at node ibias): stage 1's
        BP current into A2 during its own start is unchanged while A2 holds half the charge and
        stage 2's legs half the current, so A2 swung to 0.64 V against 0.49 and recovered late.
     5. stage 2's gmF alone at half current (its tails four-unit stacks), C1 halved and C2 kept, so
-       f0 and Q stay: 0.2786, centre within 0.4 to 3.1% at ss and ff, but the start-up at ss
+       f0 and Q stay: 0.2786, centre within 3.1% at ss and ff, but the start-up at ss
        took 237.2 us (same scratch way, 0.05 us step): A2 again holds half the charge.
     The row stays missed with the product's figure: 0.321 nA at ss 70 C and 0.309 at tt 70 C
     on hyad4's extraction, 0.253 to 0.286 at mid code (signoff run of d11b3f4, `make datasheet`;
-    pending hyad:spec:ch_noise; datasheet, section 10). The way that these runs point to is attempt 4 with a faster start, or a
-    quieter gate line in the shared DACs; neither was tried further here.
+    pending hyad:spec:ch_noise; datasheet, section 10). The way that these runs point to is
+    attempt 4 or 5 with a faster start (A2's excursion while stage 1 settles), or a quieter gate
+    line in the shared DACs; neither was tried further here.
 116. **The channel's outputs with no pin.** Stage 1's gmS HP copy and LPX, and stage 2's LP,
     LPX and both HP copies end on VSS inside hyad4. On VMID their signal currents would move
     the signal ground of both stages (VMID's impedance, tens of kohm at 32 kHz, against node
