@@ -26,14 +26,27 @@ let vb = v(xdut.b)
 let va2 = v(xdut.a2)
 let vb2 = v(xdut.b2)
 wrdata ch_startup_op.dat vmid va vb va2 vb2
-alterparam vdd0=0
-reset
-tran 0.1u 600u 0 0.1u
-let vmid = v(xdut.vmid)
-let va = v(in)
-let vb = v(xdut.b)
-let va2 = v(xdut.a2)
-let vb2 = v(xdut.b2)
-wrdata ch_startup.dat vmid va vb va2 vb2
+* A filter that does not work at all settles at once, into the state that its own operating
+* point also holds: the start-up figure alone would pass. BP's peak gain over the input at the
+* operating point (code 0) is taken first; under 0.5 no ramp is run and no ch_startup.dat is written,
+* so the post script fails and the row is unmet.
+ac dec 20 5k 200k
+let g = mag(i(vbp)/(-i(vpd)))
+meas ac gpk max g
+set gpkv = $&gpk
+echo "bp_peak_gain_c00 = $gpkv"
+if $gpkv lt 0.5
+  echo "ch_startup: BP's peak gain at the operating point is $gpkv, under 0.5: not a working filter, no ramp"
+else
+  alterparam vdd0=0
+  reset
+  tran 0.1u 600u 0 0.1u
+  let vmid = v(xdut.vmid)
+  let va = v(in)
+  let vb = v(xdut.b)
+  let va2 = v(xdut.a2)
+  let vb2 = v(xdut.b2)
+  wrdata ch_startup.dat vmid va vb va2 vb2
+end
 .endc
 .end

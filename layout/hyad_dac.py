@@ -48,7 +48,8 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hyadlay import (CONT, GATPOLY, M1, M2, M3, M4, M5, NW_OVER, PSD, RING, TM1,  # noqa: E402
-                     TOPV1, ROOT, WORK, label, pcells, q, rect, ring, square, via1, via2, via3, via4)
+                     TOPV1, ROOT, WORK, label, pack, pcells, q, rect, ring, square, via1, via2, via3,
+                     via4)
 
 TRACK = 0.6      # Metal2 track pitch: 0.29 via pads, 0.21 space
 EDGE = 0.45      # row extent to the first track, and last track to the next row
@@ -405,19 +406,6 @@ def band_pins(rows):
     return chans
 
 
-def pack(entries):
-    """entries: [(net, lo, hi)] -> tracks, each a list of them, non-overlapping (0.25 clear)."""
-    tracks = []
-    for net, lo, hi in sorted(entries, key=lambda e: e[1]):
-        for t in tracks:
-            if t[-1][2] + 0.25 <= lo:
-                t.append((net, lo, hi))
-                break
-        else:
-            tracks.append([(net, lo, hi)])
-    return tracks
-
-
 def stacks_of(nu):
     """The bands in stacks side by side (left to right), each stack from the top down. The macro
     puts every block in one row about 120 um tall, so the bands no longer stand in one column:
@@ -521,7 +509,7 @@ def layout(nu):
                 lo, hi = (lo + hi) / 2 - 0.3, (lo + hi) / 2 + 0.3
             g = 'ab' if e['a'] and e['b'] else ('a' if e['a'] else 'b')
             groups[g].append((net, lo, hi))
-        chan_tracks.append(pack(groups['a']) + pack(groups['ab']) + pack(groups['b']))
+        chan_tracks.append([t for g in ('a', 'ab', 'b') for t in pack(groups[g], 0.25)])
     # in the unit arrays, channel i and channel n - i take the same height (the larger of the
     # two), so that the rows stand symmetric about the array's centre (common centroid in place,
     # not only in order); hyad_dac2's two PMOS halves take the same heights as each other
@@ -578,7 +566,7 @@ def layout(nu):
     low = min(bx[1] for bx in boxes) - RING - NW_OVER
     bottom = {}
     y = low - 0.5
-    for k, t in enumerate(pack(entries)):
+    for k, t in enumerate(pack(entries, 0.25)):
         for net, _, _ in t:
             bottom[net] = q(y)
         y -= TRACK

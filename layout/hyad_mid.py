@@ -27,7 +27,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hyadlay import (ACTIV, CONT, GATPOLY, M1, M2, M3, PSD, ROOT, WORK,  # noqa: E402
-                     label, pcells, q, rect, ring, via1, via2)
+                     finish, label, pcells, q, rect, ring, via1, via2)
 
 # ---- the unit and its PCell -------------------------------------------------
 UNIT = ('nmos', {'w': '20u', 'l': '10u', 'ng': 4})
@@ -209,14 +209,7 @@ def build(out):
     port('VSS', xvss, ring_m1_bot - 0.6, ring_m1_bot)
     port('VDD', x_vdd_end, ylink - 0.6, ylink)
 
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    lib.write_gds(out)
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    print('hyad_mid: %.2f x %.2f um = %.0f um2 -> %s' % (bx1 - bx0, by1 - by0, (bx1 - bx0) * (by1 - by0), out))
-    print('pins (bottom edge, left to right; centres in the cell):')
-    for net, x, y in sorted(pins, key=lambda p: p[1]):
-        print('  %-5s x %8.3f  y %8.3f' % (net, x, y))
-
+    finish(lib, top, out, 'hyad_mid', pins)
 
 if __name__ == '__main__':
     build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, 'build', 'gds', 'hyad_mid.gds'))

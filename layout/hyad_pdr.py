@@ -42,7 +42,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hyadlay import (CONT, GATPOLY, M1, M2, M3, M4, M5, PSD, RING, ROOT, TM1, TOPV1, V3, V4,  # noqa: E402
-                     WORK, label, pcells, q, rect, ring, square, via1, via2)
+                     WORK, label, pack, pcells, q, rect, ring, square, via1, via2)
 
 NAME = 'hyad_pdr'
 TRACK = 0.6      # Metal2 track pitch: 0.29 via pads, 0.31 space
@@ -225,19 +225,6 @@ def row_extent(devs, geo):
     return top, bot
 
 
-def pack(spans):
-    """spans: [(net, lo, hi)]; greedy first fit by start: [[(net, lo, hi)], ...] one list a track."""
-    tracks = []
-    for net, lo, hi in sorted(spans, key=lambda s: (s[1], s[2])):
-        for t in tracks:
-            if t[-1][2] + SPAN_GAP <= lo:
-                t.append((net, lo, hi))
-                break
-        else:
-            tracks.append([(net, lo, hi)])
-    return tracks
-
-
 def build(out):
     bands = rows()
     devs = [d for _, _, _, rs in bands for r in rs for d, _ in r]
@@ -305,7 +292,7 @@ def build(out):
                 xs.append(ring_x[0] if min(xs) - ring_x[0] < ring_x[1] - max(xs) else ring_x[1])
             g = 'both' if len(sides) > 1 else sides.pop()
             groups[g].append((n, q(min(xs) - 0.145), q(max(xs) + 0.145)))
-        tl = pack(groups['above']) + pack(groups['both']) + pack(groups['below'])
+        tl = [t for g in ('above', 'both', 'below') for t in pack(groups[g], SPAN_GAP)]
         if full:
             tl.append([full])
         tracks[key] = tl

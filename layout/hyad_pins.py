@@ -22,7 +22,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from hyadlay import (CONT, GATPOLY, M1, M2, M3, PSD, ROOT, WORK,  # noqa: E402
-                     label, pcells, q, rect, ring, via1, via2)
+                     finish, label, pcells, q, rect, ring, via1, via2)
 
 # ---- devices: the PCells and a strip of them --------------------------------
 VARIANTS = {'hyad_pins_nmos_w1_l1': ('nmos', {'w': '1u', 'l': '1u', 'ng': 1}),
@@ -159,14 +159,7 @@ def build(out):
         label(top, M3, net, x - 0.145, ybot, x + 0.145, ybot + PIN_H)
         centres.append((net, x, ybot + PIN_H / 2))
 
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    lib.write_gds(out)
-    (bx0, by0), (bx1, by1) = top.bounding_box()
-    print('hyad_pins: %.2f x %.2f um = %.0f um2 -> %s' % (bx1 - bx0, by1 - by0, (bx1 - bx0) * (by1 - by0), out))
-    print('pins (bottom edge, left to right; centres in the cell):')
-    for net, x, y in sorted(centres, key=lambda p: p[1]):
-        print('  %-4s x %8.3f  y %8.3f' % (net, x, y))
-
+    finish(lib, top, out, 'hyad_pins', centres)
 
 if __name__ == '__main__':
     build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, 'build', 'gds', 'hyad_pins.gds'))

@@ -100,6 +100,32 @@ def ring(cell, box, tie):
 
 
 # ---- the kit's PCells ------------------------------------------------------------
+def pack(spans, gap):
+    """spans: [(net, lo, hi)] -> tracks, each a list of spans that keep gap clear between ends;
+    first fit, in order of start, then end (the DAC's channel and the conveyor's)."""
+    tracks = []
+    for net, lo, hi in sorted(spans, key=lambda s: (s[1], s[2])):
+        for t in tracks:
+            if t[-1][2] + gap <= lo:
+                t.append((net, lo, hi))
+                break
+        else:
+            tracks.append([(net, lo, hi)])
+    return tracks
+
+
+def finish(lib, top, out, name, pins):
+    """Write a block's GDS to out and print its size and its pins [(net, x, y)], left to right."""
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    lib.write_gds(out)
+    (bx0, by0), (bx1, by1) = top.bounding_box()
+    print('%s: %.2f x %.2f um = %.0f um2 -> %s' % (name, bx1 - bx0, by1 - by0,
+                                                  (bx1 - bx0) * (by1 - by0), out))
+    print('pins (bottom edge, left to right; centres in the cell):')
+    for net, x, y in sorted(pins, key=lambda p: p[1]):
+        print('  %-5s x %8.3f  y %8.3f' % (net, x, y))
+
+
 def pcells(variants, path):
     """variants: {cell name: (PCell name, {parameter: value})}. Each is made by the kit's PCell
     library SG13_dev in KLayout, one at a time, copied into a plain cell of that name and written

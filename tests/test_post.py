@@ -1123,10 +1123,11 @@ CHAN_ARGS = ["--low", "c0.dat", "--mid", "c8.dat", "--high", "c15.dat", "--sel",
 
 
 def chan_case(tmp_path, low=(14e3, 14e3), mid=(48e3, 48e3), high=(75e3, 75e3), sel=(32e3, 32e3),
-              supply="supply_uw = 7.25", **kw):
+              supply="supply_uw = 7.25", dc="bp_dc_na = -0.07", **kw):
     for name, (fa, fb) in (("c0", low), ("c8", mid), ("c15", high), ("c4", sel)):
         write_chan(tmp_path / f"{name}.dat", fa, fb, **kw)
-    (tmp_path / "run.log").write_text(f"Circuit: x\n{supply}\n" if supply is not None else "x\n")
+    lines = [ln for ln in (supply, dc) if ln is not None]
+    (tmp_path / "run.log").write_text("Circuit: x\n" + "".join(ln + "\n" for ln in lines))
 
 
 def test_chan_identical_stages(tmp_path):
@@ -1141,6 +1142,7 @@ def test_chan_identical_stages(tmp_path):
     # two Q = 1 bandpasses at 32 kHz: |H(100 Hz)| = (100/32000)^2 nearly, 0 dB at 32 kHz
     assert figs["ch_sel_db"] == pytest.approx(-40 * math.log10(100 / 32000), abs=0.05)
     assert figs["ch_power_uw"] == 7.25
+    assert figs["ch_bp_dc_na"] == -0.07        # a DC reading keeps its sign
 
 
 def test_chan_stage_two_high_and_low(tmp_path):
@@ -1189,6 +1191,20 @@ def test_chan_f2_outside_sweep(tmp_path):
 def test_chan_supply_line(tmp_path, supply, words):
     chan_case(tmp_path, supply=supply)
     fails("chan.py", CHAN_ARGS, tmp_path, words=(words,))
+
+
+@pytest.mark.parametrize("dc, words", [(None, "0 lines of bp_dc_na"),
+                                       ("bp_dc_na = nan", "not a number"),
+                                       ("bp_dc_na = 1\nbp_dc_na = 2", "2 lines of bp_dc_na")])
+def test_chan_dc_line(tmp_path, dc, words):
+    chan_case(tmp_path, dc=dc)
+    fails("chan.py", CHAN_ARGS, tmp_path, words=(words,))
+
+
+def test_chan_dead_channel_withholds_dc(tmp_path):
+    # a dead stage 2 reads 0 nA at BP, inside the row's band: the figure must not be printed
+    chan_case(tmp_path, k=0.01, dc="bp_dc_na = 0")
+    fails("chan.py", CHAN_ARGS, tmp_path, words=("not a working channel",))
 
 
 def test_chan_missing_and_garbled(tmp_path):

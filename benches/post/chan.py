@@ -20,8 +20,9 @@ A file whose channel peak gain is under --min-gain fails: a dead channel's ratio
 Prints ch_gain and ch_f0_khz (mid), ch_f0_min_khz (low) and ch_f0_max_khz (high), the tuning
 ends; for each of low, mid and high st1_f0_TAG_khz and ch_dev_TAG_pct; ch_f0_dev_pct, the
 largest |dev| of the three; ch_sel_db = 20 log10(|H(f1)| / |H(f2)|) on the sel file, |H| taken
-log-log between the swept points (both inside the sweep); and ch_power_uw, the `supply_uw = X`
-line of run.log (the deck's operating point at mid code), printed only once the mid run passes.
+log-log between the swept points (both inside the sweep); ch_power_uw and ch_bp_dc_na, the
+`supply_uw = X` and `bp_dc_na = X` lines of run.log (the deck's operating point at mid code),
+printed only once every run passes: a dead channel draws little and carries no DC at BP.
 """
 
 import argparse
@@ -80,19 +81,20 @@ def measure(name, min_gain):
             "dev": 100.0 * (fc / f0 - 1.0), "path": tab.path}
 
 
-def read_supply():
+def read_log(name, positive):
+    """The one `NAME = X` line of run.log (the deck's operating point at mid code)."""
     path = hp.data_path("run.log")
     if not os.path.isfile(path):
-        raise hp.PostError(f"{path}: no such file (needed for supply_uw)")
+        raise hp.PostError(f"{path}: no such file (needed for {name})")
     with open(path, errors="replace") as fh:
-        vals = re.findall(rf"^\s*supply_uw\s*=\s*(\S+)\s*$", fh.read(), re.M)
+        vals = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", fh.read(), re.M)
     if len(vals) != 1:
-        raise hp.PostError(f"{path}: {len(vals)} lines of supply_uw, need one")
+        raise hp.PostError(f"{path}: {len(vals)} lines of {name}, need one")
     if not re.fullmatch(_NUM, vals[0]):
-        raise hp.PostError(f"{path}: supply_uw {vals[0]!r} is not a number")
+        raise hp.PostError(f"{path}: {name} {vals[0]!r} is not a number")
     v = float(vals[0])
-    if not (math.isfinite(v) and v > 0):
-        raise hp.PostError(f"{path}: supply_uw {v:g} is not a positive power")
+    if not math.isfinite(v) or (positive and not v > 0):
+        raise hp.PostError(f"{path}: {name} {v:g} is not a positive {'power' if positive else 'number'}")
     return v
 
 
@@ -122,7 +124,8 @@ def main(argv):
     g1 = mag_at(sel["f"], sel["h"], args.f1, sel["path"])
     g2 = mag_at(sel["f"], sel["h"], args.f2, sel["path"])
     out.fig("ch_sel_db", 20 * math.log10(g1 / g2))
-    out.fig("ch_power_uw", read_supply())
+    out.fig("ch_power_uw", read_log("supply_uw", positive=True))
+    out.fig("ch_bp_dc_na", read_log("bp_dc_na", positive=False))
     for k in ("low", "mid", "high"):
         r = res[k]
         out.note(f"chan {k}: centre {r['fc'] / 1e3:.4g} kHz, gain {r['gain']:.4g}; stage 1 "

@@ -378,7 +378,7 @@ the photodiode, sized so that the channel's centre sits on stage 1's f0 (design 
 |---|---|---|
 | VDD, VSS, IBIAS, IN, PDR | as hyad's (section 2) | one photodiode, one bias, one supply for both stages |
 | LP | current output | stage 1's lowpass, DC gain 1: it carries the ambient photocurrent (-Iamb at DC), for an ambient-light reading beside the LED channel |
-| BP | current output | the channel's bandpass, fourth order, peak gain about 1.1 |
+| BP | current output | the channel's bandpass, fourth order, peak gain 1.10 to 1.13 (section 10.2) |
 | BP1 | current output | stage 1's bandpass (its second gmF copy, which hyad sums into HP): a second-order output that settles faster, and stage 1's own f0 |
 | F3..F0, QT1, QT0 | static level | as hyad's, for both stages: the code moves both stages' f0 together; QT trims both stages' Q |
 
@@ -441,4 +441,4 @@ The channel's BP (solid) and stage 1's BP1 (dotted) over the input current, at c
 
 hyad's floor plan with the second core XV2 right of stage 1's core, its C1m over it and its two
 C2 units over the gmS DAC's free part (layout/hyad4.py): 580.5 x 154.3 um = 0.0896 mm2 (`make
-layout`), every pin on Metal3 at the bottom edge, LEF in build/lef/hyad4.lef.
+layout` at d11b3f4), every pin on Metal3 at the bottom edge, LEF in build/lef/hyad4.lef.

@@ -1528,7 +1528,8 @@ are tt / ss / ff.
     the signal ground of both stages (VMID's impedance, tens of kohm at 32 kHz, against node
     A's swing of a few mV); on VSS each leg's PMOS side sources its quiescent current into VSS and
     its NMOS side, with no Vds, carries none, so the supply draws what a held leg draws (7.2186
-    uW at tt on the schematic with BP1 held, the same as with it on VSS). The conveyor's output
+    uW at tt on the schematic with BP1 held, the same as with it on VSS: `signoff sim
+    signoff/hyad.toml ch_resp --corner tt --schematic` on the first cut, f161673's tree). The conveyor's output
     shares stage 1's HP node: its PMOS common gate stays saturated with its drain at VSS, so PDR
     is held as in hyad (lp_dc -31.8 nA on the extraction at tt, as hyad's -31.9).
 117. **One fixture for both tops.** The sources of every bench (supply, bias, photodiode, code
@@ -1552,5 +1553,36 @@ are tt / ss / ff.
     empty and every cell's polygons, references and labels equal (one-off scripts, not kept).
     DRC, LVS (685 devices, 14 ports), extraction and the LEF check pass (`signoff run
     signoff/hyad_vdta.toml --only drc,lvs,pex,lef` at d11b3f4). On the extraction at tt the
-    channel's centre reads 1.5 to 2% under the schematic's and its peak gain about 4% higher
-    (A2 and B2 about 115 fF of wiring each).
+    channel's centre read 1.5 to 2% under the schematic's and its peak gain about 4% higher
+    (A2 and B2 about 115 fF of wiring each; `signoff sim signoff/hyad.toml ch_resp --corner tt`
+    with and without --schematic on the first drawing, b850926, stage 2's C1 7.0 pF).
+120. **Two channel decks that did not run as written** (while they were written; fixed before any
+    figure was taken from them). ch_resp named its files `ch_c0$c.dat` in a loop: ngspice read
+    `$c.dat` as a variable `c.dat` ("no such variable"); each code's run is now written out
+    with its own file name. ch_noise's first search for the code nearest 50 kHz kept its state in vectors
+    of the AC plot, which `setplot noise1` and `destroy` then hid ("RHS invalid"), and wrote
+    `fcv >= 50e3`, which the control language reads as output redirection: the loop never ended
+    and was killed. The search now keeps its state in `set` variables and compares with lt, gt,
+    ge and eq, as tried first on a two-element deck (codes stepped up, down and off either end).
+121. **CI time: a tune deck without reset** (an attempt at the architecture's 30 minutes, pending
+    ci-30min). Deck runs of `signoff run signoff/hyad.toml` at d11b3f4 add up to 14,600 s, 40%
+    of it tune's 12 runs of 64 operating points, each solved from scratch by gmin stepping
+    (noopiter, note 103) after `alterparam` and `reset`. A scratch deck drove the code and trim
+    pins by `alter` of their sources, with no reset: ngspice still stepped gmin at all 64
+    points (an `option noopiter=0` in the deck did not change it), and the run took 339 s at tt,
+    27 C, on the schematic, against 373 to 436 s for the product's deck at tt, 0 and 70 C,
+    with a CI run loading the machine: no clear gain, not taken. Fewer points (codes 0 and 15
+    alone at each trim) would rest the locked tuning rows on the DAC's monotony instead of
+    simulating every code, so it was not tried.
+
+122. **Figures that a dead channel or filter could pass** (review of this build). ch_resp printed
+    stage 2's BP DC from the deck's operating point, and a stage 2 with no tail current reads 0
+    nA, inside the ch_bp_dc band; chan.py now prints it as ch_bp_dc_na, which the row reads, only
+    when the channel's peak gain is at least 0.5 at every code run, as it does the power. The
+    start-up decks (startup.sp, ch_startup.sp) judged settling and the final state against the
+    operating point, which a filter that does not work at all also passes (it settles at once,
+    into the state its operating point holds); each now takes BP's peak gain at the operating
+    point (code 0) first and runs no ramp, so writes no data and fails, under 0.5. At tt on the
+    extraction the figures are unchanged: settle_us 111.3 and 150.8 us, peak gains 1.03 and 1.07,
+    ch_bp_dc_na -0.0686 nA (`signoff sim signoff/hyad.toml startup|ch_startup|ch_resp --corner
+    tt` on the tree of this mend).
