@@ -12,7 +12,7 @@ the run at the code nearest f1 at typical.
 For each file:
   - the channel's centre frequency fc and peak gain: the peak of |bp/iin|, a parabola through the
     largest sample and its two neighbours in log |H| against log f (the peak must not be at an
-    end of the sweep);
+    end of the sweep), the model's own measure (model.hyad.peak);
   - stage 1's f0: the bandpass fit of bp1/iin (hyadpost.fit_bp, gain fixed at 1);
   - the match dev = 100 (fc / f0 - 1), in %, signed.
 A file whose channel peak gain is under --min-gain fails: a dead channel's ratios mean nothing.
@@ -32,30 +32,24 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 import hyadpost as hp  # noqa: E402  (first: it sets the BLAS thread count)
 
 import numpy as np  # noqa: E402
+
+from model import hyad  # noqa: E402
 
 _NUM = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 
 
 def peak(f, h, where):
-    """(frequency, magnitude) of the peak of |h|, by a parabola in log-log through the largest
-    sample and its neighbours."""
-    mag = np.abs(h)
-    k = int(np.argmax(mag))
-    if k == 0 or k == mag.size - 1:
-        raise hp.PostError(f"{where}: the peak of |bp/iin| is at an end of the sweep "
-                           f"({f[k]:g} Hz)")
-    if np.any(mag[k - 1:k + 2] <= 0):
-        raise hp.PostError(f"{where}: zero magnitude beside the peak")
-    x = np.log(f[k - 1:k + 2])
-    y = np.log(mag[k - 1:k + 2])
-    a, b, c = np.polyfit(x - x[1], y, 2)
-    if not a < 0:
-        raise hp.PostError(f"{where}: no maximum at the largest sample")
-    xp = -b / (2 * a)
-    return float(f[k] * math.exp(xp)), float(math.exp(c - b * b / (4 * a)))
+    """(frequency, magnitude) of the peak of |h|: the model's own measure (model.hyad.peak, a
+    parabola in log-log through the largest sample and its neighbours), so that the channel's
+    rows and the model row read the centre alike."""
+    try:
+        return hyad.peak(f, h)
+    except ValueError as exc:
+        raise hp.PostError(f"{where}: {exc}")
 
 
 def mag_at(f, h, fx, where):

@@ -1585,4 +1585,6 @@ are tt / ss / ff.
     point (code 0) first and runs no ramp, so writes no data and fails, under 0.5. At tt on the
     extraction the figures are unchanged: settle_us 111.3 and 150.8 us, peak gains 1.03 and 1.07,
     ch_bp_dc_na -0.0686 nA (`signoff sim signoff/hyad.toml startup|ch_startup|ch_resp --corner
-    tt` on the tree of this mend).
+    tt` on the tree of this mend). The channel's centre was also measured twice, by chan.py's own
+    parabola and by the model's (model.hyad.peak, which the model bench uses on both sides);
+    chan.py now calls the model's, and reads the same figures on that run's data.
