@@ -93,3 +93,9 @@ datasheet's section 4 holds every row's figure from that run.
 | T3 | two whole filters in cascade exceed the power row | the channel's shared DACs and VMID, its power and noise rows (ch_power at tt, ch_noise at both temperature ends of every corner, on hyad4's extraction); five recorded attempts at the noise row (design notes 115) | ch_power 7.208 uW at tt, mid code (limit 10; two whole filters 10.5) (signoff run of d11b3f4 (`make datasheet`, 2026-12-25)). ch_noise missed: 0.270 to 0.321 nA, 0.321 at ss 70 C at the code nearest 50 kHz (limit 0.3; pending hyad:spec:ch_noise). The attempts' best that keeps every other row is the product (0.318 on the schematic); stage 2 at half current reads 0.2595 (its gmF alone halved 0.2786) but starts in 238.6 (237.2) us at ss (limit 200) |
 | T4 | pull-downs on the trim pins would make an open trim select Q x 0.91 | hyad_pins: pull-downs on F3 to F0 and QT1, a pull-up on QT0 (design notes 62); `pins` (each pin open in turn at codes 0 and 15) with rows pins_f0 and pins_q, `pins_pull` with row pins_pull, at every corner; the misuse runs of each open pin | pins_f0 within 0.034%, pins_q within 0.027%, pins_pull 5.3 to 8.2 nA (limit 20) (signoff run of 200af52); misuse at 200af52: every open pin reads its default, an open trim reads QT = 01 |
 | T5 | more gmS tail at the low codes breaks tuning and cannot reach 1% THD | three recorded attempts on the pairs' own linearity in both stages (`make thd-attempts`, design notes 76 to 81), each with thd, tune, resp, noise and power at tt, ss, ff on the schematic | product 2.03 to 2.11% (signoff run of 200af52); attempts: doublet 0.82 to 1.03%, degenerated pairs 0.53 to 0.79% with no row lost of those run, N and P pairs as one doublet 0.87 to 0.99% losing function_tt and, at ff, hp_dc and lp_dc. None is taken: the best needs the drawn core redrawn, lowers HP's gain above f0 from 0.65 to 0.41, and was not run through load, sel, step, startup, psr, spread, model and pins (pending thd-1pct) |
+
+## The datasheet's conditions
+
+| | finding | shown by | result now |
+|---|---|---|---|
+| D1 | thd, function_tt, load, psr and DC-output statements claimed more conditions than their figures hold | datasheet sections 1 to 4, 8 to 10, README; no run | codes, band, bias-source return, "without mismatch" named; code-0 THD over 3% at 1.0 V |
