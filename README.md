@@ -45,17 +45,17 @@ worst figure over the corners, where it comes from (the whole macro's extraction
 extraction or the model) and the run that made it, section 5 the typical curves, section 6 the
 layout (size, area by block, pins), section 9, in plain words, what is not met, and section 10
 the fourth-order channel hyad4. In short, at the worst corner of each row, on the whole macro's
-extraction, from the signoff run of d11b3f4 (`make datasheet`, 2026-12-25): f0 tunes from 16.1
-kHz or lower to 58.1 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code, 0.257 nA rms
-of input noise (limit 0.3), 5.4 uW at mid code (limit 10), start-up in 131 us (limit 200), 10 mV
-of supply ripple at 32 kHz giving under 0.11 nA at BP with the IBIAS source's capacitance returned
-to VDD (project row 0.5 nA; more with it returned to VSS), a PDR tied to VSS drawing at most 7.3
+extraction, from the signoff run of d11b3f4 (`make datasheet`, 2026-12-25): f0 tunes from 16.1 kHz
+or lower to 58.1 kHz or higher (limits 20 and 50), Q 1.03 to 1.08 at mid code, 0.257 nA rms of input
+noise (limit 0.3), 5.4 uW at mid code (limit 10), start-up in 131 us (limit 200), 10 mV of supply
+ripple at 32 kHz giving under 0.11 nA at BP with the IBIAS source's capacitance returned to VDD
+(project row 0.5 nA; up to 0.17 nA with it returned to VSS), a PDR tied to VSS drawing at most 7.3
 uW in all (project row 10 uW), every open code or trim pin reading its default, and the model's f0
 within 2.3% of the macro (limit 5%). The THD stretch row of 1% is missed (2.2%; three attempts
-recorded, the best at 0.8% not taken); every 1.0 V stretch row is met at the codes its bench
-takes, the THD rows at mid code and at the lowest code whose f0 is at least 20 kHz. At code 0,
-below the tuning band, THD is close to 3%, and at 1.0 V over it at ff, 0 C (datasheet, section
-4).
+recorded, the best at 0.8% not taken); every 1.0 V stretch row is met at the codes its bench takes,
+the THD rows at mid code and at the lowest code whose f0 is at least 20 kHz. At code 0, below the
+tuning band, which no row judges, THD exceeds 3% (3.03 to 3.11% at the three corners, 3.26% at 1.0
+V, ff, 0 C; datasheet, section 4; pending thd-code0).
 
 The channel hyad4 (cells/hyad4.spice, layout/hyad4.py; architecture 7.6) puts a second core on
 stage 1's DACs and mid-rail behind hyad's BP, for a fourth-order bandpass: on its extraction in

@@ -21,9 +21,9 @@ sums the input current into HP.
   section 4).
 - 30 nA of ambient photocurrent carried at full Q; 5.4 µW at 1.2 V, mid code (section 4).
 - 10 mV of supply ripple at 32 kHz gives under 0.11 nA at BP (psr row, 0.1051 nA at ss, section 4)
-  with the bias source's capacitance returned to VDD (section 3); an open code or
-  trim pin reads its default (codes 0, QT = 01); PDR may be tied to VSS for an on-chip photodiode
-  (section 2).
+  with the bias source's capacitance returned to VDD (returned to VSS, up to 0.17 nA; section 3);
+  an open code or trim pin reads its default (codes 0, QT = 01); PDR may be tied to VSS for an
+  on-chip photodiode (section 2).
 - No logic; every pin is a static level or an analog node.
 
 ```
@@ -69,7 +69,7 @@ commit 200af52, 2026-12-25, tt, ss and ff; docs/misuse.md), ranges over the thre
 | IBIAS | current input | master bias, 100 nA into the pin (a 50 nA stack in each DAC); the pin sits at 0.36 V at tt, 0.50 V at ss and 0.19 V at ff (operating point of the `resp` deck that the CI run of d0bd3a0 built) | open: the filter is dead (BP gain under 0.013), supply 1.28 to 2.15 uA; reconnected, back within 1 dB in 125 to 167 us |
 | IN | analog | node A, the photodiode's cathode; carries C1 | ambient 300 nA (ten times the specified 30 nA): LP saturates at -246 to -284 nA and loses the tone, BP gain 0.58 to 0.66, power unchanged; back within 1 dB 104 us after the ambient returns to 30 nA |
 | PDR | analog | the photodiode's anode return, the conveyor's input (0.19 to 0.30 V, `pdr_rin` at 16c274f, design notes 73; it follows VMID in band) | open with the anode at VSS: LP and BP work, HP is invalid (-30 to -37 nA DC). Tied to VSS (an on-chip photodiode's anode on the substrate): the conveyor takes no more than its own bias, 4.35 to 7.29 uW in all (limit 10), LP and BP keep working, HP is invalid (-64 to -70 nA DC); released, back within 1 dB in 42 us |
-| LP | current output | lowpass, DC gain 1, sourced current positive; holds the ambient (-30 nA without mismatch; section 8) | held at 0.55 V in every run; open or shorted not run |
+| LP | current output | lowpass, DC gain 1, sourced current positive; holds the ambient (-30 nA by design; -12 to -49 nA under mismatch at tt, section 8) | held at 0.55 V in every run; open or shorted not run |
 | BP | current output | bandpass, peak gain 1 | as LP |
 | HP | current output | highpass, gain -(C1 - Cpd)/C1 | as LP; with PDR tied to VSS it sinks 64 to 70 nA (the conveyor's HP unit and the core's HP legs) |
 | LPX | current output | a second copy of LP | as LP |
@@ -87,10 +87,10 @@ rows marked so at 0 and 70 C at each.
 |---|---|---|---|---|---|
 | supply VDD - VSS | 1.08 | 1.2 | 1.32 | V | stretch rows at 1.0 V |
 | temperature | 0 | 27 | 70 | C | |
-| IBIAS, into the pin | | 100 | | nA | source impedance 1 GOhm or more, 1 pF, the capacitance returned to VDD (a PMOS source on the same supply), as the benches have it; the psr figure holds with it, and a source whose capacitance returns to VSS gives more ripple at BP |
+| IBIAS, into the pin | | 100 | | nA | source impedance 1 GOhm or more, 1 pF, the capacitance returned to VDD (a PMOS source on the same supply), as the benches have it; the psr figure holds with it. A source whose capacitance returns to VSS gives more ripple at BP: 0.115 / 0.143 / 0.103 nA at tt / ss / ff, 0.170 nA at ss 70 C (scratch runs, design notes 123), still under the row's 0.5 nA |
 | photodiode capacitance Cpd | | 2 | | pF | part of C1: f0 scales with sqrt(1/C1) |
 | ambient photocurrent, DC | 0 | 30 | 30 | nA | carried by gmS and LP; larger values: section 2 |
-| signal photocurrent, peak at f0 | | | 20 | % of IB,F | the condition of the thd, thd_1pct and thd_1v0 rows, judged at mid code and at the lowest code whose f0 is at least 20 kHz (section 4); about 52 nA at mid code, tt (IB,F 262 nA in the model bench, docs/model.md section 5) |
+| signal photocurrent, peak at f0 | | | 20 | % of IB,F | the condition of the thd, thd_1pct and thd_1v0 rows, judged at mid code and at the lowest code whose f0 is at least 20 kHz (at code 0 THD exceeds 3%, section 4); about 52 nA at mid code, tt (IB,F 262 nA in the model bench, docs/model.md section 5) |
 | LP, BP, HP, LPX pin voltage | 0.3 | 0.55 | VDD - 0.28 | V | held by the next stage; the load row sweeps BP 0.3 to 0.8 V |
 | F3..F0, QT1, QT0 | VSS | | VDD | V | static levels; the benches drive them through 10 kOhm |
 
@@ -101,22 +101,25 @@ names) by datasheet/characteristics.py: every row of the configuration with its 
 corners (least margin), at the corners and temperatures that the row names and at the codes that its
 bench takes. The thd, thd_1pct and thd_1v0 rows are at mid code and at the lowest code whose f0 is
 at least 20 kHz. At code 0, below the tuning band (f0 10.75 to 16.12 kHz over the corners,
-tuning_low), the filter's THD is higher, close to the 3% limit, and at 1.0 V it exceeds 3% at ff,
-0 C; no row judges code 0 (the model reads 2.96 / 3.02 / 2.77% there at 20% of IB,F at tt / ss / ff:
-Hyad model, section 5, `make model-thd` at ae6d13c). The function_tt row compares LP, BP and HP with
-their transfer functions at mid code from 2 to 200 kHz wherever the ideal response is above -20 dB,
-with f0 and Q fitted to a unity bandpass; the load row is at mid code. The psr row holds with the
-IBIAS source's 1 pF returned to VDD (section 3). "Whole macro, extracted" is the drawn macro's
-extraction (capacitance), flat: every block, the filter capacitors and the wiring between them as
-drawn (section 6); a block row ("hyad_mid alone, extracted") runs on its block's own extraction;
-noise figures are .noise estimates. The model row holds the Python model (section 7) against that
-macro. Stretch rows are printed and gate nothing. The channel hyad4's rows (ch_...) are in their own
-table, section 10.2. In the run named below (`make datasheet`, 35 minutes) every row of the filter
-was met at every corner on the whole macro and both planted faults were caught; the run ended
-SIGNOFF OPEN, not PASS, for the channel's noise row alone (section 10.2, pending
-hyad:spec:ch_noise). The filter's figures are those of the CI run of 833ecf2 (SIGNOFF PASS) within
-0.1%, but for thd (2.224 against 2.199%, the replica's 2 Gohm shunt, design notes 112), the model
-(note 118) and the DAC rows (note 112).
+tuning_low), no row judges THD, and it exceeds 3% at each corner: 3.11 / 3.11 / 3.03% at tt / ss /
+ff (2.95 to 3.23% over both temperature ends), and 2.97 to 3.26% at 1.0 V, worst at ff, 0 C (scratch
+runs of the thd bench at code 0, design notes 123; pending thd-code0). The model reads 2.96 / 3.02 /
+2.77% there (Hyad model, section 5, `make model-thd` at ae6d13c). The function_tt row compares LP,
+BP and HP with their transfer functions at mid code from 2 to 200 kHz wherever the ideal response is
+above -20 dB, with f0 and Q fitted to a unity bandpass. At code 0 the same comparison reads 0.72 dB
+at tt, and 1.15 and 2.38 dB at ss and ff, where no row judges it (the resp bench's tf_err_c00_db, CI
+run of fd405d9, 2026-12-26). The load row is at mid code. The psr row holds with the IBIAS source's
+1 pF returned to VDD (section 3). "Whole macro, extracted" is the drawn macro's extraction
+(capacitance), flat: every block, the filter capacitors and the wiring between them as drawn
+(section 6); a block row ("hyad_mid alone, extracted") runs on its block's own extraction; noise
+figures are .noise estimates. The model row holds the Python model (section 7) against that macro.
+Stretch rows are printed and gate nothing. The channel hyad4's rows (ch_...) are in their own table,
+section 10.2. In the run named below (`make datasheet`, 35 minutes) every row of the filter was met
+at every corner on the whole macro and both planted faults were caught; the run ended SIGNOFF OPEN,
+not PASS, for the channel's noise row alone (section 10.2, pending hyad:spec:ch_noise). The filter's
+figures are those of the CI run of 833ecf2 (SIGNOFF PASS) within 0.1%, but for thd (2.224 against
+2.199%, the replica's 2 Gohm shunt, design notes 112), the model (note 118) and the DAC rows (note
+112).
 
 <!-- characteristics.py begin -->
 From `signoff run of d11b3f4 (make datasheet; the working tree differed from d11b3f4 in docs, README and pending text alone), 2026-12-25`; values.csv of that run, worst corner of each row (least margin).
@@ -319,12 +322,14 @@ substrate: then tie PDR to VSS (or leave it open). LP and BP work unchanged, HP 
 conveyor draws no more than its own bias (section 2; pdr_gnd row, section 4).
 
 **Ambient.** LP carries the ambient as its DC (-30 nA for 30 nA in by design; -30.2 to -36.6 nA at
-mid code over the corners, row lp_dc); HP's and BP's DC stay within 10 nA of 0 (HP's -0.6 to
--7.6 nA, row hp_dc). These DC figures are without mismatch: mismatch moves LP's and HP's DC by more than
-10 nA, so an ambient reading taken from LP carries that offset. The project's mismatch run (the
-spread row, 30 fixed seeds) measures f0 alone and gives no DC figure. Up to the specified 30 nA the
-filter holds its rows; at 300 nA LP saturates and BP's gain falls to 0.58 to 0.66, and it recovers
-within 104 us of the ambient's return (misuse run at 200af52, section 2).
+mid code over the corners, row lp_dc, section 4); HP's DC is -0.6 to -7.6 nA (row hp_dc, section 4)
+and BP's -0.07 to -0.10 nA (resp bench printing BP's DC, scratch run, design notes 123). These DC
+figures are without mismatch. Over the 30 fixed mismatch seeds at tt, mid code, LP's DC spans -49.2
+to -11.6 nA (sigma 9.0), HP's -34.5 to +23.9 nA (sigma 13.0) and BP's -6.8 to +6.2 nA (sigma 3.7)
+(the spread bench with an operating point added, scratch run, design notes 123): an ambient reading
+taken from LP carries that offset. Up to the specified 30 nA the filter holds its rows; at 300 nA LP
+saturates and BP's gain falls to 0.58 to 0.66, and it recovers within 104 us of the ambient's return
+(misuse run at 200af52, section 2).
 
 **Bias.** IBIAS takes 100 nA from a high-impedance source (1 GOhm or more), whose capacitance
 returns to VDD for the psr figure (section 3). gm is IB/(4 n UT) in weak inversion, so with a
@@ -355,8 +360,8 @@ Everything not met or not built stands in signoff/pending, which CI prints. In p
   schematic but is not taken: its core is not drawn, it lowers the gain of HP's transfer function
   above f0 from 0.65 to 0.41, and several rows were not run on it. Every 1.0 V stretch row is met
   at the codes its bench takes, thd_1v0 at mid code and at the lowest code whose f0 is at least
-  20 kHz; at code 0, below the tuning band, which no row judges, THD at 1.0 V exceeds 3% at ff,
-  0 C (section 4).
+  20 kHz. At code 0, below the tuning band, which no row judges, THD exceeds 3%: 3.03 to
+  3.11% at the three corners, 3.26% at 1.0 V, ff, 0 C (section 4; pending thd-code0).
 - **Aims missed, with their rows met**: supply 5.40 uW against an aim of 5 uW (row 10 uW; the conveyor draws 0.48 to 0.50 uA against its 0.4 uA budget); input noise 0.257 nA at ss 70 C against an aim of 0.25 nA (row 0.3 nA); the model's f0 within 2.30% at ff against its 2% aim (row 5%; 0.20 to 0.54% at tt and ss); VMID's own ripple 10.6 to 15.8% of the supply's against the plan's 3% (the psr row, 0.5 nA, is met at 0.05 to 0.11 nA because PDR follows VMID); the macro's area, 0.075 mm2
   against 0.05 mm2 (section 6; the channel hyad4 0.0896 mm2); CI's time against 30 minutes:
   40.7 minutes for `.ci/run` on a clean clone of 833ecf2, 39 on one of 2cfc200 (before the
@@ -397,7 +402,7 @@ the photodiode, sized so that the channel's centre sits on stage 1's f0 (design 
 | pin | type | function |
 |---|---|---|
 | VDD, VSS, IBIAS, IN, PDR | as hyad's (section 2) | one photodiode, one bias, one supply for both stages |
-| LP | current output | stage 1's lowpass, DC gain 1: it carries the ambient photocurrent (-Iamb at DC without mismatch), for an ambient-light reading beside the LED channel; mismatch moves LP's DC by more than 10 nA, and the reading with it (section 8) |
+| LP | current output | stage 1's lowpass, DC gain 1: it carries the ambient photocurrent (-Iamb at DC by design), for an ambient-light reading beside the LED channel; mismatch moves LP's DC by up to 19 nA at tt (-49.2 to -11.6 nA for 30 nA over 30 seeds on hyad's extraction, section 8), and the reading with it |
 | BP | current output | the channel's bandpass, fourth order, peak gain 1.10 to 1.13 (section 10.2) |
 | BP1 | current output | stage 1's bandpass (its second gmF copy, which hyad sums into HP): a second-order output that settles faster, and stage 1's own f0 |
 | F3..F0, QT1, QT0 | static level | as hyad's, for both stages: the code moves both stages' f0 together; QT trims both stages' Q |

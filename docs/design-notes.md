@@ -1588,3 +1588,41 @@ are tt / ss / ff.
     tt` on the tree of this mend). The channel's centre was also measured twice, by chan.py's own
     parabola and by the model's (model.hyad.peak, which the model bench uses on both sides);
     chan.py now calls the model's, and reads the same figures on that run's data.
+
+## The datasheet's conditions
+
+123. **Statements that claimed more than their runs** (the datasheet and README before fd405d9,
+    and, in part, fd405d9 itself). The datasheet gave thd, function_tt, load and psr with no code
+    or source condition, and the DC outputs with no word on mismatch. fd405d9 named the conditions,
+    but for code 0's THD, the VSS-returned bias source and the DC under mismatch it wrote claims
+    that no run of the project had made. Its code-0 sentence ("close to the 3% limit") rested on
+    the model, and the transistors read higher. Cause: writing from the model and from reading,
+    not from a run. Fix: the runs below, on scratch copies of the tree of fd405d9 with the CI
+    clone's build (whole macro extracted), one change each, `signoff sim signoff/hyad.toml BENCH
+    --out ...`, 2026-12-26, not kept. The datasheet now quotes these figures.
+    - **Code 0's THD** (thd.sp with the low case's search threshold at 0 Hz, so the low case
+      is code 0; 20% of IB,F, 68 to 80 nA of IB,F at code 0):
+
+      | supply | tt 27 C | ss 0 C | ff 70 C | over 0 and 70 C at each corner |
+      |---|---|---|---|---|
+      | corner's own (1.2 / 1.08 / 1.32 V) | 3.11% | 3.11% | 3.03% | 2.95 (tt 70 C) to 3.23% (ff 0 C) |
+      | 1.0 V | 3.13% | 3.12% | 3.05% | 2.97 (tt 70 C) to 3.26% (ff 0 C) |
+
+      At tt and ff, 0 C, the same figures came from 40 settling periods in place of 10 (3.154 and
+      3.233%) and from half the time step (3.154 and 3.234%). So the record is settled and
+      resolved. The model reads 2.96 / 3.02 / 2.77% at tt / ss / ff (`make model-thd` at ae6d13c),
+      0.09 to 0.26 points under the transistors. The mid-code case in the same runs reads 1.59 to
+      1.78%. No row judges code 0, which lies below the tuning band: review R2 sets the linearity
+      row at mid code and at the lowest code whose f0 is at least 20 kHz. The case is listed in
+      pending as thd-code0, and no mend was tried.
+    - **The bias source's capacitance to VSS** (stimulus.inc's cbias from IBIAS to VSS, in
+      place of VDD; psr bench): 0.115 / 0.143 / 0.103 nA at tt / ss / ff. Over both temperature
+      ends it reads 0.086 to 0.170 nA, 0.170 at ss 70 C. With the fixture's return to VDD the CI
+      run of fd405d9 reads 0.073 / 0.105 / 0.053 nA. The row's 0.5 nA holds either way. The
+      pin's own ripple partly cancels VMID's path (note 57), and a source on VSS removes it.
+    - **The DC outputs under mismatch** (spread.sp with an operating point before its AC run,
+      printing LP's, HP's and BP's DC; 30 fixed seeds at tt, mid code): LP -49.2 to -11.6 nA
+      (sigma 9.0), HP -34.5 to +23.9 nA (sigma 13.0), BP -6.8 to +6.2 nA (sigma 3.7), for 30 nA
+      of ambient. f0's sigma/mean reads 0.01962 as in CI, so the draw is the same. Without
+      mismatch (resp.sp printing BP's DC beside LP's and HP's), BP's DC is -0.074 / -0.084 /
+      -0.098 nA at tt / ss / ff, and LP's and HP's equal the CI run's.

@@ -98,4 +98,4 @@ datasheet's section 4 holds every row's figure from that run.
 
 | | finding | shown by | result now |
 |---|---|---|---|
-| D1 | thd, function_tt, load, psr and DC-output statements claimed more conditions than their figures hold | datasheet sections 1 to 4, 8 to 10, README; no run | codes, band, bias-source return, "without mismatch" named; code-0 THD over 3% at 1.0 V |
+| D1 | thd, function_tt, load, psr and DC-output statements omitted their conditions | datasheet, README; scratch runs (design notes 123) | conditions named; code-0 THD 3.03 to 3.11% (pending thd-code0); psr with VSS return 0.17 nA; mismatched LP DC -49 to -12 nA |
